@@ -1,0 +1,45 @@
+# wimble-pump
+
+`vpp_pump` is the regulated 5.5 V write supply of a small embedded non-volatile memory on the
+1.2 V rail of a sky130 microcontroller tile: five Wu–Chang charge-pump stages with dynamic
+charge-transfer switches, a resistive divider, a double-tail dynamic comparator against 0.6 V
+and a non-overlapping two-phase clock of up to 100 MHz. `pumpsize`, a sizing tool in Tcl,
+will turn the specification table, the pump equations and gm/ID tables it sweeps itself into
+the sizes that both the xschem schematics and the Magic layout generators read
+(`design/vpp_pump.params`). The plan is `architecture` in the project's shared folder; the
+specification is `signoff/vpp_pump.limits.toml` (locked).
+
+Built so far: the frame, and the first cell, `pump_stage` (one charge-transfer stage), from
+schematic to layout to sign-off after extraction, with its bench `benches/stage.spice`.
+
+## The two commands
+
+    make          # the main job: netlists (xschem), layouts (Magic), the stage bench on the schematic at tt
+    make test     # what CI runs: all of the above from source, our own tests, then signoff run, whole
+
+`.ci/run` checks the tools, installs what the project imports, runs `make test` and prints
+`signoff/pending`. It passes with an empty HOME.
+
+## Tools the project needs
+On PATH, not installed by the project (Debian's packages are older or missing, design review
+DR-05): ngspice 45, xschem 3.4, Magic 8.3, netgen, and the sky130A kit under `PDK_ROOT`
+(default /opt/pdk). Also `tclsh` 8.6 with tcllib, Python 3.11 and GNU make.
+
+`signoff` is the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS
+in netgen with device sizes, RC extraction, the benches on the extracted netlists at the
+specification's corners, the planted faults and the lock. `make signoff` runs
+`signoff run signoff/vpp_pump.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| `design/` | `vpp_pump.tcl` (the designer's choices, with reasons), `vpp_pump.params` (every size) |
+| `xschem/` | schematics and symbols; `xschemrc` adds this folder to the kit's library path |
+| `layout/` | Magic Tcl generators, one a cell, reading the params; `run_magic.sh` fails unless a generator ends with `layout: DONE CELL` |
+| `benches/` | ngspice decks that signoff runs |
+| `signoff/` | `vpp_pump.toml` (our configuration), the locked limits files, `pending` (what is not met, one row each) |
+| `tests/` | our own tests; `cases/` inputs we wrote, `fixtures/` files from elsewhere, `faults/` deliberate test bug patches |
+| `docs/` | `review.md` (the design review's findings and what covers each) |
+| `build/` | everything made; ignored by git |
