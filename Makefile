@@ -14,7 +14,7 @@ XSCHEM   := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschem/xschem
 all: netlists layout bench-stage
 
 netlists: $(NETLISTS)
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc design/vpp_pump.params
 	@mkdir -p build/netlist
 	$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "netlists: xschem wrote no $@" >&2; exit 1; }
@@ -30,9 +30,10 @@ bench-stage: netlists
 signoff: netlists layout
 	signoff run signoff/vpp_pump.toml
 
-# Our own tests: the layout wrapper's failure cases.
-test-own:
+# Our own tests: the layout wrapper's failure cases, the stage bench's measurements.
+test-own: netlists
 	tests/run_magic.test.sh
+	tests/stage_bench.test.sh
 
 # Each stage prints its wall and CPU time (architecture 10).
 test:

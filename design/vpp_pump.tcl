@@ -15,11 +15,17 @@ namespace eval design {
     #   the substrate would see Vsb = 5 V there and lose its overdrive (the native diode, which
     #   does sit in the substrate, has about 0.7 V of threshold at 5 V: design review DR-03).
     # - On-resistance: with 2 VDD of gate drive and Vsb near 0 the NMOS carries 45 uA at 100 MHz
-    #   with W = 5 um, L = 0.5 um (a PMOS of the same drive needs about 2.5 times the width and
-    #   its gate charge, which the pair takes from the next node every cycle).
+    #   with W = 4 um, L = 0.5 um (a PMOS of the same drive needs about 2.5 times the width and
+    #   its gate charge, which the pair takes from the next node every cycle). A wider MS drops
+    #   less but returns more charge in the non-overlap gaps (below): the stage bench weighs both.
     # - Well spacing: one deep n-well a stage holds MS and MN in its p-well and MP in its n-well
     #   ring; the deep n-well and ring sit at the next node, which is never below the p-well
     #   (the previous node), so neither junction forward-biases in regulation.
+    # Auxiliary pair: in each non-overlap gap NODE sits one VDD above PREV and one below NEXT,
+    # so MN and MP both conduct and MS, whose gate still holds the next node's level, conducts
+    # back from NODE into PREV until MN has pulled its gate down. So MN is made the stronger of
+    # the two (W 8 um against MP's 2 um), and clkgen's non-overlap must stay within the stage
+    # bench's gap (a fiftieth of the period): the stage bench's q_rev_fc and q_gap_fc.
     dict set choice switch sky130_fd_pr__nfet_g5v0d10v5
     dict set choice switch_body pwell_at_previous_node
     dict set choice ring_body  dnwell_at_next_node

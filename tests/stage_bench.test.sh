@@ -1,0 +1,81 @@
+#!/usr/bin/env bash
+# Tests of the stage bench's measurements (benches/stage.spice), run in plain ngspice on the
+# schematic netlist at tt: a second computation of one figure, each figure's sense on a stage
+# broken on purpose, and a missing cell, which must fail. Needs build/netlist/pump_stage.spice.
+set -u
+cd "$(dirname "$0")/.."
+: "${PDK_ROOT:=/opt/pdk}"
+lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+net=$PWD/build/netlist/pump_stage.spice
+pass=0 failed=0
+ok()  { pass=$((pass+1)); echo "ok   $1"; }
+bad() { failed=$((failed+1)); echo "FAIL $1"; }
+[ -f "$lib" ] || { echo "FAIL no kit library $lib"; echo "0 passed, 1 failed"; exit 1; }
+[ -s "$net" ] || { echo "FAIL no $net (make netlists)"; echo "0 passed, 1 failed"; exit 1; }
+tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
+
+# run_bench NAME CELLFILE ILOAD: the bench with the corner's params at tt; figures in $tmp/NAME.out
+run_bench() {
+    local name=$1 cell=$2 iload=$3
+    { echo "stage bench test $name"
+      echo ".lib $lib tt"
+      echo ".param vdd=1.2 iload=$iload cload=10e-12 fclk=100e6 vref=0.6"
+      [ -n "$cell" ] && echo ".include $cell"
+      tail -n +2 benches/stage.spice; } > "$tmp/$name.spice"
+    (cd "$tmp" && ngspice -b "$name.spice" > "$name.out" 2>&1)
+}
+# figure NAME FIG: the value printed as "FIG = value", or nothing
+figure() { awk -v f="$2" '$1 == f && $2 == "=" { print $3; exit }' "$tmp/$1.out"; }
+# all printed, and numbers
+need() {
+    local name=$1; shift
+    for f in "$@"; do
+        local v; v=$(figure "$name" "$f")
+        [[ "$v" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] || return 1
+    done
+}
+figs="vms_drop_mv q_rev_fc q_gap_fc q_gate_fc q_prev_fc body_fwd_mv vgs_on_v vgs_off_v"
+
+# 1. Second computation: the charge drawn from PREV and NEXT per cycle is what the sink takes,
+#    iload/fclk = 450 fC at 45 uA (charge conservation; a swapped sign or a missed cycle shows).
+run_bench nominal "$net" 45e-6
+if need nominal $figs; then
+    sum=$(awk -v a="$(figure nominal q_prev_fc)" -v b="$(figure nominal q_gate_fc)" 'BEGIN { print a + b }')
+    awk -v s="$sum" 'BEGIN { exit !(s > 441 && s < 459) }' \
+        && ok "q_prev_fc + q_gate_fc = $sum fC, iload/fclk = 450 fC within 2 %" \
+        || bad "q_prev_fc + q_gate_fc = $sum fC, not 450 fC within 2 %"
+else bad "nominal run printed every figure"; fi
+
+# 1b. body_fwd_mv is the greatest of the four junctions' maxima, whichever it is.
+if need nominal body_fwd_mv m_fwd_ms_source m_fwd_mn_drain m_fwd_mp_drain m_fwd_dnwell; then
+    want=$(for f in m_fwd_ms_source m_fwd_mn_drain m_fwd_mp_drain m_fwd_dnwell; do figure nominal $f; done \
+        | awk 'NR == 1 || $1 + 0 > m { m = $1 + 0 } END { print 1000 * m }')
+    got=$(figure nominal body_fwd_mv)
+    awk -v a="$got" -v b="$want" 'BEGIN { d = a - b; exit !(d < 0.01 && d > -0.01) }' \
+        && ok "body_fwd_mv = $got mV, the greatest junction maximum" \
+        || bad "body_fwd_mv = $got mV, but the greatest junction maximum is $want mV"
+else bad "nominal run printed the junction maxima"; fi
+
+# 2. MS held on (gate at NEXT): charge flows back in the off phase, far over stage_rev's 75 fC.
+sed 's/^XMS PREV GATE NODE PREV/XMS PREV NEXT NODE PREV/' "$net" > "$tmp/cell_always_on.spice"
+grep -q '^XMS PREV NEXT NODE PREV' "$tmp/cell_always_on.spice" || bad "always-on stage could not be made"
+run_bench always_on "$tmp/cell_always_on.spice" 45e-6
+v=$(figure always_on q_rev_fc)
+awk -v v="$v" 'BEGIN { exit !(v + 0 > 750) }' && ok "MS held on: q_rev_fc = $v fC > 10 x 75" \
+    || bad "MS held on: q_rev_fc = '$v', wanted > 750 fC"
+
+# 3. MS held off (gate at PREV): only the native diode transfers, and the drop is far over
+#    stage_drop's 189 mV.
+sed 's/^XMS PREV GATE NODE PREV/XMS PREV PREV NODE PREV/' "$net" > "$tmp/cell_always_off.spice"
+grep -q '^XMS PREV PREV NODE PREV' "$tmp/cell_always_off.spice" || bad "always-off stage could not be made"
+run_bench always_off "$tmp/cell_always_off.spice" 45e-6
+v=$(figure always_off vms_drop_mv)
+awk -v v="$v" 'BEGIN { exit !(v + 0 > 189) }' && ok "MS held off: vms_drop_mv = $v mV > 189" \
+    || bad "MS held off: vms_drop_mv = '$v', wanted > 189 mV"
+
+# 4. No cell: ngspice cannot run the bench, and no figure may come out as a number.
+run_bench nocell "" 45e-6
+if need nocell vms_drop_mv; then bad "bench without its cell printed vms_drop_mv"; else ok "bench without its cell prints no figure"; fi
+
+echo "$pass passed, $failed failed"
+[ "$failed" -eq 0 ]

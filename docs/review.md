@@ -9,7 +9,7 @@ the issue that will build it. Issue numbers are those of the project's issue lis
 |---|---|---|---|
 | DR-01 | a divider footer open in sleep puts VPP on the comparator's 1.8 V gates | `reg` bench (`soa` row over enable, regulation and sleep); the SOA check's tests | not built yet: the divider, `reg` and the SOA check come with the block's later issues; `vpp_pump:spec:soa` stays pending |
 | DR-02 | two transfers per burst: a one-pulse ripple model misses | the tool's ripple tests (issue 3); `reg` (`ripple`, `predict_ripple`) | not built yet (issue 3; `reg` later) |
-| DR-03 | the output stage's native device has about 0.7 V of threshold at 5 V body bias | device-table tests (issue 4); the output stage's drive (issue 5); `open` bench (`predict_vout`) | not built yet. The transfer switch of `pump_stage` is a deep-n-well NMOS with its p-well at the previous node, so the stage itself has no body effect: `stage` bench, `stage_vgs_on` row |
+| DR-03 | the output stage's native device has about 0.7 V of threshold at 5 V body bias | device-table tests (issue 4); the output stage's drive (issue 5); `open` bench (`predict_vout`) | not built yet. The transfer switch of `pump_stage` is a deep-n-well NMOS with its p-well at the previous node, so the stage itself has no body effect: the `stage` bench prints MS's gate drive at the end of the transfer (`vgs_on_v`, about 2.4 V) |
 | DR-04 | a footer's weak drive moves the trip; READY on a stale FB | `reg` (`t_ready_us`); a clkgen bench | not built yet (divider and clkgen issues, not filed yet) |
 | DR-05 | apt's EDA tools are other versions | `.ci/run` checks ngspice 45, xschem 3.4, Magic 8.3 and netgen on PATH, fails with a clear message, installs none of them | covered (this issue). The repeatability check is issue 5 |
 | DR-06 | the divider fault could not be judged; a fault row before its target passes | signoff's faults check on every `[[fault]]`; each entry lands only when its target passes | covered for `shorted_pump_cap` (lvs); the divider fault is not built yet |
@@ -19,5 +19,7 @@ the issue that will build it. Issue numbers are those of the project's issue lis
 | DR-10 | CI cannot finish in 60 minutes on 2 cores | every stage of `make test` prints its wall and CPU time; budget 20 minutes on 8 cores | timing printed from this issue on; the long benches are not built yet |
 | DR-11 | comparator and divider losses hold efficiency near 60 % | the tool's loss budget (issue 3); `reg` (`efficiency`, stretch) | not built yet |
 | DR-12 | the fifteen-corner run and the study do not fit one issue | the study takes its extracted half from the pvt run | not built yet |
-| DR-13 | one bench run reaches 2 GB if it saves everything | decks save only the nets they measure: `stage` saves five nets | covered for `stage`; the long benches are not built yet |
+| DR-13 | one bench run reaches 2 GB if it saves everything | decks save only the nets they measure: `stage` saves four nets and two source currents, `start` thirteen nets | covered for `stage`; the long benches are not built yet |
 | DR-14 | the divider's poly length was under-estimated by 2.7 times | the tool's divider sizing test | not built yet |
+
+The second review's cases (issue 7) are in `doc/design_review.rst`.
