@@ -387,9 +387,13 @@ proc pump_stage::draw {sizes} {
     }
     lappend gate_x [pad_to $ms $y_gate]
     # MN: left column PREV (to the tap column), right column GATE, gate NODE.
-    # The jumper clears the PREV via below it; a short MN's PREV column is extended up to it.
-    lassign [dict get $mn active] n1 n2 n3 n4
-    set y_jump [expr {max(($n2 + $n4) / 2.0, $y_prev + $v1_m1_y + $m1_space + $strip)}]
+    # The met1 jumper from MS's last PREV column over the tap to MN's runs mid-way up the height
+    # that MS's column (and the tap, as tall) shares with MN's: above a taller MN's middle it
+    # would miss both. It clears the PREV via below it; a short MN's PREV column is extended up to it.
+    lassign [dict get $ms strip_y] s1 s2
+    lassign [dict get $mn strip_y] n1 n2
+    set y_jump [expr {max((max($s1, $n1) + min($s2, $n2)) / 2.0, $y_prev + $v1_m1_y + $m1_space + $strip)}]
+    if {$y_jump + $strip > $s2} { error "MS (w = $ms_fw a finger) is too narrow for the PREV jumper to land on it" }
     strip_to $mn 0 [expr {$y_jump + $strip}]
     rect m1 [lindex $prev_x end] [expr {$y_jump - $strip}] [lindex [dict get $mn strips] 0] [expr {$y_jump + $strip}]
     lappend gate_x [strip_to $mn 1 [expr {$y_gate + $v1_m1_y}]]
@@ -494,10 +498,12 @@ proc pump_stage::main {} {
     puts [format "%s: width_um = %.3f height_um = %.3f area_um2 = %.1f" $cell $W $H [expr {$W * $H}]]
 }
 
+# Any error or missing input ends Magic with status 1 before the success line (magic -dnull
+# would exit 0 after a script error: design review DR-07).
 if {[catch {pump_stage::main} err]} {
     puts stderr "pump_stage: $err"
     puts stderr $::errorInfo
-    quit -noprompt
+    exit 1
 }
 puts "layout: DONE pump_stage"
 quit -noprompt

@@ -3,6 +3,7 @@
 # failure (design review DR-07), and of pump_stage.tcl's refusal of a missing parameter file.
 set -u
 cd "$(dirname "$0")/.."
+: "${PDK_ROOT:=/opt/pdk}"
 pass=0 failed=0
 check() {  # check NAME EXPECT(0|1) COMMAND...
     local name=$1 want=$2; shift 2
@@ -23,6 +24,9 @@ tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
 mkdir -p "$tmp/layout" "$tmp/design"
 cp layout/run_magic.sh layout/pump_stage.tcl "$tmp/layout/"
 check "pump_stage without params fails" 1 sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
+# The generator itself, without the wrapper, exits non-zero too.
+rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+check "pump_stage alone without params exits non-zero" 1 sh -c "cd '$tmp' && magic -dnull -noconsole -rcfile '$rc' layout/pump_stage.tcl </dev/null"
 grep -v 'ms_w' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
 check "pump_stage with ms_w missing fails" 1 sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
 echo "garbled {" > "$tmp/design/vpp_pump.params"

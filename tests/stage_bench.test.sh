@@ -56,22 +56,21 @@ if need nominal body_fwd_mv m_fwd_ms_source m_fwd_mn_drain m_fwd_mp_drain m_fwd_
         || bad "body_fwd_mv = $got mV, but the greatest junction maximum is $want mV"
 else bad "nominal run printed the junction maxima"; fi
 
-# 2. MS held on (gate at NEXT): charge flows back in the off phase, far over stage_rev's 75 fC.
-sed 's/^XMS PREV GATE NODE PREV/XMS PREV NEXT NODE PREV/' "$net" > "$tmp/cell_always_on.spice"
-grep -q '^XMS PREV NEXT NODE PREV' "$tmp/cell_always_on.spice" || bad "always-on stage could not be made"
-run_bench always_on "$tmp/cell_always_on.spice" 45e-6
-v=$(figure always_on q_rev_fc)
-awk -v v="$v" 'BEGIN { exit !(v + 0 > 750) }' && ok "MS held on: q_rev_fc = $v fC > 10 x 75" \
-    || bad "MS held on: q_rev_fc = '$v', wanted > 750 fC"
-
-# 3. MS held off (gate at PREV): only the native diode transfers, and the drop is far over
-#    stage_drop's 189 mV.
-sed 's/^XMS PREV GATE NODE PREV/XMS PREV PREV NODE PREV/' "$net" > "$tmp/cell_always_off.spice"
-grep -q '^XMS PREV PREV NODE PREV' "$tmp/cell_always_off.spice" || bad "always-off stage could not be made"
-run_bench always_off "$tmp/cell_always_off.spice" 45e-6
-v=$(figure always_off vms_drop_mv)
-awk -v v="$v" 'BEGIN { exit !(v + 0 > 189) }' && ok "MS held off: vms_drop_mv = $v mV > 189" \
-    || bad "MS held off: vms_drop_mv = '$v', wanted > 189 mV"
+# held NAME GATE FIG FLOOR WHY: MS's gate tied to GATE instead of the pair's output; FIG must
+# come out above FLOOR, or the measurement has the wrong sense or window.
+held() {
+    local name=$1 gate=$2 fig=$3 floor=$4 why=$5 cell=$tmp/cell_$1.spice
+    sed "s/^XMS PREV GATE NODE PREV/XMS PREV $gate NODE PREV/" "$net" > "$cell"
+    grep -q "^XMS PREV $gate NODE PREV" "$cell" || { bad "$name: stage could not be made"; return; }
+    run_bench "$name" "$cell" 45e-6
+    local v; v=$(figure "$name" "$fig")
+    awk -v v="$v" -v f="$floor" 'BEGIN { exit !(v + 0 > f) }' && ok "$name: $fig = $v > $floor ($why)" \
+        || bad "$name: $fig = '$v', wanted > $floor ($why)"
+}
+# 2. MS held on (gate at NEXT): charge flows back in the off phase, ten times stage_rev's 75 fC.
+held always_on NEXT q_rev_fc 750 "MS conducts back while it should be off"
+# 3. MS held off (gate at PREV): only the native diode transfers, over stage_drop's 189 mV.
+held always_off PREV vms_drop_mv 189 "MS never turns on"
 
 # 4. No cell: ngspice cannot run the bench, and no figure may come out as a number.
 run_bench nocell "" 45e-6

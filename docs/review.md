@@ -13,7 +13,7 @@ the issue that will build it. Issue numbers are those of the project's issue lis
 | DR-04 | a footer's weak drive moves the trip; READY on a stale FB | `reg` (`t_ready_us`); a clkgen bench | not built yet (divider and clkgen issues, not filed yet) |
 | DR-05 | apt's EDA tools are other versions | `.ci/run` checks ngspice 45, xschem 3.4, Magic 8.3 and netgen on PATH, fails with a clear message, installs none of them | covered (this issue). The repeatability check is issue 5 |
 | DR-06 | the divider fault could not be judged; a fault row before its target passes | signoff's faults check on every `[[fault]]`; each entry lands only when its target passes | covered for `shorted_pump_cap` (lvs); the divider fault is not built yet |
-| DR-07 | a layout check passes when it cannot run (`magic -dnull` exits 0 after an error) | `layout/run_magic.sh` fails unless the generator's last line is `layout: DONE CELL`; `tests/run_magic.test.sh` (Tcl error, no success line, another cell's line, missing generator, missing, incomplete and garbled parameter file) | covered for the generators; the ring check is not built yet (guard-ring issue) |
+| DR-07 | a layout check passes when it cannot run (`magic -dnull` exits 0 after an error) | `layout/run_magic.sh` fails unless the generator's last line is `layout: DONE CELL`, and `layout/pump_stage.tcl` exits 1 on any error; `tests/run_magic.test.sh` (Tcl error, no success line, another cell's line, missing generator, missing, incomplete and garbled parameter file, the generator's own exit status) | covered for the generators; the ring check is not built yet (guard-ring issue) |
 | DR-08 | a regulation point high in the band breaks `trip_mc` at the mismatch tail | the design check (issue 3); `trip` bench (`trip_mc`) | not built yet |
 | DR-09 | the fifteen-corner specification and its tables are read wrongly | spec-reader tests (issue 3); table lookups that refuse a corner outside the tables (issue 4) | not built yet |
 | DR-10 | CI cannot finish in 60 minutes on 2 cores | every stage of `make test` prints its wall and CPU time; budget 20 minutes on 8 cores | timing printed from this issue on; the long benches are not built yet |
