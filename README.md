@@ -41,5 +41,6 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | `vpp_pump.toml` (our configuration), the locked limits files, `pending` (what is not met, one row each) |
 | `tests/` | our own tests; `cases/` inputs we wrote, `fixtures/` files from elsewhere, `faults/` deliberate test bug patches |
-| `docs/` | `review.md` (the design review's findings and what covers each) |
+| `docs/` | `review.md` (the first design review's findings and what covers each), `pump_stage.md` (the stage's size and bench figures, with their run) |
+| `doc/` | `design_review.rst` (cases of the second review of the plan that held) |
 | `build/` | everything made; ignored by git |
