@@ -10,8 +10,22 @@ LAYOUTS  := $(CELLS:%=build/layout/%.gds)
 # xschem runs side by side need a .xschem folder in HOME (DR: xschem in parallel)
 XSCHEM   := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout bench-stage signoff test test-own clean
-all: netlists layout bench-stage
+.PHONY: all spec netlists layout bench-stage predict check-design signoff test test-own test-tool clean
+LIMITS   := $(wildcard signoff/*.limits.toml)
+SPECS    := $(LIMITS:signoff/%.limits.toml=build/spec/%.json)
+all: spec netlists layout bench-stage predict
+
+# The specification as JSON (tomllib); the tool's reader resolves includes itself (DR-09).
+spec: $(SPECS)
+build/spec/%.json: signoff/%.limits.toml tool/toml2json.py
+	@mkdir -p build/spec
+	python3 tool/toml2json.py $< $@
+
+# The tool's predictions at the typical corner, and the design check over the CI corners.
+predict: spec
+	tclsh tool/pumpsize.tcl predict --spec build/spec/vpp_pump.json --corner tt_27
+check-design: spec
+	tclsh tool/pumpsize.tcl check --spec build/spec/vpp_pump.json
 
 netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc design/vpp_pump.params
@@ -30,14 +44,16 @@ bench-stage: netlists
 signoff: netlists layout
 	signoff run signoff/vpp_pump.toml
 
-# Our own tests: the layout wrapper's failure cases, the stage bench's measurements.
-test-own: netlists
+# Our own tests: the layout wrapper's failure cases, the stage bench's measurements, the tool.
+test-own: netlists test-tool
 	tests/run_magic.test.sh
 	tests/stage_bench.test.sh
+test-tool: spec
+	tclsh tests/all.tcl
 
 # Each stage prints its wall and CPU time (architecture 10).
 test:
-	@set -e; for t in netlists layout test-own signoff; do \
+	@set -e; for t in spec netlists layout test-own check-design signoff; do \
 	    TIMEFORMAT="stage $$t: %R s wall, %U s user + %S s sys CPU"; \
 	    time $(MAKE) --no-print-directory $$t; done
 

@@ -38,4 +38,43 @@ namespace eval design {
 
     # Start-up diode MD: native nfet_05v0_nvt in the substrate, L >= 1 um (architecture 1).
     dict set choice diode sky130_fd_pr__nfet_05v0_nvt
+
+    # --- Estimates the sizing tool takes as inputs until its own device tables (issue 4) and
+    # sizing (issue 5) replace them; each with where it comes from.
+    variable estimate [dict create]
+
+    # Top-plate parasitic ratio alpha = C/(C + C_par): the plan's figure (architecture 1).
+    dict set estimate alpha 0.95
+    # V_last, the output stage's drop: a native nfet_05v0_nvt W/L = 8/1 um, diode-connected at
+    # the 10 uA load with its source 5 V over the substrate; `ngspice -b design/native_drop.spice`
+    # in each corner's section and temperature, run once on 2026-12-23 (DR-03).
+    dict set estimate v_last_v {tt_27 0.904 ss_120 0.873 ff_m40 0.917}
+    # Output capacitor inside the guard ring: the plan's lower figure (architecture 1), until
+    # the tool sizes it for the ripple row at its worst corner.
+    dict set estimate c_out_f 10e-12
+    # Phase plan (architecture 1): a decision acts on the next rising edge at the earliest, and no
+    # decision taken in one phase gates the other phase of the same cycle: n_burst = 2. The loop's
+    # response, from the transfer to the gated clock, is two periods.
+    dict set estimate decision_gates_same_cycle 0
+    dict set estimate loop_delay_periods 2
+    # Divider: FB = VPP / 8.8 against VREF (architecture 1), 20 MOhm in all (DR-11, DR-14).
+    dict set estimate divider_gain 8.8
+    dict set estimate divider_r_ohm 20e6
+    # Comparator: 16.5 uW at 100 MHz in a review probe (architecture 1, DR-11): 165 fJ a decision,
+    # clocked every cycle; input-referred offset sigma sized by Pelgrom to 5 mV (DR-08).
+    dict set estimate comparator_e_j 165e-15
+    dict set estimate comparator_sigma_v 5e-3
+    # Clock drivers' own switched capacitance, both phases: a taper of 8 driving three 1.8 pF
+    # plates a phase has about 5.4 pF / 7 = 0.77 pF a phase of inner gates and drains.
+    dict set estimate c_drive_f 1.5e-12
+    # Bottom-plate parasitic of one stage capacitor: CLK to VSS in the extracted pump_stage,
+    # 21.5 fF (signoff pex of pump_stage, this session).
+    dict set estimate c_bottom_plate_f 21.5e-15
+    # Soft start (architecture 1): CLK/4, CLK/2, then CLK, each step a fixed count of cycles of
+    # the step's own clock, set by clkgen's counter (not sized yet): 16 cycles.
+    dict set estimate soft_start_divisors {4 2 1}
+    dict set estimate soft_start_cycles 16
+    # Trip budget (DR-08): the extreme of 40 mismatch samples is about 2.2 sigma.
+    dict set estimate trip_sigmas 2.2
 }
+

@@ -1,0 +1,16 @@
+# stretch as a word, not a boolean.
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {iload = 10e-6, cload = 10e-12, fclk = 100e6, vref = 0.6}
+
+[[spec]]
+name = "efficiency"
+figure = "reg.efficiency_pct"
+min = 70
+stretch = "yes"

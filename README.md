@@ -9,12 +9,24 @@ the sizes that both the xschem schematics and the Magic layout generators read
 (`design/vpp_pump.params`). The plan is `architecture` in the project's shared folder; the
 specification is `signoff/vpp_pump.limits.toml` (locked).
 
-Built so far: the frame, and the first cell, `pump_stage` (one charge-transfer stage), from
-schematic to layout to sign-off after extraction, with its bench `benches/stage.spice`.
+Built so far: the frame; the first cell, `pump_stage` (one charge-transfer stage), from
+schematic to layout to sign-off after extraction, with its benches `benches/stage.spice` and
+`benches/start.spice`; and the tool's foundation: the specification reader, the worst-corner
+selection, the pump equations, predictions and the design check.
+
+    tclsh tool/pumpsize.tcl predict --spec signoff/vpp_pump.limits.toml --corner tt_27
+    tclsh tool/pumpsize.tcl check   --spec signoff/vpp_pump.limits.toml
+    tclsh tool/pumpsize.tcl report  --spec signoff/vpp_pump.limits.toml --simulated FILE.csv
+
+`report` takes a CSV with the header `name,corner,view,value` and prints each simulated figure
+beside its prediction and the error. The tool's inputs are recorded: the designer's choices and
+estimates in `design/vpp_pump.tcl` (each with its source), the sizes in `design/vpp_pump.params`
+and the kit's figures in `tool/kits/sky130.tcl`.
 
 ## The two commands
 
-    make          # the main job: netlists (xschem), layouts (Magic), the stage bench on the schematic at tt
+    make          # the main job: the specification as JSON, netlists (xschem), layouts (Magic),
+                  # the stage bench on the schematic at tt, the tool's predictions at tt
     make test     # what CI runs: all of the above from source, our own tests, then signoff run, whole
 
 `.ci/run` checks the tools, installs what the project imports, runs `make test` and prints
@@ -38,9 +50,10 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `design/` | `vpp_pump.tcl` (the designer's choices, with reasons), `vpp_pump.params` (every size) |
 | `xschem/` | schematics and symbols; `xschemrc` adds this folder to the kit's library path |
 | `layout/` | Magic Tcl generators, one a cell, reading the params; `run_magic.sh` fails unless a generator ends with `layout: DONE CELL` |
+| `tool/` | `pumpsize.tcl` (the command line), `lib/*.tcl` (one namespace a file), `kits/`, `toml2json.py` |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | `vpp_pump.toml` (our configuration), the locked limits files, `pending` (what is not met, one row each) |
-| `tests/` | our own tests; `cases/` inputs we wrote, `fixtures/` files from elsewhere, `faults/` deliberate test bug patches |
+| `tests/` | our own tests (`all.tcl` runs the tcltest files and honours the `miss:test:` rows of `signoff/pending`); `cases/` inputs we wrote, `fixtures/` files from elsewhere, `faults/` deliberate test bug patches |
 | `docs/` | `review.md` (the first design review's findings and what covers each), `pump_stage.md` (the stage's size and bench figures, with their run) |
 | `doc/` | `design_review.rst` (cases of the second review of the plan that held) |
 | `build/` | everything made; ignored by git |
