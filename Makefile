@@ -10,16 +10,23 @@ LAYOUTS  := $(CELLS:%=build/layout/%.gds)
 # xschem runs side by side need a .xschem folder in HOME (DR: xschem in parallel)
 XSCHEM   := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all spec netlists layout bench-stage predict check-design signoff test test-own test-tool clean
+.PHONY: all spec tables netlists layout bench-stage predict check-design signoff test test-own test-tool clean
 LIMITS   := $(wildcard signoff/*.limits.toml)
 SPECS    := $(LIMITS:signoff/%.limits.toml=build/spec/%.json)
-all: spec netlists layout bench-stage predict
+all: spec tables netlists layout bench-stage predict
 
 # The specification as JSON (tomllib); the tool's reader resolves includes itself (DR-09).
 spec: $(SPECS)
 build/spec/%.json: signoff/%.limits.toml tool/toml2json.py
 	@mkdir -p build/spec
 	python3 tool/toml2json.py $< $@
+
+# The tool's own device tables (gm/ID of the LVT devices, the high-voltage parts, mismatch),
+# swept in ngspice at every corner of the configuration: the three CI corners, or with PVT=1
+# all fifteen (architecture 4, 6).
+TABLE_SPEC := build/spec/$(if $(PVT),vpp_pump_pvt,vpp_pump).json
+tables: spec
+	tclsh tool/tables.tcl --spec $(TABLE_SPEC) --out build/tables
 
 # The tool's predictions at the typical corner, and the design check over the CI corners.
 predict: spec
@@ -53,7 +60,7 @@ test-tool: spec
 
 # Each stage prints its wall and CPU time (architecture 10).
 test:
-	@set -e; for t in spec netlists layout test-own check-design signoff; do \
+	@set -e; for t in spec tables netlists layout test-own check-design signoff; do \
 	    TIMEFORMAT="stage $$t: %R s wall, %U s user + %S s sys CPU"; \
 	    time $(MAKE) --no-print-directory $$t; done
 

@@ -15,8 +15,10 @@ namespace eval design {
     #   the substrate would see Vsb = 5 V there and lose its overdrive (the native diode, which
     #   does sit in the substrate, has about 0.7 V of threshold at 5 V: design review DR-03).
     # - On-resistance: with 2 VDD of gate drive and Vsb near 0 the NMOS carries 45 uA at 100 MHz
-    #   with W = 4 um, L = 0.5 um (a PMOS of the same drive needs about 2.5 times the width and
-    #   its gate charge, which the pair takes from the next node every cycle). A wider MS drops
+    #   with W = 4 um, L = 0.5 um. A PMOS of the same drive needs about 3.5 times the width (Ron.W
+    #   at VGS 2.4 V and VSB 0, tt_27: 9856 against 2848 Ohm.um, build/tables/tt_27/switch_ron.tsv
+    #   of `make tables`) and so 3.5 times the gate charge, which the pair takes from the next
+    #   node every cycle. A wider MS drops
     #   less but returns more charge in the non-overlap gaps (below): the stage bench weighs both.
     # - Well spacing: one deep n-well a stage holds MS and MN in its p-well and MP in its n-well
     #   ring; the deep n-well and ring sit at the next node, which is never below the p-well
@@ -39,15 +41,16 @@ namespace eval design {
     # Start-up diode MD: native nfet_05v0_nvt in the substrate, L >= 1 um (architecture 1).
     dict set choice diode sky130_fd_pr__nfet_05v0_nvt
 
-    # --- Estimates the sizing tool takes as inputs until its own device tables (issue 4) and
-    # sizing (issue 5) replace them; each with where it comes from.
+    # --- Estimates the sizing tool takes as inputs until its sizing (issue 5) takes them from
+    # its device tables (`make tables`) or sizes them; each with where it comes from.
     variable estimate [dict create]
 
     # Top-plate parasitic ratio alpha = C/(C + C_par): the plan's figure (architecture 1).
     dict set estimate alpha 0.95
     # V_last, the output stage's drop: a native nfet_05v0_nvt W/L = 8/1 um, diode-connected at
     # the 10 uA load with its source 5 V over the substrate; `ngspice -b design/native_drop.spice`
-    # in each corner's section and temperature, run once on 2026-12-23 (DR-03).
+    # in each corner's section and temperature, run once on 2026-12-23 (DR-03); the device
+    # table build/tables/CORNER/native_drop.tsv gives the same 0.904 V at tt_27.
     dict set estimate v_last_v {tt_27 0.904 ss_120 0.873 ff_m40 0.917}
     # Output capacitor inside the guard ring: the plan's lower figure (architecture 1), until
     # the tool sizes it for the ripple row at its worst corner.

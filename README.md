@@ -11,8 +11,12 @@ specification is `signoff/vpp_pump.limits.toml` (locked).
 
 Built so far: the frame; the first cell, `pump_stage` (one charge-transfer stage), from
 schematic to layout to sign-off after extraction, with its benches `benches/stage.spice` and
-`benches/start.spice`; and the tool's foundation: the specification reader, the worst-corner
-selection, the pump equations, predictions and the design check.
+`benches/start.spice`; the tool's foundation: the specification reader, the worst-corner
+selection, the pump equations, predictions and the design check; and the tool's own device
+tables (`make tables`, `make tables PVT=1` for all fifteen corners): gm/ID of nfet_01v8_lvt and
+pfet_01v8_lvt, the native diode's drop, the switches' on-resistance, the MIM's density and the
+mismatch of the comparator pair and the divider's resistors, swept in ngspice by
+`tool/lib/ngspice.tcl` (one thread a run, four runs at once) into `build/tables/CORNER/`.
 
     tclsh tool/pumpsize.tcl predict --spec signoff/vpp_pump.limits.toml --corner tt_27
     tclsh tool/pumpsize.tcl check   --spec signoff/vpp_pump.limits.toml
