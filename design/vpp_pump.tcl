@@ -41,20 +41,62 @@ namespace eval design {
     # Start-up diode MD: native nfet_05v0_nvt in the substrate, L >= 1 um (architecture 1).
     dict set choice diode sky130_fd_pr__nfet_05v0_nvt
 
+    # --- Sizing rules of `pumpsize size` (tool/lib/size.tcl): the constants it takes as given.
+    # Lengths: the 5 V devices (MS, MN, MP) at nfet_g5v0d10v5's and pfet_g5v0d10v5's minimum L,
+    # for the least on-resistance and gate charge; the native diodes at 1 um, the plan's minimum
+    # (architecture 1: nfet_05v0_nvt, L >= 1 um).
+    dict set choice hv_l_um 0.5
+    dict set choice native_l_um 1.0
+    # The kit's largest MIM unit: sky130_fd_pr__cap_mim_m3_1_defaults, wmax 30.0 and lmax 30.0
+    # ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl); a stage holds one unit, C_out whole units.
+    dict set choice cap_unit_max_um 30.0
+    # Output stage (DR-03): MO and MD6 each conduct on one phase of two, so at 45 uA each peaks at
+    # 90 uA. A peak of 5 uA per um of width keeps the native in moderate inversion, where its drop
+    # still grows slowly with current; beyond, it grows by about 0.1 V a doubling (tt_27, 5 V body
+    # bias: 0.80 V at 0.1 uA/um, 0.89 at 1, 1.01 at 5, 1.11 at 10, 1.30 at 20;
+    # build/tables/tt_27/native_drop.tsv of `make tables`).
+    dict set choice native_j_max_a_per_um 5e-6
+    # Reach: at the corner's 10 uA load the equations' output must clear the trip point by more
+    # than what they leave out: the switches' forward drop (stage bench, extracted, 45 uA: at most
+    # 81 mV a stage, docs/pump_stage.md; about 18 mV at 10 uA, 90 mV in five stages) and the
+    # ripple below the trip (the ripple row's 50 mV at most). 0.2 V covers both with room.
+    dict set choice reach_margin_v 0.2
+    # Line step: the supply's step down, from row line's about ("shift of the regulated output
+    # when the supply steps down by 200 mV"); the limits file has the figure only in words.
+    dict set choice line_step_v 0.2
+    # Output capacitor: sized for 70 % of the ripple row's max, leaving room for the ripple
+    # prediction's error (row predict_ripple allows 20 %) and the trip budget's share (DR-08).
+    dict set choice ripple_fraction 0.7
+    # MS: half of stage_drop's max for its resistive drop 2 I R_on; the other half is margin for
+    # what that model leaves out (the gate drive sagging with NEXT, the extracted wiring) and for
+    # the fifteen-corner run beyond the three CI corners.
+    dict set choice drop_fraction 0.5
+    # The two phases' non-overlap gap and edge, each a fiftieth of the period: the stage bench's
+    # (benches/stage.spice) and what clkgen must meet (signoff/pending, unbuilt:cell:clkgen). A
+    # transfer then has half a period less a gap and two edges: 4.4 ns at 100 MHz.
+    dict set choice clock_gap_fraction 0.02
+    dict set choice clock_edge_fraction 0.02
+    # MS's fingers at most 10 um wide, so that a stage's devices stay under its 30 um capacitor.
+    dict set choice ms_finger_max_um 10.0
+    # The auxiliary pair and the start-up diode in proportion to MS (hand design: MS 4, MN 8,
+    # MP 2, MD 4 um): MN twice MS and MP half of it, so that MN wins over MP in the non-overlap
+    # gaps (the auxiliary pair above; the stage bench's q_rev_fc); MD as wide as MS, which sets
+    # the node's initial voltage at enable.
+    dict set choice mn_ratio 2.0
+    dict set choice mp_ratio 0.5
+    dict set choice md_ratio 1.0
+
+    # --- Overrides of sizes that `pumpsize size` computes: PARAM -> {value reason}, PARAM as
+    # cell.key of design/vpp_pump.params (e.g. pump_stage.ms_w {4.0 "why"}). Applied after
+    # sizing and printed with their reasons; one without a reason or of an unknown key is an error.
+    variable override [dict create]
+
     # --- Estimates the sizing tool takes as inputs until its sizing (issue 5) takes them from
     # its device tables (`make tables`) or sizes them; each with where it comes from.
     variable estimate [dict create]
 
     # Top-plate parasitic ratio alpha = C/(C + C_par): the plan's figure (architecture 1).
     dict set estimate alpha 0.95
-    # V_last, the output stage's drop: a native nfet_05v0_nvt W/L = 8/1 um, diode-connected at
-    # the 10 uA load with its source 5 V over the substrate; `ngspice -b design/native_drop.spice`
-    # in each corner's section and temperature, run once on 2026-12-23 (DR-03); the device
-    # table build/tables/CORNER/native_drop.tsv gives the same 0.904 V at tt_27.
-    dict set estimate v_last_v {tt_27 0.904 ss_120 0.873 ff_m40 0.917}
-    # Output capacitor inside the guard ring: the plan's lower figure (architecture 1), until
-    # the tool sizes it for the ripple row at its worst corner.
-    dict set estimate c_out_f 10e-12
     # Phase plan (architecture 1): a decision acts on the next rising edge at the earliest, and no
     # decision taken in one phase gates the other phase of the same cycle: n_burst = 2. The loop's
     # response, from the transfer to the gated clock, is two periods.

@@ -49,10 +49,11 @@ test report_fails_when_one_item_fails {} -body {
 } -result 0
 
 # The command line, on the committed design and on a copy whose divider gain puts the trip
-# above the band (5.64 V), as the divider fault will.
+# above the band (5.64 V), as the divider fault will; both with the tables of build/tables.
 proc pumpsize_check {project} {
     set status [catch {exec [info nameofexecutable] [file join $project tool pumpsize.tcl] check \
-        --spec [file join $project signoff vpp_pump.limits.toml] 2>@1} out]
+        --spec [file join $project signoff vpp_pump.limits.toml] \
+        --tables [file join $::root build tables] 2>@1} out]
     return [list $status $out]
 }
 test committed_design_passes_the_check {} -body {

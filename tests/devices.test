@@ -219,19 +219,19 @@ test mismatch_only_at_the_typical_corner {ss_120 has no mismatch table} -body {
 
 # ---- table edges: just outside fails, the edge itself holds
 
-test native_drop_at_the_edges_holds {VSB 0 and 6, I/W 1 and 100 uA/um} -body {
+test native_drop_at_the_edges_holds {VSB 0 and 8, I/W 0.1 and 100 uA/um} -body {
     set t [table tt_27 native_drop]
-    llength [list [devices::native_drop $t 1 0 1e-6] [devices::native_drop $t 2 6 1e-4]]
+    llength [list [devices::native_drop $t 1 0 1e-7] [devices::native_drop $t 2 8 1e-4]]
 } -result 2
 test native_drop_vsb_above_table_fails {} -body {
-    devices::native_drop [table tt_27 native_drop] 1 6.001 1.25e-6
-} -returnCodes error -match glob -result {*VSB 6.001 V is outside the table's range 0 to 6 V*}
+    devices::native_drop [table tt_27 native_drop] 1 8.001 1.25e-6
+} -returnCodes error -match glob -result {*VSB 8.001 V is outside the table's range 0 to 8 V*}
 test native_drop_vsb_below_table_fails {} -body {
     devices::native_drop [table tt_27 native_drop] 1 -0.001 1.25e-6
 } -returnCodes error -match glob -result {*VSB -0.001 V is outside*}
 test native_drop_current_below_table_fails {} -body {
-    devices::native_drop [table tt_27 native_drop] 1 5 0.999e-6
-} -returnCodes error -match glob -result {*I/W 0.999e-6 A/um is outside*}
+    devices::native_drop [table tt_27 native_drop] 1 5 0.0999e-6
+} -returnCodes error -match glob -result {*I/W 0.0999e-6 A/um is outside*}
 test native_drop_current_above_table_fails {} -body {
     devices::native_drop [table tt_27 native_drop] 1 5 100.1e-6
 } -returnCodes error -match glob -result {*I/W 100.1e-6 A/um is outside*}

@@ -58,6 +58,20 @@ test v_out_45ua_at_2p2pf_is_4p977 {architecture 1: C of about 2.2 pF for 5.0 V} 
     # 6.0 - 1.0227273 = 4.9772727 V
     dickson::v_out 6.0 5 45e-6 100e6 2.2e-12
 } -match close -result 4.9772727273
+# Switch drop by hand: 45 uA, R_on 712 Ohm, C 1.818 pF, 100 MHz, t_x 4.4 ns:
+# I R = 32.04 mV; I/(f C) = 247.525 mV; R C = 1.294416 ns; exp(-4.4/1.294416) = 0.033396;
+# 247.525 mV x 0.033396 = 8.266 mV; total 40.307 mV.
+test switch_drop_by_hand {} -body {
+    set v [dickson::switch_drop_v 45e-6 712 1.818e-12 100e6 4.4e-9]
+    expr {abs($v - 0.0403068) < 2e-6}
+} -result 1
+test switch_drop_without_load_is_zero {} -body {
+    dickson::switch_drop_v 0 712 1.818e-12 100e6 4.4e-9
+} -result 0.0
+test switch_drop_zero_resistance_fails {} -body {
+    dickson::switch_drop_v 45e-6 0 1.818e-12 100e6 4.4e-9
+} -returnCodes error -match glob -result {*r_on*}
+
 test v_out_without_load_is_v_oc {} -body {
     dickson::v_out 6.0 5 0 100e6 2.2e-12
 } -match close -result 6.0

@@ -6,14 +6,14 @@ K {}
 V {}
 S {}
 E {}
-T {pump_stage: one Wu-Chang charge-transfer stage. Sizes are read from design/vpp_pump.params (pump_params in xschemrc).} 0 -420 0 0 0.4 0.4 {}
+T {pump_stage: one Wu-Chang charge-transfer stage. Sizes are written from design/vpp_pump.params by tool/lib/xschem.tcl (make schematics).} 0 -420 0 0 0.4 0.4 {}
 T {MS transfers charge from PREV to NODE; its p-well (deep n-well) is tied to PREV.} 0 -380 0 0 0.3 0.3 {}
 T {MN and MP tie GATE to PREV (NODE high: MS off) or to NEXT (NODE low: MS on).} 0 -350 0 0 0.3 0.3 {}
 T {MD: native diode that sets NODE at start-up. C: MIM, top plate (c0) on NODE, bottom plate on CLK.} 0 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -150 0 0 {name=MS
-W="tcleval([pump_params::get pump_stage ms_w])"
-L="tcleval([pump_params::get pump_stage ms_l])"
-nf="tcleval([pump_params::get pump_stage ms_nf])"
+W=4.055
+L=0.500
+nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -23,8 +23,8 @@ C {lab_pin.sym} 80 -150 0 0 {name=l2 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 120 -120 0 1 {name=l3 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 120 -150 0 1 {name=l4 sig_type=std_logic lab=PREV}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -150 0 0 {name=MN
-W="tcleval([pump_params::get pump_stage mn_w])"
-L="tcleval([pump_params::get pump_stage mn_l])"
+W=8.110
+L=0.500
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -35,8 +35,8 @@ C {lab_pin.sym} 280 -150 0 0 {name=l6 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 320 -120 0 1 {name=l7 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 320 -150 0 1 {name=l8 sig_type=std_logic lab=PREV}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -150 0 0 {name=MP
-W="tcleval([pump_params::get pump_stage mp_w])"
-L="tcleval([pump_params::get pump_stage mp_l])"
+W=2.030
+L=0.500
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -47,8 +47,8 @@ C {lab_pin.sym} 480 -150 0 0 {name=l10 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 520 -120 0 1 {name=l11 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 520 -150 0 1 {name=l12 sig_type=std_logic lab=NEXT}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 700 -150 0 0 {name=MD
-W="tcleval([pump_params::get pump_stage md_w])"
-L="tcleval([pump_params::get pump_stage md_l])"
+W=4.055
+L=1.000
 nf=1
 mult=1
 model=nfet_05v0_nvt
@@ -59,8 +59,8 @@ C {lab_pin.sym} 680 -150 0 0 {name=l14 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 720 -120 0 1 {name=l15 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 720 -150 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C
-W="tcleval([pump_params::get pump_stage cap_w])"
-L="tcleval([pump_params::get pump_stage cap_l])"
+W=30.000
+L=30.000
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X

@@ -36,12 +36,15 @@ namespace eval devices {
     # Native diode: per unit width at one width, 8 um, DR-03's device. The model's narrow-width
     # terms move the drop by 1.8 % from 1 to 8 um but by 0.3 % from 4 to 10 um (tt_27, 5 V,
     # 1.25 uA/um), so a table at 1 um would misstate the stage's diode. Currents on ISO 3's R10
-    # series (ten a decade): a log grid that holds 1.25 uA/um, DR-03's 10 uA in 8 um.
+    # series (ten a decade): a log grid that holds 1.25 uA/um, DR-03's 10 uA in 8 um. From
+    # 0.1 uA/um: the output diodes are sized for 45 uA, so at the 10 uA load they run near
+    # 0.5 uA/um.
     variable native_w_um 8
     variable native_l_um {1 2}
-    variable native_vsb {0 6 0.5}
+    # Up to 8 V: the output diode's source sits at VPP, above 6 V open loop at ss (V_oc 6.1 to 6.5 V).
+    variable native_vsb {0 8 0.5}
     variable r10 {1 1.25 1.6 2 2.5 3.15 4 5 6.3 8}
-    variable native_i_decades {1e-6 1e-5}
+    variable native_i_decades {1e-7 1e-6 1e-5}
 
     # Transfer switch: per unit width at 4 um, the stage's MS width (R*W falls 6 % from 1 to 8 um).
     # Body at the source (the p-well or n-well at its own node) for VSB = 0; the other biases show

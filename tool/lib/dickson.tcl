@@ -88,6 +88,20 @@ proc dickson::droop_v {N i f c} {
     return [expr {$N * $i / ($f * $c)}]
 }
 
+# Forward drop across a transfer switch at the end of its transfer window, in V: the load keeps
+# drawing I through the switch, I * R_on, and the recharge of the stage capacitor, which began
+# one cycle's charge I/(f C) short, decays with R_on C over the window t_x:
+# V = I R_on + I/(f C) exp(-t_x / (R_on C)). (The stage bench, benches/stage.spice.)
+proc dickson::switch_drop_v {i r_on c f t_x} {
+    set who dickson::switch_drop_v
+    set i [non_negative $who i $i]
+    set r_on [positive $who r_on $r_on]
+    set c [positive $who c $c]
+    set f [positive $who f $f]
+    set t_x [positive $who t_x $t_x]
+    return [expr {$i * $r_on + $i / ($f * $c) * exp(-$t_x / ($r_on * $c))}]
+}
+
 # Output under load in V: V_out = V_oc - N * I / (f * C) (architecture 1). A load beyond the
 # short-circuit current V_oc * f * C / N would put the output below 0 V: an error, not a clamp.
 proc dickson::v_out {v_oc N i f c} {

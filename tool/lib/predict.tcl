@@ -1,14 +1,31 @@
 # predict: every figure the tool predicts at one corner of the specification, from the pump
-# equations (dickson), the corner's conditions (spec) and the design's inputs (inputs).
+# equations (dickson), the corner's conditions (spec), the design's inputs (inputs) and the
+# tool's device tables of that corner (devices: the MIM and the native diodes).
 # Returns an ordered dict name -> {value unit why}; values in the unit named.
 namespace eval predict {}
 
-# The stage capacitance of a cap_mim_m3_1 of W x L um at the corner's cap setting (nom, high
-# or low), as the kit's model computes it: ca * (W + dw) * (L + dw).
-proc predict::mim_f {inputs w_um l_um cap} {
-    set ca [inputs::number $inputs kit mim $cap ca_f_per_um2]
-    set dw [inputs::number $inputs kit mim $cap dw_um]
-    return [expr {$ca * ($w_um + $dw) * ($l_um + $dw)}]
+# The capacitance of a cap_mim_m3_1 of W x L um from the corner's MIM table (devices::mim):
+# ca * W * L + cp * 2 (W + L), as the model gives it at the corner's cap setting.
+proc predict::mim_f {mim w_um l_um} {
+    set ca [dict get $mim ca_f_per_um2]
+    set cp [dict get $mim cp_f_per_um]
+    return [expr {$ca * $w_um * $l_um + $cp * 2.0 * ($w_um + $l_um)}]
+}
+
+# The output stage's two native diodes at load current I (architecture 1, DR-03): MO from node 6
+# to VPP and MD6 from node 5 to node 6, each at its average current per width and its source's
+# bias over the substrate: VPP for MO, node 6's low level for MD6. V_out depends on both drops,
+# so three passes from the trip point settle them. Returns {v_d6 v_last v_oc v_out}.
+proc predict::output_stage {native out n_caps vdd alpha i f c v_start} {
+    set v $v_start
+    foreach pass {1 2 3} {
+        set v_last [devices::native_drop $native [dict get $out mo_l] $v [expr {$i / [dict get $out mo_w]}]]
+        set vsb_d6 [expr {$v + $v_last - $alpha * $vdd}]
+        set v_d6 [devices::native_drop $native [dict get $out md_l] $vsb_d6 [expr {$i / [dict get $out md_w]}]]
+        set v_oc [dickson::v_oc $n_caps $vdd $alpha [expr {$v_d6 + $v_last}]]
+        set v [dickson::v_out $v_oc $n_caps $i $f $c]
+    }
+    return [list $v_d6 $v_last $v_oc $v]
 }
 
 # A bound of a specification row: e.g. the band's lower edge is row vout_min's min.
@@ -29,43 +46,67 @@ proc predict::at_iload {spec row} {
     return [dict get $r at iload]
 }
 
-proc predict::figures {spec corner_name inputs} {
+proc predict::figures {spec corner_name inputs tables} {
     set corner [spec::corner $spec $corner_name]
     set vdd [dict get $corner vdd]
     foreach p {iload cload fclk vref} { set $p [dict get $corner params $p] }
 
+    # Five stages and the output stage's capacitor: six pumping capacitors (architecture 1).
     set N [inputs::get $inputs choice stages]
+    set n_caps [expr {$N + 1}]
     set sizes [inputs::get $inputs params pump_stage]
-    set c [mim_f $inputs [dict get $sizes cap_w] [dict get $sizes cap_l] [dict get $corner cap]]
+    set out [inputs::get $inputs params pump_out]
+    set core [inputs::get $inputs params pump_core]
+    set mim [devices::mim [devices::load $tables $corner_name mim]]
+    set native [devices::load $tables $corner_name native_drop]
+    set c [mim_f $mim [dict get $sizes cap_w] [dict get $sizes cap_l]]
+    set c_out [expr {[dict get $core cout_units] * [mim_f $mim [dict get $core cout_w] [dict get $core cout_l]]}]
     set alpha [inputs::number $inputs estimate alpha]
-    set v_last [inputs::number $inputs estimate v_last_v $corner_name]
-    set c_out [inputs::number $inputs estimate c_out_f]
     set c_total [expr {$cload + $c_out}]
     set v_min [bound $spec vout_min min]
     set v_max [bound $spec vout_max max]
     set i_heavy [at_iload $spec load45_min]
-
-    set f [dict create]
-    dict set f c_stage [list [expr {$c * 1e12}] pF "cap_mim_m3_1 from the params at cap [dict get $corner cap]"]
-    set v_oc [dickson::v_oc $N $vdd $alpha $v_last]
-    dict set f v_oc [list $v_oc V "VDD + N alpha VDD - V_last"]
-    dict set f v_out_load [list [dickson::v_out $v_oc $N $iload $fclk $c] V "open loop at the corner's iload"]
-    dict set f v_out_heavy [list [dickson::v_out $v_oc $N $i_heavy $fclk $c] V "open loop at load45_min's iload"]
-    dict set f i_at_vout_min [list [expr {1e6 * [dickson::i_at_v $v_oc $v_min $N $fclk $c]}] uA "deliverable at vout_min"]
-    dict set f c_for_heavy [list [expr {1e12 * [dickson::c_for_i $v_oc $v_min $N $i_heavy $fclk]}] pF "stage capacitance for load45_min's iload at vout_min"]
-
-    # Regulation: the trip point, the burst ripple of the phase plan and the trip budget (DR-08).
     set gain [inputs::number $inputs estimate divider_gain]
     set v_trip [expr {$vref * $gain}]
+
+    set f [dict create]
+    dict set f c_stage [list [expr {$c * 1e12}] pF "cap_mim_m3_1 of the params, the corner's MIM table"]
+    dict set f c_out [list [expr {$c_out * 1e12}] pF "pump_core's output capacitor"]
+    lassign [output_stage $native $out $n_caps $vdd $alpha $iload $fclk $c $v_trip] v_d6 v_last v_oc v_out
+    dict set f v_d6 [list $v_d6 V "MD6's drop at the load"]
+    dict set f v_last [list $v_last V "MO's drop at the load"]
+    dict set f v_oc [list $v_oc V "VDD + 6 alpha VDD - V_d6 - V_last"]
+    dict set f v_out_load [list $v_out V "open loop at the corner's iload"]
+    lassign [output_stage $native $out $n_caps $vdd $alpha $i_heavy $fclk $c $v_trip] - - v_oc_heavy v_out_heavy
+    dict set f v_out_heavy [list $v_out_heavy V "open loop at load45_min's iload"]
+    dict set f i_at_vout_min [list [expr {1e6 * [dickson::i_at_v $v_oc_heavy $v_min $n_caps $fclk $c]}] uA "deliverable at vout_min"]
+    dict set f c_for_heavy [list [expr {1e12 * [dickson::c_for_i $v_oc_heavy $v_min $n_caps $i_heavy $fclk]}] pF "stage capacitance for load45_min's iload at vout_min"]
+    # The stage bench's forward drop at the end of a transfer (dickson::switch_drop_v): R_on from
+    # the switch table at VSB 0 (the p-well at the previous node) and 2 alpha VDD of drive; the
+    # transfer lasts half a period less the non-overlap gap and two edges. (The sizing rule bounds
+    # this drop by 2 I R_on.)
+    set ron [expr {[devices::ron [devices::load $tables $corner_name switch_ron] \
+        [inputs::get $inputs choice switch] [dict get $sizes ms_l] 0 [expr {2.0 * $alpha * $vdd}]] \
+        / [dict get $sizes ms_w]}]
+    set t_x [expr {(0.5 - [inputs::number $inputs choice clock_gap_fraction] \
+        - 2.0 * [inputs::number $inputs choice clock_edge_fraction]) / $fclk}]
+    dict set f stage_drop [list [expr {1e3 * [dickson::switch_drop_v $i_heavy $ron $c $fclk $t_x]}] mV "MS at load45_min's iload, end of transfer"]
+
+    # Regulation: the trip point, the burst ripple of the phase plan and the trip budget (DR-08).
     set n_burst [dickson::n_burst_from_pipeline [inputs::get $inputs estimate decision_gates_same_cycle]]
     set t_delay [expr {[inputs::number $inputs estimate loop_delay_periods] / $fclk}]
-    set ripple [dickson::ripple_reg_v $n_burst $v_oc $v_trip $c $N $cload $c_out $iload $t_delay]
-    set late [expr {[dickson::q_transfer_c $v_oc $v_trip $c $N] / $c_total}]
+    set ripple [dickson::ripple_reg_v $n_burst $v_oc $v_trip $c $n_caps $cload $c_out $iload $t_delay]
+    set late [expr {[dickson::q_transfer_c $v_oc $v_trip $c $n_caps] / $c_total}]
     set sigma [expr {$gain * [inputs::number $inputs estimate comparator_sigma_v]}]
     set k [inputs::number $inputs estimate trip_sigmas]
     dict set f v_trip [list $v_trip V "VREF x divider gain"]
     dict set f n_burst [list $n_burst "" "transfers a burst, from the phase plan"]
-    dict set f ripple_open [list [expr {1e3 * [dickson::ripple_open_v $iload $fclk $c_total]}] mV "I/(f (C_L + C_out))"]
+    # Open loop, the output diode conducts only while node 6 is high: the load drains C_L + C_out
+    # for the rest of the period, half a period and a gap and two edges (the plan's I/(f C_L)
+    # takes a whole period and read 45 to 65 % high against the chain bench at the CI corners).
+    set t_off [expr {0.5 + [inputs::number $inputs choice clock_gap_fraction] \
+        + 2.0 * [inputs::number $inputs choice clock_edge_fraction]}]
+    dict set f ripple_open [list [expr {1e3 * $t_off * [dickson::ripple_open_v $iload $fclk $c_total]}] mV "I t_off/(C_L + C_out)"]
     dict set f ripple_reg [list [expr {1e3 * $ripple}] mV "n_burst transfers and the loop delay's droop"]
     dict set f trip_sigma [list [expr {1e3 * $sigma}] mV "divider gain x comparator offset sigma"]
     dict set f trip_budget [list [expr {1e3 * ($k * $sigma + $ripple + $late)}] mV "k sigma + ripple + one late transfer"]
@@ -73,18 +114,18 @@ proc predict::figures {spec corner_name inputs} {
 
     # Efficiency: the ceiling and the losses (DR-11); the clock and bottom plates switch only in
     # the fraction of cycles the pump runs, which is the load over the current it can give there.
-    set duty [expr {$iload / [dickson::i_at_v $v_oc $v_trip $N $fclk $c]}]
+    set duty [expr {$iload / [dickson::i_at_v $v_oc $v_trip $n_caps $fclk $c]}]
     set p_div [dickson::p_divider_w $v_trip [inputs::number $inputs estimate divider_r_ohm]]
     set p_cmp [dickson::p_comparator_w [inputs::number $inputs estimate comparator_e_j] $fclk]
     set p_clk [expr {$duty * [dickson::p_clock_w [inputs::number $inputs estimate c_drive_f] $vdd $fclk]}]
-    set p_bp [expr {$duty * [dickson::p_bottom_plate_w $N [inputs::number $inputs estimate c_bottom_plate_f] $vdd $fclk]}]
+    set p_bp [expr {$duty * [dickson::p_bottom_plate_w $n_caps [inputs::number $inputs estimate c_bottom_plate_f] $vdd $fclk]}]
     dict set f duty [list [expr {100.0 * $duty}] % "cycles pumped in regulation"]
-    dict set f eff_ceiling [list [expr {100.0 * [dickson::eff_ceiling $v_trip $N $vdd]}] % "V_out/((N+1) VDD)"]
+    dict set f eff_ceiling [list [expr {100.0 * [dickson::eff_ceiling $v_trip $n_caps $vdd]}] % "V_out/((n_caps + 1) VDD)"]
     dict set f p_divider [list [expr {1e6 * $p_div}] uW ""]
     dict set f p_comparator [list [expr {1e6 * $p_cmp}] uW "clocked every cycle"]
     dict set f p_clock [list [expr {1e6 * $p_clk}] uW "drivers, at the duty"]
     dict set f p_bottom_plate [list [expr {1e6 * $p_bp}] uW "at the duty"]
-    dict set f efficiency [list [expr {100.0 * [dickson::efficiency $v_trip $iload $N $vdd [list $p_div $p_cmp $p_clk $p_bp]]}] % "with the losses"]
+    dict set f efficiency [list [expr {100.0 * [dickson::efficiency $v_trip $iload $n_caps $vdd [list $p_div $p_cmp $p_clk $p_bp]]}] % "with the losses"]
 
     # Settling and surge through the soft-start steps, from VDD to the band's lower edge.
     set f_list {}
@@ -95,9 +136,9 @@ proc predict::figures {spec corner_name inputs} {
         lappend n_list [inputs::get $inputs estimate soft_start_cycles]
     }
     lset n_list end inf
-    dict set f t_settle [list [expr {1e6 * [dickson::settle_s $v_oc $vdd $v_min $N $c $c_total $f_list $n_list]}] us "from VDD to vout_min"]
+    dict set f t_settle [list [expr {1e6 * [dickson::settle_s $v_oc $vdd $v_min $n_caps $c $c_total $f_list $n_list]}] us "from VDD to vout_min"]
     set step 0
-    foreach pair [dickson::surge_steps $v_oc $vdd $N $c $c_total $f_list $n_list] {
+    foreach pair [dickson::surge_steps $v_oc $vdd $n_caps $c $c_total $f_list $n_list] {
         incr step
         lassign $pair fk i_peak
         dict set f i_surge_step$step [list [expr {1e3 * $i_peak}] mA "supply peak at CLK/[lindex $divisors $step-1]"]

@@ -1,0 +1,302 @@
+# Tests of tool/lib/size.tcl and `pumpsize size`: sizes against hand calculations, a case just past
+# each sizing bound, the worst corner with the corners in the other order, rounding to the grid,
+# overrides, missing inputs (each fails) and repeatability. Uses build/tables if it holds every
+# corner of signoff/vpp_pump.toml (`make tables`), else builds tt_27's into build/test_size and
+# sizes at tt_27 alone. Run from the project root:
+#   tclsh tests/size.test
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+foreach lib {spec corners dickson devices size} { source [file join $root tool lib $lib.tcl] }
+
+set config [file join $root signoff vpp_pump.toml]
+set full_spec [spec::load $config $root]
+set spec $full_spec
+set design [size::design $root vpp_pump [dict get $spec kit]]
+set work [file join $root build test_size]
+
+proc has_tables {dir corners} {
+    foreach c $corners {
+        foreach kind {switch_ron native_drop mim} {
+            if {![file readable [file join $dir $c $kind.tsv]]} { return 0 }
+        }
+    }
+    return 1
+}
+if {[has_tables [file join $root build tables] [spec::corner_names $spec]]} {
+    set tables [file join $root build tables]
+} else {
+    set tables [file join $work tables]
+    if {![has_tables $tables tt_27]} {
+        file delete -force $tables
+        devices::build $spec tt_27 $tables
+    }
+    dict set spec corners [dict create tt_27 [dict get $spec corners tt_27]]
+}
+testConstraint all_corners [expr {[llength [spec::corner_names $spec]] > 1}]
+puts "size.test: tables $tables, corners [join [spec::corner_names $spec] {, }]"
+
+set result [size::run $spec $tables $design]
+set steps [dict get $result steps]
+set sizes [dict get $result sizes]
+proc near {a b} { expr {abs($a - $b) <= 1e-9 * abs($b)} }
+
+# MS's R*W at a corner as the sizing reads it: nfet_g5v0d10v5, L 0.5 um, VSB 0, VGS 2.3 V.
+proc rw_at {corner} {
+    devices::ron [devices::load $::tables $corner switch_ron] sky130_fd_pr__nfet_g5v0d10v5 0.5 0 2.3
+}
+
+# The greatest of a figure over the corners, by hand (not through corners::worst).
+proc greatest {script} {
+    set best -Inf
+    foreach corner [spec::corner_names $::spec] {
+        set v [uplevel 1 [list set corner $corner]; uplevel 1 $script]
+        if {$v > $best} { set best $v }
+    }
+    return $best
+}
+
+# ---- hand calculations
+
+# R_on <= 0.5 x 189 mV / (2 x 45 uA) = 0.0945 / 90e-6 = 1050 Ohm (drop_fraction, row stage_drop).
+# W = R*W at the worst corner (nfet_g5v0d10v5, L 0.5, VSB 0, VGS 2.3 V) / 1050 Ohm, up to 5 nm:
+# e.g. ss_120's 4253.24 Ohm um / 1050 = 4.05070 um -> 4.055 um.
+test ms_width_by_hand {MS's width from R*W and the drop budget} -body {
+    set rw [greatest {rw_at $corner}]
+    set hand [format %.3f [expr {ceil($rw / 1050.0 / 0.005 - 1e-6) * 0.005}]]
+    list [near [dict get $steps ms r_max] 1050.0] [expr {[dict get $sizes pump_stage ms_w] eq $hand}] \
+        [dict get $sizes pump_stage ms_nf]
+} -result {1 1 1}
+# With `make tables`' three corners the worst is ss_120: 4253.24 / 1050 = 4.0507 -> 4.055 um.
+test ms_width_at_ss_120_is_4p055 {} -constraints all_corners -body {
+    dict get $sizes pump_stage ms_w
+} -result 4.055
+# A budget that asks for more than 10 um splits MS in fingers of at most 10 um, each on the grid:
+# e.g. drop_fraction 0.15: R_on <= 0.15 x 189 mV / 90 uA = 315 Ohm, 4253 / 315 = 13.50 um, 2 fingers.
+test ms_wider_than_a_finger_is_split {} -body {
+    set d $design
+    dict set d choice drop_fraction 0.15
+    set st [dict get [size::run $spec $tables $d] sizes pump_stage]
+    set w [expr {[greatest {rw_at $corner}] / 315.0}]
+    set nf [dict get $st ms_nf]
+    set fw [expr {[dict get $st ms_w] / $nf}]
+    list [expr {$nf == int(ceil($w / 10.0))}] [expr {$fw <= 10.0}] [size::on_grid $fw 0.005] \
+        [expr {[dict get $st ms_w] >= $w}]
+} -result {1 1 1 1}
+# MN = 2 x 4.055 = 8.110, MP = 0.5 x 4.055 = 2.0275 -> 2.030 (up), MD = 4.055; L 0.5, 0.5, 1.0.
+test auxiliary_devices_by_ratio {MN, MP, MD from MS by the design's ratios, rounded up} -body {
+    set ms [dict get $sizes pump_stage ms_w]
+    set st [dict get $sizes pump_stage]
+    list [expr {[dict get $st mn_w] == [size::grid_up [expr {2.0 * $ms}] 0.005]}] \
+        [expr {[dict get $st mp_w] == [size::grid_up [expr {0.5 * $ms}] 0.005]}] \
+        [expr {[dict get $st md_w] == $ms}] [dict get $st mn_l] [dict get $st mp_l] [dict get $st md_l]
+} -result {1 1 1 0.500 0.500 1.000}
+# MO and MD6 each conduct half the period: 2 x 45 uA / 5 uA/um = 18 um (binary 18.000000000000004).
+test output_diodes_by_hand {} -body {
+    set po [dict get $sizes pump_out]
+    list [dict get $po mo_w] [dict get $po md_w] [dict get $po mo_l] [dict get $po md_l] \
+        [expr {[dict get $po cap_w] eq [dict get $sizes pump_stage cap_w]}]
+} -result {18.000 18.000 1.000 1.000 1}
+# V_oc = 1.2 + 6 x 0.95 x 1.2 - 2 V_last = 8.04 - 2 V_last at every corner (VDD 1.2 V).
+test v_oc_by_hand {six pumping capacitors, both output diodes' drops} -body {
+    set bad {}
+    dict for {corner v} [dict get $steps stage v_oc] {
+        set drop [dict get $steps out drop $corner]
+        if {![near $v [expr {1.2 + 6 * 0.95 * 1.2 - 2 * $drop}]]} { lappend bad $corner }
+    }
+    set bad
+} -result {}
+
+# ---- just past each bound
+
+# The stage capacitance for 45 uA at its worst corner: a little less gives V_out just under
+# vout_min's 5.0 V, a little more just over.
+test heavy_load_bound_just_past {} -body {
+    lassign [dict get $steps stage w_heavy] corner c
+    set v_oc [dict get $steps stage v_oc $corner]
+    list [expr {[dickson::v_out $v_oc 6 45e-6 100e6 [expr {$c * (1 - 1e-6)}]] < 5.0}] \
+        [expr {[dickson::v_out $v_oc 6 45e-6 100e6 [expr {$c * (1 + 1e-6)}]] >= 5.0}]
+} -result {1 1}
+# The binding reach: V_out(10 uA) against V_trip + 0.2 V = 0.6 x 8.8 + 0.2 = 5.48 V.
+test reach_bound_just_past {} -body {
+    lassign [dict get $steps stage w_reach] corner c
+    set v_oc [dict get $steps stage v_oc $corner]
+    list [expr {[dickson::v_out $v_oc 6 10e-6 100e6 [expr {$c * (1 - 1e-6)}]] < 5.48}] \
+        [expr {[dickson::v_out $v_oc 6 10e-6 100e6 [expr {$c * (1 + 1e-6)}]] >= 5.48}]
+} -result {1 1}
+# One unit just above the 45 uA need meets it with the need itself; just below, the unit is taken
+# and the rows are reported unmet; a reach need just above the unit is an error.
+test unit_just_above_heavy_need_meets_it {} -body {
+    size::stage_c 0.8e-12 2.0e-12 [expr {2.0e-12 * (1 + 1e-9)}]
+} -result {2e-12 1}
+test unit_just_below_heavy_need_takes_the_unit {} -body {
+    size::stage_c 0.8e-12 2.0e-12 [expr {2.0e-12 * (1 - 1e-9)}]
+} -result [list [expr {2.0e-12 * (1 - 1e-9)}] 0]
+test reach_need_just_above_one_unit_fails {} -body {
+    size::stage_c [expr {1.6e-12 * (1 + 1e-9)}] 0.5e-12 1.6e-12
+} -returnCodes error -match glob -result {*binding reach needs*more than one MIM unit*}
+test reach_need_at_one_unit_holds {} -body {
+    size::stage_c 1.6e-12 0.5e-12 1.6e-12
+} -result {1.6e-12 1}
+# The stage capacitor never exceeds the kit's 30 x 30 um unit.
+test stage_capacitor_within_one_unit {} -body {
+    set st [dict get $sizes pump_stage]
+    expr {[dict get $st cap_w] <= 30.0 && [dict get $st cap_l] <= 30.0}
+} -result 1
+# MS: the written width meets 0.5 x 189 mV at 45 uA at every corner; one grid step less does not.
+test ms_drop_bound_just_past {} -body {
+    set ms [dict get $sizes pump_stage ms_w]
+    set rw [greatest {dict get $::steps ms rw $corner}]
+    list [expr {2 * 45e-6 * $rw / $ms <= 0.0945}] [expr {2 * 45e-6 * $rw / ($ms - 0.005) > 0.0945}]
+} -result {1 1}
+# C_out: the units written hold the worst corner's C_out; one unit less does not.
+test output_capacitor_units_just_past {} -body {
+    set units [dict get $sizes pump_core cout_units]
+    set need [lindex [dict get $steps cout worst] 1]
+    set unit [dict get $steps cap c_unit]
+    list [expr {$units * $unit >= $need}] [expr {$units == 0 || ($units - 1) * $unit < $need}]
+} -result {1 1}
+# The predicted ripple with those units stays within 0.7 x 50 mV at every corner.
+test ripple_within_its_share {} -body {
+    expr {[greatest {dict get $::steps cout ripple $corner}] <= 0.7 * 50e-3}
+} -result 1
+
+# ---- worst corner, either order
+
+test corners_in_the_other_order_give_the_same_sizes {} -body {
+    set reversed $spec
+    set cs [dict get $spec corners]
+    set rev [dict create]
+    foreach name [lreverse [dict keys $cs]] { dict set rev $name [dict get $cs $name] }
+    dict set reversed corners $rev
+    set other [size::run $reversed $tables $design]
+    set o [dict get $other steps]
+    list [expr {[dict get $other sizes] eq $sizes}] \
+        [expr {[lindex [dict get $o stage w_heavy] 0] eq [lindex [dict get $steps stage w_heavy] 0]}] \
+        [expr {[lindex [dict get $o ms worst] 0] eq [lindex [dict get $steps ms worst] 0]}] \
+        [expr {[lindex [dict get $o cout worst] 0] eq [lindex [dict get $steps cout worst] 0]}] \
+        [expr {[lindex [dict get $o out worst] 0] eq [lindex [dict get $steps out worst] 0]}]
+} -result {1 1 1 1 1}
+test worst_switch_corner_is_the_greatest_rw {ss_120: the slow, hot corner} -constraints all_corners -body {
+    lindex [dict get $steps ms worst] 0
+} -result ss_120
+test worst_capacitor_corner_is_the_least_density {ff_m40: cap low} -constraints all_corners -body {
+    dict get $steps cap least_corner
+} -result ff_m40
+
+# ---- the grid
+
+test grid_rounds_up {} -body {
+    list [size::grid_up 4.0001 0.005] [size::grid_up 4.005 0.005] [size::grid_up 4.0 0.005] \
+        [size::grid_up [expr {90e-6 / 5e-6}] 0.005] [size::grid_up 2.0275 0.005]
+} -result {4.005 4.005 4.000 18.000 2.030}
+test every_length_on_the_grid {} -body {
+    set bad {}
+    dict for {cell kv} $sizes {
+        dict for {key v} $kv {
+            if {$key in {ms_nf cout_units}} { continue }
+            if {!([size::on_grid $v 0.005] && [regexp {^\d+\.\d{3}$} $v])} { lappend bad $cell.$key=$v }
+        }
+    }
+    set bad
+} -result {}
+
+# ---- overrides
+
+test override_is_applied_with_its_reason {} -body {
+    set o {pump_stage.ms_w {4.0 "the stage bench's q_rev_fc at 4 um"}}
+    lassign [size::apply_overrides $sizes $o 0.005] s applied
+    list [dict get $s pump_stage ms_w] [lrange [lindex $applied 0] 2 3]
+} -result {4.000 {4.000 {the stage bench's q_rev_fc at 4 um}}}
+test override_is_printed {} -body {
+    set d $design
+    dict set d override {pump_core.cout_units {12 "room for the ripple at fifteen corners"}}
+    set r [size::run $spec $tables $d]
+    list [dict get $r sizes pump_core cout_units] \
+        [llength [lsearch -all -glob [dict get $r lines] "*pump_core.cout_units * -> 12: room for the ripple*"]]
+} -result {12 1}
+test override_without_reason_fails {} -body {
+    size::apply_overrides $sizes {pump_stage.ms_w 4.0} 0.005
+} -returnCodes error -match glob -result {*pump_stage.ms_w*reason*}
+test override_with_empty_reason_fails {} -body {
+    size::apply_overrides $sizes {pump_stage.ms_w {4.0 " "}} 0.005
+} -returnCodes error -match glob -result {*pump_stage.ms_w*reason*}
+test override_of_unknown_key_fails {} -body {
+    size::apply_overrides $sizes {pump_stage.ms_width {4.0 "why"}} 0.005
+} -returnCodes error -match glob -result {*pump_stage.ms_width*no such size*}
+test override_of_unknown_cell_fails {} -body {
+    size::apply_overrides $sizes {pump_stages.ms_w {4.0 "why"}} 0.005
+} -returnCodes error -match glob -result {*pump_stages.ms_w*no such size*}
+test override_off_the_grid_fails {} -body {
+    size::apply_overrides $sizes {pump_stage.ms_w {4.0001 "why"}} 0.005
+} -returnCodes error -match glob -result {*4.0001*grid*}
+test override_of_a_count_that_is_no_whole_number_fails {} -body {
+    size::apply_overrides $sizes {pump_stage.ms_nf {1.5 "why"}} 0.005
+} -returnCodes error -match glob -result {*ms_nf*whole number*}
+
+# ---- missing inputs fail
+
+test missing_table_folder_fails {} -body {
+    size::run $spec [file join $work no_such_tables] $design
+} -returnCodes error -match glob -result {*no table folder*no_such_tables*}
+test table_folder_without_a_corner_fails {} -constraints all_corners -body {
+    set partial [file join $work partial]
+    file delete -force $partial
+    file mkdir $partial
+    file copy [file join $tables tt_27] [file join $partial tt_27]
+    size::run $spec $partial $design
+} -returnCodes error -match glob -result {*no tables for corner "ss_120"*}
+test missing_design_fails {} -body {
+    size::design $root no_such_design sky130
+} -returnCodes error -match glob -result {*no_such_design.tcl*}
+
+proc pumpsize {args} {
+    return [exec [info nameofexecutable] [file join $::root tool pumpsize.tcl] size {*}$args]
+}
+test command_with_missing_table_folder_fails {} -body {
+    pumpsize --spec $config --tables [file join $work no_such_tables] --out [file join $work never.params]
+} -returnCodes error -match glob -result {pumpsize: size: no table folder*no_such_tables*}
+test command_with_missing_spec_fails {} -body {
+    pumpsize --spec [file join $work no_such.toml] --tables $tables --out [file join $work never.params]
+} -returnCodes error -match glob -result {pumpsize: spec:*no_such.toml*}
+test command_without_out_fails {} -body {
+    pumpsize --spec $config --tables $tables
+} -returnCodes error -match glob -result {*--out is missing*}
+test failed_command_writes_nothing {} -body {
+    file exists [file join $work never.params]
+} -result 0
+
+# ---- the parameter file
+
+set header {"generated by a test" "command: none"}
+test params_text_twice_is_byte_identical {} -body {
+    set again [size::run $spec $tables $design]
+    file mkdir $work
+    size::write [file join $work a.params] [size::params_text $sizes $header]
+    size::write [file join $work b.params] [size::params_text [dict get $again sizes] $header]
+    set f [open [file join $work a.params] rb]; set a [read $f]; close $f
+    set f [open [file join $work b.params] rb]; set b [read $f]; close $f
+    expr {$a eq $b && [string length $a] > 0}
+} -result 1
+test command_twice_is_byte_identical {} -constraints all_corners -body {
+    pumpsize --spec $config --tables $tables --out [file join $work one.params]
+    pumpsize --spec $config --tables $tables --out [file join $work two.params]
+    set f [open [file join $work one.params] rb]; set a [read $f]; close $f
+    set f [open [file join $work two.params] rb]; set b [read $f]; close $f
+    list [expr {$a eq $b}] [lindex [split $a \n] 0]
+} -result {1 {# generated by tool/pumpsize.tcl size from signoff/vpp_pump.toml, design/vpp_pump.tcl and the tables of build/tables; do not edit}}
+# As the layout generator reads it: '#' lines dropped, a dict, pump_stage's keys all numbers.
+test params_file_reads_as_the_layout_reads_it {} -body {
+    set text [size::params_text $sizes $header]
+    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    set out {}
+    foreach key {cap_w cap_l ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l} {
+        lappend out [string is double -strict [dict get $body pump_stage $key]]
+    }
+    list [dict keys $body] [lsort -unique $out] [dict keys [dict get $body pump_core]]
+} -result {{pump_stage pump_out pump_core} 1 {cout_units cout_w cout_l}}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

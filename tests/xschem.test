@@ -1,0 +1,213 @@
+# Tests of tool/lib/xschem.tcl, the schematic writer: each size lands on its instance, writing is
+# byte-stable, each bad input is an error naming it, and a written pump_out netlists with its
+# sizes and ports. Run from the project root:
+#   tclsh tests/xschem.test
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tool lib xschem.tcl]
+set work [file join $root build test_xschem]
+file delete -force $work
+file mkdir [file join $work in]
+foreach cell [xschem_writer::cells] {
+    file copy [file join $root xschem $cell.sch] [file join $work in]
+}
+
+# A parameter file whose every value differs from every other and from the committed sizes, so a
+# size on the wrong instance or property cannot pass.
+set distinct {
+pump_stage {
+    cap_w 31.005 cap_l 32.010 ms_w 4.115 ms_l 0.505 ms_nf 3 mn_w 8.225 mn_l 0.515
+    mp_w 2.335 mp_l 0.525 md_w 4.445 md_l 1.005
+}
+pump_out {
+    cap_w 33.015 cap_l 34.020 md_w 18.555 md_l 1.015 mo_w 19.665 mo_l 1.025
+}
+pump_core {
+    cout_units 4 cout_w 30.0 cout_l 30.0
+}
+}
+proc params_file {name text} {
+    set path [file join $::work $name.params]
+    set f [open $path w]
+    puts $f "# test parameters: $name"
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+set good [params_file distinct $distinct]
+
+proc slurp {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# PROP=VALUE as a line of instance INST's property block in the saved text, read without the
+# writer's own parser.
+proc holds {text inst prop value} {
+    if {![regexp "\\{name=$inst\\n(\[^\}\]*)\\}" $text -> block]} {
+        return "no instance $inst"
+    }
+    return [expr {"$prop=$value" in [split $block \n] ? 1 : "no $prop=$value on $inst"}]
+}
+
+# Where each value of $distinct must land, written out here rather than taken from the writer's map.
+set expected {
+    pump_stage {MS {W 4.115 L 0.505 nf 3} MN {W 8.225 L 0.515} MP {W 2.335 L 0.525}
+                MD {W 4.445 L 1.005} C {W 31.005 L 32.010}}
+    pump_out   {C {W 33.015 L 34.020} MD {W 18.555 L 1.015} MO {W 19.665 L 1.025}}
+}
+test each_value_lands_on_its_instance {every size, as written in the params file} -body {
+    set out [file join $work once]
+    xschem_writer::write $root $good [file join $work in] $out
+    set wrong {}
+    dict for {cell instances} $expected {
+        set text [slurp [file join $out $cell.sch]]
+        dict for {inst props} $instances {
+            dict for {prop value} $props {
+                set r [holds $text $inst $prop $value]
+                if {$r ne 1} { lappend wrong "$cell: $r" }
+            }
+        }
+    }
+    set wrong
+} -result {}
+test every_mapped_size_of_pump_stage_and_pump_out {} -body {
+    set n 0
+    dict for {cell instances} $xschem_writer::map {
+        dict for {inst props} $instances { incr n [dict size $props] }
+    }
+    list [xschem_writer::cells] $n
+} -result {{pump_stage pump_out} 17}
+test writing_changes_nothing_but_the_sizes {the copy differs from its input only on size lines} -body {
+    set changed {}
+    foreach cell [xschem_writer::cells] {
+        set a [split [slurp [file join $work in $cell.sch]] \n]
+        set b [split [slurp [file join $work once $cell.sch]] \n]
+        if {[llength $a] != [llength $b]} { lappend changed "$cell: line count" }
+        foreach x $a y $b {
+            if {$x ne $y && ![regexp {^(W|L|nf)=} $y]} { lappend changed "$cell: $x -> $y" }
+        }
+    }
+    set changed
+} -result {}
+test writing_twice_gives_the_same_bytes {into two folders, and in place twice} -body {
+    set a [file join $work twice_a]
+    set b [file join $work twice_b]
+    xschem_writer::write $root $good [file join $work in] $a
+    xschem_writer::write $root $good [file join $work in] $b
+    set here [file join $work in_place]
+    file copy [file join $work in] $here
+    xschem_writer::write $root $good $here $here
+    set first [lmap c [xschem_writer::cells] { slurp [file join $here $c.sch] }]
+    xschem_writer::write $root $good $here $here
+    set same {}
+    foreach c [xschem_writer::cells] f $first {
+        lappend same [expr {[slurp [file join $a $c.sch]] eq [slurp [file join $b $c.sch]]}] \
+            [expr {[slurp [file join $here $c.sch]] eq $f}] \
+            [expr {[slurp [file join $here $c.sch]] eq [slurp [file join $a $c.sch]]}]
+    }
+    set same
+} -result {1 1 1 1 1 1}
+test committed_schematics_are_as_the_writer_writes_them {} -body {
+    set out [file join $work committed]
+    xschem_writer::write $root [file join $root design vpp_pump.params] [file join $root xschem] $out
+    lmap c [xschem_writer::cells] {
+        expr {[slurp [file join $out $c.sch]] eq [slurp [file join $root xschem $c.sch]]}
+    }
+} -result {1 1}
+
+test params_missing_a_key_fails_naming_it {} -body {
+    set text [string map {{ ms_nf 3} {}} $distinct]
+    xschem_writer::write $root [params_file no_nf $text] [file join $work in] [file join $work no_nf]
+} -returnCodes error -match glob -result {*no_nf.params has no ms_nf for cell pump_stage (instance MS, nf)*}
+test params_missing_a_cell_fails_naming_it {} -body {
+    set d $distinct
+    dict unset d pump_out
+    xschem_writer::write $root [params_file no_out $d] [file join $work in] [file join $work no_out]
+} -returnCodes error -match glob -result {*no_out.params has no cell pump_out*}
+test params_value_no_number_fails {} -body {
+    set text [string map {{mo_w 19.665} {mo_w 19.6x}} $distinct]
+    xschem_writer::write $root [params_file nan $text] [file join $work in] [file join $work nan]
+} -returnCodes error -match glob -result {*gives pump_out mo_w as '19.6x', no number*}
+test params_file_absent_fails {} -body {
+    xschem_writer::write $root [file join $work absent.params] [file join $work in] [file join $work absent]
+} -returnCodes error -match glob -result {*cannot read the parameter file *absent.params*}
+test params_no_dict_fails {} -body {
+    xschem_writer::write $root [params_file odd "pump_stage \{"] [file join $work in] [file join $work odd]
+} -returnCodes error -match glob -result {*odd.params is no Tcl dict*}
+test missing_schematic_fails_naming_it {} -setup {
+    file mkdir [file join $work only_stage]
+    file copy -force [file join $work in pump_stage.sch] [file join $work only_stage]
+} -body {
+    xschem_writer::write $root $good [file join $work only_stage] [file join $work only_stage_out]
+} -returnCodes error -match glob -result {*no schematic */only_stage/pump_out.sch for cell pump_out*}
+test map_instance_the_schematic_lacks_fails_naming_it {} -setup {
+    set saved $xschem_writer::map
+    dict set xschem_writer::map pump_out MX {W mo_w}
+} -body {
+    xschem_writer::write $root $good [file join $work in] [file join $work no_mx]
+} -cleanup {
+    set xschem_writer::map $saved
+} -returnCodes error -match glob -result {*pump_out.sch has no instance MX (xschem_writer's map of cell pump_out)*}
+test read_back_names_a_value_the_saved_file_lacks {xschem's status is not trusted} -setup {
+    set dir [file join $work tampered]
+    file copy [file join $work once] $dir
+    set f [open [file join $dir pump_out.sch]]
+    set text [read $f]
+    close $f
+    set f [open [file join $dir pump_out.sch] w]
+    puts -nonewline $f [string map {W=19.665 W=19.660} $text]
+    close $f
+} -body {
+    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good] $dir
+} -returnCodes error -match glob -result {*pump_out.sch: MO has W=19.660, not W=19.665*}
+test read_back_names_a_file_not_written {} -body {
+    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good] \
+        [file join $work nowhere]
+} -returnCodes error -match glob -result {*nowhere/pump_stage.sch was not written*nowhere/pump_out.sch was not written*}
+test no_stale_copy_passes_for_a_new_one {a failed run leaves no old copy behind to pass the read-back} -setup {
+    set dir [file join $work stale]
+    file copy [file join $work once] $dir
+    set xschem_path $::env(PATH)
+    set ::env(PATH) /nonexistent
+} -body {
+    catch {xschem_writer::write $root $good [file join $work in] $dir} message
+    list [string match {*xschem failed*} $message] [file exists [file join $dir pump_out.sch]]
+} -cleanup {
+    set ::env(PATH) $xschem_path
+} -result {1 0}
+
+# The written pump_out netlisted as `make netlists` does, its symbol beside it.
+proc netlist {dir} {
+    exec xschem -n -s -q -x --rcfile [file join $::root xschem xschemrc] --tcl {set undo_type memory} \
+        --tcl {set lvs_netlist 1; set top_subckt 1} -o $dir -N pump_out.spice \
+        [file join $dir pump_out.sch] < /dev/null 2>@1
+    return [slurp [file join $dir pump_out.spice]]
+}
+test written_pump_out_netlists_with_its_sizes_and_ports {} -setup {
+    set dir [file join $work net]
+    file mkdir $dir
+    file copy [file join $work once pump_out.sch] [file join $root xschem pump_out.sym] $dir
+} -body {
+    set n [netlist $dir]
+    list [regexp -line {^\.subckt pump_out PREV NODE CLK VPP VSS$} $n] \
+        [regexp -line {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.015 W=18\.555 } $n] \
+        [regexp -line {^XMO NODE NODE VPP VSS sky130_fd_pr__nfet_05v0_nvt L=1\.025 W=19\.665 } $n] \
+        [regexp -line {^XC NODE CLK sky130_fd_pr__cap_mim_m3_1 W=33\.015 L=34\.020 } $n] \
+        [llength [regexp -all -inline -line {^X\S+} $n]]
+} -result {1 1 1 1 3}
+test pump_out_schematic_pins_alone_give_the_same_order {without its symbol, xschem takes the pins' order} -setup {
+    set dir [file join $work net_pins]
+    file mkdir $dir
+    file copy [file join $work once pump_out.sch] $dir
+} -body {
+    regexp -line {^\.subckt pump_out PREV NODE CLK VPP VSS$} [netlist $dir]
+} -result 1
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+file delete -force $work
+exit [expr {$failed > 0}]

@@ -1,0 +1,827 @@
+# size: the pump's sizes from the specification, the tool's device tables and the designer's
+# choices (architecture 4, size): the devices, the output stage's diodes, the stage capacitance,
+# the output capacitor, the transfer switch with its auxiliary pair and start-up diode; the
+# designer's overrides, each with its reason; the parameter file that schematic and layout read.
+# Every figure is taken at its worst corner (corners::worst) over the specification's corners.
+#
+#   size::design ROOT NAME KIT       -> {file choice estimate override grid_um} of design/NAME.tcl
+#   size::run SPEC TABLES DESIGN     -> {sizes SIZES lines LINES steps STEPS}: SIZES cell -> {key
+#                                       value}, LINES what `pumpsize size` prints, STEPS each
+#                                       step's figures (dev out cap line cout ms overrides)
+#   size::params_text SIZES HEADER   -> the parameter file's text (HEADER: comment lines)
+#   size::apply_overrides SIZES OVERRIDES GRID -> {SIZES APPLIED}
+#   size::stage_c C_REACH C_HEAVY C_UNIT       -> {C HEAVY_MET}
+#   size::grid_up V GRID             -> V rounded up to the grid, as written
+# SPEC is the dict of spec::load; TABLES the folder `make tables` writes (TABLES/CORNER/*.tsv).
+# Needs spec, corners, dickson and devices. SI units inside; um for sizes.
+namespace eval size {
+    # The parameter file: its cells and their keys in the order written. The layout generator
+    # reads pump_stage's keys by these names.
+    variable layout {
+        pump_stage {cap_w cap_l ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l}
+        pump_out   {cap_w cap_l md_w md_l mo_w mo_l}
+        pump_core  {cout_units cout_w cout_l}
+    }
+    # Whole-number keys and their least value; every other key is a length in um.
+    variable counts {ms_nf 1 cout_units 0}
+    # The output stage's diodes each conduct on one phase of two: their peak is the load over
+    # this share.
+    variable conduction_share 0.5
+    # The tables the sizing reads at every corner.
+    variable kinds {switch_ron native_drop mim}
+}
+
+# --- Inputs ---------------------------------------------------------------------------------------
+
+# The designer's choices, estimates and overrides (design/NAME.tcl) and the kit's grid
+# (tool/kits/KIT.tcl), each file sourced into a fresh safe interpreter.
+proc size::design {root name kit} {
+    set file [file join $root design $name.tcl]
+    set kitfile [file join $root tool kits $kit.tcl]
+    foreach path [list $file $kitfile] {
+        if {![file readable $path]} {
+            return -code error "size: cannot read $path"
+        }
+    }
+    set i [interp create -safe]
+    interp expose $i source
+    try {
+        $i eval [list source $file]
+        set choice [$i eval {set design::choice}]
+        set estimate [$i eval {set design::estimate}]
+        set override [$i eval {expr {[info exists design::override] ? $design::override : {}}}]
+        $i eval [list source $kitfile]
+        set grid [$i eval {set kit::grid_um}]
+    } on error {message} {
+        return -code error "size: $message"
+    } finally {
+        interp delete $i
+    }
+    if {[catch {dict size $override}]} {
+        return -code error "size: [shown $file $root]: override is no dict of PARAM {value reason}"
+    }
+    return [dict create file [shown $file $root] choice $choice estimate $estimate \
+        override $override grid_um $grid]
+}
+
+# A path under ROOT as the project writes it; any other as given.
+proc size::shown {path root} {
+    set p [file normalize $path]
+    set r [file normalize $root]/
+    if {[string first $r $p] == 0} {
+        return [string range $p [string length $r] end]
+    }
+    return $path
+}
+
+# What every step reads: corners in the specification's order, each with its conditions and
+# tables; the kit's parts by role; the rows' bounds in SI units.
+proc size::context {spec tables design} {
+    variable kinds
+    if {![file isdirectory $tables]} {
+        return -code error "size: no table folder $tables (make tables builds it)"
+    }
+    set at [dict create]
+    foreach name [spec::corner_names $spec] {
+        set c [spec::corner $spec $name]
+        set t [dict create]
+        foreach kind $kinds {
+            dict set t $kind [devices::load $tables $name $kind]
+        }
+        dict set at $name [dict merge [dict get $c params] [dict create vdd [dict get $c vdd] tables $t]]
+    }
+    set stages [dict get $design choice stages]
+    if {![string is integer -strict $stages] || $stages < 1} {
+        return -code error "size: [dict get $design file]: choice stages '$stages' is no stage count"
+    }
+    set grid [dict get $design grid_um]
+    if {![string is double -strict $grid] || !($grid > 0)} {
+        return -code error "size: the kit's grid_um '$grid' is no positive number"
+    }
+    return [dict create corners [spec::corner_names $spec] at $at design $design \
+        parts [devices::parts_of $spec] grid $grid decimals [decimals $grid] \
+        n_caps [expr {$stages + 1}] stages $stages \
+        v_min [bound $spec vout_min min] \
+        ripple_max [bound $spec ripple max] \
+        i_heavy [at_iload $spec load45_min] \
+        drop_max [bound $spec stage_drop max] \
+        i_drop [at_iload $spec stage_drop] \
+        line_about [dict get [spec::row $spec line] about]]
+}
+
+# A row's bound in SI units, from the row's unit.
+proc size::bound {spec row which} {
+    set r [spec::row $spec $row]
+    if {![dict exists $r $which]} {
+        return -code error "size: row $row has no $which"
+    }
+    set scale [dict create V 1.0 mV 1e-3]
+    set unit [dict get $r unit]
+    if {![dict exists $scale $unit]} {
+        return -code error "size: row $row's unit '$unit' is none that size reads\
+            ([join [dict keys $scale] {, }])"
+    }
+    return [expr {[dict get $r $which] * [dict get $scale $unit]}]
+}
+
+# The load current of a row's `at` (A).
+proc size::at_iload {spec row} {
+    set r [spec::row $spec $row]
+    if {![dict exists $r at iload]} {
+        return -code error "size: row $row has no at iload"
+    }
+    return [dict get $r at iload]
+}
+
+# A design choice, a positive number.
+proc size::choice {ctx key} {
+    return [positive_of $ctx choice $key]
+}
+
+# A design estimate, a positive number.
+proc size::estimate {ctx key} {
+    return [positive_of $ctx estimate $key]
+}
+
+proc size::positive_of {ctx part key} {
+    set d [dict get $ctx design]
+    if {![dict exists $d $part $key]} {
+        return -code error "size: [dict get $d file] has no $part $key"
+    }
+    set v [dict get $d $part $key]
+    if {![string is double -strict $v] || !($v > 0)} {
+        return -code error "size: [dict get $d file]: $part $key is '$v', not a positive number"
+    }
+    return $v
+}
+
+# A choice that is a length (um) and must lie on the kit's grid.
+proc size::length_choice {ctx key} {
+    set v [choice $ctx $key]
+    if {![on_grid $v [dict get $ctx grid]]} {
+        return -code error "size: [dict get $ctx design file]: choice $key $v um is off the kit's\
+            [dict get $ctx grid] um grid"
+    }
+    return [grid_text $ctx $v]
+}
+
+# One figure of one corner: a condition (vdd, iload, cload, fclk, vref) or a table.
+proc size::at {ctx corner key} {
+    return [dict get $ctx at $corner $key]
+}
+
+proc size::table {ctx corner kind} {
+    return [dict get $ctx at $corner tables $kind]
+}
+
+# --- The grid -------------------------------------------------------------------------------------
+
+# Decimals that show every point of GRID (0.005 um: 3).
+proc size::decimals {grid} {
+    return [expr {max(0, int(ceil(-log10($grid) - 1e-9)))}]
+}
+
+# V rounded up to the grid, written with the grid's decimals (4.0001 -> 4.005). The tolerance
+# absorbs binary rounding only: 18.000000000000004 stays 18.000.
+proc size::grid_up {v grid} {
+    set n [expr {ceil($v / $grid - 1e-6)}]
+    return [format %.*f [decimals $grid] [expr {$n * $grid}]]
+}
+
+proc size::on_grid {v grid} {
+    set n [expr {$v / $grid}]
+    return [expr {abs($n - round($n)) < 1e-6}]
+}
+
+proc size::grid_text {ctx v} {
+    return [format %.*f [dict get $ctx decimals] $v]
+}
+
+# --- Figures --------------------------------------------------------------------------------------
+
+# The MIM capacitance (F) of W x L um from a table's density: ca W L + cp 2 (W + L).
+proc size::mim_c {mim w l} {
+    return [expr {[dict get $mim ca_f_per_um2] * $w * $l + [dict get $mim cp_f_per_um] * 2.0 * ($w + $l)}]
+}
+
+# The side (um) of a square MIM of capacitance C: ca s^2 + 4 cp s = C.
+proc size::square_side {c mim} {
+    set ca [dict get $mim ca_f_per_um2]
+    set cp [dict get $mim cp_f_per_um]
+    return [expr {(-2.0 * $cp + sqrt(4.0 * $cp * $cp + $ca * $c)) / $ca}]
+}
+
+# The trip point at a corner (V): VREF times the divider's gain.
+proc size::v_trip {ctx corner} {
+    return [expr {[at $ctx $corner vref] * [estimate $ctx divider_gain]}]
+}
+
+# MS's gate drive at a corner: 2 alpha VDD (the auxiliary pair ties the gate to NEXT, two
+# clock swings above PREV), and the nearest VGS of the switch table's grid. {exact on_grid}
+proc size::gate_drive {ctx corner} {
+    set v [expr {2.0 * [estimate $ctx alpha] * [at $ctx $corner vdd]}]
+    set grid [dict get [table $ctx $corner switch_ron] vgs]
+    set best [lindex $grid 0]
+    foreach g $grid {
+        if {abs($g - $v) < abs($best - $v)} { set best $g }
+    }
+    set step [expr {abs([lindex $grid 1] - [lindex $grid 0])}]
+    if {abs($best - $v) > $step / 2.0 + 1e-9} {
+        return -code error "size: MS's gate drive 2 alpha VDD = $v V at $corner is outside the\
+            switch table's VGS [lindex $grid 0] to [lindex $grid end] V"
+    }
+    return [list $v $best]
+}
+
+# A figure at every corner: SCRIPT evaluated in the caller with CORNER set, into a dict
+# corner -> value in the specification's order.
+proc size::each {ctx var script} {
+    upvar 1 $var corner
+    set values [dict create]
+    foreach corner [dict get $ctx corners] {
+        dict set values $corner [uplevel 1 $script]
+    }
+    return $values
+}
+
+# The values of a figure as report cells, then its worst corner.
+proc size::cells {values fmt worst} {
+    return [list {*}[plain $values $fmt] "[lindex $worst 0] [format $fmt [lindex $worst 1]]"]
+}
+
+# A report row: LABEL, the values times SCALE at every corner, and the worst against BOUND.
+proc size::figure_row {label values fmt bound {scale 1}} {
+    set v [scaled $values $scale]
+    return [list $label {*}[cells $v $fmt [corners::worst $bound $v]]]
+}
+
+# The values of a figure as report cells, without a worst corner.
+proc size::plain {values fmt} {
+    set out {}
+    dict for {corner v} $values { lappend out [format $fmt $v] }
+    return $out
+}
+
+# Rows of cells as aligned lines, INDENT spaces in.
+proc size::columns {rows {indent 4}} {
+    set widths {}
+    foreach row $rows {
+        set i 0
+        foreach cell $row {
+            set w [string length $cell]
+            if {$i >= [llength $widths]} {
+                lappend widths $w
+            } elseif {$w > [lindex $widths $i]} {
+                lset widths $i $w
+            }
+            incr i
+        }
+    }
+    set lines {}
+    foreach row $rows {
+        set line [string repeat " " $indent]
+        set i 0
+        foreach cell $row {
+            append line [format "%-*s  " [lindex $widths $i] $cell]
+            incr i
+        }
+        lappend lines [string trimright $line]
+    }
+    return $lines
+}
+
+# The header row of a per-corner table.
+proc size::corner_header {ctx first args} {
+    return [list $first {*}$args {*}[dict get $ctx corners] worst]
+}
+
+# --- 1. Devices -----------------------------------------------------------------------------------
+
+# The transfer switch: R*W of each kind at its own body (VSB 0) and of the NMOS in the substrate
+# at the band's lower edge, at the gate drive, greatest of the corners; the least wins. The
+# design's choice must agree, for the schematics are drawn for it.
+proc size::choose_switch {ctx} {
+    set l [length_choice $ctx hv_l_um]
+    set v_sub [dict get $ctx v_min]
+    set cands {}
+    dict for {device polarity} [dict get $ctx parts switch] {
+        set body [expr {$polarity > 0 ? "deep n-well, p-well at PREV" : "own n-well"}]
+        lappend cands [list $device $body 0.0]
+    }
+    dict for {device polarity} [dict get $ctx parts switch] {
+        if {$polarity > 0} { lappend cands [list $device substrate $v_sub] }
+    }
+    set rows [list [corner_header $ctx candidate body "VSB (V)"]]
+    set best ""
+    foreach cand $cands {
+        lassign $cand device body vsb
+        set values [each $ctx corner {
+            devices::ron [table $ctx $corner switch_ron] $device $l $vsb [lindex [gate_drive $ctx $corner] 1]
+        }]
+        set worst [corners::worst max $values]
+        lappend rows [list [short $device] $body [format %.1f $vsb] {*}[cells $values %.0f $worst]]
+        if {$best eq "" || [lindex $worst 1] < [lindex $best 3 1]} {
+            set best [list $device $body $vsb $worst]
+        }
+    }
+    lassign $best device body vsb worst
+    set want [dict get $ctx design choice switch]
+    if {$device ne $want || $vsb != 0} {
+        return -code error "size: the tables choose $device ($body, worst R*W\
+            [format %.0f [lindex $worst 1]] Ohm um), but [dict get $ctx design file]'s switch is\
+            $want in its own well, for which the schematics are drawn"
+    }
+    set first [lindex [dict get $ctx corners] 0]
+    lassign [gate_drive $ctx $first] exact vgs
+    set lines [list "  transfer switch: R*W (Ohm um) at L $l um, VGS $vgs V (2 alpha VDD =\
+        [format %.2f $exact] V on the table's grid); worst: the greatest" {*}[columns $rows] \
+        "    chosen: $device, $body (the least worst R*W), as [dict get $ctx design file]'s switch"]
+    return [dict create device $device vgs $vgs worst $worst lines $lines]
+}
+
+# The native diode: its drop at its own source (VSB 0) and at the band's lower edge, at the
+# design's peak density, greatest of the corners.
+proc size::choose_native {ctx} {
+    set device [dict get $ctx parts native]
+    set want [dict get $ctx design choice diode]
+    if {$device ne $want} {
+        return -code error "size: the tables hold the native $device, but [dict get $ctx design file]'s\
+            diode is $want"
+    }
+    set l [length_choice $ctx native_l_um]
+    set j [choice $ctx native_j_max_a_per_um]
+    set rows [list [corner_header $ctx "VSB (V)"]]
+    foreach vsb [list 0.0 [dict get $ctx v_min]] {
+        set values [each $ctx corner {
+            devices::native_drop [table $ctx $corner native_drop] $l $vsb $j
+        }]
+        lappend rows [list [format %.1f $vsb] {*}[cells $values %.3f [corners::worst max $values]]]
+    }
+    set lines [list "  diodes (MD, MD6, MO): $device, L $l um: drop (V) at [format %g $j] A/um;\
+        worst: the greatest" {*}[columns $rows]]
+    return [dict create device $device lines $lines]
+}
+
+# The capacitor: its density at every corner; the least (by area density) is the worst, and
+# sets the unit's capacitance for every conversion from C to size.
+proc size::choose_capacitor {ctx} {
+    set device [dict get $ctx parts mim]
+    set want [dict get $ctx design choice capacitor]
+    if {$device ne $want} {
+        return -code error "size: the tables hold $device, but [dict get $ctx design file]'s\
+            capacitor is $want"
+    }
+    set side [length_choice $ctx cap_unit_max_um]
+    set mims [each $ctx corner { devices::mim [table $ctx $corner mim] }]
+    set ca [each $ctx corner { dict get $mims $corner ca_f_per_um2 }]
+    set worst [corners::worst min $ca]
+    set least [dict get $mims [lindex $worst 0]]
+    set cp [each $ctx corner { dict get $mims $corner cp_f_per_um }]
+    set unit [each $ctx corner { mim_c [dict get $mims $corner] $side $side }]
+    set rows [list [corner_header $ctx figure] \
+        [list "ca (fF/um2)" {*}[cells [scaled $ca 1e15] %.4f [scaled $worst 1e15]]] \
+        [list "cp (fF/um)" {*}[plain [scaled $cp 1e15] %.4f] \
+            "[lindex $worst 0] [format %.4f [expr {1e15 * [dict get $least cp_f_per_um]}]]"] \
+        [list "$side x $side um (pF)" {*}[plain [scaled $unit 1e12] %.3f] \
+            "[lindex $worst 0] [format %.3f [expr {1e12 * [dict get $unit [lindex $worst 0]]}]]"]]
+    set lines [list "  capacitor: $device; worst: the least density" {*}[columns $rows]]
+    return [dict create device $device mims $mims least_corner [lindex $worst 0] least $least \
+        side_max $side c_unit [dict get $unit [lindex $worst 0]] lines $lines]
+}
+
+proc size::scaled {values k} {
+    set out [dict create]
+    dict for {c v} $values { dict set out $c [expr {$v * $k}] }
+    return $out
+}
+
+proc size::short {device} {
+    return [string map {sky130_fd_pr__ {}} $device]
+}
+
+# --- 2. Output stage ------------------------------------------------------------------------------
+
+# MO and MD6: width for the heavy load's peak within the design's density; their drops at each
+# corner's load, at the trip point's body bias (the output and node 6 sit near VPP over the
+# substrate), per width at the load's average, as predict takes them.
+proc size::output_stage {ctx} {
+    variable conduction_share
+    set l [length_choice $ctx native_l_um]
+    set j_max [choice $ctx native_j_max_a_per_um]
+    set i_heavy [dict get $ctx i_heavy]
+    set w [grid_up [expr {$i_heavy / ($conduction_share * $j_max)}] [dict get $ctx grid]]
+    set drop [each $ctx corner {
+        devices::native_drop [table $ctx $corner native_drop] $l [v_trip $ctx $corner] \
+            [expr {[at $ctx $corner iload] / $w}]
+    }]
+    set worst [corners::worst max $drop]
+    set rows [list [corner_header $ctx figure] \
+        [list "VSB = V_trip (V)" {*}[plain [each $ctx corner {v_trip $ctx $corner}] %.3f]] \
+        [list "I/W at iload (uA/um)" {*}[plain [each $ctx corner {
+            expr {1e6 * [at $ctx $corner iload] / $w}}] %.3f]] \
+        [list "V_last = V_d6 (V)" {*}[cells $drop %.3f $worst]]]
+    set lines [list "2 output stage: MO and MD6, each conducting on one phase of two" \
+        "  W = I_heavy / ([format %g $conduction_share] j_max) = [format %g [expr {$i_heavy * 1e6}]] uA\
+        / ([format %g $conduction_share] x [format %g $j_max] A/um) -> $w um (load45_min's iload),\
+        L $l um" {*}[columns $rows] \
+        "  worst: [lindex $worst 0], V_d6 + V_last = [format %.3f [expr {2 * [lindex $worst 1]}]] V"]
+    return [dict create w $w l $l drop $drop worst $worst lines $lines]
+}
+
+# --- 3. Stage capacitance -------------------------------------------------------------------------
+
+# The stage capacitance from the two needs and one unit's capacitance C_UNIT (F): the binding
+# reach must fit a unit (an error otherwise); the heavy load's need is met if it fits, else the
+# unit is taken. Returns {C HEAVY_MET}.
+proc size::stage_c {c_reach c_heavy c_unit} {
+    if {$c_reach > $c_unit} {
+        return -code error "size: the binding reach needs [format %.3f [expr {1e12 * $c_reach}]] pF\
+            a stage, more than one MIM unit's [format %.3f [expr {1e12 * $c_unit}]] pF"
+    }
+    if {$c_heavy > $c_unit} {
+        return [list $c_unit 0]
+    }
+    return [list [expr {max($c_reach, $c_heavy)}] 1]
+}
+
+# V_oc at a corner (V) for the output stage's drops at that corner and a supply VDD.
+proc size::v_oc {ctx corner out vdd} {
+    set drop [dict get $out drop $corner]
+    return [dickson::v_oc [dict get $ctx n_caps] $vdd [estimate $ctx alpha] [expr {2 * $drop}]]
+}
+
+# The least C (one square MIM) for (a) the binding reach: V_out(iload) >= V_trip + margin and
+# (b) the stretch rows load45_*: V_out(I_heavy) >= vout_min's min, at every corner; never more
+# than one unit.
+proc size::stage_cap {ctx out cap} {
+    set n [dict get $ctx n_caps]
+    set margin [choice $ctx reach_margin_v]
+    set v_min [dict get $ctx v_min]
+    set i_heavy [dict get $ctx i_heavy]
+    set v_oc [each $ctx corner { v_oc $ctx $corner $out [at $ctx $corner vdd] }]
+    set reach [dict create]
+    foreach corner [dict get $ctx corners] {
+        set v [expr {[v_trip $ctx $corner] + $margin}]
+        if {[dict get $v_oc $corner] <= $v} {
+            return -code error "size: at $corner the pump cannot reach V_trip + margin =\
+                [format %.3f $v] V: V_oc is [format %.3f [dict get $v_oc $corner]] V"
+        }
+        dict set reach $corner [dickson::c_for_i [dict get $v_oc $corner] $v $n \
+            [at $ctx $corner iload] [at $ctx $corner fclk]]
+    }
+    set heavy [each $ctx corner {
+        # A stretch row: a V_oc below vout_min needs more than any capacitance, not an error.
+        if {[dict get $v_oc $corner] <= $v_min} {
+            expr {Inf}
+        } else {
+            dickson::c_for_i [dict get $v_oc $corner] $v_min $n $i_heavy [at $ctx $corner fclk]
+        }
+    }]
+    set w_reach [corners::worst max $reach]
+    set w_heavy [corners::worst max $heavy]
+    lassign [stage_c [lindex $w_reach 1] [lindex $w_heavy 1] [dict get $cap c_unit]] c heavy_met
+    set side_max [dict get $cap side_max]
+    if {$heavy_met} {
+        set side [grid_up [square_side $c [dict get $cap least]] [dict get $ctx grid]]
+    } else {
+        set side $side_max
+    }
+    set c_at [each $ctx corner { mim_c [dict get $cap mims $corner] $side $side }]
+    set vo_load [each $ctx corner {
+        dickson::v_out [dict get $v_oc $corner] $n [at $ctx $corner iload] [at $ctx $corner fclk] \
+            [dict get $c_at $corner]
+    }]
+    set vo_heavy [each $ctx corner {
+        set droop [dickson::droop_v $n $i_heavy [at $ctx $corner fclk] [dict get $c_at $corner]]
+        expr {[dict get $v_oc $corner] - $droop}
+    }]
+    set rows [list [corner_header $ctx figure] \
+        [figure_row "V_oc (V)" $v_oc %.3f min] \
+        [list "C for reach (pF)" {*}[cells [scaled $reach 1e12] %.3f [scaled $w_reach 1e12]]] \
+        [list "C for 45 uA (pF)" {*}[cells [scaled $heavy 1e12] %.3f [scaled $w_heavy 1e12]]] \
+        [figure_row "C as drawn (pF)" $c_at %.3f min 1e12] \
+        [figure_row "V_out at iload (V)" $vo_load %.3f min] \
+        [figure_row "V_out at 45 uA (V)" $vo_heavy %.3f min]]
+    set lines [list "3 stage capacitance: $n pumping capacitors, V_oc = VDD + $n alpha VDD - V_d6 - V_last,\
+        V_out = V_oc - $n I / (f C)" \
+        "  (a) binding reach: V_out(iload) >= V_trip + [format %g $margin] V; (b) load45_*:\
+        V_out([format %g [expr {1e6 * $i_heavy}]] uA) >= [format %g $v_min] V" {*}[columns $rows]]
+    if {$heavy_met} {
+        set by [expr {[lindex $w_heavy 1] > [lindex $w_reach 1] ?
+            "45 uA at [lindex $w_heavy 0]" : "reach at [lindex $w_reach 0]"}]
+        lappend lines "  C = [format %.3f [expr {1e12 * $c}]] pF ($by): side $side um at\
+            [dict get $cap least_corner]'s density"
+    } else {
+        lappend lines "  45 uA rows (load45_min, load45_max) cannot be met with one unit a stage: they need\
+            [format %.3f [expr {1e12 * [lindex $w_heavy 1]}]] pF at [lindex $w_heavy 0], one\
+            $side_max x $side_max um unit gives [format %.3f [expr {1e12 * [dict get $cap c_unit]}]] pF at\
+            [dict get $cap least_corner]" \
+            "  C = one unit, $side x $side um (the reach needs\
+            [format %.3f [expr {1e12 * [lindex $w_reach 1]}]] pF at [lindex $w_reach 0])"
+    }
+    return [dict create side $side c $c c_at $c_at v_oc $v_oc reach $reach heavy $heavy \
+        w_reach $w_reach w_heavy $w_heavy heavy_met $heavy_met vo_load $vo_load vo_heavy $vo_heavy \
+        lines $lines]
+}
+
+# The line row's supply step: V_oc and V_out(iload) at VDD - step against the trip point. The
+# pump reaches regulation there if V_out(iload) >= V_trip.
+proc size::line_step {ctx out stage} {
+    set n [dict get $ctx n_caps]
+    set step [choice $ctx line_step_v]
+    set v_oc [each $ctx corner { v_oc $ctx $corner $out [expr {[at $ctx $corner vdd] - $step}] }]
+    set v_out [each $ctx corner {
+        dickson::v_out [dict get $v_oc $corner] $n [at $ctx $corner iload] [at $ctx $corner fclk] \
+            [dict get $stage c_at $corner]
+    }]
+    set short {}
+    foreach corner [dict get $ctx corners] {
+        if {[dict get $v_out $corner] < [v_trip $ctx $corner]} { lappend short $corner }
+    }
+    set rows [list [corner_header $ctx figure] \
+        [figure_row "V_oc (V)" $v_oc %.3f min] \
+        [figure_row "V_out at iload (V)" $v_out %.3f min] \
+        [list "V_trip (V)" {*}[plain [each $ctx corner {v_trip $ctx $corner}] %.3f]]]
+    set verdict [expr {[llength $short] ?
+        "does not reach regulation at [join $short {, }] (V_out at iload below V_trip)" :
+        "reaches regulation at every corner"}]
+    set lines [list "  line step: VDD - [format %g $step] V (row line: \"[dict get $ctx line_about]\")" \
+        {*}[columns $rows] "  the pump $verdict"]
+    return [dict create v_oc $v_oc v_out $v_out short $short lines $lines]
+}
+
+# --- 4. Output capacitor --------------------------------------------------------------------------
+
+# C_L + C_out for a ripple of ripple_fraction x the ripple row's max, from the phase plan's
+# burst and the loop's delay; C_out in whole units of the largest MIM at the least density.
+proc size::output_cap {ctx out stage cap} {
+    set n [dict get $ctx n_caps]
+    set d [dict get $ctx design estimate]
+    if {![dict exists $d decision_gates_same_cycle]} {
+        return -code error "size: [dict get $ctx design file] has no estimate decision_gates_same_cycle"
+    }
+    set n_burst [dickson::n_burst_from_pipeline [dict get $d decision_gates_same_cycle]]
+    set periods [estimate $ctx loop_delay_periods]
+    set dv [expr {[choice $ctx ripple_fraction] * [dict get $ctx ripple_max]}]
+    set total [each $ctx corner {
+        dickson::c_total_for_ripple $n_burst [dict get $stage v_oc $corner] [v_trip $ctx $corner] \
+            [dict get $stage c_at $corner] $n [at $ctx $corner iload] \
+            [expr {$periods / [at $ctx $corner fclk]}] $dv
+    }]
+    set c_out [each $ctx corner { expr {[dict get $total $corner] - [at $ctx $corner cload]} }]
+    set worst [corners::worst max $c_out]
+    set unit [dict get $cap c_unit]
+    set units [expr {max(0, int(ceil([lindex $worst 1] / $unit - 1e-9)))}]
+    set side [dict get $cap side_max]
+    set ripple [each $ctx corner {
+        set c_units [expr {$units * [mim_c [dict get $cap mims $corner] $side $side]}]
+        dickson::ripple_reg_v $n_burst [dict get $stage v_oc $corner] [v_trip $ctx $corner] \
+            [dict get $stage c_at $corner] $n [at $ctx $corner cload] $c_units \
+            [at $ctx $corner iload] [expr {$periods / [at $ctx $corner fclk]}]
+    }]
+    set rows [list [corner_header $ctx figure] \
+        [figure_row "C_L + C_out (pF)" $total %.2f max 1e12] \
+        [figure_row "C_out (pF)" $c_out %.2f max 1e12] \
+        [figure_row "ripple with $units units (mV)" $ripple %.1f max 1e3]]
+    set lines [list "4 output capacitor: ripple [format %g [expr {$dv * 1e3}]] mV\
+        ([format %g [choice $ctx ripple_fraction]] x the ripple row's\
+        [format %g [expr {1e3 * [dict get $ctx ripple_max]}]]), n_burst $n_burst (phase plan),\
+        t_delay [format %g $periods] periods" {*}[columns $rows] \
+        "  C_out = [format %.2f [expr {1e12 * [lindex $worst 1]}]] pF at [lindex $worst 0]\
+        -> $units units of $side x $side um ([format %.3f [expr {1e12 * $unit}]] pF each at\
+        [dict get $cap least_corner])"]
+    return [dict create units $units side $side total $total c_out $c_out worst $worst \
+        ripple $ripple lines $lines]
+}
+
+# --- 5. Transfer switch, auxiliary pair, start-up diode -------------------------------------------
+
+# MS: at the end of its transfer it carries about twice the average (the sink keeps drawing
+# while MS recharges NODE), so its drop is 2 I R_on; R_on <= drop_fraction x stage_drop's max /
+# (2 I), I the row's load; W = R*W at the worst corner / R_on, in fingers of at most
+# ms_finger_max_um. MN, MP and MD by the design's ratios.
+proc size::switches {ctx dev} {
+    set grid [dict get $ctx grid]
+    set l [length_choice $ctx hv_l_um]
+    set l_md [length_choice $ctx native_l_um]
+    set i [dict get $ctx i_drop]
+    set frac [choice $ctx drop_fraction]
+    set r_max [expr {$frac * [dict get $ctx drop_max] / (2.0 * $i)}]
+    set device [dict get $dev device]
+    set rw [each $ctx corner {
+        devices::ron [table $ctx $corner switch_ron] $device $l 0.0 [lindex [gate_drive $ctx $corner] 1]
+    }]
+    set worst [corners::worst max $rw]
+    set w [expr {[lindex $worst 1] / $r_max}]
+    set finger [choice $ctx ms_finger_max_um]
+    set nf [expr {$w > $finger ? int(ceil($w / $finger)) : 1}]
+    set fw [grid_up [expr {$w / $nf}] $grid]
+    set ms_w [grid_text $ctx [expr {$nf * $fw}]]
+    set sizes [dict create ms_w $ms_w ms_l $l ms_nf $nf]
+    foreach {key ratio} {mn mn_ratio mp mp_ratio md md_ratio} {
+        dict set sizes ${key}_w [grid_up [expr {[choice $ctx $ratio] * $ms_w}] $grid]
+        dict set sizes ${key}_l [if {$key eq "md"} { set l_md } else { set l }]
+    }
+    set drop [each $ctx corner { expr {2.0 * $i * [dict get $rw $corner] / $ms_w} }]
+    set rows [list [corner_header $ctx figure] \
+        [figure_row "R*W (Ohm um)" $rw %.0f max] \
+        [figure_row "2 I R_on at $ms_w um (mV)" $drop %.1f max 1e3]]
+    set ratio [lmap k {mn_ratio mp_ratio md_ratio} { format %g [choice $ctx $k] }]
+    set lines [list "5 switches: MS [short $device], L $l um, VSB 0, VGS [dict get $dev vgs] V" \
+        "  R_on <= [format %g $frac] x [format %g [expr {1e3 * [dict get $ctx drop_max]}]] mV /\
+        (2 x [format %g [expr {1e6 * $i}]] uA) = [format %.1f $r_max] Ohm (row stage_drop)" \
+        {*}[columns $rows] \
+        "  MS W = [format %.0f [lindex $worst 1]] / [format %.1f $r_max] = [format %.4f $w] um\
+        -> $ms_w um, nf $nf (fingers at most [format %g $finger] um)" \
+        "  MN [dict get $sizes mn_w]/$l (x[lindex $ratio 0]), MP [dict get $sizes mp_w]/$l\
+        (x[lindex $ratio 1]), MD [dict get $sizes md_w]/$l_md (x[lindex $ratio 2]) um"]
+    return [dict create sizes $sizes r_max $r_max w $w rw $rw worst $worst drop $drop lines $lines]
+}
+
+# --- 6. Overrides ---------------------------------------------------------------------------------
+
+# OVERRIDES: cell.key -> {value reason}. Each replaces a computed size; an unknown key, a missing
+# reason, a value that is no size of its kind is an error. Returns {SIZES APPLIED}, APPLIED a list
+# of {param from to reason}.
+proc size::apply_overrides {sizes overrides grid} {
+    variable layout
+    variable counts
+    if {[catch {dict size $overrides}]} {
+        return -code error "size: overrides are no dict of PARAM {value reason}"
+    }
+    set applied {}
+    dict for {param entry} $overrides {
+        if {![regexp {^([a-z_0-9]+)\.([a-z_0-9]+)$} $param -> cell key] ||
+            ![dict exists $layout $cell] || $key ni [dict get $layout $cell]} {
+            return -code error "size: override $param: no such size (a size is cell.key of the\
+                parameter file, e.g. pump_stage.ms_w)"
+        }
+        if {[catch {llength $entry} n] || $n != 2 || [string trim [lindex $entry 1]] eq ""} {
+            return -code error "size: override $param: wants {value reason}, a reason that says why"
+        }
+        lassign $entry value reason
+        if {[dict exists $counts $key]} {
+            if {![string is integer -strict $value] || $value < [dict get $counts $key]} {
+                return -code error "size: override $param: '$value' is no whole number from\
+                    [dict get $counts $key]"
+            }
+        } elseif {![string is double -strict $value] || !($value > 0) || ![on_grid $value $grid]} {
+            return -code error "size: override $param: '$value' is no positive length on the kit's\
+                $grid um grid"
+        } else {
+            set value [format %.*f [decimals $grid] $value]
+        }
+        lappend applied [list $param [dict get $sizes $cell $key] $value $reason]
+        dict set sizes $cell $key $value
+    }
+    set ms_w [dict get $sizes pump_stage ms_w]
+    set nf [dict get $sizes pump_stage ms_nf]
+    if {![on_grid [expr {$ms_w / $nf}] $grid]} {
+        return -code error "size: overrides leave pump_stage ms_w $ms_w um in $nf fingers of\
+            [expr {$ms_w / $nf}] um, off the kit's $grid um grid"
+    }
+    return [list $sizes $applied]
+}
+
+# --- The whole sizing -----------------------------------------------------------------------------
+
+proc size::run {spec tables design} {
+    set ctx [context $spec $tables $design]
+    set steps [dict create]
+    dict set steps dev [choose_switch $ctx]
+    dict set steps native [choose_native $ctx]
+    dict set steps cap [choose_capacitor $ctx]
+    dict set steps out [output_stage $ctx]
+    dict set steps stage [stage_cap $ctx [dict get $steps out] [dict get $steps cap]]
+    dict set steps line [line_step $ctx [dict get $steps out] [dict get $steps stage]]
+    dict set steps cout [output_cap $ctx [dict get $steps out] [dict get $steps stage] [dict get $steps cap]]
+    dict set steps ms [switches $ctx [dict get $steps dev]]
+
+    set side [dict get $steps stage side]
+    set out [dict get $steps out]
+    set ms [dict get $steps ms sizes]
+    set sizes [dict create \
+        pump_stage [dict merge [dict create cap_w $side cap_l $side] $ms] \
+        pump_out [dict create cap_w $side cap_l $side md_w [dict get $out w] md_l [dict get $out l] \
+            mo_w [dict get $out w] mo_l [dict get $out l]] \
+        pump_core [dict create cout_units [dict get $steps cout units] \
+            cout_w [dict get $steps cout side] cout_l [dict get $steps cout side]]]
+    lassign [apply_overrides $sizes [dict get $design override] [dict get $ctx grid]] sizes applied
+    dict set steps overrides $applied
+
+    set lines [list "pumpsize size: corners [join [dict get $ctx corners] {, }]; worst corner of each figure\
+        by corners::worst" "choices ([dict get $design file]; reasons there)"]
+    lappend lines {*}[choice_lines $ctx]
+    lappend lines "1 devices"
+    foreach step {dev native cap} { lappend lines {*}[dict get $steps $step lines] }
+    foreach step {out stage} { lappend lines {*}[dict get $steps $step lines] }
+    lappend lines {*}[dict get $steps line lines]
+    foreach step {cout ms} { lappend lines {*}[dict get $steps $step lines] }
+    lappend lines {*}[override_lines $applied] {*}[summary_lines $ctx $steps $sizes]
+    return [dict create sizes $sizes lines $lines steps $steps]
+}
+
+# The choices the sizing takes, a few a line.
+proc size::choice_lines {ctx} {
+    set keys {stages switch diode capacitor hv_l_um native_l_um cap_unit_max_um
+        native_j_max_a_per_um reach_margin_v line_step_v ripple_fraction drop_fraction
+        ms_finger_max_um mn_ratio mp_ratio md_ratio}
+    set words {}
+    foreach key $keys {
+        set v [dict get $ctx design choice $key]
+        lappend words "$key [expr {[string match sky130_fd_pr__* $v] ? [short $v] : $v}]"
+    }
+    set lines {}
+    for {set k 0} {$k < [llength $words]} {incr k 4} {
+        lappend lines "  [join [lrange $words $k [expr {$k + 3}]] {, }]"
+    }
+    set e [dict get $ctx design estimate]
+    lappend lines "  estimates: alpha [dict get $e alpha], divider_gain [dict get $e divider_gain],\
+        loop_delay_periods [dict get $e loop_delay_periods], decision_gates_same_cycle\
+        [dict get $e decision_gates_same_cycle]"
+    return $lines
+}
+
+proc size::override_lines {applied} {
+    if {![llength $applied]} {
+        return [list "6 overrides: none"]
+    }
+    set lines [list "6 overrides"]
+    foreach a $applied {
+        lassign $a param from to reason
+        lappend lines "  $param $from -> $to: $reason"
+    }
+    return $lines
+}
+
+proc size::summary_lines {ctx steps sizes} {
+    set st [dict get $sizes pump_stage]
+    set po [dict get $sizes pump_out]
+    set pc [dict get $sizes pump_core]
+    set stage [dict get $steps stage]
+    set vo [corners::worst min [dict get $stage vo_load]]
+    set vh [corners::worst min [dict get $stage vo_heavy]]
+    set rp [corners::worst max [dict get $steps cout ripple]]
+    set dr [corners::worst max [dict get $steps ms drop]]
+    set ln [corners::worst min [dict get $steps line v_out]]
+    set v_trip [v_trip $ctx [lindex $vo 0]]
+    set rows [list {figure worst value bound} \
+        [list "V_out at iload" [lindex $vo 0] [format "%.3f V" [lindex $vo 1]] \
+            [format ">= %.3f V (V_trip + margin)" [expr {$v_trip + [choice $ctx reach_margin_v]}]]] \
+        [list "V_out at 45 uA" [lindex $vh 0] [format "%.3f V" [lindex $vh 1]] \
+            [format ">= %g V (load45_min, stretch)%s" [dict get $ctx v_min] \
+            [expr {[dict get $stage heavy_met] ? "" : ": not met with one unit"}]]] \
+        [list "ripple" [lindex $rp 0] [format "%.1f mV" [expr {1e3 * [lindex $rp 1]}]] \
+            [format "<= %.1f mV (ripple_fraction x ripple)" \
+                [expr {1e3 * [choice $ctx ripple_fraction] * [dict get $ctx ripple_max]}]]] \
+        [list "MS drop at 45 uA" [lindex $dr 0] [format "%.1f mV" [expr {1e3 * [lindex $dr 1]}]] \
+            [format "<= %.1f mV (drop_fraction x stage_drop)" \
+                [expr {1e3 * [choice $ctx drop_fraction] * [dict get $ctx drop_max]}]]] \
+        [list "V_out at iload, VDD - step" [lindex $ln 0] [format "%.3f V" [lindex $ln 1]] \
+            [format ">= %.3f V (V_trip, line: stretch)%s" $v_trip \
+            [expr {[llength [dict get $steps line short]] ? ": does not reach regulation" : ""}]]]]
+    set lines [list "summary" \
+        "  pump_stage  C [dict get $st cap_w] x [dict get $st cap_l] um,\
+        MS [dict get $st ms_w]/[dict get $st ms_l] nf [dict get $st ms_nf],\
+        MN [dict get $st mn_w]/[dict get $st mn_l], MP [dict get $st mp_w]/[dict get $st mp_l],\
+        MD [dict get $st md_w]/[dict get $st md_l]" \
+        "  pump_out    C [dict get $po cap_w] x [dict get $po cap_l] um,\
+        MD6 [dict get $po md_w]/[dict get $po md_l], MO [dict get $po mo_w]/[dict get $po mo_l]" \
+        "  pump_core   C_out [dict get $pc cout_units] x [dict get $pc cout_w] x [dict get $pc cout_l] um" \
+        {*}[columns $rows 2]]
+    return $lines
+}
+
+# --- The parameter file ---------------------------------------------------------------------------
+
+# HEADER: comment lines without their '#'. Keys in the fixed order of size::layout; lengths
+# with the grid's decimals as sized, counts as whole numbers.
+proc size::params_text {sizes header} {
+    variable layout
+    set lines {}
+    foreach h $header { lappend lines "# $h" }
+    foreach {cell keys} $layout {
+        if {![dict exists $sizes $cell]} {
+            return -code error "size: no sizes of $cell to write"
+        }
+        lappend lines "$cell \{"
+        foreach key $keys {
+            if {![dict exists $sizes $cell $key]} {
+                return -code error "size: no size $cell.$key to write"
+            }
+            lappend lines [format "    %-10s %s" $key [dict get $sizes $cell $key]]
+        }
+        lappend lines "\}"
+    }
+    return [join $lines \n]\n
+}
+
+# Written beside and renamed, so that a failed run never leaves half a file.
+proc size::write {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path.part w]
+    fconfigure $f -translation lf -encoding utf-8
+    puts -nonewline $f $text
+    close $f
+    file rename -force $path.part $path
+}

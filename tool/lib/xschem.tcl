@@ -1,0 +1,224 @@
+# xschem_writer: writes every size of a parameter file into the schematics through xschem's Tcl
+# interface (xschem --no_x: load, setprop, saveas), then reads each saved file back. xschem exits
+# 0 and prints nothing on many errors (a missing file loads as an empty sheet, a failed save is
+# silent), so its status alone proves nothing (architecture 4).
+#   xschem_writer::write ROOT PARAMS_FILE SCH_IN_DIR SCH_OUT_DIR   -> the files written
+# ('xschem' is xschem's own command, hence the namespace's name.)
+namespace eval xschem_writer {
+    # cell -> instance -> {property params_key ...}: the key of the cell's entry in the parameter
+    # file behind each size. Every schematic the tool writes has an entry here.
+    variable map {
+        pump_stage {
+            MS {W ms_w L ms_l nf ms_nf}
+            MN {W mn_w L mn_l}
+            MP {W mp_w L mp_l}
+            MD {W md_w L md_l}
+            C  {W cap_w L cap_l}
+        }
+        pump_out {
+            C  {W cap_w L cap_l}
+            MD {W md_w L md_l}
+            MO {W mo_w L mo_l}
+        }
+    }
+}
+
+# The cells the writer writes, in the map's order.
+proc xschem_writer::cells {} {
+    variable map
+    return [dict keys $map]
+}
+
+# The parameter file as a dict; '#' lines are comments, which a Tcl dict does not allow.
+proc xschem_writer::read_params {path} {
+    if {[catch {open $path r} f]} {
+        return -code error "xschem_writer: cannot read the parameter file $path"
+    }
+    set text [read $f]
+    close $f
+    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {[catch {dict size $body}]} {
+        return -code error "xschem_writer: the parameter file $path is no Tcl dict"
+    }
+    return $body
+}
+
+# The sizes to write, {cell instance property value} each, in the map's order. A cell or key the
+# parameter file lacks, or a value that is no number, is an error naming it: never a default.
+proc xschem_writer::edits {sizes params_path} {
+    variable map
+    set out {}
+    dict for {cell instances} $map {
+        if {![dict exists $sizes $cell] || [catch {dict size [dict get $sizes $cell]}]} {
+            return -code error "xschem_writer: the parameter file $params_path has no cell $cell"
+        }
+        dict for {inst props} $instances {
+            dict for {prop key} $props {
+                if {![dict exists $sizes $cell $key]} {
+                    return -code error "xschem_writer: the parameter file $params_path has no $key\
+                        for cell $cell (instance $inst, $prop)"
+                }
+                set value [dict get $sizes $cell $key]
+                if {![string is double -strict $value]} {
+                    return -code error "xschem_writer: the parameter file $params_path gives $cell\
+                        $key as '$value', no number"
+                }
+                lappend out [list $cell $inst $prop $value]
+            }
+        }
+    }
+    return $out
+}
+
+# The instances of a saved schematic: name -> property string. A record of the .sch format starts
+# at a line's start and ends where its braces close; a component record is
+# C {symbol} x y rotation flip {properties}.
+proc xschem_writer::instances {path} {
+    if {[catch {open $path r} f]} {
+        return -code error "xschem_writer: cannot read the schematic $path"
+    }
+    set text [read $f]
+    close $f
+    set found [dict create]
+    set record ""
+    foreach line [split $text \n] {
+        append record $line \n
+        if {![info complete $record]} {
+            continue
+        }
+        if {[string match "C \{*" $record] && ![catch {llength $record} n] && $n == 7} {
+            set name [prop [lindex $record 6] name]
+            if {$name ne ""} {
+                dict set found $name [lindex $record 6]
+            }
+        }
+        set record ""
+    }
+    return $found
+}
+
+# One property of an xschem property string (key=value, the value maybe in double quotes), as
+# written; "" if absent.
+proc xschem_writer::prop {props key} {
+    set pattern [string map [list KEY $key] {(?:^|\s)KEY=("(?:[^"\\]|\\.)*"|\S*)}]
+    if {[regexp $pattern $props -> value]} {
+        return $value
+    }
+    return ""
+}
+
+# The script xschem runs: per cell load, setprop each size, saveas. Errors inside xschem do not
+# reach its exit status or its output, so the script reports into the file LOG and exits 1 itself.
+proc xschem_writer::script {edits sch_in_dir sch_out_dir log} {
+    set body {}
+    foreach cell [cells] {
+        lappend body [list xschem load [file join $sch_in_dir $cell.sch]]
+        foreach e $edits {
+            lassign $e c inst prop value
+            if {$c eq $cell} {
+                lappend body [list xschem setprop instance $inst $prop $value fast]
+            }
+        }
+        lappend body [list xschem saveas [file join $sch_out_dir $cell.sch] schematic]
+    }
+    return [join [list \
+        "set log \[open [list $log] w\]" \
+        "if {\[catch {\n    [join $body "\n    "]\n} message\]} {" \
+        {    puts $log "error: $message"} \
+        {    close $log} \
+        {    exit 1} \
+        "}" \
+        {puts $log done} \
+        {close $log} \
+        {exit 0}] \n]\n
+}
+
+# Runs xschem without X on the script of EDITS; its log must say 'done'.
+proc xschem_writer::run {root edits sch_in_dir sch_out_dir} {
+    # xschem runs side by side need HOME/.xschem to exist (DR: xschem in parallel).
+    file mkdir [file join $::env(HOME) .xschem]
+    close [file tempfile script_path xschem_writer.tcl]
+    close [file tempfile log_path xschem_writer.log]
+    try {
+        set fd [open $script_path w]
+        puts -nonewline $fd [script $edits $sch_in_dir $sch_out_dir $log_path]
+        close $fd
+        set status [catch {exec xschem --no_x -q --rcfile [file join $root xschem xschemrc] \
+            --tcl {set undo_type memory} --script $script_path < /dev/null 2>@1} output]
+        set fd [open $log_path r]
+        set log [string trim [read $fd]]
+        close $fd
+        if {$status || $log ne "done"} {
+            set said [string trim "[expr {$log eq "" ? "no log" : $log}]\n[string trim $output]"]
+            return -code error "xschem_writer: xschem failed: $said"
+        }
+    } finally {
+        file delete $script_path $log_path
+    }
+}
+
+# Reads each written schematic back: every file, instance and value must be there as written.
+proc xschem_writer::verify {edits sch_out_dir} {
+    set errors {}
+    foreach cell [cells] {
+        set path [file join $sch_out_dir $cell.sch]
+        if {![file exists $path]} {
+            lappend errors "$path was not written"
+            continue
+        }
+        set have [instances $path]
+        foreach e $edits {
+            lassign $e c inst prop value
+            if {$c ne $cell} {
+                continue
+            }
+            if {![dict exists $have $inst]} {
+                if {"$path has no instance $inst" ni $errors} {
+                    lappend errors "$path has no instance $inst"
+                }
+            } elseif {[set got [prop [dict get $have $inst] $prop]] ne $value} {
+                lappend errors "$path: $inst has $prop=$got, not $prop=$value"
+            }
+        }
+    }
+    if {[llength $errors]} {
+        return -code error "xschem_writer: [join $errors "\nxschem_writer: "]"
+    }
+}
+
+# Writes the sizes of PARAMS_FILE into a copy in SCH_OUT_DIR of each mapped schematic of
+# SCH_IN_DIR (the same folder writes them in place); ROOT holds xschem/xschemrc. Returns the
+# files written.
+proc xschem_writer::write {root params_file sch_in_dir sch_out_dir} {
+    variable map
+    set sch_in_dir [file normalize $sch_in_dir]
+    set sch_out_dir [file normalize $sch_out_dir]
+    set edits [edits [read_params $params_file] $params_file]
+    # The inputs are checked before xschem runs, since xschem loads a missing file as an empty sheet
+    # and refuses a missing instance without a word.
+    foreach cell [cells] {
+        set in [file join $sch_in_dir $cell.sch]
+        if {![file isfile $in]} {
+            return -code error "xschem_writer: no schematic $in for cell $cell"
+        }
+        set have [instances $in]
+        foreach inst [dict keys [dict get $map $cell]] {
+            if {![dict exists $have $inst]} {
+                return -code error "xschem_writer: the schematic $in has no instance $inst\
+                    (xschem_writer's map of cell $cell)"
+            }
+        }
+    }
+    file mkdir $sch_out_dir
+    set out {}
+    foreach cell [cells] {
+        lappend out [file join $sch_out_dir $cell.sch]
+    }
+    # A copy left by an earlier run must not pass for this run's.
+    if {$sch_out_dir ne $sch_in_dir} {
+        file delete {*}$out
+    }
+    run $root $edits $sch_in_dir $sch_out_dir
+    verify $edits $sch_out_dir
+    return $out
+}

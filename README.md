@@ -12,15 +12,26 @@ specification is `signoff/vpp_pump.limits.toml` (locked).
 Built so far: the frame; the first cell, `pump_stage` (one charge-transfer stage), from
 schematic to layout to sign-off after extraction, with its benches `benches/stage.spice` and
 `benches/start.spice`; the tool's foundation: the specification reader, the worst-corner
-selection, the pump equations, predictions and the design check; and the tool's own device
+selection, the pump equations, predictions and the design check; the sizing of the pump
+(device choice, stage and output capacitance, switches and the output stage `pump_out`) with
+the sizes written into the schematics; and the tool's own device
 tables (`make tables`, `make tables PVT=1` for all fifteen corners): gm/ID of nfet_01v8_lvt and
 pfet_01v8_lvt, the native diode's drop, the switches' on-resistance, the MIM's density and the
 mismatch of the comparator pair and the divider's resistors, swept in ngspice by
 `tool/lib/ngspice.tcl` (one thread a run, four runs at once) into `build/tables/CORNER/`.
 
-    tclsh tool/pumpsize.tcl predict --spec signoff/vpp_pump.limits.toml --corner tt_27
-    tclsh tool/pumpsize.tcl check   --spec signoff/vpp_pump.limits.toml
-    tclsh tool/pumpsize.tcl report  --spec signoff/vpp_pump.limits.toml --simulated FILE.csv
+    tclsh tool/pumpsize.tcl predict  --spec signoff/vpp_pump.limits.toml --corner tt_27
+    tclsh tool/pumpsize.tcl check    --spec signoff/vpp_pump.limits.toml
+    tclsh tool/pumpsize.tcl size     --spec signoff/vpp_pump.toml --tables build/tables --out FILE.params
+    tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out FILE.csv
+    tclsh tool/pumpsize.tcl report   --spec signoff/vpp_pump.limits.toml --simulated FILE.csv
+
+`make size` sizes the pump from the specification, the tables and the choices and writes
+`design/vpp_pump.params` and, through xschem's Tcl interface, the sizes in `xschem/*.sch`
+(`tool/write_schematics.tcl`); `make check-repeat` (in CI) reruns both into build/repeat and
+fails on any difference, so the committed sizes are the ones the recorded inputs give.
+`make report-schematic` runs the stage and chain benches on the schematic netlists at the CI
+corners and prints each prediction beside its simulated figure (build/report/schematic.md).
 
 `report` takes a CSV with the header `name,corner,view,value` and prints each simulated figure
 beside its prediction and the error. The tool's inputs are recorded: the designer's choices and
@@ -29,8 +40,9 @@ and the kit's figures in `tool/kits/sky130.tcl`.
 
 ## The two commands
 
-    make          # the main job: the specification as JSON, netlists (xschem), layouts (Magic),
-                  # the stage bench on the schematic at tt, the tool's predictions at tt
+    make          # the main job: the specification as JSON, the device tables, netlists (xschem),
+                  # layouts (Magic), the stage bench on the schematic at tt, the tool's
+                  # predictions at tt and the prediction-beside-simulation table
     make test     # what CI runs: all of the above from source, our own tests, then signoff run, whole
 
 `.ci/run` checks the tools, installs what the project imports, runs `make test` and prints
