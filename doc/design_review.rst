@@ -18,7 +18,7 @@ non-overlap gaps:
   about -0.2 V: the first stage's p-well (at VDD) then sits about 1.4 V above its deep n-well,
   and node 2's native diode is forward against the substrate. After 1 us of pumping the worst
   junction is still about 0.68 V forward (five schematic stages at tt, ``benches/start.spice``).
-- In steady state at 45 uA the p-well at the previous node is up to 0.31 V above MS's source at
+- In steady state at 45 uA the p-well at the previous node is up to 0.32 V above MS's source at
   the start of a transfer, because NODE has lost charge back through MS in the gap before it
   (``benches/stage.spice``, extracted, ff_m40).
 
