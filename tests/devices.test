@@ -312,7 +312,7 @@ test unknown_kind_fails {} -body {
 } -returnCodes error -match glob -result {*no table kind "diode"*}
 test build_of_a_corner_not_in_the_specification_fails {} -body {
     devices::build $spec {tt_27 xx_99} [file join $work never]
-} -returnCodes error -match glob -result {*no corner "xx_99" in the specification*}
+} -returnCodes error -match glob -result {*no corner "xx_99"; the specification has*}
 test build_for_a_kit_without_roles_fails {the made-up kit} -body {
     devices::build [dict replace $spec kit nokit] {tt_27} [file join $work never]
 } -returnCodes error -match glob -result {*no device roles for kit "nokit"*}

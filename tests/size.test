@@ -8,7 +8,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-foreach lib {spec corners dickson devices size} { source [file join $root tool lib $lib.tcl] }
+foreach lib {spec corners dickson devices inputs size} { source [file join $root tool lib $lib.tcl] }
 
 set config [file join $root signoff vpp_pump.toml]
 set full_spec [spec::load $config $root]

@@ -134,12 +134,9 @@ proc devices::build {spec corner_names outdir} {
     return $written
 }
 
+# The corner NAME of the specification, with its name, as ngspice::header takes it.
 proc devices::corner_of {spec name} {
-    if {![dict exists $spec corners $name]} {
-        return -code error "devices: no corner \"$name\" in the specification; it has:\
-            [join [dict keys [dict get $spec corners]] {, }]"
-    }
-    return [dict merge [dict get $spec corners $name] [dict create name $name]]
+    return [dict merge [spec::corner $spec $name] [dict create name $name]]
 }
 
 # The typical corner among NAMES: process tt, res and cap nominal, 27 C; "" if none is there.

@@ -61,12 +61,9 @@ proc gmid::build {spec corner_names outdir} {
     return $written
 }
 
+# The corner NAME of the specification, with its name, as ngspice::header takes it.
 proc gmid::corner_of {spec name} {
-    if {![dict exists $spec corners $name]} {
-        return -code error "gmid: no corner \"$name\" in the specification; it has:\
-            [join [dict keys [dict get $spec corners]] {, }]"
-    }
-    return [dict merge [dict get $spec corners $name] [dict create name $name]]
+    return [dict merge [spec::corner $spec $name] [dict create name $name]]
 }
 
 # The sweep of one corner: VGS 0 to vdd, VDS {triode, vdd/2, vdd}, VSB {0, vdd/2}.

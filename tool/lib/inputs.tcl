@@ -3,13 +3,23 @@
 # (tool/kits/KIT.tcl). Each missing file or key is an error naming it.
 namespace eval inputs {}
 
-# A dict {choice {...} estimate {...} params {...} kit {...}} from the project root ROOT, for the
-# design NAME and the kit KIT.
+# A dict {choice {...} estimate {...} override {...} params {...} kit {...}} from the project
+# root ROOT, for the design NAME and the kit KIT.
 proc inputs::load {root name kit} {
-    set design [file join $root design $name.tcl]
+    set d [design $root $name $kit]
     set params [file join $root design $name.params]
+    if {![file readable $params]} {
+        return -code error "inputs: cannot read $params"
+    }
+    return [dict merge $d [dict create params [read_params $params]]]
+}
+
+# The designer's choices, estimates and overrides (design/NAME.tcl) and the kit's figures, without
+# the sizes: what the sizing reads before it writes them.
+proc inputs::design {root name kit} {
+    set design [file join $root design $name.tcl]
     set kitfile [file join $root tool kits $kit.tcl]
-    foreach path [list $design $params $kitfile] {
+    foreach path [list $design $kitfile] {
         if {![file readable $path]} {
             return -code error "inputs: cannot read $path"
         }
@@ -21,6 +31,7 @@ proc inputs::load {root name kit} {
         $i eval [list source $design]
         set choice [$i eval {set design::choice}]
         set estimate [$i eval {set design::estimate}]
+        set override [$i eval {expr {[info exists design::override] ? $design::override : {}}}]
         $i eval [list source $kitfile]
         set kitdata [$i eval {set kit::data}]
     } on error {message} {
@@ -28,7 +39,7 @@ proc inputs::load {root name kit} {
     } finally {
         interp delete $i
     }
-    return [dict create choice $choice estimate $estimate params [read_params $params] kit $kitdata]
+    return [dict create choice $choice estimate $estimate override $override kit $kitdata]
 }
 
 # The parameter file as a dict; '#' lines are comments, which a Tcl dict does not allow.

@@ -34,34 +34,18 @@ namespace eval size {
 # --- Inputs ---------------------------------------------------------------------------------------
 
 # The designer's choices, estimates and overrides (design/NAME.tcl) and the kit's grid
-# (tool/kits/KIT.tcl), each file sourced into a fresh safe interpreter.
+# (tool/kits/KIT.tcl), as inputs::design reads them.
 proc size::design {root name kit} {
     set file [file join $root design $name.tcl]
-    set kitfile [file join $root tool kits $kit.tcl]
-    foreach path [list $file $kitfile] {
-        if {![file readable $path]} {
-            return -code error "size: cannot read $path"
-        }
+    if {[catch {inputs::design $root $name $kit} d]} {
+        return -code error "size: $d"
     }
-    set i [interp create -safe]
-    interp expose $i source
-    try {
-        $i eval [list source $file]
-        set choice [$i eval {set design::choice}]
-        set estimate [$i eval {set design::estimate}]
-        set override [$i eval {expr {[info exists design::override] ? $design::override : {}}}]
-        $i eval [list source $kitfile]
-        set grid [$i eval {set kit::grid_um}]
-    } on error {message} {
-        return -code error "size: $message"
-    } finally {
-        interp delete $i
-    }
+    set override [dict get $d override]
     if {[catch {dict size $override}]} {
         return -code error "size: [shown $file $root]: override is no dict of PARAM {value reason}"
     }
-    return [dict create file [shown $file $root] choice $choice estimate $estimate \
-        override $override grid_um $grid]
+    return [dict create file [shown $file $root] choice [dict get $d choice] \
+        estimate [dict get $d estimate] override $override grid_um [dict get $d kit grid_um]]
 }
 
 # A path under ROOT as the project writes it; any other as given.
