@@ -9,7 +9,7 @@
 # JSON that `make spec` makes of one. DIR defaults to build/tables (`make tables`); simulate runs
 # the benches on the schematic netlists of build/netlist (`make netlists`).
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach lib {spec corners dickson ngspice inputs devices predict report check size simulate} {
+foreach lib {spec corners dickson ngspice lookup inputs devices predict report check size simulate} {
     source [file join $root tool lib $lib.tcl]
 }
 set design_name vpp_pump

@@ -14,8 +14,10 @@
 #   devices::mismatch_sigma TABLE NAME W_UM L_UM     -> the sigma measured at that size (mV; %)
 #   devices::mismatch_sample SPEC CORNER SEED DIR ?MISMATCH? -> one Monte Carlo sample's figures
 # SPEC is the dict of spec::load. Runs go to OUTDIR/runs/devices/CORNER/KIND, one folder a job.
-if {[namespace which -command ngspice::run] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+foreach {lib probe} {ngspice ngspice::run lookup lookup::bracket} {
+    if {[namespace which -command $probe] eq ""} {
+        source [file join [file dirname [file normalize [info script]]] $lib.tcl]
+    }
 }
 
 namespace eval devices {
@@ -549,16 +551,7 @@ proc devices::load {outdir corner kind} {
     if {![dict exists $kinds $kind]} {
         return -code error "devices: no table kind \"$kind\" (kinds: [join [dict keys $kinds] {, }])"
     }
-    set dir [file join $outdir $corner]
-    if {![file isdirectory $dir]} {
-        set built {}
-        foreach d [glob -nocomplain -type d -directory $outdir *] {
-            if {[file tail $d] ne "runs"} { lappend built [file tail $d] }
-        }
-        set built [lsort $built]
-        return -code error "devices: no tables for corner \"$corner\" under $outdir (built:\
-            [expr {[llength $built] ? [join $built {, }] : "none"}])"
-    }
+    set dir [lookup::corner_dir devices $outdir $corner]
     set path [file join $dir $kind.tsv]
     if {![file readable $path]} {
         set why [expr {$kind eq "mismatch" ? " (mismatch is run at the typical corner only)" : ""}]
@@ -772,49 +765,17 @@ proc devices::bilinear {cells fixed i ti j tj} {
     return [expr {(1 - $ti) * ((1 - $tj) * $v00 + $tj * $v01) + $ti * ((1 - $tj) * $v10 + $tj * $v11)}]
 }
 
-# The index of VALUE in GRID; a value not in it is an error.
+# Where VALUE sits in GRID (lookup::exact and bracket), with this table named in the error. A
+# linear grid's tolerance scales with its range; a logarithmic one's is absolute.
 proc devices::exact {grid value what unit table} {
     variable eps
-    if {[string is double -strict $value]} {
-        set i 0
-        foreach g $grid {
-            if {abs($g - $value) <= $eps} { return $i }
-            incr i
-        }
-    }
-    return -code error "devices: $what $value $unit is not in [shown $table] ($what [join $grid {, }] $unit)"
+    return [lookup::exact devices $grid $value $eps $what $unit [shown $table]]
 }
 
-# {i t}: VALUE lies at fraction t from GRID(i) to GRID(i+1), t 0 on a grid point; LOG 1
-# interpolates in the logarithm. A value outside the grid is an error naming it and the range.
 proc devices::bracket {grid value what unit table {log 0}} {
     variable eps
-    set lo [lindex $grid 0]
-    set hi [lindex $grid end]
-    if {![string is double -strict $value] || ($log && $value <= 0)} {
-        return -code error "devices: $what '$value' is no number inside [shown $table]"
-    }
-    set x [scaled $value $log]
-    set g [lmap v $grid {scaled $v $log}]
-    set e [expr {$log ? $eps : $eps * max(1.0, abs($hi - $lo))}]
-    if {$x < [lindex $g 0] - $e || $x > [lindex $g end] + $e} {
-        return -code error "devices: $what $value $unit is outside the table's range $lo to $hi\
-            $unit of [shown $table]"
-    }
-    set n [llength $g]
-    for {set i 0} {$i < $n - 1} {incr i} {
-        if {abs($x - [lindex $g $i]) <= $e} { return [list $i 0] }
-        if {$x < [lindex $g [expr {$i + 1}]] - $e} {
-            set a [lindex $g $i]
-            return [list $i [expr {($x - $a) / ([lindex $g [expr {$i + 1}]] - $a)}]]
-        }
-    }
-    return [list [expr {$n - 2}] 1.0]
-}
-
-proc devices::scaled {v log} {
-    if {$log} { return [expr {log($v)}] }
-    return [expr {double($v)}]
+    set e [expr {$log ? $eps : $eps * max(1.0, abs([lindex $grid end] - [lindex $grid 0]))}]
+    return [lookup::bracket devices $grid $value $e $what $unit [shown $table] $log]
 }
 
 proc devices::shown {table} {

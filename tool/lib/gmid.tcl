@@ -11,6 +11,10 @@
 #   gmid::vgs_for TABLE COLUMN L VDS VSB TARGET -> the VGS at which the column reaches TARGET
 # SPEC is the dict of spec::load. Voltages are magnitudes: a pfet's VGS, VDS, VSB and ID are
 # mirrored so that both devices read alike.
+if {[namespace which -command lookup::bracket] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] lookup.tcl]
+}
+
 namespace eval gmid {
     # The devices and their polarity (+1 n, -1 p). The SG13G2 port moves these to its kit file.
     variable devices {sky130_fd_pr__nfet_01v8_lvt 1 sky130_fd_pr__pfet_01v8_lvt -1}
@@ -211,16 +215,7 @@ proc gmid::write_table {outdir name device corner run rows} {
 # in the grid is an error naming the file.
 proc gmid::load {outdir corner device} {
     variable columns
-    set dir [file join $outdir $corner]
-    if {![file isdirectory $dir]} {
-        set built {}
-        foreach d [glob -nocomplain -type d -directory $outdir *] {
-            if {[file tail $d] ne "runs"} { lappend built [file tail $d] }
-        }
-        set built [lsort $built]
-        return -code error "gmid: no tables for corner \"$corner\" under $outdir (built:\
-            [expr {[llength $built] ? [join $built {, }] : "none"}])"
-    }
+    set dir [lookup::corner_dir gmid $outdir $corner]
     set path [file join $dir $device.tsv]
     if {![file readable $path]} {
         return -code error "gmid: no table $path for $device at corner \"$corner\""
@@ -381,40 +376,15 @@ proc gmid::from {column v} {
     return [expr {[is_log $column] ? exp($v) : $v}]
 }
 
-# The index of VALUE in GRID; a value not in it is an error.
+# Where VALUE sits in GRID (lookup::exact and bracket), with this table named in the error.
 proc gmid::exact {grid value what table} {
     variable eps
-    if {[string is double -strict $value]} {
-        set i 0
-        foreach g $grid {
-            if {abs($g - $value) <= $eps} { return $i }
-            incr i
-        }
-    }
-    return -code error "gmid: $what $value V is not in the table ($what [join $grid {, }] V)\
-        of [shown $table]"
+    return [lookup::exact gmid $grid $value $eps $what V "the table of [shown $table]"]
 }
 
-# {i t}: VALUE lies at fraction t from GRID(i) to GRID(i+1), t 0 on a grid point. A value
-# outside the grid is an error naming it and the range.
 proc gmid::bracket {grid value what unit table} {
     variable eps
-    set lo [lindex $grid 0]
-    set hi [lindex $grid end]
-    if {![string is double -strict $value] || $value < $lo - $eps || $value > $hi + $eps} {
-        return -code error "gmid: $what $value $unit is outside the table's range $lo to $hi\
-            $unit of [shown $table]"
-    }
-    set n [llength $grid]
-    for {set i 0} {$i < $n - 1} {incr i} {
-        if {abs($value - [lindex $grid $i]) <= $eps} { return [list $i 0] }
-        if {$value < [lindex $grid [expr {$i + 1}]] - $eps} {
-            set g [lindex $grid $i]
-            return [list $i [expr {($value - $g) / ([lindex $grid [expr {$i + 1}]] - $g)}]]
-        }
-    }
-    # The top of the grid: the last interval's end.
-    return [list [expr {$n - 2}] 1.0]
+    return [lookup::bracket gmid $grid $value $eps $what $unit [shown $table]]
 }
 
 proc gmid::mix {a b t} {
