@@ -1,15 +1,16 @@
-# wimble-pump: a target per view. `make` is the main job, `make test` what CI runs.
+# wimble-pump views and tests
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK ?= sky130A
 SHELL := /bin/bash
 
-# Cells with a schematic, and cells with a layout generator (pump_out has no layout yet).
+# List the cells of each view
 NETLIST_CELLS := pump_stage pump_out
 LAYOUT_CELLS  := pump_stage
 NETLISTS := $(NETLIST_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
-# xschem runs side by side need a .xschem folder in HOME (DR: xschem in parallel)
+# Make HOME/.xschem and keep undo in memory, because xschem runs side by side can exit 1
+# without a netlist otherwise.
 XSCHEM   := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all spec tables size report-schematic schematics netlists layout bench-stage predict check-design check-repeat signoff test test-own test-tool clean
@@ -17,27 +18,24 @@ LIMITS   := $(wildcard signoff/*.limits.toml)
 SPECS    := $(LIMITS:signoff/%.limits.toml=build/spec/%.json)
 all: spec tables netlists layout bench-stage predict report-schematic
 
-# The specification as JSON (tomllib); the tool's reader resolves includes itself (DR-09).
+# Convert the specification to JSON
 spec: $(SPECS)
 build/spec/%.json: signoff/%.limits.toml tool/toml2json.py
 	@mkdir -p build/spec
 	python3 tool/toml2json.py $< $@
 
-# The tool's own device tables (gm/ID of the LVT devices, the high-voltage parts, mismatch),
-# swept in ngspice at every corner of the configuration: the three CI corners, or with PVT=1
-# all fifteen (architecture 4, 6).
+# Sweep the device tables (PVT=1 for all fifteen corners)
 TABLE_SPEC := build/spec/$(if $(PVT),vpp_pump_pvt,vpp_pump).json
 tables: spec
 	tclsh tool/tables.tcl --spec $(TABLE_SPEC) --out build/tables
 
-# The tool's predictions at the typical corner, and the design check over the CI corners.
+# Predict at tt and check the design
 predict: spec
 	tclsh tool/pumpsize.tcl predict --spec build/spec/vpp_pump.json --corner tt_27
 check-design: spec
 	tclsh tool/pumpsize.tcl check --spec build/spec/vpp_pump.json
 
-# The sizes of design/vpp_pump.params written into the committed schematics, in place, through
-# xschem (tool/lib/xschem.tcl); the netlists then read the schematics alone.
+# Write the sizes into the schematics
 schematics:
 	tclsh tool/write_schematics.tcl design/vpp_pump.params xschem
 
@@ -47,18 +45,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "netlists: xschem wrote no $@" >&2; exit 1; }
 
-# The sizing rerun into build/repeat/ and its schematics must give the committed files byte for
-# byte (architecture 2); it reads build/tables (make tables). REPEAT_SIZE may be replaced by a
-# stand-in that writes $(REPEAT)/vpp_pump.params.
+# Size again into build/repeat and compare
+# REPEAT_SIZE can be replaced by any command that writes $(REPEAT)/vpp_pump.params.
 REPEAT      := build/repeat
 REPEAT_SIZE ?= tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables --out $(REPEAT)/vpp_pump.params
-# The tool sizes the design and writes the sizes where both views read them: the parameter file
-# (the layout generators read it) and the schematics, through xschem (architecture 2).
+# Size the pump and write both views' sizes
 size: spec tables
 	tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables --out design/vpp_pump.params
 	tclsh tool/write_schematics.tcl design/vpp_pump.params xschem
 
-# Prediction beside simulation on the schematic at the CI corners (stage and chain benches).
+# Report predictions beside the schematic benches
 report-schematic: spec tables netlists
 	@mkdir -p build/report
 	tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out build/report/schematic.csv --runs build/report/runs
@@ -85,21 +81,21 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params
 	layout/run_magic.sh $< $*
 
-# The stage bench on the schematic at tt (the main job); signoff runs it extracted at every corner.
+# Run the stage bench on the schematic at tt
 bench-stage: netlists
 	signoff sim signoff/vpp_pump.toml stage --schematic --corner tt_27
 
 signoff: netlists layout
 	signoff run signoff/vpp_pump.toml
 
-# Our own tests: the layout wrapper's failure cases, the stage bench's measurements, the tool.
+# Run the project's own tests
 test-own: netlists test-tool
 	tests/run_magic.test.sh
 	tests/stage_bench.test.sh
 test-tool: spec
 	tclsh tests/all.tcl
 
-# Each stage prints its wall and CPU time (architecture 10).
+# Run every stage and print its time
 test:
 	@set -e; for t in spec tables check-repeat netlists layout test-own check-design report-schematic signoff; do \
 	    TIMEFORMAT="stage $$t: %R s wall, %U s user + %S s sys CPU"; \

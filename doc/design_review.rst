@@ -1,31 +1,214 @@
-Design review: cases from the second review of the plan
-=========================================================
+Design review
+=============
 
-Cases from the second review of the plan (issue 7) that held, in brief. Each names the
-simulation that showed it and the row of the project's configuration that now keeps it. The
-first review's findings and what covers them are in ``docs/review.md``.
+This table holds every finding of the design reviews of vpp_pump and of the cases that later
+work showed to hold. Each row gives the case that fails, its severity, the fix that the design
+takes (or the reason for none), and the test or run that covers it. The findings DR-01 to DR-14
+come from the review of the plan, DR-15 to DR-19 from the review of the stage redesign, and
+J-01 from the second review of the plan (issue 7, case 1).
 
-Case 1: body junctions conduct at enable, and no planned check would see it
-----------------------------------------------------------------------------
+The last column starts with one of these words:
 
-The plan lets a switch's body sit at a node "whose junction stays reversed over the whole
-cycle", and its rating check (the ``soa`` row) lists only gate and drain limits. In the stage as
-drawn (MS and MN in a p-well at the previous node, MP in the deep n-well's ring at the next
-node) the junctions stay reversed in an ideal steady state, but not at enable and not in the
-non-overlap gaps:
+- *covered*: the named test or run exists and runs in CI (``.ci/run``) on every landing.
+- *partly covered*: the named part runs in CI, and the rest is not built yet or not pinned.
+- *not built yet*: nothing covers the case yet, and the column names the part that will.
+- *none needed*: the fix removed the case.
 
-- At enable, a falling clock edge drives node 2, whose charge has just moved on to node 3, to
-  about -0.2 V: the first stage's p-well (at VDD) then sits about 1.4 V above its deep n-well,
-  and node 2's native diode is forward against the substrate. After 1 us of pumping the worst
-  junction is still about 0.68 V forward (five schematic stages at tt, ``benches/start.spice``).
-- In steady state at 45 uA the p-well at the previous node is up to 0.32 V above MS's source at
-  the start of a transfer, because NODE has lost charge back through MS in the gap before it
-  (``benches/stage.spice``, extracted, ff_m40).
+Issue numbers refer to the project's issue list. ``make test`` runs every test named here
+except where a row says otherwise.
 
-The limit is 300 mV of forward bias: at 120 C the kit's n+/p-well diode passes under 1 % of the
-charge that the 10 uA load takes per cycle there, and the whole of it near 0.55 V. Kept as rows
-``stage_body_fwd`` and ``start_body_fwd`` of ``signoff/vpp_pump.toml`` (stretch until met, with
-their ``unmet:`` rows in ``signoff/pending``); the ``soa`` row's check and the ``reg`` bench,
-not built yet, carry the rule in their pending rows' descriptions. The fix at the cause is a
-start-up scheme (node precharge or a ramped clock swing) and a shorter non-overlap; neither is
-built yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR-01
+     - A divider footer that opens in sleep lets FB charge to VPP within about 0.5 us, so the
+       comparator's 1.8 V input pair sees 5.5 V once EN falls.
+     - high
+     - The divider is always connected (FB = VPP / 8.8, under 0.7 V in every mode). The ``reg``
+       bench ends with 1 us of sleep and the ``soa`` row spans the whole run. Every device has
+       a rating, and one without a rating is an error.
+     - not built yet: the divider (issue 14), the ``reg`` bench and the rating check
+       (``vpp_pump:spec:soa`` in ``signoff/pending``).
+   * - DR-02
+     - The loop pumps at least two transfers a burst, so the ripple reaches 56 to 66 mV against
+       50 mV, and a one-transfer ripple model misses by 50 to 100 %.
+     - high
+     - The phase plan is written down. The ripple model takes n_burst from it and adds the
+       droop. The output capacitor is sized at its worst corner.
+     - partly covered: ``tests/dickson.test`` (``ripple_two_transfers_into_15pf_is_56mv``,
+       ``c_total_for_50mv_is_20p8pf``, ``n_burst_is_two_with_the_pipeline``) and
+       ``tests/size.test`` (``output_capacitor_units_just_past``, ``ripple_within_its_share``).
+       The printed ``ripple_reg`` has no hand value yet, so C_out dropped from it passes
+       (issue 10). The ``reg`` bench (rows ``ripple`` and ``predict_ripple``) is not built yet.
+   * - DR-03
+     - The output stage has no following node, and a native device at 5 V of body bias has
+       about 0.7 V of threshold, so V_oc is about 0.9 V under the first estimate and
+       regulation is lost at ss.
+     - high
+     - The tool takes the last stage's drop from its device tables at the stage's body bias.
+       The output diodes of ``pump_out`` are sized for 45 uA. The ``open`` bench includes the
+       output stage.
+     - partly covered: ``tests/devices.test``
+       (``native_drop_8_1_at_10ua_5v_matches_direct_op_of_native_drop_spice_tt_27``, against a
+       direct ``.op`` of ``design/native_drop.spice``), ``tests/dickson.test``
+       (``v_oc_last_stage_drop_0p9_gives_6p0``), ``tests/predict.test`` (``v_oc_by_hand``),
+       ``tests/size.test`` (``output_diodes_by_hand``). The output diode's body bias set to 0
+       in the sizing passes every test (issue 10). The ``open`` bench is not built yet
+       (pump_core, issue 12); ``make report-schematic`` runs the chain bench in its place.
+   * - DR-04
+     - A footer's weak gate drive moves the trip point by about +150 mV, and READY can rise at
+       enable on a stale FB.
+     - medium
+     - No footer (DR-01). READY needs a "below" decision after EN before the first "above".
+     - not built yet: the ``reg`` bench (``t_ready_us``) and the clkgen bench.
+   * - DR-05
+     - EDA tools installed from apt are other versions (no Magic, ngspice 44), so the tables
+       move in the last digit and the repeatability check refuses the landing.
+     - medium
+     - ``.ci/run`` checks ngspice 45, xschem 3.4, Magic 8.3 and netgen on PATH, fails with a
+       clear message and installs none of them. Every dimension is rounded to the 5 nm grid.
+     - covered: ``.ci/run`` on a clean clone; ``make check-repeat``; ``tests/size.test``
+       (``grid_rounds_up``, ``every_length_on_the_grid``, ``command_twice_is_byte_identical``).
+   * - DR-06
+     - The divider fault as first planned could not be judged, and a fault entry that lands
+       before its target passes asks for a pending row that the locked list refuses.
+     - medium
+     - One patch lifts the trip above 5.6 V, caught by the tool's design check and by
+       ``trip_mc``. A fault entry lands only once its target passes without it.
+     - partly covered: signoff's faults check runs ``shorted_pump_cap`` (caught by LVS) and
+       ``worst_corner_swapped`` (caught by ``tests/corners.test``). The divider fault is not
+       built yet (issue 14).
+   * - DR-07
+     - A layout check passes when it cannot run: ``magic -dnull`` exits 0 after a Tcl error,
+       ``load`` of a missing cell makes an empty one, and a ring check that finds no device is
+       vacuously true.
+     - high
+     - A generator passes only on its last line ``layout: DONE CELL`` and exits 1 on any error.
+       The ring check passes only on ``ring_check: PASS devices=N``, with N from the parameter
+       file.
+     - partly covered: ``layout/run_magic.sh`` and ``tests/run_magic.test.sh`` (a Tcl error, no
+       success line, another cell's line, a missing generator, a missing, incomplete or garbled
+       parameter file). The ring check and its ``guard_ring_gap`` fault are not built yet
+       (``unbuilt:layout:guard_ring``).
+   * - DR-08
+     - A trip point high in the band, chosen for efficiency, fails ``trip_mc`` at the mismatch
+       tail: 2.2 sigma of 40 samples is 140 mV, so the trip reaches 5.64 V.
+     - high
+     - The trip is centred near 5.3 V. The budget of 2.2 sigma, ripple and one late transfer
+       must fit in the room to the nearer band edge. The offset sigma is sized to about 5 mV.
+     - partly covered: ``make check-design`` and ``tests/check.test``
+       (``budget_just_over_room_fails``, ``budget_just_under_room_passes``,
+       ``trip_above_the_band_fails_the_check``). The printed ``trip_budget`` has no hand value
+       yet, so the sigma doubled or the late transfer left out passes (issue 10). The ``trip``
+       bench is not built yet (issue 14).
+   * - DR-09
+     - The fifteen-corner specification is read wrongly: tomllib gives 12 corners and 0 rows
+       because it ignores ``include``, and a clamping table lookup judges the wrong corner.
+     - high
+     - The reader resolves ``include`` and merges. ``make tables PVT=1`` builds tables at every
+       corner. A lookup outside a table is an error.
+     - covered: ``tests/spec.test`` (``pvt_gives_fifteen_corners_and_fifteen_rows``,
+       ``pvt_alone_through_tomllib_gives_twelve_corners_no_rows``), ``tests/gmid.test`` and
+       ``tests/devices.test`` (a point just outside each table edge, a corner not built, a
+       missing or cut table), ``tests/predict.test`` (``corner_without_tables_fails``,
+       ``corner_the_spec_lacks_fails``). ``make tables PVT=1`` is not run in CI.
+   * - DR-10
+     - CI cannot finish in 60 minutes on a 2-core machine: 168 us of simulation at 26 to 45 s a
+       simulated microsecond.
+     - high
+     - A CI budget of 20 minutes on 8 cores, a 0.2 ns step, benches that start from ``.ic``, the
+       45 uA rows in their own bench, and a wall and CPU time printed for every stage.
+     - partly covered: every stage of ``make test`` prints its wall and CPU time in the CI log.
+       The long benches are not built yet.
+   * - DR-11
+     - Comparator and divider losses alone hold efficiency near 60 %, and a trip at 5.5 V costs
+       the line margin (5.42 V at 1.0 V supply).
+     - medium
+     - The trip is near 5.3 V, the divider is 20 MOhm or more, and the tool budgets every loss.
+       A miss of the stretch row is an ``unmet:`` row with its best figure.
+     - partly covered: ``tests/dickson.test`` (``efficiency_dr11_is_59p5pct``,
+       ``eff_ceiling_at_5p3v_is_73p6pct``, ``p_divider_20mohm_at_5p3v``,
+       ``p_comparator_16p5uw_at_100mhz``). The power figures and efficiency that ``pumpsize
+       predict`` prints have no hand value yet, so a doubled duty passes (issue 10). The
+       ``reg`` bench (``efficiency``) is not built yet.
+   * - DR-12
+     - The fifteen-corner run and the study do not fit one issue: 67 to 114 minutes on 8 cores.
+     - low
+     - The study takes its extracted half from the fifteen-corner run's ``report.json``. Faults
+       stay out of that configuration, and the closing work is split by process corner.
+     - not built yet: the study (``unbuilt:study:*``).
+   * - DR-13
+     - One run of a long bench reaches 2 GB when it saves every vector.
+     - medium
+     - Decks save only the nets they measure, compute margins inside the deck, and use a
+       0.2 ns step.
+     - partly covered: the decks' ``.save`` lines (``stage``: four nets and two currents,
+       ``start``: thirteen nets, ``chain``: VPP). No test checks them, and the long benches are
+       not built yet.
+   * - DR-14
+     - The divider's poly length was under-estimated by a factor of 2.7: 600 um of 0.35 um
+       xhigh_po is 3.7 MOhm, not 10 MOhm.
+     - medium
+     - 10 MOhm takes about 1,650 um and 20 MOhm about 3,300 um, in the area plan.
+     - not built yet: the divider sizing and its test against a hand value (issue 14).
+   * - DR-15
+     - One boosted output transfer cannot reach the trip point at 1.0 V supply (4.73 to 5.42 V
+       at six corners), so the line bench never starts in regulation.
+     - high
+     - Both output-stage transfers become switches with boosted gates, and reach at 1.0 V is
+       part of the target.
+     - not built yet: the output stage and the ``open`` bench at 1.0 V (pump_core, issue 12),
+       the ``line`` bench.
+   * - DR-16
+     - A PMOS transfer switch cannot be gated from the following stage: every level the pass
+       pair offers lies above its source (VPP 3.12 V against 5.80 V in a probe).
+     - high, if chosen
+     - The candidate is dropped, and the switch stays a deep-n-well NMOS.
+     - none needed: ``pump_stage``'s MS is ``nfet_g5v0d10v5`` (``design/vpp_pump.tcl``), and
+       signoff's LVS of ``pump_stage`` compares device types.
+   * - DR-17
+     - The top of the pump runs outside the kit's documented model ranges: capacitors of nodes
+       5 and 6 and the output capacitor see 5.0 to 5.6 V against 5.0 V, and native sources at
+       node 5 or 6 see VBS down to -6.8 V against -5.5 V.
+     - high
+     - The ratings go into ``tool/kits/sky130.tcl`` with their source. The output capacitor's
+       bottom plate goes to VDD or it is a series pair, the highest nodes' capacitors are series
+       pairs, and a deep-n-well diode replaces the native one above 5.5 V.
+     - not built yet: the ratings and the chain bench's margins (issue 11), the output stage
+       (issue 12), the ``soa`` row.
+   * - DR-18
+     - A diode that a bench adds on an internal net connects to nothing when the net's name
+       differs between the views (``x1.wz`` reads 4e-20 V, with no warning), so the bench passes
+       a dead node.
+     - medium
+     - Selected wells are labelled alike in both views, and the bench fails when the net carries
+       only the added diode.
+     - not built yet: the chain and start benches' junction diodes and their tests (issue 11).
+   * - DR-19
+     - ``MF`` alone is ignored on ``cap_mim_m3_1`` in ngspice: ``MF=2`` gives one unit,
+       1.82 pF.
+     - low
+     - Hand decks repeat the instance.
+     - not built yet: the chain bench's capacitance check (issue 11). The start bench's stand-in
+       output stage holds one instance with ``MF=1``.
+   * - J-01
+     - Body and well junctions conduct at enable and in the non-overlap gaps: a falling edge
+       pulls node 2 to about -0.2 V at enable, so stage 1's p-well sits about 1.4 V above its
+       deep n-well, and in steady state at 45 uA the p-well at PREV is up to 0.32 V above MS's
+       source.
+     - high
+     - No fix yet. The limit is 300 mV of forward bias, under which the kit's n+/p-well diode
+       at 120 C passes less than 1 % of the load's charge a cycle. A start-up scheme and a
+       stage whose wells do not follow the pump's own nodes are needed (the stage redesign,
+       issue 11).
+     - partly covered, measured and not met: signoff's ``stage`` and ``start`` benches on the
+       extracted stage at the three CI corners (rows ``stage_body_fwd`` and ``start_body_fwd``,
+       stretch, with their ``unmet:`` rows in ``signoff/pending``). ``tests/stage_bench.test.sh``
+       checks the junction figure, but a maximum turned into a minimum passes it (issue 10).
+       The ``reg`` bench and the rating check carry the limit in their pending rows.

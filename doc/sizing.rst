@@ -1,0 +1,158 @@
+Sizing
+======
+
+``pumpsize size`` sizes vpp_pump from the specification, the device tables that the tool sweeps
+itself and the designer's choices in ``design/vpp_pump.tcl``. Each figure is taken at its worst
+corner, chosen by ``corners::worst``. You run it with ``make size``, which writes
+``design/vpp_pump.params`` and the sizes in ``xschem/*.sch``:
+
+.. code-block:: sh
+
+   tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables \
+       --out design/vpp_pump.params
+
+The figures on this page come from ``make test`` at commit 3d49805 on a clean clone under
+``.ci/run``: the sizing printed by ``make check-repeat`` and the table of
+``make report-schematic``, at the three CI corners tt_27, ss_120 and ff_m40, with the tables of
+``make tables`` from the same run.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - choice
+     - figure
+     - tt_27
+     - ss_120
+     - ff_m40
+     - chosen
+   * - transfer switch
+     - R.W (Ohm um) at L 0.5 um, VGS 2.3 V: ``nfet_g5v0d10v5``, p-well at PREV (VSB 0)
+     - 2975
+     - 4253
+     - 2209
+     - yes
+   * -
+     - ``pfet_g5v0d10v5`` in its own n-well (VSB 0)
+     - 10392
+     - 13332
+     - 8086
+     -
+   * -
+     - ``nfet_g5v0d10v5`` in the substrate at the fifth stage (VSB 5 V)
+     - 4785
+     - 7552
+     - 3219
+     -
+   * - diodes MD, MD6, MO
+     - ``nfet_05v0_nvt`` drop (V) at 5 uA/um, VSB 5 V
+     - 1.008
+     - 1.005
+     - 1.000
+     - the kit's only native 5 V device
+   * - capacitor
+     - ``cap_mim_m3_1``, 30 x 30 um (pF)
+     - 1.818
+     - 2.040
+     - 1.608
+     - least density at ff_m40
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - rule, at the worst corner
+   * - pump_stage
+     - C 30 x 30 um
+     - The reach (V_out at 10 uA at least the trip plus 0.2 V) needs 0.83 pF (ff_m40). The
+       45 uA stretch rows need 2.25 pF, more than one 30 um unit gives (1.61 pF at ff_m40), so
+       they are not met with one unit a stage.
+   * - pump_stage
+     - MS 4.055/0.5 um
+     - 2 I R_on at 45 uA must stay under half of the 189 mV of row ``stage_drop``, so R_on is at
+       most 1050 Ohm with R.W 4253 Ohm um (ss_120).
+   * - pump_stage
+     - MN 8.110/0.5, MP 2.030/0.5, MD 4.055/1.0 um
+     - 2, 0.5 and 1 times MS, so that MN wins over MP in the non-overlap gaps.
+   * - pump_out
+     - C 30 x 30 um, MD6 and MO 18/1 um
+     - Each diode conducts half the period, so 45 uA peaks at 90 uA, 5 uA/um in 18 um.
+   * - pump_core
+     - C_out 10 units of 30 x 30 um
+     - The ripple must stay within 0.7 of the 50 mV row with two transfers a burst, which asks
+       for C_L + C_out of 25.97 pF (ss_120).
+
+The line step (VDD 1.0 V) leaves the open-loop output under the trip point at every CI corner
+(4.49 V at 10 uA, ff_m40), so the stretch row ``line`` cannot be met with five stages as they
+are.
+
+Prediction beside simulation
+----------------------------
+
+``make report-schematic`` runs the stage and chain benches on the schematic netlists and writes
+each prediction beside its simulated figure into ``build/report/schematic.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - predicted
+     - simulated
+     - error (%)
+   * - stage_drop (mV), 45 uA
+     - tt_27
+     - 42.77
+     - 37.47
+     - +14.1
+   * - v_out_load (V), 10 uA, loop open
+     - tt_27
+     - 5.819
+     - 5.440
+     - +7.0
+   * - ripple_open (mV)
+     - tt_27
+     - 1.987
+     - 2.550
+     - -22.1
+   * - stage_drop (mV)
+     - ss_120
+     - 76.49
+     - 66.20
+     - +15.5
+   * - v_out_load (V)
+     - ss_120
+     - 5.915
+     - 5.594
+     - +5.7
+   * - ripple_open (mV)
+     - ss_120
+     - 1.842
+     - 3.208
+     - -42.6
+   * - stage_drop (mV)
+     - ff_m40
+     - 26.67
+     - 24.23
+     - +10.1
+   * - v_out_load (V)
+     - ff_m40
+     - 5.749
+     - 5.266
+     - +9.2
+   * - ripple_open (mV)
+     - ff_m40
+     - 2.147
+     - 2.483
+     - -13.5
+
+The open-loop ripple misses by more than 20 % at tt_27 and ss_120. The open-loop output at
+ff_m40 falls 14 mV under the 5.28 V trip, although the tool predicts 0.47 V to spare. Both are
+``miss:`` rows in ``signoff/pending``. The output model leaves out the charge that each stage
+returns backwards in the non-overlap gaps (the stage bench's ``q_rev_fc``).
