@@ -1,13 +1,7 @@
 #!/usr/bin/env tclsh
-# pumpsize: the charge-pump sizing tool of wimble-pump (architecture 4).
-#   tclsh tool/pumpsize.tcl predict  --spec FILE --corner NAME [--tables DIR]
-#   tclsh tool/pumpsize.tcl report   --spec FILE --simulated CSV [--tables DIR]
-#   tclsh tool/pumpsize.tcl check    --spec FILE [--tables DIR]
-#   tclsh tool/pumpsize.tcl size     --spec FILE --tables DIR --out FILE.params
-#   tclsh tool/pumpsize.tcl simulate --spec FILE --out CSV [--runs DIR]
-# FILE is a limits file (signoff/*.limits.toml), our configuration (signoff/vpp_pump.toml) or the
-# JSON that `make spec` makes of one. DIR defaults to build/tables (`make tables`); simulate runs
-# the benches on the schematic netlists of build/netlist (`make netlists`).
+# Charge-pump sizing tool
+
+# Load the libraries
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach lib {spec corners dickson ngspice lookup inputs devices predict report check size simulate} {
     source [file join $root tool lib $lib.tcl]
@@ -18,8 +12,7 @@ proc usage {} {
     return "usage: tclsh tool/pumpsize.tcl predict|report|check|size|simulate (see the head of tool/pumpsize.tcl)"
 }
 
-# Options --name value into a dict; an unknown or valueless option is an error, and so is a
-# missing one that DEFAULTS (name -> value) does not give.
+# Parse the command options
 proc options {argv allowed {defaults {}}} {
     set opts $defaults
     while {[llength $argv]} {
@@ -42,20 +35,22 @@ proc options {argv allowed {defaults {}}} {
     return $opts
 }
 
+# Locate the default tables
 proc tables_dir {} {
     global root
     return [file join $root build tables]
 }
 
+# Load the specification and inputs
 proc load_all {path} {
     global root design_name
     set spec [spec::load $path $root]
     return [list $spec [inputs::load $root $design_name [dict get $spec kit]]]
 }
 
-# Sizes the design from the specification, design/NAME.tcl and the tables; prints each step and
-# writes the parameter file. Its header names its inputs as the project writes them (relative to
-# the root) and not the output's path, so a rerun into any file gives the same bytes.
+# Size the design and write the parameters
+# The header names the inputs relative to the root and leaves out the output path. A rerun into
+# another file must give the same bytes (make check-repeat).
 proc size_command {spec_path tables out} {
     global root design_name
     set spec [spec::load $spec_path $root]
@@ -72,6 +67,7 @@ proc size_command {spec_path tables out} {
     puts "wrote $out"
 }
 
+# Dispatch the subcommand
 proc main {argv} {
     set argv [lassign $argv command]
     switch -- $command {
@@ -111,8 +107,9 @@ proc main {argv} {
             set o [options $argv {spec out} [list runs [file join $root build simulate] tables [tables_dir]]]
             lassign [load_all [dict get $o spec]] spec inputs
             set core [inputs::get $inputs params pump_core]
-            # pump_core's output capacitor at each corner's MIM density, as predict takes it: the
-            # benches hold it as an ideal capacitor until pump_core is drawn.
+            # Compute C_out at each corner
+            # The benches hold pump_core's output capacitor as an ideal capacitor until pump_core
+            # is drawn. It is taken at the MIM density of each corner, as predict takes it.
             set couts [dict create]
             foreach c [spec::corner_names $spec] {
                 set mim [devices::mim [devices::load [dict get $o tables] $c mim]]
@@ -135,6 +132,7 @@ proc main {argv} {
     }
 }
 
+# Run the command
 if {[catch {main $argv} message]} {
     puts stderr "pumpsize: $message"
     exit 1

@@ -1,11 +1,8 @@
-# check: the design check (architecture 4, make check-design). From the sizes as written and
-# the design's inputs, at every corner of the specification: the trip budget (2.2 sigma of the
-# trip point, the ripple and one late transfer, DR-08) fits between the trip point and the
-# nearer edge of the band, and the pump reaches the trip point at the corner's load. The worst
-# corner of each margin decides; a margin under zero fails.
+# Design check
 namespace eval check {}
 
-# The margins at one corner, from predict::figures: name -> value, in V.
+# Compute the margins at one corner
+# The trip room and budget come from predict::figures in mV and are turned into V here.
 proc check::margins {figures} {
     set room [lindex [dict get $figures trip_room] 0]
     set budget [lindex [dict get $figures trip_budget] 0]
@@ -16,8 +13,7 @@ proc check::margins {figures} {
         regulation_reach_margin [expr {$v_out - $v_trip}]]
 }
 
-# The verdict over corners: BY_CORNER is corner -> margins dict. Returns a list of
-# {item corner value pass} for each margin, at its worst (least) corner.
+# Judge each margin at its worst corner
 proc check::verdict {by_corner} {
     set items {}
     set first [lindex [dict keys $by_corner] 0]
@@ -32,7 +28,7 @@ proc check::verdict {by_corner} {
     return $items
 }
 
-# Lines of the verdict, and whether all passed.
+# Format the verdict lines
 proc check::report {items} {
     set lines {}
     set ok 1

@@ -1,10 +1,9 @@
-# corners: the worst corner of each figure. Sizing is done against these (architecture 4): the
-# least value where a row has a lower bound, the greatest where it has an upper bound.
+# Worst corner of a figure
 namespace eval corners {}
 
-# The worst of VALUES (a dict corner -> number) against a bound of kind BOUND ("min": a lower
-# bound, so the least value is worst; "max": an upper bound, so the greatest). Returns
-# {corner value}; on a tie the first corner in VALUES' order.
+# Pick the worst value against a bound
+# A "min" bound makes the least value worst and a "max" bound the greatest. On a tie the first
+# corner in the order of VALUES is kept.
 proc corners::worst {bound values} {
     if {$bound ni {min max}} {
         return -code error "corners::worst: bound must be min or max, not '$bound'"
@@ -24,7 +23,7 @@ proc corners::worst {bound values} {
     return $pick
 }
 
-# Whether value A is worse than B against a bound of kind BOUND.
+# Compare two values against a bound
 proc corners::worse {bound a b} {
     if {$bound eq "min"} {
         return [expr {$a < $b}]
@@ -32,8 +31,7 @@ proc corners::worse {bound a b} {
     return [expr {$a > $b}]
 }
 
-# The worst corner for each bound a specification row has: a dict bound -> {corner value}.
-# ROW is a row dict of spec::load (it has min, max or both).
+# Pick the worst for each bound of a row
 proc corners::worst_for_row {row values} {
     set picks {}
     foreach bound {min max} {

@@ -1,16 +1,9 @@
-# dickson: the pump equations of an N-stage Dickson charge pump (architecture 1 and 4): no-load
-# output, droop, load current, ripple open loop and in pulse-skipping regulation, efficiency and
-# losses, settling and surge through the soft start. SI units throughout: V, A, F, Hz, s, W,
-# Ohm, and C (coulomb) for charge; each proc's name or comment gives its unit.
-# References: architecture 1 (the hand estimate and the phase plan), design-review DR-02, DR-03,
-# DR-11; J. F. Dickson, "On-chip high-voltage generation in MNOS integrated circuits using an
-# improved voltage multiplier technique", IEEE JSSC 11(3), 1976 ("Dickson 1976" below).
+# Dickson pump equations
 namespace eval dickson {}
 
-# ---- input checks: each returns the value as a decimal double (or integer), or fails naming
-# the proc (WHO) and the input (NAME). Decimal only, so that Tcl 8.6 does not read "010" as
-# octal 8, and NaN or Inf never reach a formula.
-
+# Check a decimal number
+# Accept decimal text only, because Tcl 8.6 reads "010" as octal 8, and keep NaN and Inf out of
+# the formulas.
 proc dickson::number {who name value} {
     set decimal {^\s*[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?\s*$}
     if {![regexp $decimal $value]} {
@@ -23,6 +16,7 @@ proc dickson::number {who name value} {
     return $x
 }
 
+# Check a positive number
 proc dickson::positive {who name value} {
     set x [number $who $name $value]
     if {$x <= 0} {
@@ -31,6 +25,7 @@ proc dickson::positive {who name value} {
     return $x
 }
 
+# Check a non-negative number
 proc dickson::non_negative {who name value} {
     set x [number $who $name $value]
     if {$x < 0} {
@@ -39,7 +34,7 @@ proc dickson::non_negative {who name value} {
     return $x
 }
 
-# A count (stages, transfers, cycles): a positive whole number.
+# Check a count
 proc dickson::count {who name value} {
     if {![regexp {^\s*\+?[0-9]+\s*$} $value]} {
         return -code error "$who: $name must be a positive whole number, not '$value'"
@@ -51,10 +46,9 @@ proc dickson::count {who name value} {
     return $n
 }
 
-# ---- no-load output and droop
-
-# Capacitor ratio (no unit): alpha = C / (C + C_par), C_par the top-plate parasitic that shares
-# each clock swing with the stage capacitor (Dickson 1976; architecture 1). C_par may be 0.
+# Compute the coupling ratio alpha
+# C_par is the top-plate parasitic that shares each clock swing with the stage capacitor
+# (Dickson, IEEE JSSC 1976).
 proc dickson::alpha {c c_par} {
     set who dickson::alpha
     set c [positive $who c $c]
@@ -62,9 +56,9 @@ proc dickson::alpha {c c_par} {
     return [expr {$c / ($c + $c_par)}]
 }
 
-# Open-circuit output in V: V_oc = VDD + N * alpha * VDD - V_last (architecture 1). The Wu-Chang
-# stages' switches lose no threshold per stage; the output stage has no following node to drive
-# its switch, so it alone drops V_last (DR-03; an input now, from the device tables later).
+# Compute the open-circuit output
+# Only the output stage drops V_last, because it has no following node to drive its switch. The
+# switches of the Wu-Chang stages lose no threshold.
 proc dickson::v_oc {N vdd alpha v_last} {
     set who dickson::v_oc
     set N [count $who N $N]
@@ -77,8 +71,8 @@ proc dickson::v_oc {N vdd alpha v_last} {
     return [expr {$vdd + $N * $alpha * $vdd - $v_last}]
 }
 
-# Droop under load in V: N * I / (f * C), the pump's output resistance N / (f * C) times the
-# load (architecture 1; Dickson 1976 has C + C_par below, so C alone predicts more droop).
+# Compute the droop under load
+# Dickson (IEEE JSSC 1976) divides by C + C_par. Taking C alone predicts more droop.
 proc dickson::droop_v {N i f c} {
     set who dickson::droop_v
     set N [count $who N $N]
@@ -88,10 +82,9 @@ proc dickson::droop_v {N i f c} {
     return [expr {$N * $i / ($f * $c)}]
 }
 
-# Forward drop across a transfer switch at the end of its transfer window, in V: the load keeps
-# drawing I through the switch, I * R_on, and the recharge of the stage capacitor, which began
-# one cycle's charge I/(f C) short, decays with R_on C over the window t_x:
-# V = I R_on + I/(f C) exp(-t_x / (R_on C)). (The stage bench, benches/stage.spice.)
+# Compute the switch drop at transfer end
+# The recharge of the stage capacitor starts one cycle's charge I/(f C) short, and the shortfall
+# decays with R_on C over the window t_x on top of I R_on (the drop of benches/stage.spice).
 proc dickson::switch_drop_v {i r_on c f t_x} {
     set who dickson::switch_drop_v
     set i [non_negative $who i $i]
@@ -102,8 +95,7 @@ proc dickson::switch_drop_v {i r_on c f t_x} {
     return [expr {$i * $r_on + $i / ($f * $c) * exp(-$t_x / ($r_on * $c))}]
 }
 
-# Output under load in V: V_out = V_oc - N * I / (f * C) (architecture 1). A load beyond the
-# short-circuit current V_oc * f * C / N would put the output below 0 V: an error, not a clamp.
+# Compute the output under load
 proc dickson::v_out {v_oc N i f c} {
     set who dickson::v_out
     set v_oc [positive $who v_oc $v_oc]
@@ -119,8 +111,7 @@ proc dickson::v_out {v_oc N i f c} {
     return [expr {$v_oc - $droop}]
 }
 
-# Load current in A deliverable at output V: (V_oc - V) * f * C / N, the inverse of v_out. An
-# output above V_oc can deliver no current: an error. V = V_oc gives 0 A.
+# Compute the current at an output
 proc dickson::i_at_v {v_oc v N f c} {
     set who dickson::i_at_v
     set v_oc [positive $who v_oc $v_oc]
@@ -134,8 +125,7 @@ proc dickson::i_at_v {v_oc v N f c} {
     return [expr {($v_oc - $v) * $f * $c / $N}]
 }
 
-# Stage capacitance in F for load current I at output V: C = N * I / (f * (V_oc - V)), the
-# inverse of v_out. At V >= V_oc no capacitance is enough: an error.
+# Size the stage for a load
 proc dickson::c_for_i {v_oc v N i f} {
     set who dickson::c_for_i
     set v_oc [positive $who v_oc $v_oc]
@@ -150,9 +140,7 @@ proc dickson::c_for_i {v_oc v N i f} {
     return [expr {$N * $i / ($f * ($v_oc - $v))}]
 }
 
-# ---- ripple
-
-# Open-loop ripple in V into the load: I / (f * C_L), the load's charge over one period.
+# Compute the open-loop ripple
 proc dickson::ripple_open_v {i f c_l} {
     set who dickson::ripple_open_v
     set i [non_negative $who i $i]
@@ -161,10 +149,7 @@ proc dickson::ripple_open_v {i f c_l} {
     return [expr {$i / ($f * $c_l)}]
 }
 
-# Charge in C (coulomb) that one transfer dumps into the output at regulation:
-# Q = (V_oc - V_reg) * C / N, the charge behind the output resistance N / (f * C) over one
-# period (DR-02: 1.4 V * 1.5 pF / 5 = 0.42 pC). V_reg must be below V_oc, or the pump never
-# reaches it.
+# Compute the charge of one transfer
 proc dickson::q_transfer_c {v_oc v_reg c N} {
     set who dickson::q_transfer_c
     set v_oc [positive $who v_oc $v_oc]
@@ -178,7 +163,7 @@ proc dickson::q_transfer_c {v_oc v_reg c N} {
     return [expr {($v_oc - $v_reg) * $c / $N}]
 }
 
-# The total capacitance C_L + C_out in F on the output; either part may be 0, not both.
+# Sum the output capacitance
 proc dickson::c_sum {who c_l c_out} {
     set c_l [non_negative $who c_l $c_l]
     set c_out [non_negative $who c_out $c_out]
@@ -188,10 +173,9 @@ proc dickson::c_sum {who c_l c_out} {
     return [expr {$c_l + $c_out}]
 }
 
-# Ripple in V in pulse-skipping regulation (architecture 1, DR-02): a burst of n_burst transfers
-# dumps n_burst * Q, and the load drains I for the loop's response time t_delay (the phase
-# plan's pipeline, e.g. two periods) before the next burst:
-#   dV = (n_burst * (V_oc - V_reg) * C / N + I * t_delay) / (C_L + C_out)
+# Compute the ripple in regulation
+# A burst of n_burst transfers dumps n_burst Q, and the load drains I for the loop delay t_delay
+# before the next burst.
 proc dickson::ripple_reg_v {n_burst v_oc v_reg c N c_l c_out i t_delay} {
     set who dickson::ripple_reg_v
     set n_burst [count $who n_burst $n_burst]
@@ -202,9 +186,7 @@ proc dickson::ripple_reg_v {n_burst v_oc v_reg c N c_l c_out i t_delay} {
     return [expr {($n_burst * $q + $i * $t_delay) / $c_total}]
 }
 
-# Total capacitance C_L + C_out in F for a ripple dV in regulation, the inverse of ripple_reg_v:
-#   C_total = (n_burst * (V_oc - V_reg) * C / N + I * t_delay) / dV
-# (architecture 1: (0.84 pC + 0.2 pC) / 50 mV = 20.8 pF, "about 21 pF").
+# Size the output capacitance for a ripple
 proc dickson::c_total_for_ripple {n_burst v_oc v_reg c N i t_delay dv} {
     set who dickson::c_total_for_ripple
     set n_burst [count $who n_burst $n_burst]
@@ -215,10 +197,10 @@ proc dickson::c_total_for_ripple {n_burst v_oc v_reg c N i t_delay dv} {
     return [expr {($n_burst * $q + $i * $t_delay) / $dv}]
 }
 
-# Transfers per burst (a count) from the phase plan (architecture 1): the comparator decides on
-# the edge after a transfer and its decision acts on the next rising edge at the earliest, so a
-# burst is 2 transfers, unless a decision taken in one phase gates the other phase of the same
-# cycle (then 1).
+# Count the transfers of a burst
+# A burst is 2 transfers, because the comparator decides on the edge after a transfer and acts on
+# the next rising edge at the earliest. It is 1 when a decision in one phase gates the other phase
+# of the same cycle.
 proc dickson::n_burst_from_pipeline {decision_gates_same_cycle} {
     if {![string is boolean -strict $decision_gates_same_cycle]} {
         return -code error "dickson::n_burst_from_pipeline: decision_gates_same_cycle\
@@ -227,25 +209,24 @@ proc dickson::n_burst_from_pipeline {decision_gates_same_cycle} {
     return [expr {$decision_gates_same_cycle ? 1 : 2}]
 }
 
-# ---- efficiency and losses
-
-# Efficiency ceiling (a ratio, not %): V_out / ((N + 1) * VDD). An ideal pump draws (N + 1)
-# times its output current from VDD (Dickson 1976; architecture 1: 5.3 / 7.2 = 73.6 %). An
-# output above (N + 1) * VDD is beyond any N-stage pump: an error.
+# Compute the efficiency ceiling
+# An ideal pump draws N + 1 times its output current from VDD (Dickson, IEEE JSSC 1976). The
+# result is a ratio, not a percentage.
 proc dickson::eff_ceiling {v_out N vdd} {
     set who dickson::eff_ceiling
     set v_out [positive $who v_out $v_out]
     set N [count $who N $N]
     set vdd [positive $who vdd $vdd]
     set v_max [expr {($N + 1) * $vdd}]
-    # 1e-12 only absorbs rounding: 6 * 1.2 is 7.199999999999999 in binary.
+    # Allow 1e-12 for binary rounding, because 6 * 1.2 is 7.199999999999999.
     if {$v_out > $v_max * (1 + 1e-12)} {
         return -code error "$who: v_out = $v_out V is above (N + 1) * vdd = $v_max V"
     }
     return [expr {$v_out / $v_max}]
 }
 
-# Divider loss in W: V_out^2 / R_total (R1 + R2, always connected: architecture 1, DR-01).
+# Compute the divider loss
+# R_total is R1 + R2, which stay connected at all times.
 proc dickson::p_divider_w {v_out r_total} {
     set who dickson::p_divider_w
     set v_out [non_negative $who v_out $v_out]
@@ -253,8 +234,7 @@ proc dickson::p_divider_w {v_out r_total} {
     return [expr {$v_out * $v_out / $r_total}]
 }
 
-# Comparator loss in W: energy per decision in J times decisions per second (DR-11: 16.5 uW at
-# 100 MHz in the review probe).
+# Compute the comparator loss
 proc dickson::p_comparator_w {e_decision f_decision} {
     set who dickson::p_comparator_w
     set e_decision [positive $who e_decision $e_decision]
@@ -262,8 +242,9 @@ proc dickson::p_comparator_w {e_decision f_decision} {
     return [expr {$e_decision * $f_decision}]
 }
 
-# Clock-driver loss in W: C_drive * VDD^2 * f, the drivers' own switched capacitance (the pump
-# capacitors' charge is already in the ideal (N + 1) * I).
+# Compute the clock-driver loss
+# C_drive counts the drivers alone, because the charge of the pump capacitors is already in the
+# ideal (N + 1) I.
 proc dickson::p_clock_w {c_drive vdd f} {
     set who dickson::p_clock_w
     set c_drive [positive $who c_drive $c_drive]
@@ -272,8 +253,7 @@ proc dickson::p_clock_w {c_drive vdd f} {
     return [expr {$c_drive * $vdd * $vdd * $f}]
 }
 
-# Bottom-plate loss in W: N * C_bp * VDD^2 * f; every stage capacitor's bottom-plate parasitic
-# is charged to VDD and dumped to ground each cycle.
+# Compute the bottom-plate loss
 proc dickson::p_bottom_plate_w {N c_bp vdd f} {
     set who dickson::p_bottom_plate_w
     set N [count $who N $N]
@@ -283,9 +263,7 @@ proc dickson::p_bottom_plate_w {N c_bp vdd f} {
     return [expr {$N * $c_bp * $vdd * $vdd * $f}]
 }
 
-# Efficiency (a ratio, not %): P_out / (P_out / ceiling + sum of LOSSES), P_out = V_out * I,
-# LOSSES a list of powers in W (the p_*_w procs), possibly empty. P_out / ceiling is the ideal
-# input (N + 1) * I * VDD (DR-11: 55 uW out, 72 uW ideal in, + 4 + 16.5 uW: 59.5 %).
+# Compute the efficiency with losses
 proc dickson::efficiency {v_out i N vdd losses} {
     set who dickson::efficiency
     set v_out [positive $who v_out $v_out]
@@ -301,10 +279,8 @@ proc dickson::efficiency {v_out i N vdd losses} {
     return [expr {$p_out / $p_in}]
 }
 
-# ---- settling and surge through the soft start
-
-# The soft start's steps, checked: a list of {f n} pairs (Hz, cycles); only the last count may
-# be "inf" (the clock then stays at its last frequency).
+# Check the soft-start steps
+# Only the last count may be inf, which holds the clock at its last frequency.
 proc dickson::steps {who f_list n_cycles_list} {
     if {[llength $f_list] == 0} {
         return -code error "$who: f_list is empty"
@@ -330,13 +306,9 @@ proc dickson::steps {who f_list n_cycles_list} {
     return $steps
 }
 
-# The output through the steps (Dickson's output resistance N / (f * C) charging C_total, from a
-# source V_oc): within a step at f, tau = N * C_total / (f * C) and
-#   v(t) = V_oc - (V_oc - v_start) * exp(-t / tau).
-# Stops in the step where v reaches V_STOP ("" never stops), that step ending at {t V_STOP}:
-#   t = tau * ln((V_oc - v_start) / (V_oc - V_STOP)).
-# Returns {reached trace}, trace a list of {t_end v_end} in s and V; an "inf" step that runs to
-# its end ends at {Inf V_oc}. Inputs are checked by the caller.
+# Charge the output through the steps
+# Each step charges C_total from V_oc through the output resistance N / (f C). The inputs are
+# checked by the caller.
 proc dickson::run_steps {v_oc v0 v_stop N c c_total steps} {
     set t 0.0
     set v $v0
@@ -363,7 +335,7 @@ proc dickson::run_steps {v_oc v0 v_stop N c c_total steps} {
     return [list 0 $trace]
 }
 
-# Checks for the settling procs; returns the checked inputs as a list.
+# Check the settling inputs
 proc dickson::settle_inputs {who v_oc v0 v_target N c c_total f_list n_cycles_list} {
     set v_oc [positive $who v_oc $v_oc]
     set v0 [non_negative $who v0 $v0]
@@ -382,9 +354,7 @@ proc dickson::settle_inputs {who v_oc v0 v_target N c c_total f_list n_cycles_li
     return [list $v_oc $v0 $v_target $N $c $c_total $steps]
 }
 
-# Settling time in s from v0 to v_target through the soft start's steps (f_list in Hz,
-# n_cycles_list in cycles, the last may be "inf"); see run_steps for the model (architecture 1:
-# from 1.2 V to 5.0 V at 100 MHz in under 1 us). An error if the steps end first.
+# Compute the settling time
 proc dickson::settle_s {v_oc v0 v_target N c c_total f_list n_cycles_list} {
     set who dickson::settle_s
     lassign [settle_inputs $who $v_oc $v0 $v_target $N $c $c_total $f_list $n_cycles_list] \
@@ -398,9 +368,7 @@ proc dickson::settle_s {v_oc v0 v_target N c c_total f_list n_cycles_list} {
     return [lindex $trace end 0]
 }
 
-# The settling trace: {t_end v_end} in s and V for each step up to the one in which the output
-# reaches v_target, which ends at {t_settle v_target} (regulation takes over from there). If the
-# steps end first, every step is listed and the last ends below v_target.
+# Trace the settling by step
 proc dickson::settle_trace {v_oc v0 v_target N c c_total f_list n_cycles_list} {
     set who dickson::settle_trace
     lassign [settle_inputs $who $v_oc $v0 $v_target $N $c $c_total $f_list $n_cycles_list] \
@@ -408,8 +376,8 @@ proc dickson::settle_trace {v_oc v0 v_target N c c_total f_list n_cycles_list} {
     return [lindex [run_steps $v_oc $v0 $v_target $N $c $c_total $steps] 1]
 }
 
-# Load-side pump current in A at output V and clock f: (V_oc - V) * f * C / N, the average over
-# a cycle, not the edge current (the same model as i_at_v, at the soft start's clock).
+# Compute the average pump current
+# This is the average over a cycle and not the edge current.
 proc dickson::surge_a {v_oc v N f c} {
     set who dickson::surge_a
     set v_oc [positive $who v_oc $v_oc]
@@ -423,8 +391,8 @@ proc dickson::surge_a {v_oc v N f c} {
     return [expr {($v_oc - $v) * $f * $c / $N}]
 }
 
-# Supply current in A of an ideal pump: (N + 1) * I_out (Dickson 1976: each stage's clock and
-# the input each carry I_out).
+# Compute the ideal supply current
+# Every stage clock and the input carry I_out (Dickson, IEEE JSSC 1976).
 proc dickson::supply_current_a {i_out N} {
     set who dickson::supply_current_a
     set i_out [non_negative $who i_out $i_out]
@@ -432,10 +400,10 @@ proc dickson::supply_current_a {i_out N} {
     return [expr {($N + 1) * $i_out}]
 }
 
-# Peak supply current at the start of each soft-start step, where the output is lowest and the
-# clock has just stepped up: a list of {f i_supply_peak} in Hz and A. The output follows
-# run_steps with no regulation: a step that starts after the output has reached regulation
-# starts near V_reg instead, lower, so its surge is underestimated here.
+# Compute the surge of each step
+# The peak is taken at the start of the step, where the output is lowest. The output follows
+# run_steps without regulation, so a step that starts after regulation is reached really starts
+# lower (near V_reg) and its surge is underestimated here.
 proc dickson::surge_steps {v_oc v0 N c c_total f_list n_cycles_list} {
     set who dickson::surge_steps
     set v_oc [positive $who v_oc $v_oc]

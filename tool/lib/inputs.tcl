@@ -1,10 +1,7 @@
-# inputs: the design's recorded inputs for the tool: the designer's choices and estimates
-# (design/vpp_pump.tcl), the sizes (design/vpp_pump.params) and the kit's figures
-# (tool/kits/KIT.tcl). Each missing file or key is an error naming it.
+# Design inputs
 namespace eval inputs {}
 
-# A dict {choice {...} estimate {...} override {...} params {...} kit {...}} from the project
-# root ROOT, for the design NAME and the kit KIT.
+# Load the design with its sizes
 proc inputs::load {root name kit} {
     set d [design $root $name $kit]
     set params [file join $root design $name.params]
@@ -14,8 +11,8 @@ proc inputs::load {root name kit} {
     return [dict merge $d [dict create params [read_params $params]]]
 }
 
-# The designer's choices, estimates and overrides (design/NAME.tcl) and the kit's figures, without
-# the sizes: what the sizing reads before it writes them.
+# Load the design without its sizes
+# The sizing reads this before the parameter file exists.
 proc inputs::design {root name kit} {
     set design [file join $root design $name.tcl]
     set kitfile [file join $root tool kits $kit.tcl]
@@ -24,7 +21,7 @@ proc inputs::design {root name kit} {
             return -code error "inputs: cannot read $path"
         }
     }
-    # Each file is sourced into a fresh interpreter, so its namespace cannot touch the tool's.
+    # Source the files in a safe interpreter to keep their namespaces apart from the tool.
     set i [interp create -safe]
     interp expose $i source
     try {
@@ -42,7 +39,8 @@ proc inputs::design {root name kit} {
     return [dict create choice $choice estimate $estimate override $override kit $kitdata]
 }
 
-# The parameter file as a dict; '#' lines are comments, which a Tcl dict does not allow.
+# Read the parameter file
+# Drop the '#' lines before the text is used as a dict, because a Tcl dict has no comments.
 proc inputs::read_params {path} {
     set f [open $path]
     set text [read $f]
@@ -54,7 +52,7 @@ proc inputs::read_params {path} {
     return $body
 }
 
-# One value: PART is choice, estimate, params or kit; KEYS the path inside it.
+# Get one input value
 proc inputs::get {inputs part args} {
     if {![dict exists $inputs $part {*}$args]} {
         return -code error "inputs: the design has no $part [join $args /]"
@@ -62,7 +60,7 @@ proc inputs::get {inputs part args} {
     return [dict get $inputs $part {*}$args]
 }
 
-# A number, checked: an estimate or size that is no number is an error, never a zero.
+# Get one numeric input
 proc inputs::number {inputs part args} {
     set v [get $inputs $part {*}$args]
     if {![string is double -strict $v]} {

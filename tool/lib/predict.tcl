@@ -1,21 +1,16 @@
-# predict: every figure the tool predicts at one corner of the specification, from the pump
-# equations (dickson), the corner's conditions (spec), the design's inputs (inputs) and the
-# tool's device tables of that corner (devices: the MIM and the native diodes).
-# Returns an ordered dict name -> {value unit why}; values in the unit named.
+# Pump figure prediction
 namespace eval predict {}
 
-# The capacitance of a cap_mim_m3_1 of W x L um from the corner's MIM table (devices::mim):
-# ca * W * L + cp * 2 (W + L), as the model gives it at the corner's cap setting.
+# Compute the MIM capacitance
 proc predict::mim_f {mim w_um l_um} {
     set ca [dict get $mim ca_f_per_um2]
     set cp [dict get $mim cp_f_per_um]
     return [expr {$ca * $w_um * $l_um + $cp * 2.0 * ($w_um + $l_um)}]
 }
 
-# The output stage's two native diodes at load current I (architecture 1, DR-03): MO from node 6
-# to VPP and MD6 from node 5 to node 6, each at its average current per width and its source's
-# bias over the substrate: VPP for MO, node 6's low level for MD6. V_out depends on both drops,
-# so three passes from the trip point settle them. Returns {v_d6 v_last v_oc v_out}.
+# Solve the output stage drops
+# MO is biased at VPP over the substrate and MD6 at the low level of node 6. Because V_out and
+# both drops depend on each other, three fixed passes are run from the trip point.
 proc predict::output_stage {native out n_caps vdd alpha i f c v_start} {
     set v $v_start
     foreach pass {1 2 3} {
@@ -28,7 +23,7 @@ proc predict::output_stage {native out n_caps vdd alpha i f c v_start} {
     return [list $v_d6 $v_last $v_oc $v]
 }
 
-# A bound of a specification row: e.g. the band's lower edge is row vout_min's min.
+# Get a bound of a row
 proc predict::bound {spec row bound} {
     set r [spec::row $spec $row]
     if {![dict exists $r $bound]} {
@@ -37,7 +32,7 @@ proc predict::bound {spec row bound} {
     return [dict get $r $bound]
 }
 
-# The load current of a row's `at`, e.g. 45 uA of load45_min.
+# Get the load of a row
 proc predict::at_iload {spec row} {
     set r [spec::row $spec $row]
     if {![dict exists $r at iload]} {
@@ -46,12 +41,14 @@ proc predict::at_iload {spec row} {
     return [dict get $r at iload]
 }
 
+# Predict every figure at one corner
 proc predict::figures {spec corner_name inputs tables} {
     set corner [spec::corner $spec $corner_name]
     set vdd [dict get $corner vdd]
     foreach p {iload cload fclk vref} { set $p [dict get $corner params $p] }
 
-    # Five stages and the output stage's capacitor: six pumping capacitors (architecture 1).
+    # Gather the sizes and bounds
+    # The output stage has its own pumping capacitor, so N stages give N + 1 capacitors.
     set N [inputs::get $inputs choice stages]
     set n_caps [expr {$N + 1}]
     set sizes [inputs::get $inputs params pump_stage]
@@ -69,6 +66,7 @@ proc predict::figures {spec corner_name inputs tables} {
     set gain [inputs::number $inputs estimate divider_gain]
     set v_trip [expr {$vref * $gain}]
 
+    # Predict the output under load
     set f [dict create]
     dict set f c_stage [list [expr {$c * 1e12}] pF "cap_mim_m3_1 of the params, the corner's MIM table"]
     dict set f c_out [list [expr {$c_out * 1e12}] pF "pump_core's output capacitor"]
@@ -81,10 +79,9 @@ proc predict::figures {spec corner_name inputs tables} {
     dict set f v_out_heavy [list $v_out_heavy V "open loop at load45_min's iload"]
     dict set f i_at_vout_min [list [expr {1e6 * [dickson::i_at_v $v_oc_heavy $v_min $n_caps $fclk $c]}] uA "deliverable at vout_min"]
     dict set f c_for_heavy [list [expr {1e12 * [dickson::c_for_i $v_oc_heavy $v_min $n_caps $i_heavy $fclk]}] pF "stage capacitance for load45_min's iload at vout_min"]
-    # The stage bench's forward drop at the end of a transfer (dickson::switch_drop_v): R_on from
-    # the switch table at VSB 0 (the p-well at the previous node) and 2 alpha VDD of drive; the
-    # transfer lasts half a period less the non-overlap gap and two edges. (The sizing rule bounds
-    # this drop by 2 I R_on.)
+    # Predict the switch drop
+    # R_on is read at VSB 0 because the p-well sits at the previous node, with 2 alpha VDD of gate
+    # drive. The transfer lasts half a period less the non-overlap gap and two edges.
     set ron [expr {[devices::ron [devices::load $tables $corner_name switch_ron] \
         [inputs::get $inputs choice switch] [dict get $sizes ms_l] 0 [expr {2.0 * $alpha * $vdd}]] \
         / [dict get $sizes ms_w]}]
@@ -92,7 +89,7 @@ proc predict::figures {spec corner_name inputs tables} {
         - 2.0 * [inputs::number $inputs choice clock_edge_fraction]) / $fclk}]
     dict set f stage_drop [list [expr {1e3 * [dickson::switch_drop_v $i_heavy $ron $c $fclk $t_x]}] mV "MS at load45_min's iload, end of transfer"]
 
-    # Regulation: the trip point, the burst ripple of the phase plan and the trip budget (DR-08).
+    # Predict the regulation figures
     set n_burst [dickson::n_burst_from_pipeline [inputs::get $inputs estimate decision_gates_same_cycle]]
     set t_delay [expr {[inputs::number $inputs estimate loop_delay_periods] / $fclk}]
     set ripple [dickson::ripple_reg_v $n_burst $v_oc $v_trip $c $n_caps $cload $c_out $iload $t_delay]
@@ -101,9 +98,9 @@ proc predict::figures {spec corner_name inputs tables} {
     set k [inputs::number $inputs estimate trip_sigmas]
     dict set f v_trip [list $v_trip V "VREF x divider gain"]
     dict set f n_burst [list $n_burst "" "transfers a burst, from the phase plan"]
-    # Open loop, the output diode conducts only while node 6 is high: the load drains C_L + C_out
-    # for the rest of the period, half a period and a gap and two edges (the plan's I/(f C_L)
-    # takes a whole period and read 45 to 65 % high against the chain bench at the CI corners).
+    # Scale the open-loop ripple by t_off, because the output diode conducts only while node 6 is
+    # high and the load drains C_L + C_out for the rest of the period. Over a whole period,
+    # I/(f C_L) read 45 to 65 % high against the chain bench at the CI corners.
     set t_off [expr {0.5 + [inputs::number $inputs choice clock_gap_fraction] \
         + 2.0 * [inputs::number $inputs choice clock_edge_fraction]}]
     dict set f ripple_open [list [expr {1e3 * $t_off * [dickson::ripple_open_v $iload $fclk $c_total]}] mV "I t_off/(C_L + C_out)"]
@@ -112,8 +109,9 @@ proc predict::figures {spec corner_name inputs tables} {
     dict set f trip_budget [list [expr {1e3 * ($k * $sigma + $ripple + $late)}] mV "k sigma + ripple + one late transfer"]
     dict set f trip_room [list [expr {1e3 * min($v_max - $v_trip, $v_trip - $v_min)}] mV "trip to the nearer edge of the band"]
 
-    # Efficiency: the ceiling and the losses (DR-11); the clock and bottom plates switch only in
-    # the fraction of cycles the pump runs, which is the load over the current it can give there.
+    # Predict the efficiency and losses
+    # Scale the clock and bottom-plate losses by the duty, because in regulation the pump runs
+    # only for the load over the current it can give at the trip point.
     set duty [expr {$iload / [dickson::i_at_v $v_oc $v_trip $n_caps $fclk $c]}]
     set p_div [dickson::p_divider_w $v_trip [inputs::number $inputs estimate divider_r_ohm]]
     set p_cmp [dickson::p_comparator_w [inputs::number $inputs estimate comparator_e_j] $fclk]
@@ -127,7 +125,7 @@ proc predict::figures {spec corner_name inputs tables} {
     dict set f p_bottom_plate [list [expr {1e6 * $p_bp}] uW "at the duty"]
     dict set f efficiency [list [expr {100.0 * [dickson::efficiency $v_trip $iload $n_caps $vdd [list $p_div $p_cmp $p_clk $p_bp]]}] % "with the losses"]
 
-    # Settling and surge through the soft-start steps, from VDD to the band's lower edge.
+    # Predict settling and surge
     set f_list {}
     set n_list {}
     set divisors [inputs::get $inputs estimate soft_start_divisors]

@@ -1,9 +1,8 @@
-# report: predictions as `name = value unit` lines, and a table of each prediction beside its
-# simulated figure and their error, per corner and view (architecture 4).
+# Prediction report
 package require csv
 namespace eval report {}
 
-# Lines `name = value unit` of a figures dict (name -> {value unit why}).
+# Format the prediction lines
 proc report::lines {figures} {
     set out {}
     dict for {name f} $figures {
@@ -13,8 +12,7 @@ proc report::lines {figures} {
     return [join $out \n]
 }
 
-# Simulated figures from a CSV with the header name,corner,view,value: a list of dicts.
-# A missing file, a wrong header, a short line or a value that is no number is an error.
+# Read the simulated figures
 proc report::read_simulated {path} {
     if {![file readable $path]} {
         return -code error "report: cannot read $path"
@@ -45,7 +43,7 @@ proc report::read_simulated {path} {
     return $rows
 }
 
-# The error of a prediction against a simulated figure, in % of the simulated one.
+# Compute the prediction error
 proc report::error_pct {predicted simulated} {
     if {$simulated == 0} {
         return -code error "report: a simulated figure of 0 leaves the error undefined"
@@ -53,8 +51,7 @@ proc report::error_pct {predicted simulated} {
     return [expr {100.0 * ($predicted - $simulated) / $simulated}]
 }
 
-# A markdown table: each simulated row beside the prediction for its corner. PREDICTIONS is a
-# dict corner -> figures dict. A simulated figure with no prediction is an error, not a blank.
+# Build the comparison table
 proc report::table {predictions simulated} {
     set out [list "| figure | corner | view | predicted | simulated | error % |" "|---|---|---|---|---|---|"]
     foreach row $simulated {

@@ -1,17 +1,17 @@
-# simulate: runs the project's benches on the schematic netlists at the specification's corners
-# through the ngspice runner, and gives the figures the tool predicts, as rows of
-# {name corner view value} for report::table (architecture 4: prediction beside simulation).
+# Schematic simulation
 namespace eval simulate {
-    # Each bench, the load it runs at (the corner's iload, or the iload of a row's `at`), the
-    # figures it prints, and the prediction each one is set beside.
+    # List the benches and their figures
+    # An empty iload_row runs the bench at the corner's iload, and a row name runs it at that
+    # row's `at` load. Each printed figure maps to the prediction it is compared with.
     variable benches {
         stage {iload_row load45_min figures {vms_drop_mv stage_drop}}
         chain {iload_row "" figures {vout_open v_out_load ripple_open_mv ripple_open}}
     }
 }
 
-# The deck of BENCH at CORNER: the bench's title line, the corner's model header, its params
-# (iload from ILOAD, cout from the parameter file), the netlists, then the rest of the bench.
+# Build the deck of one bench
+# Keep the title line of the bench first, because SPICE reads the first line of a deck as its
+# title and never as a statement.
 proc simulate::deck {root bench corner_name corner iload cout netlists} {
     set f [open [file join $root benches $bench.spice]]
     set lines [split [read $f] \n]
@@ -29,8 +29,7 @@ proc simulate::deck {root bench corner_name corner iload cout netlists} {
     return [join [concat $out [lrange $lines 1 end]] \n]
 }
 
-# Runs every bench at every corner of SPEC on the netlists; returns the rows. RUNDIR holds one
-# folder a run. COUTS is pump_core's output capacitance (F) by corner.
+# Run every bench at every corner
 proc simulate::run {root spec netlists couts rundir} {
     variable benches
     set jobs {}
@@ -60,7 +59,7 @@ proc simulate::run {root spec netlists couts rundir} {
     return $rows
 }
 
-# The rows as the CSV that report::read_simulated reads.
+# Write the rows as CSV
 proc simulate::csv {rows} {
     set lines [list name,corner,view,value]
     foreach r $rows {

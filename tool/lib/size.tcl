@@ -1,40 +1,23 @@
-# size: the pump's sizes from the specification, the tool's device tables and the designer's
-# choices (architecture 4, size): the devices, the output stage's diodes, the stage capacitance,
-# the output capacitor, the transfer switch with its auxiliary pair and start-up diode; the
-# designer's overrides, each with its reason; the parameter file that schematic and layout read.
-# Every figure is taken at its worst corner (corners::worst) over the specification's corners.
-#
-#   size::design ROOT NAME KIT       -> {file choice estimate override grid_um} of design/NAME.tcl
-#   size::run SPEC TABLES DESIGN     -> {sizes SIZES lines LINES steps STEPS}: SIZES cell -> {key
-#                                       value}, LINES what `pumpsize size` prints, STEPS each
-#                                       step's figures (dev out cap line cout ms overrides)
-#   size::params_text SIZES HEADER   -> the parameter file's text (HEADER: comment lines)
-#   size::apply_overrides SIZES OVERRIDES GRID -> {SIZES APPLIED}
-#   size::stage_c C_REACH C_HEAVY C_UNIT       -> {C HEAVY_MET}
-#   size::grid_up V GRID             -> V rounded up to the grid, as written
-# SPEC is the dict of spec::load; TABLES the folder `make tables` writes (TABLES/CORNER/*.tsv).
-# Needs spec, corners, dickson and devices. SI units inside; um for sizes.
+# Pump sizing
 namespace eval size {
-    # The parameter file: its cells and their keys in the order written. The layout generator
-    # reads pump_stage's keys by these names.
+    # List the parameter cells and keys
+    # The layout generator reads the keys of pump_stage by these names.
     variable layout {
         pump_stage {cap_w cap_l ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l}
         pump_out   {cap_w cap_l md_w md_l mo_w mo_l}
         pump_core  {cout_units cout_w cout_l}
     }
-    # Whole-number keys and their least value; every other key is a length in um.
+    # List the whole-number keys
+    # Every other key is a length in um.
     variable counts {ms_nf 1 cout_units 0}
-    # The output stage's diodes each conduct on one phase of two: their peak is the load over
-    # this share.
+    # Set the diode conduction share
+    # Each output diode conducts on one phase of two, so its peak is the load over this share.
     variable conduction_share 0.5
-    # The tables the sizing reads at every corner.
+    # List the tables read at each corner
     variable kinds {switch_ron native_drop mim}
 }
 
-# --- Inputs ---------------------------------------------------------------------------------------
-
-# The designer's choices, estimates and overrides (design/NAME.tcl) and the kit's grid
-# (tool/kits/KIT.tcl), as inputs::design reads them.
+# Read the design and the kit grid
 proc size::design {root name kit} {
     set file [file join $root design $name.tcl]
     if {[catch {inputs::design $root $name $kit} d]} {
@@ -48,7 +31,7 @@ proc size::design {root name kit} {
         estimate [dict get $d estimate] override $override grid_um [dict get $d kit grid_um]]
 }
 
-# A path under ROOT as the project writes it; any other as given.
+# Show a path relative to the root
 proc size::shown {path root} {
     set p [file normalize $path]
     set r [file normalize $root]/
@@ -58,8 +41,7 @@ proc size::shown {path root} {
     return $path
 }
 
-# What every step reads: corners in the specification's order, each with its conditions and
-# tables; the kit's parts by role; the rows' bounds in SI units.
+# Gather what every step reads
 proc size::context {spec tables design} {
     variable kinds
     if {![file isdirectory $tables]} {
@@ -93,7 +75,7 @@ proc size::context {spec tables design} {
         line_about [dict get [spec::row $spec line] about]]
 }
 
-# A row's bound in SI units, from the row's unit.
+# Get a row bound in SI units
 proc size::bound {spec row which} {
     set r [spec::row $spec $row]
     if {![dict exists $r $which]} {
@@ -108,7 +90,7 @@ proc size::bound {spec row which} {
     return [expr {[dict get $r $which] * [dict get $scale $unit]}]
 }
 
-# The load current of a row's `at` (A).
+# Get the load of a row
 proc size::at_iload {spec row} {
     set r [spec::row $spec $row]
     if {![dict exists $r at iload]} {
@@ -117,16 +99,17 @@ proc size::at_iload {spec row} {
     return [dict get $r at iload]
 }
 
-# A design choice, a positive number.
+# Get a positive choice
 proc size::choice {ctx key} {
     return [positive_of $ctx choice $key]
 }
 
-# A design estimate, a positive number.
+# Get a positive estimate
 proc size::estimate {ctx key} {
     return [positive_of $ctx estimate $key]
 }
 
+# Get a positive design value
 proc size::positive_of {ctx part key} {
     set d [dict get $ctx design]
     if {![dict exists $d $part $key]} {
@@ -139,7 +122,7 @@ proc size::positive_of {ctx part key} {
     return $v
 }
 
-# A choice that is a length (um) and must lie on the kit's grid.
+# Get a length choice on the grid
 proc size::length_choice {ctx key} {
     set v [choice $ctx $key]
     if {![on_grid $v [dict get $ctx grid]]} {
@@ -149,59 +132,60 @@ proc size::length_choice {ctx key} {
     return [grid_text $ctx $v]
 }
 
-# One figure of one corner: a condition (vdd, iload, cload, fclk, vref) or a table.
+# Get a corner condition
 proc size::at {ctx corner key} {
     return [dict get $ctx at $corner $key]
 }
 
+# Get a corner table
 proc size::table {ctx corner kind} {
     return [dict get $ctx at $corner tables $kind]
 }
 
-# --- The grid -------------------------------------------------------------------------------------
-
-# Decimals that show every point of GRID (0.005 um: 3).
+# Count the grid decimals
 proc size::decimals {grid} {
     return [expr {max(0, int(ceil(-log10($grid) - 1e-9)))}]
 }
 
-# V rounded up to the grid, written with the grid's decimals (4.0001 -> 4.005). The tolerance
-# absorbs binary rounding only: 18.000000000000004 stays 18.000.
+# Round up to the grid
+# Subtract 1e-6 of a grid step before the ceiling to absorb binary rounding (18.000000000000004
+# must stay 18.000).
 proc size::grid_up {v grid} {
     set n [expr {ceil($v / $grid - 1e-6)}]
     return [format %.*f [decimals $grid] [expr {$n * $grid}]]
 }
 
+# Test a length against the grid
 proc size::on_grid {v grid} {
     set n [expr {$v / $grid}]
     return [expr {abs($n - round($n)) < 1e-6}]
 }
 
+# Format a length on the grid
 proc size::grid_text {ctx v} {
     return [format %.*f [dict get $ctx decimals] $v]
 }
 
-# --- Figures --------------------------------------------------------------------------------------
-
-# The MIM capacitance (F) of W x L um from a table's density: ca W L + cp 2 (W + L).
+# Compute the MIM capacitance
 proc size::mim_c {mim w l} {
     return [expr {[dict get $mim ca_f_per_um2] * $w * $l + [dict get $mim cp_f_per_um] * 2.0 * ($w + $l)}]
 }
 
-# The side (um) of a square MIM of capacitance C: ca s^2 + 4 cp s = C.
+# Solve ca s^2 + 4 cp s = C for the side
 proc size::square_side {c mim} {
     set ca [dict get $mim ca_f_per_um2]
     set cp [dict get $mim cp_f_per_um]
     return [expr {(-2.0 * $cp + sqrt(4.0 * $cp * $cp + $ca * $c)) / $ca}]
 }
 
-# The trip point at a corner (V): VREF times the divider's gain.
+# Compute the trip point
 proc size::v_trip {ctx corner} {
     return [expr {[at $ctx $corner vref] * [estimate $ctx divider_gain]}]
 }
 
-# MS's gate drive at a corner: 2 alpha VDD (the auxiliary pair ties the gate to NEXT, two
-# clock swings above PREV), and the nearest VGS of the switch table's grid. {exact on_grid}
+# Find the gate drive of MS
+# The auxiliary pair ties the gate to NEXT, two clock swings above PREV, so the drive is
+# 2 alpha VDD. The nearest VGS of the switch table is used with it.
 proc size::gate_drive {ctx corner} {
     set v [expr {2.0 * [estimate $ctx alpha] * [at $ctx $corner vdd]}]
     set grid [dict get [table $ctx $corner switch_ron] vgs]
@@ -217,8 +201,8 @@ proc size::gate_drive {ctx corner} {
     return [list $v $best]
 }
 
-# A figure at every corner: SCRIPT evaluated in the caller with CORNER set, into a dict
-# corner -> value in the specification's order.
+# Evaluate a figure at every corner
+# The script runs in the caller with the corner variable set.
 proc size::each {ctx var script} {
     upvar 1 $var corner
     set values [dict create]
@@ -228,25 +212,25 @@ proc size::each {ctx var script} {
     return $values
 }
 
-# The values of a figure as report cells, then its worst corner.
+# Format the values and the worst
 proc size::cells {values fmt worst} {
     return [list {*}[plain $values $fmt] "[lindex $worst 0] [format $fmt [lindex $worst 1]]"]
 }
 
-# A report row: LABEL, the values times SCALE at every corner, and the worst against BOUND.
+# Build a report row
 proc size::figure_row {label values fmt bound {scale 1}} {
     set v [scaled $values $scale]
     return [list $label {*}[cells $v $fmt [corners::worst $bound $v]]]
 }
 
-# The values of a figure as report cells, without a worst corner.
+# Format the values alone
 proc size::plain {values fmt} {
     set out {}
     dict for {corner v} $values { lappend out [format $fmt $v] }
     return $out
 }
 
-# Rows of cells as aligned lines, INDENT spaces in.
+# Align the rows in columns
 proc size::columns {rows {indent 4}} {
     set widths {}
     foreach row $rows {
@@ -274,16 +258,16 @@ proc size::columns {rows {indent 4}} {
     return $lines
 }
 
-# The header row of a per-corner table.
+# Build a corner table header
 proc size::corner_header {ctx first args} {
     return [list $first {*}$args {*}[dict get $ctx corners] worst]
 }
 
-# --- 1. Devices -----------------------------------------------------------------------------------
+# Choose the devices (step 1)
 
-# The transfer switch: R*W of each kind at its own body (VSB 0) and of the NMOS in the substrate
-# at the band's lower edge, at the gate drive, greatest of the corners; the least wins. The
-# design's choice must agree, for the schematics are drawn for it.
+# Choose the transfer switch
+# Each candidate is taken at its worst R*W over the corners, and the least wins. The switch in
+# the design file must agree, because the schematics are drawn for it.
 proc size::choose_switch {ctx} {
     set l [length_choice $ctx hv_l_um]
     set v_sub [dict get $ctx v_min]
@@ -323,8 +307,7 @@ proc size::choose_switch {ctx} {
     return [dict create device $device vgs $vgs worst $worst lines $lines]
 }
 
-# The native diode: its drop at its own source (VSB 0) and at the band's lower edge, at the
-# design's peak density, greatest of the corners.
+# Tabulate the native diode drops
 proc size::choose_native {ctx} {
     set device [dict get $ctx parts native]
     set want [dict get $ctx design choice diode]
@@ -346,8 +329,8 @@ proc size::choose_native {ctx} {
     return [dict create device $device lines $lines]
 }
 
-# The capacitor: its density at every corner; the least (by area density) is the worst, and
-# sets the unit's capacitance for every conversion from C to size.
+# Tabulate the MIM densities
+# The corner of least area density sets the unit capacitance for every conversion from C to size.
 proc size::choose_capacitor {ctx} {
     set device [dict get $ctx parts mim]
     set want [dict get $ctx design choice capacitor]
@@ -373,21 +356,21 @@ proc size::choose_capacitor {ctx} {
         side_max $side c_unit [dict get $unit [lindex $worst 0]] lines $lines]
 }
 
+# Scale the values
 proc size::scaled {values k} {
     set out [dict create]
     dict for {c v} $values { dict set out $c [expr {$v * $k}] }
     return $out
 }
 
+# Shorten a device name
 proc size::short {device} {
     return [string map {sky130_fd_pr__ {}} $device]
 }
 
-# --- 2. Output stage ------------------------------------------------------------------------------
-
-# MO and MD6: width for the heavy load's peak within the design's density; their drops at each
-# corner's load, at the trip point's body bias (the output and node 6 sit near VPP over the
-# substrate), per width at the load's average, as predict takes them.
+# Size MO and MD6 (step 2)
+# The drops are taken with the trip point as body bias, because the output and node 6 sit near
+# VPP over the substrate. The current per width is the average load, as predict takes it.
 proc size::output_stage {ctx} {
     variable conduction_share
     set l [length_choice $ctx native_l_um]
@@ -412,11 +395,11 @@ proc size::output_stage {ctx} {
     return [dict create w $w l $l drop $drop worst $worst lines $lines]
 }
 
-# --- 3. Stage capacitance -------------------------------------------------------------------------
+# Size the stage capacitance (step 3)
 
-# The stage capacitance from the two needs and one unit's capacitance C_UNIT (F): the binding
-# reach must fit a unit (an error otherwise); the heavy load's need is met if it fits, else the
-# unit is taken. Returns {C HEAVY_MET}.
+# Pick the stage capacitance
+# The binding reach must fit in one MIM unit. The 45 uA rows are stretch rows, so the unit is
+# taken when their need does not fit.
 proc size::stage_c {c_reach c_heavy c_unit} {
     if {$c_reach > $c_unit} {
         return -code error "size: the binding reach needs [format %.3f [expr {1e12 * $c_reach}]] pF\
@@ -428,15 +411,13 @@ proc size::stage_c {c_reach c_heavy c_unit} {
     return [list [expr {max($c_reach, $c_heavy)}] 1]
 }
 
-# V_oc at a corner (V) for the output stage's drops at that corner and a supply VDD.
+# Compute V_oc at a supply
 proc size::v_oc {ctx corner out vdd} {
     set drop [dict get $out drop $corner]
     return [dickson::v_oc [dict get $ctx n_caps] $vdd [estimate $ctx alpha] [expr {2 * $drop}]]
 }
 
-# The least C (one square MIM) for (a) the binding reach: V_out(iload) >= V_trip + margin and
-# (b) the stretch rows load45_*: V_out(I_heavy) >= vout_min's min, at every corner; never more
-# than one unit.
+# Size the stage capacitor
 proc size::stage_cap {ctx out cap} {
     set n [dict get $ctx n_caps]
     set margin [choice $ctx reach_margin_v]
@@ -454,7 +435,7 @@ proc size::stage_cap {ctx out cap} {
             [at $ctx $corner iload] [at $ctx $corner fclk]]
     }
     set heavy [each $ctx corner {
-        # A stretch row: a V_oc below vout_min needs more than any capacitance, not an error.
+        # Give Inf where a stretch row is out of reach
         if {[dict get $v_oc $corner] <= $v_min} {
             expr {Inf}
         } else {
@@ -508,8 +489,7 @@ proc size::stage_cap {ctx out cap} {
         lines $lines]
 }
 
-# The line row's supply step: V_oc and V_out(iload) at VDD - step against the trip point. The
-# pump reaches regulation there if V_out(iload) >= V_trip.
+# Check the supply step of the line row
 proc size::line_step {ctx out stage} {
     set n [dict get $ctx n_caps]
     set step [choice $ctx line_step_v]
@@ -534,10 +514,8 @@ proc size::line_step {ctx out stage} {
     return [dict create v_oc $v_oc v_out $v_out short $short lines $lines]
 }
 
-# --- 4. Output capacitor --------------------------------------------------------------------------
-
-# C_L + C_out for a ripple of ripple_fraction x the ripple row's max, from the phase plan's
-# burst and the loop's delay; C_out in whole units of the largest MIM at the least density.
+# Size C_out for the ripple (step 4)
+# C_out is made of whole units of the largest MIM, taken at the least density.
 proc size::output_cap {ctx out stage cap} {
     set n [dict get $ctx n_caps]
     set d [dict get $ctx design estimate]
@@ -578,12 +556,9 @@ proc size::output_cap {ctx out stage cap} {
         ripple $ripple lines $lines]
 }
 
-# --- 5. Transfer switch, auxiliary pair, start-up diode -------------------------------------------
-
-# MS: at the end of its transfer it carries about twice the average (the sink keeps drawing
-# while MS recharges NODE), so its drop is 2 I R_on; R_on <= drop_fraction x stage_drop's max /
-# (2 I), I the row's load; W = R*W at the worst corner / R_on, in fingers of at most
-# ms_finger_max_um. MN, MP and MD by the design's ratios.
+# Size MS, its auxiliary pair and start-up diode (step 5)
+# MS carries about twice the average current at the end of its transfer, because the sink keeps
+# drawing while MS recharges NODE. Its drop is therefore bounded as 2 I R_on.
 proc size::switches {ctx dev} {
     set grid [dict get $ctx grid]
     set l [length_choice $ctx hv_l_um]
@@ -622,11 +597,7 @@ proc size::switches {ctx dev} {
     return [dict create sizes $sizes r_max $r_max w $w rw $rw worst $worst drop $drop lines $lines]
 }
 
-# --- 6. Overrides ---------------------------------------------------------------------------------
-
-# OVERRIDES: cell.key -> {value reason}. Each replaces a computed size; an unknown key, a missing
-# reason, a value that is no size of its kind is an error. Returns {SIZES APPLIED}, APPLIED a list
-# of {param from to reason}.
+# Apply the designer's overrides (step 6)
 proc size::apply_overrides {sizes overrides grid} {
     variable layout
     variable counts
@@ -658,6 +629,7 @@ proc size::apply_overrides {sizes overrides grid} {
         lappend applied [list $param [dict get $sizes $cell $key] $value $reason]
         dict set sizes $cell $key $value
     }
+    # Check the fingers against the grid
     set ms_w [dict get $sizes pump_stage ms_w]
     set nf [dict get $sizes pump_stage ms_nf]
     if {![on_grid [expr {$ms_w / $nf}] $grid]} {
@@ -667,8 +639,7 @@ proc size::apply_overrides {sizes overrides grid} {
     return [list $sizes $applied]
 }
 
-# --- The whole sizing -----------------------------------------------------------------------------
-
+# Run every sizing step
 proc size::run {spec tables design} {
     set ctx [context $spec $tables $design]
     set steps [dict create]
@@ -681,6 +652,7 @@ proc size::run {spec tables design} {
     dict set steps cout [output_cap $ctx [dict get $steps out] [dict get $steps stage] [dict get $steps cap]]
     dict set steps ms [switches $ctx [dict get $steps dev]]
 
+    # Collect the sizes
     set side [dict get $steps stage side]
     set out [dict get $steps out]
     set ms [dict get $steps ms sizes]
@@ -693,6 +665,7 @@ proc size::run {spec tables design} {
     lassign [apply_overrides $sizes [dict get $design override] [dict get $ctx grid]] sizes applied
     dict set steps overrides $applied
 
+    # Build the printed lines
     set lines [list "pumpsize size: corners [join [dict get $ctx corners] {, }]; worst corner of each figure\
         by corners::worst" "choices ([dict get $design file]; reasons there)"]
     lappend lines {*}[choice_lines $ctx]
@@ -705,7 +678,7 @@ proc size::run {spec tables design} {
     return [dict create sizes $sizes lines $lines steps $steps]
 }
 
-# The choices the sizing takes, a few a line.
+# Format the choices
 proc size::choice_lines {ctx} {
     set keys {stages switch diode capacitor hv_l_um native_l_um cap_unit_max_um
         native_j_max_a_per_um reach_margin_v line_step_v ripple_fraction drop_fraction
@@ -726,6 +699,7 @@ proc size::choice_lines {ctx} {
     return $lines
 }
 
+# Format the overrides
 proc size::override_lines {applied} {
     if {![llength $applied]} {
         return [list "6 overrides: none"]
@@ -738,6 +712,7 @@ proc size::override_lines {applied} {
     return $lines
 }
 
+# Format the summary
 proc size::summary_lines {ctx steps sizes} {
     set st [dict get $sizes pump_stage]
     set po [dict get $sizes pump_out]
@@ -776,10 +751,7 @@ proc size::summary_lines {ctx steps sizes} {
     return $lines
 }
 
-# --- The parameter file ---------------------------------------------------------------------------
-
-# HEADER: comment lines without their '#'. Keys in the fixed order of size::layout; lengths
-# with the grid's decimals as sized, counts as whole numbers.
+# Format the parameter file
 proc size::params_text {sizes header} {
     variable layout
     set lines {}
@@ -800,7 +772,8 @@ proc size::params_text {sizes header} {
     return [join $lines \n]\n
 }
 
-# Written beside and renamed, so that a failed run never leaves half a file.
+# Write beside and rename
+# A failed run then never leaves half a file behind.
 proc size::write {path text} {
     file mkdir [file dirname $path]
     set f [open $path.part w]
