@@ -1,21 +1,21 @@
 #!/usr/bin/env tclsh
-# tables: the tool's device tables at every corner of a specification (`make tables`).
-#   tclsh tool/tables.tcl --spec FILE --out DIR ?--only gmid|devices?
-# gmid: tool/lib/gmid.tcl (the low-threshold devices); devices: tool/lib/devices.tcl (the
-# high-voltage parts and mismatch), once it is written. Each builder is
-# `NAMESPACE::build SPEC CORNER_NAMES OUTDIR`, SPEC the dict of spec::load. Prints the wall and
-# CPU time at the end (architecture 10).
+# Device table builder
+
+# Load the reader and the runner
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach lib {spec ngspice} {
     source [file join $root tool lib $lib.tcl]
 }
+
+# List the builders
 set builders {gmid devices}
 
+# Show the usage
 proc usage {} {
     return "usage: tclsh tool/tables.tcl --spec FILE --out DIR ?--only gmid|devices?"
 }
 
-# --name value pairs into a dict; spec and out are required, only is optional.
+# Parse the options (spec and out are required)
 proc options {argv} {
     global builders
     set opts [dict create only $builders]
@@ -34,6 +34,8 @@ proc options {argv} {
         }
         dict set opts $name $value
     }
+
+    # Check the required options
     foreach name {spec out} {
         if {![dict exists $opts $name]} {
             return -code error "option --$name is missing\n[usage]"
@@ -42,15 +44,14 @@ proc options {argv} {
     return $opts
 }
 
-# CPU seconds of this process and of the runs it waited for (Linux: /proc/self/stat, in clock
-# ticks); "" where there is no /proc.
+# Count the CPU seconds of this process and the runs it waited for (Linux /proc/self/stat)
 proc cpu_seconds {} {
     if {[catch {open /proc/self/stat} f]} {
         return ""
     }
     set stat [read $f]
     close $f
-    # After the command name in parentheses: state is field 3; utime, stime, cutime, cstime 14-17.
+    # Skip the command name in parentheses, then take utime, stime, cutime and cstime (14 to 17)
     set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
     if {[catch {exec getconf CLK_TCK} tick] || ![string is integer -strict $tick]} {
         set tick 100
@@ -58,13 +59,18 @@ proc cpu_seconds {} {
     return [expr {double([::tcl::mathop::+ {*}[lrange $fields 11 14]]) / $tick}]
 }
 
+# Build every table and report the time
 proc main {argv} {
     global root
     set opts [options $argv]
     set start [clock milliseconds]
+
+    # Read the specification
     set spec [spec::load [dict get $opts spec] $root]
     set corners [spec::corner_names $spec]
     set out [dict get $opts out]
+
+    # Run each builder
     foreach builder [dict get $opts only] {
         set lib [file join $root tool lib $builder.tcl]
         if {![file exists $lib]} {
@@ -78,12 +84,15 @@ proc main {argv} {
         set written [${builder}::build $spec $corners $out]
         puts "tables: $builder: [llength $written] tables for [join $corners {, }] under $out"
     }
+
+    # Report the time
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
     set cpu [cpu_seconds]
     puts [format "tables: %.1f s wall, %s CPU" $wall \
         [expr {$cpu eq "" ? "unknown" : [format "%.1f s" $cpu]}]]
 }
 
+# Run and report an error
 if {[catch {main $argv} message]} {
     puts stderr "tables: $message"
     exit 1

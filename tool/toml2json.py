@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""toml2json: a limits file (TOML) to JSON, on stdout or into OUT.
-
-    python3 tool/toml2json.py FILE.toml [OUT.json]
-
-A plain conversion: signoff's `include` is left as a key, for tool/lib/spec.tcl resolves it
-(tomllib does not; design review DR-09). A missing file, garbled TOML or a value that JSON
-cannot hold: a message on stderr naming the file, exit 2, and no OUT written.
-"""
+"""Limits file to JSON."""
 import json
 import sys
 import tomllib
@@ -30,7 +23,7 @@ def read(path):
 
 
 def dump(path, data):
-    # A date or an inf/nan has no JSON form: refuse it rather than write a string or bad JSON.
+    # Refuse a date, inf or nan, which have no JSON form, rather than write a string or bad JSON
     try:
         return json.dumps(data, sort_keys=False, indent=2, allow_nan=False) + "\n"
     except (TypeError, ValueError) as e:
@@ -41,6 +34,8 @@ def main(argv):
     if len(argv) not in (2, 3):
         fail("usage: python3 tool/toml2json.py FILE.toml [OUT.json]")
     text = dump(argv[1], read(argv[1]))
+
+    # Write to stdout or OUT
     if len(argv) == 2:
         sys.stdout.write(text)
         return

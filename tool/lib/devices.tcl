@@ -1,19 +1,6 @@
-# devices: the high-voltage device tables of pumpsize (architecture 4): the native diode's drop at
-# stage currents and source-body biases, the transfer switch's on-resistance of both kinds, the
-# MIM capacitor's density as the model gives it at the corner's cap setting, and, at the typical
-# corner only, mismatch of the comparator pair and the divider's resistors from fixed-seed Monte
-# Carlo runs. Lookups interpolate inside a table only: a value outside it is an error naming the
-# value and the table's range, never a clamp or a neighbour's value (design review DR-09).
-#
-#   devices::build SPEC CORNER_NAMES OUTDIR         -> the tables written, OUTDIR/CORNER/KIND.tsv
-#   devices::load OUTDIR CORNER KIND                 -> a table (KIND: native_drop switch_ron mim mismatch)
-#   devices::native_drop TABLE L_UM VSB I_PER_W      -> V_GS of the diode (V); I_PER_W in A per um
-#   devices::ron TABLE DEVICE L_UM VSB VGS           -> R*W (Ohm um)
-#   devices::mim TABLE                               -> {ca_f_per_um2 CA cp_f_per_um CP}
-#   devices::mismatch TABLE NAME                     -> Pelgrom coefficient (mV um; % um for resistors)
-#   devices::mismatch_sigma TABLE NAME W_UM L_UM     -> the sigma measured at that size (mV; %)
-#   devices::mismatch_sample SPEC CORNER SEED DIR ?MISMATCH? -> one Monte Carlo sample's figures
-# SPEC is the dict of spec::load. Runs go to OUTDIR/runs/devices/CORNER/KIND, one folder a job.
+# High-voltage device tables
+
+# Load the runner and the grid lookup
 foreach {lib probe} {ngspice ngspice::run lookup lookup::bracket} {
     if {[namespace which -command $probe] eq ""} {
         source [file join [file dirname [file normalize [info script]]] $lib.tcl]
@@ -24,7 +11,7 @@ namespace eval devices {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
 
-    # The parts by role, per kit (the SG13G2 port adds its own; a kit without roles is an error).
+    # Parts by role for each kit
     variable parts {
         sky130 {
             native   sky130_fd_pr__nfet_05v0_nvt
@@ -35,56 +22,63 @@ namespace eval devices {
         }
     }
 
-    # Native diode: per unit width at one width, 8 um, DR-03's device. The model's narrow-width
-    # terms move the drop by 1.8 % from 1 to 8 um but by 0.3 % from 4 to 10 um (tt_27, 5 V,
-    # 1.25 uA/um), so a table at 1 um would misstate the stage's diode. Currents on ISO 3's R10
-    # series (ten a decade): a log grid that holds 1.25 uA/um, DR-03's 10 uA in 8 um. From
-    # 0.1 uA/um: the output diodes are sized for 45 uA, so at the 10 uA load they run near
-    # 0.5 uA/um.
+    # Simulate the native diode at 8 um, the width of design/native_drop.spice, and store figures
+    # per um of width. The model's narrow-width terms move the drop by 1.8 % from 1 to 8 um but by
+    # 0.3 % from 4 to 10 um (tt_27, 5 V, 1.25 uA/um), so a table at 1 um would misstate the diode.
     variable native_w_um 8
     variable native_l_um {1 2}
-    # Up to 8 V: the output diode's source sits at VPP, above 6 V open loop at ss (V_oc 6.1 to 6.5 V).
+
+    # Sweep VSB to 8 V, because the output diode's source sits at VPP, which is above 6 V open
+    # loop at ss (V_oc 6.1 to 6.5 V).
     variable native_vsb {0 8 0.5}
+
+    # Step the current on the R10 series (ISO 3, ten a decade), a log grid that holds 1.25 uA/um
+    # (10 uA in 8 um). Start at 0.1 uA/um, because the output diodes are sized for 45 uA and run
+    # near 0.5 uA/um at the 10 uA load.
     variable r10 {1 1.25 1.6 2 2.5 3.15 4 5 6.3 8}
     variable native_i_decades {1e-7 1e-6 1e-5}
 
-    # Transfer switch: per unit width at 4 um, the stage's MS width (R*W falls 6 % from 1 to 8 um).
-    # Body at the source (the p-well or n-well at its own node) for VSB = 0; the other biases show
-    # what the same device in the substrate would suffer. 50 mV of VDS: deep triode.
+    # Simulate the transfer switch at 4 um, the stage's MS width, because R*W falls 6 % from 1 to
+    # 8 um. VSB 0 is the stage's case (the well tied to the source), and the other biases show the
+    # same device in the substrate.
     variable switch_w_um 4
     variable switch_l_um {0.5 1}
+    # Bias in deep triode (50 mV)
     variable switch_vds 0.05
     variable switch_vgs {1.0 3.0 0.1}
     variable switch_vsb {0 6 1}
 
-    # MIM: squares and one oblong, so that area and perimeter separate; 30 um is the kit's largest
-    # unit. Any frequency serves an ideal capacitor.
+    # Mix squares and one oblong to separate area from perimeter (30 um is the kit's largest unit)
     variable mim_sizes {{10 10} {20 20} {30 30} {30 10}}
+    # Pick any frequency, as the model is an ideal capacitor
     variable mim_hz 1e6
 
-    # Mismatch: three areas of each comparator device from its shortest length (0.35 um), each a
-    # diode-connected pair at 0.5 uA a square (moderate inversion), and xhigh_po resistor pairs of
-    # two divider segment lengths. One deck a sample, seed = base + sample (1 to 40).
+    # Cover three areas of each comparator device from its shortest length (0.35 um), biased at
+    # 0.5 uA a square (moderate inversion), and two divider segment lengths of xhigh_po
     variable pair_sizes {{1 0.35} {2 1} {4 2}}
     variable pair_i_per_square 0.5e-6
     variable resistor_l_um {10 50}
     variable resistor_v 1.0
+
+    # Run one deck a sample, seeded base + sample (1 to 40)
     variable samples 40
     variable seed_base 1000
 
-    # The tables: file columns and which columns are words.
+    # Columns by kind and which of them hold words
     variable kinds {
         native_drop {columns {L_um VSB I_per_W V_drop} words {}}
         switch_ron  {columns {DEVICE L_um VSB VGS R_times_W_ohm_um} words {0}}
         mim         {columns {W_um L_um C_F} words {}}
         mismatch    {columns {DEVICE W_um L_um samples sigma A} words {0}}
     }
-    # How close a requested grid value must be to the table's (tables print 6 digits).
+
+    # Match grid values to 1e-6, as the tables print 6 digits
     variable eps 1e-6
     variable pi 3.14159265358979
-    # The figures are small differences of nodes up to 7 V (a drop over VSB, dVGS of a pair):
-    # ngspice's default reltol of 1e-3 leaves a drop 2 mV apart between op and a dc sweep; 1e-6
-    # makes them agree to 0.1 uV.
+
+    # Tighten reltol to 1e-6, because the figures are small differences of nodes up to 7 V (a drop
+    # over VSB, a pair's dVGS). At the default 1e-3 a drop differs by 2 mV between op and a dc
+    # sweep, and at 1e-6 the two agree to 0.1 uV.
     variable accuracy ".option reltol=1e-6 vntol=1e-9"
 }
 
@@ -97,6 +91,8 @@ proc devices::build {spec corner_names outdir} {
         return -code error "devices: no corners to build"
     }
     set parts [parts_of $spec]
+
+    # Plan a job per corner and kind
     set jobs {}
     set plans {}
     foreach name $corner_names {
@@ -108,7 +104,8 @@ proc devices::build {spec corner_names outdir} {
             lappend plans [list $name $kind $dir]
         }
     }
-    # Mismatch at the typical corner of the configuration only (architecture 6).
+
+    # Add the mismatch samples at the typical corner only
     set typical [typical $spec $corner_names]
     if {$typical ne ""} {
         set corner [corner_of $spec $typical]
@@ -122,6 +119,8 @@ proc devices::build {spec corner_names outdir} {
         }
         lappend plans [list $typical mismatch $dirs]
     }
+
+    # Run the decks and write the tables
     ngspice::run $jobs
     set written {}
     foreach plan $plans {
@@ -136,12 +135,12 @@ proc devices::build {spec corner_names outdir} {
     return $written
 }
 
-# The corner NAME of the specification, with its name, as ngspice::header takes it.
+# Return a corner with its name for ngspice::header
 proc devices::corner_of {spec name} {
     return [dict merge [spec::corner $spec $name] [dict create name $name]]
 }
 
-# The typical corner among NAMES: process tt, res and cap nominal, 27 C; "" if none is there.
+# Find the typical corner (tt, nominal res and cap, 27 C)
 proc devices::typical {spec names} {
     foreach name $names {
         set c [corner_of $spec $name]
@@ -154,7 +153,7 @@ proc devices::typical {spec names} {
     return ""
 }
 
-# The parts of the specification's kit, each of them listed in tool/kits/KIT.tcl.
+# Get the kit's parts
 proc devices::parts_of {spec} {
     variable parts
     variable root
@@ -163,6 +162,8 @@ proc devices::parts_of {spec} {
         return -code error "devices: no device roles for kit \"$kit\" (known: [join [dict keys $parts] {, }])"
     }
     set p [dict get $parts $kit]
+
+    # Read the kit file's device list
     set file [file join $root tool kits $kit.tcl]
     set i [interp create -safe]
     interp expose $i source
@@ -174,6 +175,8 @@ proc devices::parts_of {spec} {
     } finally {
         interp delete $i
     }
+
+    # Check every part against the list
     set used [list [dict get $p native] [dict get $p mim] [dict get $p resistor] \
         {*}[dict keys [dict get $p switch]] {*}[dict keys [dict get $p pair]]]
     foreach d $used {
@@ -184,7 +187,7 @@ proc devices::parts_of {spec} {
     return $p
 }
 
-# {from to step} as a list, by count, so that 0.1 steps do not drift.
+# Expand {from to step} by count so that 0.1 steps do not drift
 proc devices::steps {range} {
     lassign $range from to step
     set n [expr {round(($to - $from) / $step)}]
@@ -195,6 +198,7 @@ proc devices::steps {range} {
     return $out
 }
 
+# List the native currents per um of width
 proc devices::native_currents {} {
     variable r10
     variable native_i_decades
@@ -212,13 +216,13 @@ proc devices::title {kind corner what} {
     return "$kind: $what at [dict get $corner name] (generated by tool/lib/devices.tcl)"
 }
 
-# The model header of the corner and the simulator's accuracy.
+# Add the accuracy options to the model header
 proc devices::header {corner {mismatch 0} {seed 1}} {
     variable accuracy
     return [ngspice::header $corner $mismatch $seed]\n$accuracy
 }
 
-# Native diode: an instance per length and current on one source node swept over VSB.
+# Write the native diode deck, an instance per length and current on one swept source
 proc devices::native_drop_deck {corner parts} {
     variable native_w_um
     variable native_l_um
@@ -239,6 +243,8 @@ proc devices::native_drop_deck {corner parts} {
             lappend out "drop$k"
         }
     }
+
+    # Sweep VSB and write the drops
     lassign $native_vsb from to step
     lappend lines .control "set wr_singlescale" "dc vsb $from $to $step"
     foreach v $out {
@@ -248,6 +254,7 @@ proc devices::native_drop_deck {corner parts} {
     return [join $lines \n]\n
 }
 
+# Read the native diode sweep into rows
 proc devices::native_drop_rows {corner parts dir} {
     variable native_l_um
     variable native_vsb
@@ -273,8 +280,8 @@ proc devices::native_drop_rows {corner parts dir} {
         $::devices::native_w_um um, currents per um of W (A/um), V_drop = V_GS (V)"]
 }
 
-# Switch: each device and length on shared sources, a nested dc sweep of VGS within VSB.
-# NMOS: source at VSB over its body (0). PMOS mirrored: source at 0, body at +VSB, gate at -VGS.
+# Write the switch deck, a nested dc sweep of VGS within VSB on shared sources. The pfet is
+# mirrored, with its source at 0, its body at +VSB and its gate at -VGS.
 proc devices::switch_ron_deck {corner parts} {
     variable switch_w_um
     variable switch_l_um
@@ -297,6 +304,8 @@ proc devices::switch_ron_deck {corner parts} {
             lappend out r$k
         }
     }
+
+    # Sweep both biases and write R*W
     lassign $switch_vgs gfrom gto gstep
     lassign $switch_vsb sfrom sto sstep
     lappend lines .control "set wr_singlescale" "dc vgs $gfrom $gto $gstep vsb $sfrom $sto $sstep" \
@@ -308,6 +317,7 @@ proc devices::switch_ron_deck {corner parts} {
     return [join $lines \n]\n
 }
 
+# Read the switch sweep into rows
 proc devices::switch_ron_rows {corner parts dir} {
     variable switch_l_um
     variable switch_vgs
@@ -320,7 +330,8 @@ proc devices::switch_ron_rows {corner parts dir} {
         return -code error "devices: $dir: switch_ron.txt has [llength $data] points, not\
             [expr {[llength $vgs] * [llength $vsb]}]"
     }
-    # One scale column (wr_singlescale), then VSB, VGS and one R*W column a device and length.
+
+    # Read the scale column, VSB, VGS, then R*W by device and length
     set rows {}
     set c 0
     dict for {device polarity} [dict get $parts switch] {
@@ -343,7 +354,7 @@ proc devices::switch_ron_rows {corner parts dir} {
         source for VSB 0; a pfet's VGS is V_SG and its VSB the n-well over the source"]
 }
 
-# MIM: an AC source on each size; C = |Im I| / (2 pi f) at one frequency.
+# Write the MIM deck, C = |Im I| / (2 pi f) from one AC volt on each size
 proc devices::mim_deck {corner parts} {
     variable mim_sizes
     variable mim_hz
@@ -364,6 +375,7 @@ proc devices::mim_deck {corner parts} {
     return [join $lines \n]\n
 }
 
+# Read the MIM capacitances into rows
 proc devices::mim_rows {corner parts dir} {
     variable mim_sizes
     set names {}
@@ -378,8 +390,8 @@ proc devices::mim_rows {corner parts dir} {
         ([dict get $corner cap]); W and L drawn (um), C in F"]
 }
 
-# One Monte Carlo sample: each pair diode-connected at the same current, each resistor pair on
-# the same voltage. Prints dvgs_<device>_<k> (mV, a - b) and ratio_<k> (%, R_a / R_b - 1).
+# Write one Monte Carlo sample, which prints dvgs_<device>_<k> (mV, a - b) and ratio_<k>
+# (%, R_a / R_b - 1)
 proc devices::mismatch_deck {corner parts seed mismatch} {
     variable pair_sizes
     variable pair_i_per_square
@@ -389,6 +401,8 @@ proc devices::mismatch_deck {corner parts seed mismatch} {
         [header $corner $mismatch $seed] \
         "* Pairs diode-connected at [format %g $pair_i_per_square] A a square, body at the source;\
         resistor pairs on $resistor_v V."]
+
+    # Add the diode-connected pairs
     set prints {}
     dict for {device polarity} [dict get $parts pair] {
         set tag [short $device]
@@ -399,7 +413,7 @@ proc devices::mismatch_deck {corner parts seed mismatch} {
             set i [format %.6g [expr {$pair_i_per_square * $w / $l}]]
             foreach half {a b} {
                 set d d_${tag}_$k$half
-                # A pfet's source at 0, its drain pulled below: the current leaves the drain.
+                # Pull a pfet's drain below its source at 0
                 set src [expr {$polarity > 0 ? "0 $d" : "$d 0"}]
                 lappend lines "i_${tag}_$k$half $src $i" "x_${tag}_$k$half $d $d 0 0 $device W=$w L=$l"
             }
@@ -407,6 +421,8 @@ proc devices::mismatch_deck {corner parts seed mismatch} {
             lappend prints "print dvgs_${tag}_$k"
         }
     }
+
+    # Add the resistor pairs
     set device [dict get $parts resistor]
     set k 0
     foreach l $resistor_l_um {
@@ -424,7 +440,7 @@ proc devices::short {device} {
     return [string map {sky130_fd_pr__ {}} $device]
 }
 
-# The names a sample prints, with their structure: {name device w l} ...
+# List the printed names as {name device w l}
 proc devices::mismatch_names {parts} {
     variable pair_sizes
     variable resistor_l_um
@@ -439,12 +455,13 @@ proc devices::mismatch_names {parts} {
     set k 0
     foreach l $resistor_l_um {
         incr k
-        # The kit's 0p35 subcircuit: 0.35 um drawn width.
+        # Use 0.35 um, the drawn width of the 0p35 resistor
         lappend out [list ratio_$k [dict get $parts resistor] 0.35 $l]
     }
     return $out
 }
 
+# Read the samples into sigma rows
 proc devices::mismatch_rows {corner parts dirs} {
     set names [mismatch_names $parts]
     set required [lmap n $names {lindex $n 0}]
@@ -457,12 +474,15 @@ proc devices::mismatch_rows {corner parts dirs} {
         set v [ngspice::values [lindex $logs 0] $required]
         dict for {name x} $v { dict lappend values $name $x }
     }
+
+    # Take the sigma of each name
     set rows {}
     foreach n $names {
         lassign $n name device w l
         set xs [dict get $values $name]
         set sigma [sigma $xs]
-        # With the kit's mismatch off, pairs differ by solver noise only (1e-11 mV, 1e-11 %).
+        # Refuse equal samples, because with the kit's mismatch off the pairs differ by solver
+        # noise only (1e-11 mV, 1e-11 %).
         if {$sigma < 1e-6} {
             return -code error "devices: $device $w/$l: all [llength $xs] samples are equal: the\
                 kit's mismatch did not switch on"
@@ -476,7 +496,7 @@ proc devices::mismatch_rows {corner parts dirs} {
         R_a/R_b - 1 (%), A in % um"]
 }
 
-# The sample standard deviation.
+# Return the sample standard deviation
 proc devices::sigma {xs} {
     set n [llength $xs]
     if {$n < 2} {
@@ -488,8 +508,7 @@ proc devices::sigma {xs} {
     return [expr {sqrt($ss / ($n - 1))}]
 }
 
-# One sample at the corner NAME of SPEC run in DIR: a dict of what it prints. MISMATCH 0 runs
-# the same deck with the kit's mismatch off.
+# Run one sample in DIR and return what it prints (MISMATCH 0 turns the kit's mismatch off)
 proc devices::mismatch_sample {spec name seed dir {mismatch 1}} {
     set parts [parts_of $spec]
     set corner [corner_of $spec $name]
@@ -499,6 +518,7 @@ proc devices::mismatch_sample {spec name seed dir {mismatch 1}} {
     return [ngspice::values [dict get $logs $job] [lmap n [mismatch_names $parts] {lindex $n 0}]]
 }
 
+# Check a sweep point against the grid
 proc devices::check_point {dir what got want} {
     variable eps
     if {abs($got - $want) > $eps} {
@@ -506,6 +526,7 @@ proc devices::check_point {dir what got want} {
     }
 }
 
+# Check for a positive figure
 proc devices::positive {dir what v} {
     if {![string is double -strict $v] || !($v > 0) || $v == Inf} {
         return -code error "devices: $dir: $what is '$v', not a positive number"
@@ -513,8 +534,8 @@ proc devices::positive {dir what v} {
     return $v
 }
 
-# Written beside and renamed, so that a failed build never leaves half a table. The last line
-# counts the rows, so that a table cut short is found.
+# Write a table beside its path and rename it, so that a failed build leaves no half table. The
+# last line counts the rows to expose a table cut short.
 proc devices::write_table {outdir name corner kind rows note run} {
     variable kinds
     set dir [file join $outdir $name]
@@ -524,12 +545,14 @@ proc devices::write_table {outdir name corner kind rows note run} {
     puts $f "# generated by tool/tables.tcl (do not edit): $kind at $name ([dict get $corner process],\
         [dict get $corner temp] C, res [dict get $corner res], cap [dict get $corner cap]); $note; run $run"
     puts $f [join [dict get $kinds $kind columns] \t]
+
+    # Write the rows
     set words [dict get $kinds $kind words]
     foreach row $rows {
         set fields {}
         set i 0
         foreach v $row {
-            # Not through expr, which would turn the formatted number back into its own form.
+            # Keep the formatted text out of expr, which would turn it back into its own form
             if {$i in $words} { lappend fields $v } else { lappend fields [format %.6g $v] }
             incr i
         }
@@ -543,9 +566,7 @@ proc devices::write_table {outdir name corner kind rows note run} {
 
 # --- Load -----------------------------------------------------------------------------------------
 
-# A table: {kind corner path columns rows ...} and the kind's index. A missing corner or file, a
-# wrong first or header line, a short, unparsed or missing row, a hole in the grid are errors
-# naming the file.
+# Load and index a table of one kind
 proc devices::load {outdir corner kind} {
     variable kinds
     if {![dict exists $kinds $kind]} {
@@ -557,6 +578,8 @@ proc devices::load {outdir corner kind} {
         set why [expr {$kind eq "mismatch" ? " (mismatch is run at the typical corner only)" : ""}]
         return -code error "devices: no $kind table for corner \"$corner\": $path is missing$why"
     }
+
+    # Read the file and check its first, header and end lines
     set f [open $path]
     set lines [split [string trimright [read $f] \n] \n]
     close $f
@@ -570,6 +593,8 @@ proc devices::load {outdir corner kind} {
     if {![regexp {^# end: (\d+) rows$} [lindex $lines end] -> count]} {
         return -code error "devices: $path is truncated: its last line is not \"# end: N rows\""
     }
+
+    # Parse the rows
     set words [dict get $kinds $kind words]
     set rows {}
     set n 2
@@ -593,11 +618,13 @@ proc devices::load {outdir corner kind} {
     if {![llength $rows]} {
         return -code error "devices: $path holds no rows"
     }
+
+    # Index the table by kind
     set table [dict create kind $kind corner $corner path $path rows $rows]
     return [index_$kind $table]
 }
 
-# A full grid over the given key columns: {axes {values per column} cells {indices -> value}}.
+# Index a full grid over the key columns, returning the axes and the cells
 proc devices::grid {table keys value} {
     set rows [dict get $table rows]
     set path [dict get $table path]
@@ -614,6 +641,8 @@ proc devices::grid {table keys value} {
         return -code error "devices: $path has [llength $rows] rows where its grid makes $want:\
             rows are missing or repeated"
     }
+
+    # Fill the cells
     set cells {}
     foreach r $rows {
         set key {}
@@ -646,7 +675,7 @@ proc devices::index_switch_ron {table} {
     return [dict merge $table [dict create device $device l $l vsb $vsb vgs $vgs cells $cells]]
 }
 
-# The density by least squares, C = ca * A + cp * P over the sizes.
+# Fit C = ca * A + cp * P over the sizes by least squares
 proc devices::index_mim {table} {
     set path [dict get $table path]
     set saa 0.0; set sap 0.0; set spp 0.0; set sac 0.0; set spc 0.0
@@ -672,6 +701,7 @@ proc devices::index_mim {table} {
     return [dict merge $table [dict create ca $ca cp $cp]]
 }
 
+# Group the mismatch rows by device
 proc devices::index_mismatch {table} {
     set path [dict get $table path]
     set by {}
@@ -713,7 +743,7 @@ proc devices::mim {table} {
     return [dict create ca_f_per_um2 [dict get $table ca] cp_f_per_um [dict get $table cp]]
 }
 
-# The Pelgrom coefficient of NAME by least squares, sigma = A / sqrt(W L) over its sizes.
+# Fit the Pelgrom coefficient, sigma = A / sqrt(W L), by least squares
 proc devices::mismatch {table name} {
     want $table mismatch
     set sxx 0.0
@@ -727,6 +757,7 @@ proc devices::mismatch {table name} {
     return [expr {$sxy / $sxx}]
 }
 
+# Return the sigma measured at one size
 proc devices::mismatch_sigma {table name w l} {
     want $table mismatch
     foreach point [points $table $name] {
@@ -747,6 +778,7 @@ proc devices::points {table name} {
     return [dict get $table by $name]
 }
 
+# Check the table's kind
 proc devices::want {table kind} {
     if {![dict exists $table kind] || [dict get $table kind] ne $kind} {
         set got [expr {[dict exists $table kind] ? "a [dict get $table kind] table" : "no table"}]
@@ -754,7 +786,7 @@ proc devices::want {table kind} {
     }
 }
 
-# Interpolation in the last two axes of CELLS, the leading indices FIXED.
+# Interpolate in the last two axes, the leading indices fixed
 proc devices::bilinear {cells fixed i ti j tj} {
     set i1 [expr {$ti > 0 ? $i + 1 : $i}]
     set j1 [expr {$tj > 0 ? $j + 1 : $j}]
@@ -765,13 +797,13 @@ proc devices::bilinear {cells fixed i ti j tj} {
     return [expr {(1 - $ti) * ((1 - $tj) * $v00 + $tj * $v01) + $ti * ((1 - $tj) * $v10 + $tj * $v11)}]
 }
 
-# Where VALUE sits in GRID (lookup::exact and bracket), with this table named in the error. A
-# linear grid's tolerance scales with its range; a logarithmic one's is absolute.
+# Place a value in a grid, naming this table in errors
 proc devices::exact {grid value what unit table} {
     variable eps
     return [lookup::exact devices $grid $value $eps $what $unit [shown $table]]
 }
 
+# Scale the tolerance with a linear grid's range and keep it absolute on a log grid
 proc devices::bracket {grid value what unit table {log 0}} {
     variable eps
     set e [expr {$log ? $eps : $eps * max(1.0, abs([lindex $grid end] - [lindex $grid 0]))}]

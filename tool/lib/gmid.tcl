@@ -1,36 +1,28 @@
-# gmid: gm/ID tables of the low-threshold devices (architecture 4). ngspice sweeps VGS over the
-# corner's rail at a few VDS and two body biases, for a few lengths at a fixed width; the tables
-# hold figures per unit width. Lookups interpolate inside a table only: a corner, length or bias
-# outside it is an error naming the value and the table's range, never a clamp or a neighbour's
-# value (design review DR-09). ID/W and fT are interpolated as logarithms, in 1/L between
-# lengths; the other columns linearly in L (see lookup).
-#
-#   gmid::build SPEC CORNER_NAMES OUTDIR      -> the tables written, OUTDIR/CORNER/DEVICE.tsv
-#   gmid::load OUTDIR CORNER DEVICE           -> a table
-#   gmid::lookup TABLE COLUMN L VDS VSB VGS   -> the column's value
-#   gmid::vgs_for TABLE COLUMN L VDS VSB TARGET -> the VGS at which the column reaches TARGET
-# SPEC is the dict of spec::load. Voltages are magnitudes: a pfet's VGS, VDS, VSB and ID are
-# mirrored so that both devices read alike.
+# Low-threshold gm/ID tables
+
+# Load the grid lookup
 if {[namespace which -command lookup::bracket] eq ""} {
     source [file join [file dirname [file normalize [info script]]] lookup.tcl]
 }
 
 namespace eval gmid {
-    # The devices and their polarity (+1 n, -1 p). The SG13G2 port moves these to its kit file.
+    # Devices and polarity (+1 n, -1 p)
     variable devices {sky130_fd_pr__nfet_01v8_lvt 1 sky130_fd_pr__pfet_01v8_lvt -1}
-    # Lengths from 0.35 um, the shortest the design uses (architecture 4). Dense at the short
-    # end, where the pfet's threshold climbs 90 mV from 0.35 to 0.5 um: with 0.35, 0.5, 0.75, 1,
-    # 1.5 and 2 alone, lookups between lengths (as lookup interpolates) were off by up to 8 %
-    # (ID/W) against direct operating points; with these, by 2.5 % at most (tt_27). One width, as the figures are per
-    # unit width; 5 um keeps the narrow-width terms of the model small.
+
+    # Start the lengths at 0.35 um, the shortest the design uses, and keep them dense at the short
+    # end, where the pfet's threshold climbs 90 mV from 0.35 to 0.5 um. With 0.35, 0.5, 0.75, 1,
+    # 1.5 and 2 alone, ID/W between lengths was off by up to 8 % against direct operating points,
+    # and with this grid by 2.5 % at most (tt_27).
     variable l_um {0.35 0.4 0.45 0.5 0.6 0.75 1 1.25 1.5 2}
+    # Simulate at 5 um to keep the model's narrow-width terms small (figures are per um of width)
     variable w_um 5
     variable vgs_step 0.01
-    # Bias points: VDS in triode, mid-rail and at the rail; VSB none and mid-rail. The rail is
-    # the corner's vdd, so the specification gives the top of every sweep.
+
+    # Set the triode VDS (the other biases follow the corner's vdd)
     variable vds_triode 0.1
     variable columns {L_um VDS VSB VGS ID_per_W gm_over_ID gm_over_gds fT_Hz Cgg_per_W Vth}
-    # How close a requested grid value must be to the table's (the tables print 6 digits).
+
+    # Match grid values to 1e-6, as the tables print 6 digits
     variable eps 1e-6
     variable pi 3.14159265358979
 }
@@ -42,6 +34,8 @@ proc gmid::build {spec corner_names outdir} {
     if {![llength $corner_names]} {
         return -code error "gmid: no corners to build"
     }
+
+    # Plan a deck per corner and device
     set jobs {}
     set plans {}
     foreach name $corner_names {
@@ -55,6 +49,8 @@ proc gmid::build {spec corner_names outdir} {
             lappend plans [list $dir $name $device $grid]
         }
     }
+
+    # Run the decks and write the tables
     ngspice::run $jobs
     set written {}
     foreach plan $plans {
@@ -65,12 +61,12 @@ proc gmid::build {spec corner_names outdir} {
     return $written
 }
 
-# The corner NAME of the specification, with its name, as ngspice::header takes it.
+# Return a corner with its name for ngspice::header
 proc gmid::corner_of {spec name} {
     return [dict merge [spec::corner $spec $name] [dict create name $name]]
 }
 
-# The sweep of one corner: VGS 0 to vdd, VDS {triode, vdd/2, vdd}, VSB {0, vdd/2}.
+# Set a corner's sweep (VGS 0 to vdd, VDS triode, vdd/2 and vdd, VSB 0 and vdd/2)
 proc gmid::grid_of {corner name} {
     variable l_um
     variable vgs_step
@@ -83,6 +79,8 @@ proc gmid::grid_of {corner name} {
     if {$vdd <= $vds_triode} {
         return -code error "gmid: corner \"$name\": vdd $vdd is not above the triode VDS $vds_triode"
     }
+
+    # List the grid
     set vgs {}
     for {set i 0} {$i <= $steps} {incr i} {
         lappend vgs [expr {$i * $vgs_step}]
@@ -91,8 +89,7 @@ proc gmid::grid_of {corner name} {
     return [dict create l $l_um vds [list $vds_triode $mid $vdd] vsb [list 0 $mid] vgs $vgs]
 }
 
-# One deck per device and corner: an instance per length on shared ideal sources, a dc sweep of
-# VGS per VDS and VSB, each written by wrdata to its own file.
+# Write one device's deck at one corner, a VGS sweep per VDS and VSB into its own file
 proc gmid::deck {corner name device polarity grid} {
     variable w_um
     variable vgs_step
@@ -105,6 +102,8 @@ proc gmid::deck {corner name device polarity grid} {
     foreach l [dict get $grid l] {
         lappend lines "xm[incr i] d g 0 b $device w=$w_um l=$l"
     }
+
+    # Save the op-point vectors
     lappend lines .control "set wr_singlescale"
     set save {}
     for {set k 1} {$k <= $i} {incr k} {
@@ -113,6 +112,8 @@ proc gmid::deck {corner name device polarity grid} {
         }
     }
     lappend lines "save [join $save]"
+
+    # Sweep VGS at each VDS and VSB
     set top [lindex [dict get $grid vgs] end]
     foreach vds [dict get $grid vds] {
         foreach vsb [dict get $grid vsb] {
@@ -120,7 +121,7 @@ proc gmid::deck {corner name device polarity grid} {
                 "dc vg 0 [expr {$s * $top}] [expr {$s * $vgs_step}]"
             set out {}
             for {set k 1} {$k <= $i} {incr k} {
-                # Cgg with the overlaps: BSIM4's cgg is the intrinsic part only.
+                # Add the overlaps to Cgg, because BSIM4's cgg is the intrinsic part only
                 lappend lines "let cgg$k = [op $device $k cgg] + [op $device $k cgso] +\
                     [op $device $k cgdo] + [op $device $k cgbo]"
                 lappend out [op $device $k id] [op $device $k gm] [op $device $k gds] \
@@ -133,23 +134,26 @@ proc gmid::deck {corner name device polarity grid} {
     return [join $lines \n]\n
 }
 
-# The op-point vector of the inner BSIM4 device of instance xmK (the kit's devices are
-# subcircuits around an M of the device's name).
+# Name the op-point vector of the inner device of xmK, because the kit's devices are
+# subcircuits around an M of the device's name
 proc gmid::op {device k param} {
     return "@m.xm$k.m$device\[$param\]"
 }
 
+# Name a sweep's wrdata file
 proc gmid::sweep_file {vds vsb} {
     return [format "sweep_vds%g_vsb%g.txt" $vds $vsb]
 }
 
-# The table's rows, in column order, from the run folder's sweep files: per length, VDS, VSB
-# and VGS. Magnitudes for both polarities.
+# Read the sweep files into rows by length, VDS, VSB and VGS. Voltages and currents are stored
+# as magnitudes, so a pfet reads like an nfet.
 proc gmid::rows_of {dir device grid} {
     variable w_um
     variable pi
     set nl [llength [dict get $grid l]]
     set vgs [dict get $grid vgs]
+
+    # Read every sweep file
     set by {}
     foreach vds [dict get $grid vds] {
         foreach vsb [dict get $grid vsb] {
@@ -161,6 +165,8 @@ proc gmid::rows_of {dir device grid} {
             dict set by $vds $vsb $data
         }
     }
+
+    # Build the rows
     set rows {}
     set li 0
     foreach l [dict get $grid l] {
@@ -188,7 +194,7 @@ proc gmid::rows_of {dir device grid} {
     return $rows
 }
 
-# Written beside and renamed, so that a failed build never leaves half a table.
+# Write a table beside its path and rename it, so that a failed build leaves no half table
 proc gmid::write_table {outdir name device corner run rows} {
     variable columns
     variable w_um
@@ -210,9 +216,7 @@ proc gmid::write_table {outdir name device corner run rows} {
 
 # --- Load -----------------------------------------------------------------------------------------
 
-# A table: {corner device path l {..} vds {..} vsb {..} vgs {..} data {"li di si" {COLUMN values}}},
-# values over the VGS grid. A missing file, a wrong header, a short or unparsed row or a hole
-# in the grid is an error naming the file.
+# Load and index a table
 proc gmid::load {outdir corner device} {
     variable columns
     set dir [lookup::corner_dir gmid $outdir $corner]
@@ -220,6 +224,8 @@ proc gmid::load {outdir corner device} {
     if {![file readable $path]} {
         return -code error "gmid: no table $path for $device at corner \"$corner\""
     }
+
+    # Read the file and check its first and header lines
     set f [open $path]
     set lines [split [read $f] \n]
     close $f
@@ -229,6 +235,8 @@ proc gmid::load {outdir corner device} {
     if {[lindex $lines 1] ne [join $columns \t]} {
         return -code error "gmid: $path: line 2 is not the header \"[join $columns { }]\""
     }
+
+    # Parse the rows
     set rows {}
     set n 2
     foreach line [lrange $lines 2 end] {
@@ -243,7 +251,7 @@ proc gmid::load {outdir corner device} {
                 return -code error "gmid: $path line $n: '$v' is no number"
             }
         }
-        # Their logarithms are interpolated (lookup).
+        # Refuse ID/W and fT at or below zero, as their logarithms are interpolated
         foreach column {ID_per_W fT_Hz} {
             set v [lindex $fields [lsearch $columns $column]]
             if {$v <= 0} {
@@ -258,6 +266,7 @@ proc gmid::load {outdir corner device} {
     return [index_rows $rows $path $corner $device]
 }
 
+# Index the rows as {li di si} -> column -> values over the VGS grid
 proc gmid::index_rows {rows path corner device} {
     variable columns
     set table [dict create corner $corner device $device path $path]
@@ -271,6 +280,8 @@ proc gmid::index_rows {rows path corner device} {
         return -code error "gmid: $path has [llength $rows] rows where its grid makes $want:\
             rows are missing or repeated"
     }
+
+    # Group the points by length, VDS and VSB
     set cells {}
     foreach r $rows {
         set key [list [lsearch -real [dict get $table l] [lindex $r 0]] \
@@ -278,6 +289,8 @@ proc gmid::index_rows {rows path corner device} {
             [lsearch -real [dict get $table vsb] [lindex $r 2]]]
         dict set cells $key [lindex $r 3] [lrange $r 4 end]
     }
+
+    # Sort each curve by VGS
     set data {}
     dict for {key points} $cells {
         if {[dict size $points] != [llength [dict get $table vgs]]} {
@@ -295,18 +308,18 @@ proc gmid::index_rows {rows path corner device} {
 
 # --- Lookup ---------------------------------------------------------------------------------------
 
-# ID/W and fT are exponential in VGS below threshold and in Vth(L), and go as 1/L above it: their
-# logarithms are interpolated, in VGS and in 1/L. The other columns are interpolated as they
-# are, in VGS and in L. Interpolated linearly in L instead, the pfet's ID/W between grid lengths
-# was off by up to 318 %, the nfet's by 4.5 %, against direct operating points at tt_27.
+# Interpolate ID/W and fT as logarithms in VGS and in 1/L, because they are exponential in VGS
+# below threshold and in Vth(L), and go as 1/L above it. The other columns are interpolated as
+# they are, in VGS and in L. Linear in L, the pfet's ID/W between grid lengths was off by up to
+# 318 % and the nfet's by 4.5 % against direct operating points at tt_27.
 proc gmid::lookup {table column l vds vsb vgs} {
     set curve [curve $table $column $l $vds $vsb]
     lassign [bracket [dict get $table vgs] $vgs VGS V $table] i t
     return [from $column [mix [lindex $curve $i] [lindex $curve [expr {$i + 1}]] $t]]
 }
 
-# The VGS at which COLUMN reaches TARGET: lookup inverted along the VGS grid. A target outside
-# the column's range, or reached twice (a column not monotonic there), is an error.
+# Find the VGS at which a column reaches TARGET. A target reached twice (a column not monotonic
+# there) is an error.
 proc gmid::vgs_for {table column l vds vsb target} {
     set curve [curve $table $column $l $vds $vsb]
     set at "at L $l um, VDS $vds V, VSB $vsb V in [shown $table]"
@@ -316,6 +329,8 @@ proc gmid::vgs_for {table column l vds vsb target} {
     if {![string is double -strict $target] || ([is_log $column] && $target <= 0)} {
         return -code error $outside
     }
+
+    # Search every interval of the grid
     set y [to $column $target]
     set vgs [dict get $table vgs]
     set found {}
@@ -338,8 +353,8 @@ proc gmid::vgs_for {table column l vds vsb target} {
     return [lindex $found 0]
 }
 
-# The column over the VGS grid at exact VDS and VSB, interpolated between the neighbouring grid
-# lengths; in the column's interpolation space (see lookup).
+# Get a column over the VGS grid at exact VDS and VSB, between grid lengths, in its
+# interpolation space
 proc gmid::curve {table column l vds vsb} {
     variable columns
     set values [lrange $columns 4 end]
@@ -354,6 +369,8 @@ proc gmid::curve {table column l vds vsb} {
     if {$t == 0} {
         return $a
     }
+
+    # Mix with the next length
     set b [lmap v [dict get $table data [list [expr {$li + 1}] $di $si] $column] {to $column $v}]
     if {[is_log $column]} {
         set l0 [lindex $ls $li]
@@ -367,7 +384,7 @@ proc gmid::is_log {column} {
     return [expr {$column in {ID_per_W fT_Hz}}]
 }
 
-# A value into its interpolation space and back.
+# Map a value into its interpolation space and back
 proc gmid::to {column v} {
     return [expr {[is_log $column] ? log($v) : $v}]
 }
@@ -376,7 +393,7 @@ proc gmid::from {column v} {
     return [expr {[is_log $column] ? exp($v) : $v}]
 }
 
-# Where VALUE sits in GRID (lookup::exact and bracket), with this table named in the error.
+# Place a value in a grid, naming this table in errors
 proc gmid::exact {grid value what table} {
     variable eps
     return [lookup::exact gmid $grid $value $eps $what V "the table of [shown $table]"]

@@ -1,9 +1,7 @@
-# lookup: where a value sits in a table's grid, for the device tables (gmid, devices). Inside the
-# grid only: a value off the grid where an exact one is needed, or outside its range, is an
-# error naming the value, the grid and the table (design review DR-09), never a clamp.
+# Grid lookup for the device tables
 namespace eval lookup {}
 
-# The folder of CORNER's tables under OUTDIR; an error listing the corners built if it is missing.
+# Find a corner's table folder, listing the corners built if it is missing
 proc lookup::corner_dir {who outdir corner} {
     set dir [file join $outdir $corner]
     if {![file isdirectory $dir]} {
@@ -18,7 +16,7 @@ proc lookup::corner_dir {who outdir corner} {
     return $dir
 }
 
-# The index of VALUE in GRID within EPS. WHERE names the table for the error.
+# Find the index of VALUE in GRID within EPS (WHERE names the table)
 proc lookup::exact {who grid value eps what unit where} {
     if {[string is double -strict $value]} {
         set i 0
@@ -30,20 +28,24 @@ proc lookup::exact {who grid value eps what unit where} {
     return -code error "$who: $what $value $unit is not in $where ($what [join $grid {, }] $unit)"
 }
 
-# {i t}: VALUE lies at fraction t from GRID(i) to GRID(i+1), t 0 on a grid point (within EPS,
-# in the interpolation's own scale); LOG 1 interpolates in the logarithm.
+# Bracket VALUE in GRID as {i t}, t the fraction from GRID(i) to GRID(i+1) in the interpolation's
+# own scale (LOG 1 for logarithms). A value outside the grid is an error, not a clamp to the edge.
 proc lookup::bracket {who grid value eps what unit where {log 0}} {
     set lo [lindex $grid 0]
     set hi [lindex $grid end]
     if {![string is double -strict $value] || ($log && $value <= 0)} {
         return -code error "$who: $what '$value' is no number inside $where"
     }
+
+    # Scale and check the range
     set x [scaled $value $log]
     set g [lmap v $grid {scaled $v $log}]
     if {$x < [lindex $g 0] - $eps || $x > [lindex $g end] + $eps} {
         return -code error "$who: $what $value $unit is outside the table's range $lo to $hi\
             $unit of $where"
     }
+
+    # Find the interval
     set n [llength $g]
     for {set i 0} {$i < $n - 1} {incr i} {
         if {abs($x - [lindex $g $i]) <= $eps} { return [list $i 0] }
@@ -52,10 +54,11 @@ proc lookup::bracket {who grid value eps what unit where {log 0}} {
             return [list $i [expr {($x - $a) / ([lindex $g [expr {$i + 1}]] - $a)}]]
         }
     }
-    # The top of the grid: the last interval's end.
+    # Return the last interval's end at the top
     return [list [expr {$n - 2}] 1.0]
 }
 
+# Scale a value for interpolation
 proc lookup::scaled {v log} {
     if {$log} { return [expr {log($v)}] }
     return [expr {double($v)}]

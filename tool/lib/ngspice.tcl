@@ -1,22 +1,21 @@
-# ngspice: runs decks in ngspice 45, one thread each, a fixed number of workers sharing the
-# cores, each job in its own run folder; reads `name = value` lines and tables. A failed run, a
-# missing value or an unparsed line is an error naming the deck, never a zero (architecture 4).
+# ngspice runner and readers
 namespace eval ngspice {
-    # Workers at once: fixed, never chosen by the machine's load (architecture 10).
+    # Keep the worker count fixed, not chosen by the machine's load
     variable workers 4
     variable running 0
     variable results
 }
 
-# The model header of a corner dict of spec::load (process, temp, res, cap), as the kit's
-# combined library builds it and as signoff runs it: the process section's fet parameters,
-# the corner's res and cap parameters and the matching rescap files. MISMATCH 1 switches on
-# device mismatch (the kit's *_mm sections); SEED fixes ngspice's random numbers.
+# Build a corner's model header as the combined library builds it and as signoff runs it, from
+# the process section's fet parameters and the corner's res, cap and rescap files. MISMATCH 1
+# switches on the kit's *_mm sections and SEED fixes the random numbers.
 proc ngspice::header {corner {mismatch 0} {seed 1}} {
     set lib [file join [pdk_root] sky130A libs.tech combined]
     if {![file readable [file join $lib sky130.lib.spice]]} {
         return -code error "ngspice: no combined model library under $lib"
     }
+
+    # Check the process, res and cap
     set process [dict get $corner process]
     if {$process ni {tt ss ff sf fs}} {
         return -code error "ngspice: unknown process '$process'"
@@ -28,6 +27,8 @@ proc ngspice::header {corner {mismatch 0} {seed 1}} {
             return -code error "ngspice: $what must be nom, high or low, not '$v'"
         }
     }
+
+    # Set the switches and include the model files
     set rc [string map {nom typical} "res_${res}__cap_${cap}"]
     set lines [list "* [dict get $corner name]: $process, [dict get $corner temp] C, res $res, cap $cap" \
         ".param MC_MM_SWITCH=[expr {$mismatch ? 1 : 0}]" ".param MC_PR_SWITCH=0" \
@@ -48,6 +49,7 @@ proc ngspice::header {corner {mismatch 0} {seed 1}} {
     return [join $lines \n]
 }
 
+# Find PDK_ROOT (/opt/pdk by default)
 proc ngspice::pdk_root {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         return /opt/pdk
@@ -55,15 +57,15 @@ proc ngspice::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
-# Runs JOBS, a list of dicts {name NAME dir DIR deck TEXT}: each deck is written to
-# DIR/NAME.spice with a .spiceinit that sets one thread, and run as `ngspice -b` in DIR, at most
-# `workers` at once. Returns a dict NAME -> DIR/NAME.log. Any run that exits non-zero, or whose
-# log holds an ngspice error, is an error listing the decks.
+# Run JOBS, each {name NAME dir DIR deck TEXT}, and return NAME -> log. A run fails on its exit
+# status or on an error in its log, because ngspice exits 0 after some errors.
 proc ngspice::run {jobs} {
     variable workers
     variable running
     variable results
     set results [dict create]
+
+    # Write each deck with a one-thread .spiceinit
     set queue {}
     foreach job $jobs {
         foreach key {name dir deck} {
@@ -76,6 +78,8 @@ proc ngspice::run {jobs} {
         write [file join $dir .spiceinit] "set num_threads=1\n"
         lappend queue [list [dict get $job name] $dir $deck]
     }
+
+    # Start a job whenever a worker is free
     set running 0
     while {[llength $queue] || $running} {
         while {$running < $workers && [llength $queue]} {
@@ -84,6 +88,8 @@ proc ngspice::run {jobs} {
         }
         vwait ngspice::running
     }
+
+    # Report the failed runs
     set failed {}
     dict for {name r} $results {
         lassign $r status log deck
@@ -92,17 +98,21 @@ proc ngspice::run {jobs} {
     if {[llength $failed]} {
         return -code error "ngspice: [llength $failed] run(s) failed:\n[join $failed \n]"
     }
+
+    # Return the logs
     set logs [dict create]
     dict for {name r} $results { dict set logs $name [lindex $r 1] }
     return $logs
 }
 
+# Write a file as given
 proc ngspice::write {path text} {
     set f [open $path w]
     puts -nonewline $f $text
     close $f
 }
 
+# Start one run in its folder
 proc ngspice::start {name dir deck} {
     variable running
     set log [file join $dir $name.log]
@@ -113,6 +123,7 @@ proc ngspice::start {name dir deck} {
     incr running
 }
 
+# Record a finished run
 proc ngspice::done {chan name log deck} {
     variable running
     variable results
@@ -129,7 +140,7 @@ proc ngspice::done {chan name log deck} {
     incr running -1
 }
 
-# Errors ngspice reports in its log without a failing exit status.
+# Find the errors ngspice reports in its log without a failing exit status
 proc ngspice::log_errors {log} {
     if {![file readable $log]} {
         return -code error "no log"
@@ -144,8 +155,7 @@ proc ngspice::log_errors {log} {
     }
 }
 
-# The values a log prints as `name = value`: a dict name -> number. Each name in REQUIRED must be
-# there; a required name printed with a value that is no number is an error.
+# Read a log's `name = value` lines, each name in REQUIRED as a number
 proc ngspice::values {log required} {
     set f [open $log]
     set text [read $f]
@@ -156,6 +166,8 @@ proc ngspice::values {log required} {
             dict set found $name $value
         }
     }
+
+    # Check the required names
     set out [dict create]
     foreach name $required {
         if {![dict exists $found $name]} {
@@ -170,8 +182,7 @@ proc ngspice::values {log required} {
     return $out
 }
 
-# A table written by wrdata (or print col): rows of NCOLS numbers. An empty table, a short row or
-# a field that is no number is an error naming the file and line.
+# Read a wrdata (or print col) table of NCOLS numbers a row
 proc ngspice::table {path ncols} {
     if {![file readable $path]} {
         return -code error "ngspice: no table $path"

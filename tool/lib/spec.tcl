@@ -1,36 +1,33 @@
-# spec: reads a locked limits file (TOML, through tool/toml2json.py) or the JSON made from one.
-# signoff's `include` is resolved here, from the project root: tomllib leaves it a plain key, and
-# the pvt file read alone gives 12 corners and no rows (design review DR-09).
-#
-# spec::load PATH ?ROOT? returns a dict:
-#   kind, kit
-#   corners  name -> {process vdd temp res cap params {iload cload fclk vref ...}}
-#   rows     name -> {figure ?min? ?max? unit at samples stretch cell about ?corners? ?statistic?}
-#   files    the files read, in the order opened
-# Corners and rows of included files come first. Every fault is an error naming the file and item.
+# Specification reader
 
-# huddle keeps JSON's types (a quoted "1.2" is not a number), which json::json2dict drops;
-# json::validate refuses trailing text, which huddle's parser lets through.
+# Parse with huddle, because it keeps JSON's types (a quoted "1.2" is not a number) where
+# json::json2dict drops them. Validate with json::validate as well, because huddle's parser lets
+# trailing text through.
 package require json
 package require huddle::json
 
 namespace eval spec {
     variable here [file dirname [file normalize [info script]]]
-    # Keys of signoff's analog kind; only include, kind, kit, corner and spec are read here.
+
+    # Accept every key of signoff's analog kind, though only include, kind, kit, corner and spec
+    # are read
     variable top_keys {include kind kit corner spec bench cell fault goal limits name vars spice
         library rebuilt patience}
     variable corner_keys {name process vdd temp res cap hbt lib params}
     variable row_keys {name figure min max unit about cell at corners samples statistic stretch
         out_of_reach reason}
-    # The operating conditions every bench takes from its corner (architecture 4).
+
+    # Conditions every bench takes from its corner
     variable bench_params {iload cload fclk vref}
-    # TOML's words for huddle's types, for the messages.
+
+    # TOML's words for huddle's types
     variable type_words {dict table list array string string number number boolean boolean
         null null}
 }
 
 # --- Public ---------------------------------------------------------------------------------------
 
+# Load a limits file and its includes into kind, kit, corners, rows and files
 proc spec::load {path {root ""}} {
     variable here
     if {$root eq ""} {
@@ -44,6 +41,7 @@ proc spec::load {path {root ""}} {
     return [dict remove $acc corner_file row_file]
 }
 
+# Get one corner
 proc spec::corner {spec name} {
     if {![dict exists $spec corners $name]} {
         return -code error "spec: no corner \"$name\"; the specification has:\
@@ -56,6 +54,7 @@ proc spec::corner_names {spec} {
     return [dict keys [dict get $spec corners]]
 }
 
+# Get one row
 proc spec::row {spec name} {
     if {![dict exists $spec rows $name]} {
         return -code error "spec: no row \"$name\"; the specification has:\
@@ -70,13 +69,16 @@ proc spec::row_names {spec} {
 
 # --- One file and its includes --------------------------------------------------------------------
 
-# chain: the files being read, outermost first, to find an include loop.
+# Read one file after its includes (CHAIN holds the files being read, outermost first)
 proc spec::read_into {acc path root chain} {
     set name [shown $path $root]
     check_loop [file normalize $path] $chain $root
     set doc [parse $path $name $root]
     check_keys $doc top_keys "spec: $name"
     dict lappend acc files $path
+
+    # Resolve the includes from the project root, because tomllib leaves include a plain key and
+    # the pvt file read alone gives 12 corners and no rows.
     set chain [concat $chain [list [file normalize $path]]]
     foreach inc [includes $doc $name] {
         set target [file join $root $inc]
@@ -85,12 +87,15 @@ proc spec::read_into {acc path root chain} {
         }
         set acc [read_into $acc $target $root $chain]
     }
+
+    # Merge this file's own words and items
     foreach key {kind kit} {
         set acc [merge_word $acc $doc $key $name]
     }
     return [merge_items $acc $doc $name]
 }
 
+# Refuse an include loop
 proc spec::check_loop {norm chain root} {
     if {$norm ni $chain} {
         return
@@ -102,7 +107,7 @@ proc spec::check_loop {norm chain root} {
     return -code error "spec: include loop: [join $loop { -> }]"
 }
 
-# This file's corners and rows, after those of the files it includes.
+# Add this file's corners and rows after those of its includes
 proc spec::merge_items {acc doc name} {
     set i 0
     foreach h [items $doc corner $name] {
@@ -117,7 +122,7 @@ proc spec::merge_items {acc doc name} {
     return $acc
 }
 
-# A path under the root as the project writes it (signoff/x.toml); any other as given.
+# Show a path under the root as the project writes it (signoff/x.toml)
 proc spec::shown {path root} {
     set p [file normalize $path]
     set r [file normalize $root]/
@@ -127,8 +132,7 @@ proc spec::shown {path root} {
     return $path
 }
 
-# The file as a huddle: a .toml through toml2json, a .json as it is.
-# name: the path as messages show it.
+# Parse a .toml (through toml2json) or a .json into a huddle
 proc spec::parse {path name root} {
     if {![file isfile $path]} {
         return -code error "spec: $name: no such file"
@@ -138,6 +142,8 @@ proc spec::parse {path name root} {
         .json   { set text [file_text $path] }
         default { return -code error "spec: $name: neither a .toml limits file nor a .json made from one" }
     }
+
+    # Check the JSON and its top level
     if {![json::validate $text] || [catch {huddle::json2huddle $text} doc]} {
         return -code error "spec: $name: garbled JSON"
     }
@@ -147,16 +153,18 @@ proc spec::parse {path name root} {
     return $doc
 }
 
+# Convert a .toml through toml2json
 proc spec::toml_text {path root} {
     set tool [file join $root tool toml2json.py]
     if {[catch {exec python3 $tool $path} out]} {
-        # toml2json names the file and the parse error; pass it on without exec's own line.
+        # Pass on toml2json's message without exec's own line
         regsub {\n?child process exited abnormally$} $out {} out
         return -code error "spec: [string trim $out]"
     }
     return $out
 }
 
+# Read a file as UTF-8
 proc spec::file_text {path} {
     set f [open $path r]
     fconfigure $f -encoding utf-8
@@ -165,7 +173,7 @@ proc spec::file_text {path} {
     return $text
 }
 
-# include: one path or an array of them, relative to the project root.
+# List the includes (one path or an array of them)
 proc spec::includes {doc path} {
     if {![huddle exists $doc include]} {
         return {}
@@ -186,7 +194,7 @@ proc spec::includes {doc path} {
     return $paths
 }
 
-# kind and kit: each file may give them; where two do, they agree.
+# Merge kind or kit, which must agree where two files give them
 proc spec::merge_word {acc doc key path} {
     if {![huddle exists $doc $key]} {
         return $acc
@@ -201,7 +209,7 @@ proc spec::merge_word {acc doc key path} {
     return $acc
 }
 
-# The elements of an array of tables (corner or spec); none if the key is absent.
+# Get the tables of a corner or spec array
 proc spec::items {doc key path} {
     if {![huddle exists $doc $key]} {
         return {}
@@ -217,7 +225,7 @@ proc spec::items {doc key path} {
     return [elements [huddle get $doc $key]]
 }
 
-# part: corner or row. A name given twice is an error, within a file or across an include.
+# Add a corner or row, refusing a name given twice in a file or across an include
 proc spec::add {acc part name value path} {
     set where [dict get $acc ${part}_file]
     if {[dict exists $where $name]} {
@@ -231,6 +239,7 @@ proc spec::add {acc part name value path} {
 
 # --- A corner and a row ---------------------------------------------------------------------------
 
+# Read one corner
 proc spec::corner_of {h path i} {
     set where "spec: $path: corner $i"
     set name [name_of $h $where]
@@ -246,13 +255,14 @@ proc spec::corner_of {h path i} {
         res     [optional $h res string $where nom] \
         cap     [optional $h cap string $where nom] \
         params  [params_of $h $where]]
-    # hbt and lib are accepted for signoff's sake; sky130 names neither.
+
+    # Check hbt and lib for signoff's sake, though sky130 names neither
     optional $h hbt string $where ""
     optional $h lib string $where ""
     return [list $name $corner]
 }
 
-# Every bench takes iload, cload, fclk and vref from here; further .params pass through.
+# Read the bench parameters and pass further .params through
 proc spec::params_of {h where} {
     variable bench_params
     want $h params dict $where
@@ -265,6 +275,8 @@ proc spec::params_of {h where} {
         }
         dict set params $key [value $p $key number $where]
     }
+
+    # Pass the rest through
     foreach key [huddle keys $p] {
         if {$key ni $bench_params} {
             dict set params $key [scalar $p $key $where]
@@ -273,6 +285,7 @@ proc spec::params_of {h where} {
     return $params
 }
 
+# Read one row
 proc spec::row_of {h path i} {
     set where "spec: $path: row $i"
     set name [name_of $h $where]
@@ -290,7 +303,7 @@ proc spec::row_of {h path i} {
     return [list $name [dict merge $row [narrowing_of $h $where]]]
 }
 
-# min, max or both: each present only where given.
+# Read min, max or both
 proc spec::bounds_of {h where} {
     if {![huddle exists $h min] && ![huddle exists $h max]} {
         return -code error "$where: neither min nor max; a row needs a bound"
@@ -304,8 +317,8 @@ proc spec::bounds_of {h where} {
     return $bounds
 }
 
-# corners and statistic, where given: the corners a row holds at, how its samples are judged.
-# reason and out_of_reach are signoff's; checked for type, not returned.
+# Read a row's corners and statistic where given. Signoff's reason and out_of_reach are checked
+# for type only.
 proc spec::narrowing_of {h where} {
     set out {}
     if {[huddle exists $h corners]} {
@@ -321,7 +334,7 @@ proc spec::narrowing_of {h where} {
     return $out
 }
 
-# at = {iload = 45e-6, temp = [-40, 125]}: a value, or an array of values, for each name.
+# Read at, a value or an array of values for each name (at = {iload = 45e-6, temp = [-40, 125]})
 proc spec::at_of {h where} {
     if {![huddle exists $h at]} {
         return {}
@@ -343,6 +356,7 @@ proc spec::at_of {h where} {
     return $at
 }
 
+# Read the sample count
 proc spec::samples_of {h where} {
     if {![huddle exists $h samples]} {
         return 0
@@ -354,6 +368,7 @@ proc spec::samples_of {h where} {
     return $n
 }
 
+# Read an array of strings
 proc spec::strings_of {h key where} {
     want $h $key list $where
     set out {}
@@ -368,7 +383,7 @@ proc spec::strings_of {h key where} {
 
 # --- Whole-specification checks -------------------------------------------------------------------
 
-# pumpsize sizes analog blocks only.
+# Accept analog specifications only
 proc spec::check_kind {acc path} {
     set kind [dict get $acc kind]
     if {$kind eq ""} {
@@ -379,7 +394,7 @@ proc spec::check_kind {acc path} {
     }
 }
 
-# The kit must have a file of its own, tool/kits/KIT.tcl, under the root.
+# Check that the kit has its own tool/kits/KIT.tcl
 proc spec::check_kit {acc path root} {
     set kit [dict get $acc kit]
     if {$kit eq ""} {
@@ -393,6 +408,7 @@ proc spec::check_kit {acc path root} {
 
 # --- Keys and types -------------------------------------------------------------------------------
 
+# Refuse unknown keys
 proc spec::check_keys {h allowed where} {
     variable $allowed
     foreach key [huddle keys $h] {
@@ -402,6 +418,7 @@ proc spec::check_keys {h allowed where} {
     }
 }
 
+# Read a name that is not empty
 proc spec::name_of {h where} {
     need $h name $where
     set name [value $h name string $where]
@@ -411,12 +428,14 @@ proc spec::name_of {h where} {
     return $name
 }
 
+# Require a key
 proc spec::need {h key where} {
     if {![huddle exists $h $key]} {
         return -code error "$where: no $key"
     }
 }
 
+# Check a key's type
 proc spec::want {h key type where} {
     set got [huddle type $h $key]
     if {$got ne $type} {
@@ -426,7 +445,7 @@ proc spec::want {h key type where} {
     }
 }
 
-# The value of h's key, of that type; a boolean as 0 or 1.
+# Get a key's value of one type (a boolean as 0 or 1)
 proc spec::value {h key type where} {
     want $h $key $type $where
     set v [huddle get_stripped $h $key]
@@ -436,6 +455,7 @@ proc spec::value {h key type where} {
     return $v
 }
 
+# Get an optional value or its default
 proc spec::optional {h key type where default} {
     if {![huddle exists $h $key]} {
         return $default
@@ -443,7 +463,7 @@ proc spec::optional {h key type where default} {
     return [value $h $key $type $where]
 }
 
-# A number or a string, as a bench parameter takes it.
+# Get a number or a string, as a bench parameter takes it
 proc spec::scalar {h key where} {
     return [scalar_value [huddle get $h $key] "$where.$key"]
 }
@@ -456,6 +476,7 @@ proc spec::scalar_value {e where} {
     return [huddle get_stripped $e]
 }
 
+# List the elements of a huddle array
 proc spec::elements {list} {
     set out {}
     for {set i 0} {$i < [huddle llength $list]} {incr i} {
@@ -464,7 +485,7 @@ proc spec::elements {list} {
     return $out
 }
 
-# "a table", "an array": TOML's word for a huddle type, with its article.
+# Name a huddle type in TOML's words with its article (a table, an array)
 proc spec::a {type} {
     variable type_words
     set word [dict get $type_words $type]

@@ -1,12 +1,9 @@
-# xschem_writer: writes every size of a parameter file into the schematics through xschem's Tcl
-# interface (xschem --no_x: load, setprop, saveas), then reads each saved file back. xschem exits
-# 0 and prints nothing on many errors (a missing file loads as an empty sheet, a failed save is
-# silent), so its status alone proves nothing (architecture 4).
-#   xschem_writer::write ROOT PARAMS_FILE SCH_IN_DIR SCH_OUT_DIR   -> the files written
-# ('xschem' is xschem's own command, hence the namespace's name.)
+# Schematic size writer
+
+# Name the namespace xschem_writer, because xschem is xschem's own command
 namespace eval xschem_writer {
-    # cell -> instance -> {property params_key ...}: the key of the cell's entry in the parameter
-    # file behind each size. Every schematic the tool writes has an entry here.
+    # Map cell -> instance -> property -> parameter key. Every schematic the tool writes needs an
+    # entry here.
     variable map {
         pump_stage {
             MS {W ms_w L ms_l nf ms_nf}
@@ -23,13 +20,13 @@ namespace eval xschem_writer {
     }
 }
 
-# The cells the writer writes, in the map's order.
+# List the mapped cells in order
 proc xschem_writer::cells {} {
     variable map
     return [dict keys $map]
 }
 
-# The parameter file as a dict; '#' lines are comments, which a Tcl dict does not allow.
+# Read the parameter file as a dict, dropping its '#' lines, which a Tcl dict does not allow
 proc xschem_writer::read_params {path} {
     if {[catch {open $path r} f]} {
         return -code error "xschem_writer: cannot read the parameter file $path"
@@ -43,8 +40,8 @@ proc xschem_writer::read_params {path} {
     return $body
 }
 
-# The sizes to write, {cell instance property value} each, in the map's order. A cell or key the
-# parameter file lacks, or a value that is no number, is an error naming it: never a default.
+# List the sizes to write as {cell instance property value}. A missing cell or key is an error,
+# not a default.
 proc xschem_writer::edits {sizes params_path} {
     variable map
     set out {}
@@ -70,8 +67,8 @@ proc xschem_writer::edits {sizes params_path} {
     return $out
 }
 
-# The instances of a saved schematic: name -> property string. A record of the .sch format starts
-# at a line's start and ends where its braces close; a component record is
+# Read a schematic's instances as name -> property string. A .sch record starts at a line's start
+# and ends where its braces close, and a component record is
 # C {symbol} x y rotation flip {properties}.
 proc xschem_writer::instances {path} {
     if {[catch {open $path r} f]} {
@@ -97,8 +94,7 @@ proc xschem_writer::instances {path} {
     return $found
 }
 
-# One property of an xschem property string (key=value, the value maybe in double quotes), as
-# written; "" if absent.
+# Get one property as written (key=value, the value maybe in double quotes)
 proc xschem_writer::prop {props key} {
     set pattern [string map [list KEY $key] {(?:^|\s)KEY=("(?:[^"\\]|\\.)*"|\S*)}]
     if {[regexp $pattern $props -> value]} {
@@ -107,8 +103,8 @@ proc xschem_writer::prop {props key} {
     return ""
 }
 
-# The script xschem runs: per cell load, setprop each size, saveas. Errors inside xschem do not
-# reach its exit status or its output, so the script reports into the file LOG and exits 1 itself.
+# Write xschem's script (load, setprop and saveas per cell). Errors inside xschem reach neither
+# its exit status nor its output, so the script reports into LOG and exits 1 itself.
 proc xschem_writer::script {edits sch_in_dir sch_out_dir log} {
     set body {}
     foreach cell [cells] {
@@ -133,9 +129,9 @@ proc xschem_writer::script {edits sch_in_dir sch_out_dir log} {
         {exit 0}] \n]\n
 }
 
-# Runs xschem without X on the script of EDITS; its log must say 'done'.
+# Run xschem without X and require 'done' in its log
 proc xschem_writer::run {root edits sch_in_dir sch_out_dir} {
-    # xschem runs side by side need HOME/.xschem to exist (DR: xschem in parallel).
+    # Create HOME/.xschem, because xschem runs side by side need it to exist
     file mkdir [file join $::env(HOME) .xschem]
     close [file tempfile script_path xschem_writer.tcl]
     close [file tempfile log_path xschem_writer.log]
@@ -157,7 +153,7 @@ proc xschem_writer::run {root edits sch_in_dir sch_out_dir} {
     }
 }
 
-# Reads each written schematic back: every file, instance and value must be there as written.
+# Read every written schematic back, because a failed save in xschem is silent
 proc xschem_writer::verify {edits sch_out_dir} {
     set errors {}
     foreach cell [cells] {
@@ -186,16 +182,15 @@ proc xschem_writer::verify {edits sch_out_dir} {
     }
 }
 
-# Writes the sizes of PARAMS_FILE into a copy in SCH_OUT_DIR of each mapped schematic of
-# SCH_IN_DIR (the same folder writes them in place); ROOT holds xschem/xschemrc. Returns the
-# files written.
+# Write the sizes into a copy of each mapped schematic (the same folder writes in place)
 proc xschem_writer::write {root params_file sch_in_dir sch_out_dir} {
     variable map
     set sch_in_dir [file normalize $sch_in_dir]
     set sch_out_dir [file normalize $sch_out_dir]
     set edits [edits [read_params $params_file] $params_file]
-    # The inputs are checked before xschem runs, since xschem loads a missing file as an empty sheet
-    # and refuses a missing instance without a word.
+
+    # Check the inputs first, because xschem loads a missing file as an empty sheet and refuses a
+    # missing instance without a word.
     foreach cell [cells] {
         set in [file join $sch_in_dir $cell.sch]
         if {![file isfile $in]} {
@@ -209,15 +204,20 @@ proc xschem_writer::write {root params_file sch_in_dir sch_out_dir} {
             }
         }
     }
+
+    # List the files to write
     file mkdir $sch_out_dir
     set out {}
     foreach cell [cells] {
         lappend out [file join $sch_out_dir $cell.sch]
     }
-    # A copy left by an earlier run must not pass for this run's.
+
+    # Delete old copies so that none passes for this run's
     if {$sch_out_dir ne $sch_in_dir} {
         file delete {*}$out
     }
+
+    # Run xschem and read the files back
     run $root $edits $sch_in_dir $sch_out_dir
     verify $edits $sch_out_dir
     return $out
