@@ -1,11 +1,8 @@
-# Runs every tcltest file tests/*.test, each in its own tclsh, and judges them against the
-# listed misses of signoff/pending (rows miss:test:FILE:TEST, FILE without .test): a listed miss
-# that fails is reported and does not fail the run; an unlisted failure, a listed miss that now
-# passes (its row must go), a file that crashes or prints no totals line all fail it.
-#   tclsh tests/all.tcl ?FILE.test ...?
+# Tcltest suite runner
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
+# Read the miss rows of signoff/pending
 proc listed_misses {pending} {
     set misses {}
     set f [open $pending]
@@ -18,16 +15,20 @@ proc listed_misses {pending} {
     return $misses
 }
 
-# Runs one file; returns {total failed_names crash_message}.
+# Run one suite in its own tclsh
 proc run_file {path} {
     set status 0
     if {[catch {exec [info nameofexecutable] $path 2>@1} out opts]} {
         set status 1
     }
+
+    # Collect the failed test names
     set failed [lsort -unique [regexp -all -inline -line {^==== (\S+) FAILED$} $out]]
     set names {}
     foreach {all name} $failed { lappend names $name }
     set names [lsort -unique $names]
+
+    # Reject a crash or a miscount
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> total p s nf]} {
         return [list 0 $names "no totals line (crash?):\n$out"]
     }
@@ -40,6 +41,7 @@ proc run_file {path} {
     return [list $total $names ""]
 }
 
+# Run the suites
 set files [expr {[llength $argv] ? $argv : [lsort [glob -directory tests *.test]]}]
 set misses [listed_misses [file join signoff pending]]
 set passed 0
@@ -52,6 +54,8 @@ foreach path $files {
         incr failed
         continue
     }
+
+    # Report each failure
     foreach name $names {
         if {"$stem:$name" in $misses} {
             puts "miss $stem:$name (listed in signoff/pending)"
@@ -60,12 +64,15 @@ foreach path $files {
             incr failed
         }
     }
+
+    # Fail listed misses that pass
     foreach m $misses {
         if {[string match $stem:* $m] && [lindex [split $m :] 1] ni $names} {
             puts "FAIL $m is listed as a miss but passes: drop its row from signoff/pending"
             incr failed
         }
     }
+
     incr passed [expr {$total - [llength $names]}]
     puts "ran  $path: $total tests, [llength $names] failed"
 }

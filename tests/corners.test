@@ -1,10 +1,9 @@
-# Tests of tool/lib/corners.tcl: the worst corner of a figure. Run from the project root:
-#   tclsh tests/corners.test
+# Worst corner tests
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. tool lib corners.tcl]
 
-# Unequal values in both orders, for a lower and for an upper bound.
+# Pick the worst value
 test lower_bound_takes_least_value {least of three, least given last} -body {
     corners::worst min {tt_27 5.3 ss_120 5.4 ff_m40 5.1}
 } -result {ff_m40 5.1}
@@ -33,7 +32,7 @@ test row_with_upper_bound_only {ripple has max only} -body {
     corners::worst_for_row {figure reg.ripple_mv max 50} {tt_27 30 ss_120 45 ff_m40 40}
 } -result {max {ss_120 45}}
 
-# Bad input fails.
+# Refuse bad input
 test empty_values_fail {} -body {
     corners::worst min {}
 } -returnCodes error -match glob -result {*no values*}

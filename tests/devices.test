@@ -1,8 +1,4 @@
-# Tests of tool/lib/devices.tcl, the high-voltage device tables: each kind of figure at one point
-# against a second simulation or the kit's own formula, mismatch seeds, the plausibility of the
-# Monte Carlo figures, each table edge, and broken or missing tables. Builds its own tables for
-# tt_27 and ss_120 into build/test_devices. Run from the project root:
-#   tclsh tests/devices.test
+# Device table tests
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -12,6 +8,7 @@ source [file join $root tool lib ngspice.tcl]
 source [file join $root tool lib devices.tcl]
 source [file join $root tool lib inputs.tcl]
 
+# Build the tables of tt_27 and ss_120
 set spec [spec::load [file join $root signoff vpp_pump.limits.toml] $root]
 set inputs [inputs::load $root vpp_pump [dict get $spec kit]]
 set work [file join $root build test_devices]
@@ -21,28 +18,29 @@ devices::build $spec {tt_27 ss_120} $work
 puts "devices.test: tables for tt_27 and ss_120 built in\
     [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
+# Load one corner's table
 proc table {corner kind} {
     return [devices::load $::work $corner $kind]
 }
 
-# |a - b| / |b| within TOL (a fraction).
+# Compare within a relative tolerance
 proc within {a b tol} {
     return [expr {abs($a - $b) <= $tol * abs($b)}]
 }
 
-# One deck run in its own folder under the work folder; the values it prints.
+# Run one deck in its own folder
 proc direct {name deck required} {
     set logs [ngspice::run [list [dict create name $name dir [file join $::work direct $name] deck $deck]]]
     return [ngspice::values [dict get $logs $name] $required]
 }
 
-# design/native_drop.spice, DR-03's one-off deck, and the numbers of its circuit.
+# Read the native drop deck and its bias
 set native_deck [read [set f [open [file join $root design native_drop.spice]]]][close $f]
 regexp -line {^vs s 0 (\S+)$} $native_deck -> native_vsb
 regexp -line {^id 0 d (\S+)$} $native_deck -> native_i
 regexp -line {^xm .* W=(\S+) L=(\S+)$} $native_deck -> native_w native_l
 
-# The deck's circuit under CORNER's model header instead of its own .lib section, at VSB and I.
+# Move the native drop circuit to another corner and bias
 proc native_at {corner vsb i} {
     set c [devices::corner_of $::spec $corner]
     set lines [list "native_drop at $corner: design/native_drop.spice's circuit" [devices::header $c]]
@@ -130,8 +128,8 @@ test switch_ron_pfet_above_nfet_at_same_drive {the design's choice: the NMOS is 
 
 # ---- MIM
 
-# The kit's formula C = ca (W + dw) (L + dw) with tool/kits/sky130.tcl's figures; W, L the stage's
-# capacitor from design/vpp_pump.params. Nom, 30 x 30: 2.00 fF/um2 * 30.15^2 = 1.818045 pF.
+# Compute the stage capacitor from the kit's formula C = ca (W + dw) (L + dw)
+# At nom, the 30 x 30 um capacitor gives 2.00 fF/um2 x 30.15^2 = 1.818045 pF.
 proc kit_mim {cap} {
     set m [inputs::get $::inputs kit mim $cap]
     set w [inputs::number $::inputs params pump_stage cap_w]
@@ -139,6 +137,8 @@ proc kit_mim {cap} {
     set dw [dict get $m dw_um]
     return [expr {[dict get $m ca_f_per_um2] * ($w + $dw) * ($l + $dw)}]
 }
+
+# Compute the stage capacitor from the table's fit C = ca A + cp P
 proc table_mim {corner} {
     set m [devices::mim [table $corner mim]]
     set w [inputs::number $::inputs params pump_stage cap_w]
@@ -181,7 +181,7 @@ test mismatch_off_leaves_every_pair_equal {
     MC_MM_SWITCH 0: the kit's AGAUSS terms vanish, so the values that move above come from it.
 } -body {
     set a [devices::mismatch_sample $spec tt_27 1001 [file join $work seed off] 0]
-    # The solver leaves pairs 1e-11 mV apart; the sigmas are mV.
+    # Allow 1e-6 mV, because the solver leaves the pairs about 1e-11 mV apart.
     expr {[tcl::mathfunc::max {*}[lmap v [dict values $a] {expr {abs($v)}}]] < 1e-6}
 } -result 1
 test mismatch_table_was_built_from_seed_1001_first {the table's first run repeats a fresh one} -body {
@@ -217,7 +217,7 @@ test mismatch_only_at_the_typical_corner {ss_120 has no mismatch table} -body {
     devices::load $work ss_120 mismatch
 } -returnCodes error -match glob -result {*no mismatch table for corner "ss_120"*typical corner only*}
 
-# ---- table edges: just outside fails, the edge itself holds
+# ---- table edges
 
 test native_drop_at_the_edges_holds {VSB 0 and 8, I/W 0.1 and 100 uA/um} -body {
     set t [table tt_27 native_drop]
@@ -266,8 +266,9 @@ test lookup_on_the_wrong_kind_fails {} -body {
     devices::ron [table tt_27 native_drop] sky130_fd_pr__nfet_g5v0d10v5 0.5 0 2.4
 } -returnCodes error -match glob -result {*wants a switch_ron table, got a native_drop table*}
 
-# ---- broken, missing and unbuilt tables: copies of tt_27's under a folder of their own
+# ---- broken, missing and unbuilt tables
 
+# Copy tt_27's native drop table with an edit
 set broken [file join $work broken]
 proc broken {name edit} {
     set dir [file join $::broken $name tt_27]
@@ -317,7 +318,7 @@ test build_for_a_kit_without_roles_fails {the made-up kit} -body {
     devices::build [dict replace $spec kit nokit] {tt_27} [file join $work never]
 } -returnCodes error -match glob -result {*no device roles for kit "nokit"*}
 
-# cleanupTests resets the counts, so they are read first; the exit status comes after it.
+# Read the failure count before cleanupTests resets it
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

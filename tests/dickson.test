@@ -1,13 +1,10 @@
-# Tests of tool/lib/dickson.tcl: each proc at one point against a hand calculation (the
-# arithmetic beside it), using the plan's numbers (architecture 1, DR-02, DR-03, DR-11); then
-# each bad input kind, and a case either side of each bound. Run from the project root:
-#   tclsh tests/dickson.test
+# Dickson model tests
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. tool lib dickson.tcl]
 
-# Numbers agree to 1e-6 relative (a factor of 2 or a swapped sign cannot pass); lists and lists
-# of pairs element by element; words exactly. An expected 0 needs an exact 0.
+# Match results within 1e-6 relative
+# Lists are compared element by element and words exactly. An expected 0 must come out exactly 0.
 proc close_enough {expected actual} {
     if {[llength $expected] != [llength $actual]} {
         return 0
@@ -58,9 +55,11 @@ test v_out_45ua_at_2p2pf_is_4p977 {architecture 1: C of about 2.2 pF for 5.0 V} 
     # 6.0 - 1.0227273 = 4.9772727 V
     dickson::v_out 6.0 5 45e-6 100e6 2.2e-12
 } -match close -result 4.9772727273
-# Switch drop by hand: 45 uA, R_on 712 Ohm, C 1.818 pF, 100 MHz, t_x 4.4 ns:
-# I R = 32.04 mV; I/(f C) = 247.525 mV; R C = 1.294416 ns; exp(-4.4/1.294416) = 0.033396;
-# 247.525 mV x 0.033396 = 8.266 mV; total 40.307 mV.
+
+# Switch drop by hand at 45 uA, R_on 712 Ohm, C 1.818 pF, 100 MHz and t_x 4.4 ns:
+#   I R = 32.04 mV
+#   I / (f C) = 247.525 mV, R C = 1.294416 ns, exp(-4.4 / 1.294416) = 0.033396
+#   247.525 mV x 0.033396 = 8.266 mV, for a total of 40.307 mV
 test switch_drop_by_hand {} -body {
     set v [dickson::switch_drop_v 45e-6 712 1.818e-12 100e6 4.4e-9]
     expr {abs($v - 0.0403068) < 2e-6}
@@ -172,10 +171,11 @@ test efficiency_without_losses_is_the_ceiling {} -body {
 } -match close -result 0.7638888889
 
 # ---- settling and surge
-# The plan's case: N = 5, C = 1.5 pF, C_total = 10 pF, V_oc = 6.0 V, 1.2 V to 5.0 V.
-# At 100 MHz tau = 5 * 10e-12 / (1e8 * 1.5e-12) = 5e-11 / 1.5e-4 = 333.333 ns; at 25 MHz,
-# 1333.333 ns. A step of n cycles decays (V_oc - v) by exp(-n * C / (N * C_total)) whatever its
-# clock: 16 cycles give exp(-16 * 1.5 / 50) = exp(-0.48) = 0.6187834.
+
+# The case below has N = 5, C = 1.5 pF, C_total = 10 pF and V_oc = 6.0 V, and settles from 1.2 V
+# to 5.0 V. At 100 MHz, tau = 5 * 10e-12 / (1e8 * 1.5e-12) = 5e-11 / 1.5e-4 = 333.333 ns, and at
+# 25 MHz it is 1333.333 ns. A step of n cycles decays (V_oc - v) by exp(-n * C / (N * C_total))
+# whatever its clock, so 16 cycles give exp(-16 * 1.5 / 50) = exp(-0.48) = 0.6187834.
 
 test settle_one_step_at_100mhz_is_522ns {architecture 1: under 1 us at full rate} -body {
     # tau * ln((6.0 - 1.2) / (6.0 - 5.0)) = 333.333 ns * ln 4.8 = 333.333 * 1.5686159 = 522.872 ns
@@ -275,7 +275,7 @@ test negative_load_current_fails {} -body {
     dickson::v_out 6.0 5 -45e-6 100e6 2.2e-12
 } -returnCodes error -match glob -result {*i must not be negative*}
 
-# Bounds: either side.
+# Check each bound from both sides
 test i_at_v_just_above_v_oc_fails {} -body {
     dickson::i_at_v 6.0 6.001 5 100e6 2.25e-12
 } -returnCodes error -match glob -result \
@@ -375,7 +375,7 @@ test supply_current_negative_fails {} -body {
     dickson::supply_current_a -144e-6 5
 } -returnCodes error -match glob -result {*i_out must not be negative*}
 
-# cleanupTests resets the counts, so they are read first; the exit status comes after it.
+# Read the failure count before cleanupTests resets it
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

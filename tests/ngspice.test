@@ -1,6 +1,4 @@
-# Tests of tool/lib/ngspice.tcl, the runner: the corner's model header, runs in their own
-# folders, values and tables read back, and every kind of failure. Run from the project root:
-#   tclsh tests/ngspice.test
+# Ngspice runner tests
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,6 +8,7 @@ file delete -force $work
 set tt {name tt_27 process tt temp 27 res nom cap nom}
 set ss {name ss_120 process ss temp 120 res high cap high}
 
+# Build the model headers
 test header_of_ss_120_takes_its_process_res_and_cap {} -body {
     set h [ngspice::header $ss]
     list [regexp {parameters_fet_ss\.spice} $h] [regexp {parameters_res_high\.spice} $h] \
@@ -28,7 +27,7 @@ test header_unknown_res_fails {} -body {
     ngspice::header {name x process tt temp 27 res mid cap nom}
 } -returnCodes error -match glob -result {*res must be nom, high or low*}
 
-# A divider of 1 k and 3 k from 1.2 V: 0.3 V by hand, and 0.3 mA.
+# Run a divider of 3 k over 1 k from 1.2 V, which gives 0.3 V and 0.3 mA by hand
 proc divider_deck {name} {
     return "$name\n[ngspice::header $::tt]\nv1 a 0 1.2\nr1 a b 3k\nr2 b 0 1k\n.control\nop\nlet vb = v(b)\nlet i_ma = -1000*i(v1)\nprint vb i_ma\n.endc\n.end\n"
 }
@@ -72,7 +71,7 @@ test job_without_deck_fails {} -body {
     ngspice::run [list {name x dir /tmp}]
 } -returnCodes error -match glob -result {*has no deck*}
 
-# Tables as wrdata writes them.
+# Read tables as wrdata writes them
 test table_is_read {} -setup {
     set f [open [file join $work t.txt] w]
     puts $f " 0.0 1.0\n 0.5 2.0"

@@ -1,11 +1,10 @@
-# Tests of tool/lib/inputs.tcl and tool/lib/predict.tcl, and of `pumpsize predict`: figures at
-# tt_27 against hand calculations from the committed inputs and the device tables, and bad
-# inputs, which must fail. Needs build/tables (make tables). Run from the project root:
-#   tclsh tests/predict.test
+# Prediction tests
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach lib {spec dickson ngspice devices inputs predict} { source [file join $root tool lib $lib.tcl] }
+
+# Predict tt_27 from the tables that make tables builds
 set tables [file join $root build tables]
 set spec [spec::load [file join $root signoff vpp_pump_pvt.limits.toml] $root]
 set inputs [inputs::load $root vpp_pump sky130]
@@ -17,7 +16,7 @@ set mim [devices::mim [devices::load $tables tt_27 mim]]
 set ca [dict get $mim ca_f_per_um2]
 set cp [dict get $mim cp_f_per_um]
 
-# By hand from the MIM table's ca and cp at tt_27: C = ca 30 x 30 + cp 2 (30 + 30).
+# By hand from the MIM table at tt_27, C = ca 30 x 30 + cp 2 (30 + 30).
 test stage_capacitance_by_hand {} -body {
     near [value $tt c_stage] [expr {1e12 * ($ca * 900 + $cp * 120)}]
 } -result 1
@@ -27,23 +26,28 @@ test stage_capacitance_near_the_kit_formula {2.00 fF/um2 x 30.15^2 = 1.818045 pF
 test stage_capacitance_follows_cap_corner {ss_120 has cap high: 2.23 x 30.245^2 = 2.0399 pF} -body {
     near [value [predict::figures $spec ss_120 $inputs $tables] c_stage] 2.0399149 1e-3
 } -result 1
-# V_oc = VDD + 6 alpha VDD - V_d6 - V_last: 1.2 + 6 x 0.95 x 1.2 = 8.04 V less the two drops.
+
+# V_oc = VDD + 6 alpha VDD - V_d6 - V_last, and VDD + 6 alpha VDD = 1.2 + 6 x 0.95 x 1.2 = 8.04 V.
 test v_oc_by_hand {} -body {
     near [value $tt v_oc] [expr {8.04 - [value $tt v_d6] - [value $tt v_last]}]
 } -result 1
-# V_out = V_oc - 6 I / (f C), 10 uA at 100 MHz.
+
+# V_out = V_oc - 6 I / (f C) at 10 uA and 100 MHz.
 test v_out_at_10ua_by_hand {} -body {
     near [value $tt v_out_load] [expr {[value $tt v_oc] - 6 * 10e-6 / (100e6 * 1e-12 * [value $tt c_stage])}]
 } -result 1
 test output_diode_drop_near_the_native_estimate {V_last 0.904 V at 8/1 um and 10 uA; 18 um runs lower in density} -body {
     expr {[value $tt v_last] > 0.85 && [value $tt v_last] < 1.0}
 } -result 1
-# trip = 0.6 x 8.8 = 5.28 V; ceiling = 5.28 / (7 x 1.2) = 62.857 % (six pumping capacitors)
+
+# trip = 0.6 x 8.8 = 5.28 V, and with six pumping capacitors ceiling = 5.28 / (7 x 1.2) = 62.857 %.
 test trip_by_hand {} -body { near [value $tt v_trip] 5.28 } -result 1
 test ceiling_by_hand {} -body { near [value $tt eff_ceiling] 62.857143 } -result 1
-# room = min(5.6 - 5.28, 5.28 - 5.0) = 0.28 V
+
+# room = min(5.6 - 5.28, 5.28 - 5.0) = 0.28 V.
 test trip_room_by_hand {} -body { near [value $tt trip_room] 280.0 } -result 1
-# open-loop ripple: 10 uA for 0.56 of a 10 ns period into C_L + C_out.
+
+# The open-loop ripple is 10 uA for 0.56 of a 10 ns period into C_L + C_out.
 test ripple_open_by_hand {} -body {
     near [value $tt ripple_open] [expr {1e3 * 0.56 * 10e-6 / (100e6 * (10e-12 + 1e-12 * [value $tt c_out]))}]
 } -result 1
@@ -53,7 +57,8 @@ test every_figure_is_a_number {} -body {
     set bad
 } -result {}
 
-# A corner without tables is an error, not a neighbour's value (DR-09).
+# Refuse bad inputs
+# A corner without tables must fail instead of taking a neighbouring corner's values.
 test corner_without_tables_fails {tables of tt_27 only; sf_27 asked} -setup {
     set only [file join [tcltest::temporaryDirectory] tables_tt_only]
     file delete -force $only
@@ -76,7 +81,7 @@ test estimate_that_is_no_number_fails {} -body {
     predict::figures $spec tt_27 $bad_inputs $tables
 } -returnCodes error -match glob -result {*alpha*no number*}
 
-# The command line prints name = value unit lines and refuses a missing option.
+# Run pumpsize predict
 test predict_prints_name_value_unit {} -body {
     set out [exec [info nameofexecutable] [file join $root tool pumpsize.tcl] predict \
         --spec [file join $root signoff vpp_pump.limits.toml] --corner tt_27]

@@ -1,5 +1,4 @@
-# Tests of tool/lib/report.tcl: prediction lines, the simulated CSV and the table of prediction
-# beside simulation. Run from the project root: tclsh tests/report.test
+# Report tests
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. tool lib report.tcl]
@@ -9,11 +8,13 @@ test lines_are_name_equals_value_unit {} -body {
     report::lines {v_oc {5.996 V why} n_burst {2 {} why}}
 } -result "v_oc = 5.996 V\nn_burst = 2"
 
-# The error against a hand calculation, in both senses: 6.0 against 5.0 is +20 %, 4.0 is -20 %.
+# Check the error's sign
+# 6.0 against 5.0 is +20 %, and 4.0 against 5.0 is -20 %.
 test error_over_is_positive {} -body { report::error_pct 6.0 5.0 } -result 20.0
 test error_under_is_negative {} -body { report::error_pct 4.0 5.0 } -result -20.0
 test error_against_zero_fails {} -body { report::error_pct 1.0 0 } -returnCodes error -match glob -result {*undefined*}
 
+# Read the simulated CSV
 test good_csv_is_read {} -body {
     set rows [report::read_simulated [file join $cases good.csv]]
     list [llength $rows] [dict get [lindex $rows 1] corner] [dict get [lindex $rows 1] value]
@@ -34,6 +35,7 @@ test header_only_fails {} -body {
     report::read_simulated [file join $cases header_only.csv]
 } -returnCodes error -match glob -result {*no simulated figure*}
 
+# Compare predictions with simulation
 set predictions {tt_27 {v_oc {6.0 V a}} ss_120 {v_oc {5.7 V b}}}
 test table_puts_prediction_beside_simulation {} -body {
     lindex [split [report::table $predictions [report::read_simulated [file join $cases good.csv]]] \n] end

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Tests of layout/run_magic.sh, the wrapper that turns a generator's missing success line into a
-# failure (design review DR-07), and of pump_stage.tcl's refusal of a missing parameter file.
+# Magic wrapper tests
 set -u
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
@@ -12,6 +11,8 @@ check() {  # check NAME EXPECT(0|1) COMMAND...
     if [ "$got" -eq "$want" ]; then pass=$((pass+1)); echo "ok   $name"
     else failed=$((failed+1)); echo "FAIL $name (exit $got, wanted $( [ "$want" -eq 0 ] && echo 0 || echo non-zero))"; fi
 }
+
+# Check the wrapper on small generators
 c=tests/cases/layout
 check "good generator passes"              0 layout/run_magic.sh $c/good.tcl good
 check "Tcl error before success line fails" 1 layout/run_magic.sh $c/tcl_error.tcl tcl_error
@@ -19,14 +20,16 @@ check "no success line fails"               1 layout/run_magic.sh $c/no_done.tcl
 check "success line of another cell fails"  1 layout/run_magic.sh $c/good.tcl other
 check "missing generator fails"             1 layout/run_magic.sh $c/absent.tcl absent
 
-# pump_stage.tcl without design/vpp_pump.params, and with a key missing, must fail.
+# Run pump_stage.tcl without its parameter file
 tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
 mkdir -p "$tmp/layout" "$tmp/design"
 cp layout/run_magic.sh layout/pump_stage.tcl "$tmp/layout/"
 check "pump_stage without params fails" 1 sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
-# The generator itself, without the wrapper, exits non-zero too.
+# Run the generator without the wrapper
 rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 check "pump_stage alone without params exits non-zero" 1 sh -c "cd '$tmp' && magic -dnull -noconsole -rcfile '$rc' layout/pump_stage.tcl </dev/null"
+
+# Run pump_stage.tcl on bad parameter files
 grep -v 'ms_w' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
 check "pump_stage with ms_w missing fails" 1 sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
 echo "garbled {" > "$tmp/design/vpp_pump.params"

@@ -1,5 +1,4 @@
-# Tests of tool/lib/simulate.tcl: the decks it builds from the benches and the CSV it writes,
-# which report::read_simulated must read back. Run from the project root: tclsh tests/simulate.test
+# Simulation deck tests
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -8,6 +7,7 @@ set spec [spec::load [file join $root signoff vpp_pump.limits.toml] $root]
 set ss [spec::corner $spec ss_120]
 set nets [lmap c {pump_stage pump_out} { file join $root build netlist $c.spice }]
 
+# Build the decks
 test deck_keeps_the_title_and_takes_the_corner {} -body {
     set d [split [simulate::deck $root chain ss_120 $ss 10e-6 16e-12 $nets] \n]
     list [string match chain:* [lindex $d 0]] [expr {[lsearch -regexp $d {parameters_fet_ss\.spice}] > 0}] \
@@ -20,6 +20,8 @@ test deck_without_its_netlist_fails {} -body {
 test deck_of_a_missing_bench_fails {} -body {
     simulate::deck $root no_such_bench ss_120 $ss 10e-6 16e-12 $nets
 } -returnCodes error -match glob -result {*no_such_bench.spice*}
+
+# Read the CSV back through report
 test csv_reads_back_through_report {} -setup {
     set path [file join [tcltest::temporaryDirectory] sim.csv]
     set f [open $path w]

@@ -1,9 +1,4 @@
-# Tests of tool/lib/size.tcl and `pumpsize size`: sizes against hand calculations, a case just past
-# each sizing bound, the worst corner with the corners in the other order, rounding to the grid,
-# overrides, missing inputs (each fails) and repeatability. Uses build/tables if it holds every
-# corner of signoff/vpp_pump.toml (`make tables`), else builds tt_27's into build/test_size and
-# sizes at tt_27 alone. Run from the project root:
-#   tclsh tests/size.test
+# Sizing tests
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -16,6 +11,7 @@ set spec $full_spec
 set design [size::design $root vpp_pump [dict get $spec kit]]
 set work [file join $root build test_size]
 
+# Check a table folder for every corner
 proc has_tables {dir corners} {
     foreach c $corners {
         foreach kind {switch_ron native_drop mim} {
@@ -24,6 +20,10 @@ proc has_tables {dir corners} {
     }
     return 1
 }
+
+# Use build/tables when it holds every corner
+# Otherwise tt_27's tables are built into build/test_size and the sizing runs at tt_27 alone,
+# which skips the tests that need all corners.
 if {[has_tables [file join $root build tables] [spec::corner_names $spec]]} {
     set tables [file join $root build tables]
 } else {
@@ -37,17 +37,18 @@ if {[has_tables [file join $root build tables] [spec::corner_names $spec]]} {
 testConstraint all_corners [expr {[llength [spec::corner_names $spec]] > 1}]
 puts "size.test: tables $tables, corners [join [spec::corner_names $spec] {, }]"
 
+# Size the design
 set result [size::run $spec $tables $design]
 set steps [dict get $result steps]
 set sizes [dict get $result sizes]
 proc near {a b} { expr {abs($a - $b) <= 1e-9 * abs($b)} }
 
-# MS's R*W at a corner as the sizing reads it: nfet_g5v0d10v5, L 0.5 um, VSB 0, VGS 2.3 V.
+# Read MS's R*W at one corner as the sizing does
 proc rw_at {corner} {
     devices::ron [devices::load $::tables $corner switch_ron] sky130_fd_pr__nfet_g5v0d10v5 0.5 0 2.3
 }
 
-# The greatest of a figure over the corners, by hand (not through corners::worst).
+# Take the greatest value over the corners without corners::worst
 proc greatest {script} {
     set best -Inf
     foreach corner [spec::corner_names $::spec] {
@@ -59,21 +60,23 @@ proc greatest {script} {
 
 # ---- hand calculations
 
-# R_on <= 0.5 x 189 mV / (2 x 45 uA) = 0.0945 / 90e-6 = 1050 Ohm (drop_fraction, row stage_drop).
-# W = R*W at the worst corner (nfet_g5v0d10v5, L 0.5, VSB 0, VGS 2.3 V) / 1050 Ohm, up to 5 nm:
-# e.g. ss_120's 4253.24 Ohm um / 1050 = 4.05070 um -> 4.055 um.
+# R_on <= 0.5 x 189 mV / (2 x 45 uA) = 0.0945 / 90e-6 = 1050 Ohm, from drop_fraction and the
+# stage_drop row. W is the worst corner's R*W / 1050 Ohm rounded up to 5 nm, so ss_120's
+# 4253.24 Ohm um gives 4253.24 / 1050 = 4.05070 um and then 4.055 um.
 test ms_width_by_hand {MS's width from R*W and the drop budget} -body {
     set rw [greatest {rw_at $corner}]
     set hand [format %.3f [expr {ceil($rw / 1050.0 / 0.005 - 1e-6) * 0.005}]]
     list [near [dict get $steps ms r_max] 1050.0] [expr {[dict get $sizes pump_stage ms_w] eq $hand}] \
         [dict get $sizes pump_stage ms_nf]
 } -result {1 1 1}
-# With `make tables`' three corners the worst is ss_120: 4253.24 / 1050 = 4.0507 -> 4.055 um.
+
+# With the three corners of make tables, ss_120 is the worst and gives 4.055 um.
 test ms_width_at_ss_120_is_4p055 {} -constraints all_corners -body {
     dict get $sizes pump_stage ms_w
 } -result 4.055
-# A budget that asks for more than 10 um splits MS in fingers of at most 10 um, each on the grid:
-# e.g. drop_fraction 0.15: R_on <= 0.15 x 189 mV / 90 uA = 315 Ohm, 4253 / 315 = 13.50 um, 2 fingers.
+
+# MS wider than 10 um is split into fingers of at most 10 um, each on the grid. With drop_fraction
+# 0.15, R_on <= 0.15 x 189 mV / 90 uA = 315 Ohm and 4253 / 315 = 13.50 um, which takes 2 fingers.
 test ms_wider_than_a_finger_is_split {} -body {
     set d $design
     dict set d choice drop_fraction 0.15
@@ -84,7 +87,9 @@ test ms_wider_than_a_finger_is_split {} -body {
     list [expr {$nf == int(ceil($w / 10.0))}] [expr {$fw <= 10.0}] [size::on_grid $fw 0.005] \
         [expr {[dict get $st ms_w] >= $w}]
 } -result {1 1 1 1}
-# MN = 2 x 4.055 = 8.110, MP = 0.5 x 4.055 = 2.0275 -> 2.030 (up), MD = 4.055; L 0.5, 0.5, 1.0.
+
+# MN = 2 x 4.055 = 8.110, MP = 0.5 x 4.055 = 2.0275 rounded up to 2.030, and MD = 4.055, with
+# L 0.5, 0.5 and 1.0 um.
 test auxiliary_devices_by_ratio {MN, MP, MD from MS by the design's ratios, rounded up} -body {
     set ms [dict get $sizes pump_stage ms_w]
     set st [dict get $sizes pump_stage]
@@ -92,12 +97,15 @@ test auxiliary_devices_by_ratio {MN, MP, MD from MS by the design's ratios, roun
         [expr {[dict get $st mp_w] == [size::grid_up [expr {0.5 * $ms}] 0.005]}] \
         [expr {[dict get $st md_w] == $ms}] [dict get $st mn_l] [dict get $st mp_l] [dict get $st md_l]
 } -result {1 1 1 0.500 0.500 1.000}
-# MO and MD6 each conduct half the period: 2 x 45 uA / 5 uA/um = 18 um (binary 18.000000000000004).
+
+# MO and MD6 each conduct for half the period, so 2 x 45 uA / 5 uA/um = 18 um. The quotient is
+# 18.000000000000004 in binary and must still round to 18.000.
 test output_diodes_by_hand {} -body {
     set po [dict get $sizes pump_out]
     list [dict get $po mo_w] [dict get $po md_w] [dict get $po mo_l] [dict get $po md_l] \
         [expr {[dict get $po cap_w] eq [dict get $sizes pump_stage cap_w]}]
 } -result {18.000 18.000 1.000 1.000 1}
+
 # V_oc = 1.2 + 6 x 0.95 x 1.2 - 2 V_last = 8.04 - 2 V_last at every corner (VDD 1.2 V).
 test v_oc_by_hand {six pumping capacitors, both output diodes' drops} -body {
     set bad {}
@@ -110,23 +118,25 @@ test v_oc_by_hand {six pumping capacitors, both output diodes' drops} -body {
 
 # ---- just past each bound
 
-# The stage capacitance for 45 uA at its worst corner: a little less gives V_out just under
-# vout_min's 5.0 V, a little more just over.
+# At the worst corner, a little less than the stage capacitance for 45 uA gives V_out just under
+# vout_min's 5.0 V, and a little more gives just over.
 test heavy_load_bound_just_past {} -body {
     lassign [dict get $steps stage w_heavy] corner c
     set v_oc [dict get $steps stage v_oc $corner]
     list [expr {[dickson::v_out $v_oc 6 45e-6 100e6 [expr {$c * (1 - 1e-6)}]] < 5.0}] \
         [expr {[dickson::v_out $v_oc 6 45e-6 100e6 [expr {$c * (1 + 1e-6)}]] >= 5.0}]
 } -result {1 1}
-# The binding reach: V_out(10 uA) against V_trip + 0.2 V = 0.6 x 8.8 + 0.2 = 5.48 V.
+
+# The binding reach compares V_out at 10 uA with V_trip + 0.2 V = 0.6 x 8.8 + 0.2 = 5.48 V.
 test reach_bound_just_past {} -body {
     lassign [dict get $steps stage w_reach] corner c
     set v_oc [dict get $steps stage v_oc $corner]
     list [expr {[dickson::v_out $v_oc 6 10e-6 100e6 [expr {$c * (1 - 1e-6)}]] < 5.48}] \
         [expr {[dickson::v_out $v_oc 6 10e-6 100e6 [expr {$c * (1 + 1e-6)}]] >= 5.48}]
 } -result {1 1}
-# One unit just above the 45 uA need meets it with the need itself; just below, the unit is taken
-# and the rows are reported unmet; a reach need just above the unit is an error.
+
+# A unit just above the 45 uA need meets it with the need itself. A unit just below is taken whole
+# and the rows are reported unmet. A reach need just above one unit is an error.
 test unit_just_above_heavy_need_meets_it {} -body {
     size::stage_c 0.8e-12 2.0e-12 [expr {2.0e-12 * (1 + 1e-9)}]
 } -result {2e-12 1}
@@ -139,25 +149,29 @@ test reach_need_just_above_one_unit_fails {} -body {
 test reach_need_at_one_unit_holds {} -body {
     size::stage_c 1.6e-12 0.5e-12 1.6e-12
 } -result {1.6e-12 1}
-# The stage capacitor never exceeds the kit's 30 x 30 um unit.
+
+# Check the stage capacitor against one 30 x 30 um unit
 test stage_capacitor_within_one_unit {} -body {
     set st [dict get $sizes pump_stage]
     expr {[dict get $st cap_w] <= 30.0 && [dict get $st cap_l] <= 30.0}
 } -result 1
-# MS: the written width meets 0.5 x 189 mV at 45 uA at every corner; one grid step less does not.
+
+# The written MS width meets 0.5 x 189 mV at 45 uA at every corner, and one grid step less does not.
 test ms_drop_bound_just_past {} -body {
     set ms [dict get $sizes pump_stage ms_w]
     set rw [greatest {dict get $::steps ms rw $corner}]
     list [expr {2 * 45e-6 * $rw / $ms <= 0.0945}] [expr {2 * 45e-6 * $rw / ($ms - 0.005) > 0.0945}]
 } -result {1 1}
-# C_out: the units written hold the worst corner's C_out; one unit less does not.
+
+# The written C_out units hold the worst corner's C_out, and one unit less does not.
 test output_capacitor_units_just_past {} -body {
     set units [dict get $sizes pump_core cout_units]
     set need [lindex [dict get $steps cout worst] 1]
     set unit [dict get $steps cap c_unit]
     list [expr {$units * $unit >= $need}] [expr {$units == 0 || ($units - 1) * $unit < $need}]
 } -result {1 1}
-# The predicted ripple with those units stays within 0.7 x 50 mV at every corner.
+
+# Check the ripple against 0.7 x 50 mV
 test ripple_within_its_share {} -body {
     expr {[greatest {dict get $::steps cout ripple $corner}] <= 0.7 * 50e-3}
 } -result 1
@@ -251,6 +265,7 @@ test missing_design_fails {} -body {
     size::design $root no_such_design sky130
 } -returnCodes error -match glob -result {*no_such_design.tcl*}
 
+# Run pumpsize size
 proc pumpsize {args} {
     return [exec [info nameofexecutable] [file join $::root tool pumpsize.tcl] size {*}$args]
 }
@@ -286,7 +301,8 @@ test command_twice_is_byte_identical {} -constraints all_corners -body {
     set f [open [file join $work two.params] rb]; set b [read $f]; close $f
     list [expr {$a eq $b}] [lindex [split $a \n] 0]
 } -result {1 {# generated by tool/pumpsize.tcl size from signoff/vpp_pump.toml, design/vpp_pump.tcl and the tables of build/tables; do not edit}}
-# As the layout generator reads it: '#' lines dropped, a dict, pump_stage's keys all numbers.
+
+# Read the parameter file as the layout generator does
 test params_file_reads_as_the_layout_reads_it {} -body {
     set text [size::params_text $sizes $header]
     set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]

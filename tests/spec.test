@@ -1,5 +1,4 @@
-# Tests of tool/lib/spec.tcl, the specification reader, and tool/toml2json.py.
-# Run from anywhere: tclsh tests/spec.test (exits non-zero if a test fails).
+# Specification reader tests
 package require tcltest
 package require json
 namespace import tcltest::test
@@ -7,7 +6,7 @@ namespace import tcltest::test
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tool lib spec.tcl]
 
-# Files this suite writes go to a folder of its own, removed at the end.
+# Make a scratch folder
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] spec.test.[pid]]
 file mkdir $tmp
 tcltest::configure -tmpdir $tmp {*}$argv
@@ -17,15 +16,17 @@ set limits [file join $root signoff vpp_pump.limits.toml]
 set pvt [file join $root signoff vpp_pump_pvt.limits.toml]
 set toml2json [file join $root tool toml2json.py]
 
+# Name a case file
 proc case {name} {
     return [file join $::cases $name]
 }
 
-# The JSON of one file alone, as tomllib reads it (no include resolved): DR-09's reading.
+# Read one file through tomllib without its includes
 proc alone {path} {
     return [json::json2dict [exec python3 $::toml2json $path]]
 }
 
+# List the corners of one file alone
 proc corner_names_alone {path} {
     set names {}
     foreach c [dict get [alone $path] corner] {
@@ -34,7 +35,7 @@ proc corner_names_alone {path} {
     return $names
 }
 
-# toml2json's exit status, 0 if it succeeded.
+# Run toml2json and return its exit status
 proc toml2json_exit {args} {
     if {[catch {exec python3 $::toml2json {*}$args 2>@1} out opts]} {
         set code [dict get $opts -errorcode]
@@ -169,7 +170,7 @@ test other_row_keys_pass_through {at arrays, corners, statistic; further params 
         [dict get [spec::corner $s tt_27] params vddio]
 } -result {{temp {-40 120} cload 4p} tt_27 sigma 40 3.3}
 
-# Each bad case: an error naming the fault and the file.
+# Refuse each bad case
 foreach {name file glob} {
     missing_file_is_an_error            absent.toml                     {*absent.toml*no such file*}
     garbled_toml_passes_on_the_parse_error garbled.toml                 {*garbled.toml*garbled TOML*line 3*}
@@ -227,7 +228,7 @@ test toml2json_out_equals_stdout {OUT holds what stdout shows} -body {
     file delete $out
 } -result 1
 
-# cleanupTests prints the summary and resets the counts: read them first.
+# Read the failure count before cleanupTests resets it
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
 file delete -force $tmp

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the stage bench's measurements (benches/stage.spice), run in plain ngspice on the
-# schematic netlist at tt: a second computation of one figure, each figure's sense on a stage
-# broken on purpose, and a missing cell, which must fail. Needs build/netlist/pump_stage.spice.
+# Stage bench tests
 set -u
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
@@ -10,11 +8,14 @@ net=$PWD/build/netlist/pump_stage.spice
 pass=0 failed=0
 ok()  { pass=$((pass+1)); echo "ok   $1"; }
 bad() { failed=$((failed+1)); echo "FAIL $1"; }
+
+# Check the inputs
 [ -f "$lib" ] || { echo "FAIL no kit library $lib"; echo "0 passed, 1 failed"; exit 1; }
 [ -s "$net" ] || { echo "FAIL no $net (make netlists)"; echo "0 passed, 1 failed"; exit 1; }
+
 tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
 
-# run_bench NAME CELLFILE ILOAD: the bench with the corner's params at tt; figures in $tmp/NAME.out
+# Run the bench on one cell at tt
 run_bench() {
     local name=$1 cell=$2 iload=$3
     { echo "stage bench test $name"
@@ -24,9 +25,11 @@ run_bench() {
       tail -n +2 benches/stage.spice; } > "$tmp/$name.spice"
     (cd "$tmp" && ngspice -b "$name.spice" > "$name.out" 2>&1)
 }
-# figure NAME FIG: the value printed as "FIG = value", or nothing
+
+# Read one printed figure
 figure() { awk -v f="$2" '$1 == f && $2 == "=" { print $3; exit }' "$tmp/$1.out"; }
-# all printed, and numbers
+
+# Check that each figure is a number
 need() {
     local name=$1; shift
     for f in "$@"; do
@@ -36,8 +39,9 @@ need() {
 }
 figs="vms_drop_mv q_rev_fc q_gap_fc q_gate_fc q_prev_fc body_fwd_mv vgs_on_v vgs_off_v"
 
-# 1. Second computation: the charge drawn from PREV and NEXT per cycle is what the sink takes,
-#    iload/fclk = 450 fC at 45 uA (charge conservation; a swapped sign or a missed cycle shows).
+# Check charge conservation
+# The charge drawn from PREV and NEXT in one cycle must equal iload / fclk, which is 450 fC at
+# 45 uA. A swapped sign or a missed cycle shows here.
 run_bench nominal "$net" 45e-6
 if need nominal $figs; then
     sum=$(awk -v a="$(figure nominal q_prev_fc)" -v b="$(figure nominal q_gate_fc)" 'BEGIN { print a + b }')
@@ -46,7 +50,7 @@ if need nominal $figs; then
         || bad "q_prev_fc + q_gate_fc = $sum fC, not 450 fC within 2 %"
 else bad "nominal run printed every figure"; fi
 
-# 1b. body_fwd_mv is the greatest of the four junctions' maxima, whichever it is.
+# Check body_fwd_mv against the junction maxima
 if need nominal body_fwd_mv m_fwd_ms_source m_fwd_mn_drain m_fwd_mp_drain m_fwd_dnwell; then
     want=$(for f in m_fwd_ms_source m_fwd_mn_drain m_fwd_mp_drain m_fwd_dnwell; do figure nominal $f; done \
         | awk 'NR == 1 || $1 + 0 > m { m = $1 + 0 } END { print 1000 * m }')
@@ -56,8 +60,8 @@ if need nominal body_fwd_mv m_fwd_ms_source m_fwd_mn_drain m_fwd_mp_drain m_fwd_
         || bad "body_fwd_mv = $got mV, but the greatest junction maximum is $want mV"
 else bad "nominal run printed the junction maxima"; fi
 
-# held NAME GATE FIG FLOOR WHY: MS's gate tied to GATE instead of the pair's output; FIG must
-# come out above FLOOR, or the measurement has the wrong sense or window.
+# Run a stage with MS's gate tied to GATE
+# FIG must come out above FLOOR, or else the measurement has the wrong sense or window.
 held() {
     local name=$1 gate=$2 fig=$3 floor=$4 why=$5 cell=$tmp/cell_$1.spice
     sed "s/^XMS PREV GATE NODE PREV/XMS PREV $gate NODE PREV/" "$net" > "$cell"
@@ -67,12 +71,16 @@ held() {
     awk -v v="$v" -v f="$floor" 'BEGIN { exit !(v + 0 > f) }' && ok "$name: $fig = $v > $floor ($why)" \
         || bad "$name: $fig = '$v', wanted > $floor ($why)"
 }
-# 2. MS held on (gate at NEXT): charge flows back in the off phase, ten times stage_rev's 75 fC.
+
+# Hold MS on with its gate at NEXT
+# Charge then flows back in the off phase, and the floor is ten times stage_rev's 75 fC.
 held always_on NEXT q_rev_fc 750 "MS conducts back while it should be off"
-# 3. MS held off (gate at PREV): only the native diode transfers, over stage_drop's 189 mV.
+
+# Hold MS off with its gate at PREV
+# Only the native diode then transfers, with a drop above stage_drop's 189 mV.
 held always_off PREV vms_drop_mv 189 "MS never turns on"
 
-# 4. No cell: ngspice cannot run the bench, and no figure may come out as a number.
+# Run the bench without its cell
 run_bench nocell "" 45e-6
 if need nocell vms_drop_mv; then bad "bench without its cell printed vms_drop_mv"; else ok "bench without its cell prints no figure"; fi
 

@@ -1,20 +1,19 @@
-# Tests of tool/lib/xschem.tcl, the schematic writer: each size lands on its instance, writing is
-# byte-stable, each bad input is an error naming it, and a written pump_out netlists with its
-# sizes and ports. Run from the project root:
-#   tclsh tests/xschem.test
+# Schematic writer tests
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tool lib xschem.tcl]
 set work [file join $root build test_xschem]
+
+# Copy the committed schematics
 file delete -force $work
 file mkdir [file join $work in]
 foreach cell [xschem_writer::cells] {
     file copy [file join $root xschem $cell.sch] [file join $work in]
 }
 
-# A parameter file whose every value differs from every other and from the committed sizes, so a
-# size on the wrong instance or property cannot pass.
+# Give every size a value of its own, different from the committed sizes, so that a size written
+# to the wrong instance or property cannot pass.
 set distinct {
 pump_stage {
     cap_w 31.005 cap_l 32.010 ms_w 4.115 ms_l 0.505 ms_nf 3 mn_w 8.225 mn_l 0.515
@@ -27,6 +26,8 @@ pump_core {
     cout_units 4 cout_w 30.0 cout_l 30.0
 }
 }
+
+# Write a parameter file
 proc params_file {name text} {
     set path [file join $::work $name.params]
     set f [open $path w]
@@ -37,6 +38,7 @@ proc params_file {name text} {
 }
 set good [params_file distinct $distinct]
 
+# Read a whole file
 proc slurp {path} {
     set f [open $path]
     set text [read $f]
@@ -44,8 +46,7 @@ proc slurp {path} {
     return $text
 }
 
-# PROP=VALUE as a line of instance INST's property block in the saved text, read without the
-# writer's own parser.
+# Find PROP=VALUE in INST's property block without the writer's parser
 proc holds {text inst prop value} {
     if {![regexp "\\{name=$inst\\n(\[^\}\]*)\\}" $text -> block]} {
         return "no instance $inst"
@@ -53,7 +54,7 @@ proc holds {text inst prop value} {
     return [expr {"$prop=$value" in [split $block \n] ? 1 : "no $prop=$value on $inst"}]
 }
 
-# Where each value of $distinct must land, written out here rather than taken from the writer's map.
+# List each value's instance by hand, not from the writer's map
 set expected {
     pump_stage {MS {W 4.115 L 0.505 nf 3} MN {W 8.225 L 0.515} MP {W 2.335 L 0.525}
                 MD {W 4.445 L 1.005} C {W 31.005 L 32.010}}
@@ -119,6 +120,7 @@ test committed_schematics_are_as_the_writer_writes_them {} -body {
     }
 } -result {1 1}
 
+# Refuse bad inputs
 test params_missing_a_key_fails_naming_it {} -body {
     set text [string map {{ ms_nf 3} {}} $distinct]
     xschem_writer::write $root [params_file no_nf $text] [file join $work in] [file join $work no_nf]
@@ -180,7 +182,7 @@ test no_stale_copy_passes_for_a_new_one {a failed run leaves no old copy behind 
     set ::env(PATH) $xschem_path
 } -result {1 0}
 
-# The written pump_out netlisted as `make netlists` does, its symbol beside it.
+# Netlist a schematic as make netlists does
 proc netlist {dir} {
     exec xschem -n -s -q -x --rcfile [file join $::root xschem xschemrc] --tcl {set undo_type memory} \
         --tcl {set lvs_netlist 1; set top_subckt 1} -o $dir -N pump_out.spice \
