@@ -1,15 +1,15 @@
 v {xschem version=3.4.7 file_version=1.2
-* The output stage of vpp_pump: the last pumped node and the output diode to VPP.
+* vpp_pump output stage
 }
 G {}
 K {}
 V {}
 S {}
 E {}
-T {pump_out: the output stage. Sizes are written from design/vpp_pump.params by tool/lib/xschem.tcl (make schematics).} 0 -420 0 0 0.4 0.4 {}
-T {MD: native diode from PREV (node 5) onto NODE (node 6).} 0 -380 0 0 0.3 0.3 {}
-T {MO: native diode from NODE onto VPP, the pump's output. Bodies on VSS.} 0 -350 0 0 0.3 0.3 {}
-T {C: MIM, top plate (c0) on NODE, bottom plate on CLK, this node's phase.} 0 -320 0 0 0.3 0.3 {}
+T {The output stage of vpp_pump (pump_out), with the last pumped node and the output diode to VPP. Its sizes are written from design/vpp_pump.params by tool/lib/xschem.tcl (make schematics).} 0 -420 0 0 0.4 0.4 {}
+T {MD is a native diode from PREV (node 5) onto NODE (node 6).} 0 -380 0 0 0.3 0.3 {}
+T {MO is a native diode from NODE onto VPP, the pump's output. Both bodies are on VSS.} 0 -350 0 0 0.3 0.3 {}
+T {C is the MIM capacitor, with its top plate (c0) on NODE and its bottom plate on CLK, this node's phase.} 0 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 100 -150 0 0 {name=MD
 W=18.000
 L=1.000

@@ -1,5 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
-* The output stage of vpp_pump. Pins in the order of the cell's ports: PREV NODE CLK VPP VSS.
+* vpp_pump output stage symbol
+* The pins are kept in the cell's port order (PREV NODE CLK VPP VSS).
 }
 G {}
 K {type=subcircuit

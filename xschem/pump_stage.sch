@@ -1,15 +1,15 @@
 v {xschem version=3.4.7 file_version=1.2
-* One Wu-Chang dynamic charge-transfer stage of vpp_pump (the thesis, section 2, figure 5).
+* vpp_pump charge-transfer stage
 }
 G {}
 K {}
 V {}
 S {}
 E {}
-T {pump_stage: one Wu-Chang charge-transfer stage. Sizes are written from design/vpp_pump.params by tool/lib/xschem.tcl (make schematics).} 0 -420 0 0 0.4 0.4 {}
-T {MS transfers charge from PREV to NODE; its p-well (deep n-well) is tied to PREV.} 0 -380 0 0 0.3 0.3 {}
-T {MN and MP tie GATE to PREV (NODE high: MS off) or to NEXT (NODE low: MS on).} 0 -350 0 0 0.3 0.3 {}
-T {MD: native diode that sets NODE at start-up. C: MIM, top plate (c0) on NODE, bottom plate on CLK.} 0 -320 0 0 0.3 0.3 {}
+T {One Wu-Chang dynamic charge-transfer stage (pump_stage), as in "Charge Pump for Embedded Nonvolatile Memory (eNVM) in 0.13 um CMOS Technology", section 2, figure 5. Its sizes are written from design/vpp_pump.params by tool/lib/xschem.tcl (make schematics).} 0 -420 0 0 0.4 0.4 {}
+T {MS transfers charge from PREV to NODE. Its p-well, inside a deep n-well, is tied to PREV.} 0 -380 0 0 0.3 0.3 {}
+T {MN and MP tie GATE to PREV while NODE is high (MS off) and to NEXT while NODE is low (MS on).} 0 -350 0 0 0.3 0.3 {}
+T {MD is the native diode that sets NODE at start-up. C is the MIM capacitor, with its top plate (c0) on NODE and its bottom plate on CLK.} 0 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -150 0 0 {name=MS
 W=4.055
 L=0.500

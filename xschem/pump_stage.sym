@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
-* One Wu-Chang charge-transfer stage of vpp_pump. Pins in the order of the layout's ports:
-* PREV NODE NEXT CLK VSS.
+* vpp_pump pump stage symbol
+* The pins are kept in the layout's port order (PREV NODE NEXT CLK VSS).
 }
 G {}
 K {type=subcircuit

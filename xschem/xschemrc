@@ -1,7 +1,7 @@
-# xschem set-up of wimble-pump: the kit's rc file and this folder on the library path.
-# The schematics hold their sizes as numbers, written from design/vpp_pump.params by
-# tool/lib/xschem.tcl (make schematics), so netlisting reads nothing else.
+# xschem set-up for wimble-pump
 
-# The kit's rc empties XSCHEM_LIBRARY_PATH first, so it is sourced before anything is appended.
+# Source the kit's rc before appending, because it empties XSCHEM_LIBRARY_PATH.
 source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# Add this folder to the library path
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
