@@ -64,8 +64,8 @@ namespace eval design {
 
     # Require the predicted output at the corner's 10 uA load to clear the trip point by 0.2 V.
     # This covers what the equations leave out, with room. The switches' forward drop is at most
-    # 81 mV a stage in the extracted stage bench at 45 uA (docs/pump_stage.md), so about 18 mV at
-    # 10 uA and 90 mV in five stages. The ripple below the trip is at most 50 mV by its limit.
+    # 94 mV a stage in the extracted stage bench at 45 uA (ss_120, doc/pump_stage.rst), so about
+    # 21 mV at 10 uA and 105 mV in five stages. The ripple below the trip is at most 50 mV.
     dict set choice reach_margin_v 0.2
 
     # Step the supply down by 200 mV for the line figure. The limits file gives this step only in

@@ -65,7 +65,7 @@ test native_drop_8_1_at_10ua_5v_matches_direct_op_of_native_drop_spice_tt_27 {
     list [within $t $op 0.01] $t $op
 } -match glob -result {1 *}
 test native_drop_8_1_at_10ua_5v_is_near_0p9_v_at_tt_27 {
-    DR-03: about 0.7 V of threshold at 5 V of body bias; this session's one-off estimate was 0.904 V.
+    About 0.7 V of threshold at 5 V of body bias, and 0.904 V from the one-off deck design/native_drop.spice.
 } -body {
     set t [devices::native_drop [table tt_27 native_drop] $native_l $native_vsb [expr {$native_i / $native_w}]]
     expr {$t > 0.85 && $t < 0.95}

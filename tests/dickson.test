@@ -32,11 +32,11 @@ customMatch close close_enough
 
 # ---- no-load output and droop
 
-test v_oc_five_stages_no_drop_is_6p9 {architecture 1} -body {
+test v_oc_five_stages_no_drop_is_6p9 {hand estimate at alpha 0.95} -body {
     # 1.2 + 5 * 0.95 * 1.2 - 0 = 1.2 + 5.7 = 6.9 V
     dickson::v_oc 5 1.2 0.95 0
 } -match close -result 6.9
-test v_oc_last_stage_drop_0p9_gives_6p0 {DR-03: native threshold at 5 V body bias} -body {
+test v_oc_last_stage_drop_0p9_gives_6p0 {native threshold at 5 V body bias} -body {
     # 6.9 - 0.9 = 6.0 V
     dickson::v_oc 5 1.2 0.95 0.9
 } -match close -result 6.0
@@ -47,11 +47,11 @@ test alpha_is_c_over_c_plus_parasitic {} -body {
 test alpha_without_parasitic_is_one {c_par = 0 is allowed} -body {
     dickson::alpha 1.5e-12 0
 } -match close -result 1.0
-test droop_45ua_at_2p2pf {architecture 1: the 45 uA row} -body {
+test droop_45ua_at_2p2pf {the 45 uA row} -body {
     # 5 * 45e-6 / (1e8 * 2.2e-12) = 2.25e-4 / 2.2e-4 = 1.0227273 V
     dickson::droop_v 5 45e-6 100e6 2.2e-12
 } -match close -result 1.0227272727
-test v_out_45ua_at_2p2pf_is_4p977 {architecture 1: C of about 2.2 pF for 5.0 V} -body {
+test v_out_45ua_at_2p2pf_is_4p977 {C of about 2.2 pF for 5.0 V} -body {
     # 6.0 - 1.0227273 = 4.9772727 V
     dickson::v_out 6.0 5 45e-6 100e6 2.2e-12
 } -match close -result 4.9772727273
@@ -74,7 +74,7 @@ test switch_drop_zero_resistance_fails {} -body {
 test v_out_without_load_is_v_oc {} -body {
     dickson::v_out 6.0 5 0 100e6 2.2e-12
 } -match close -result 6.0
-test c_for_45ua_at_5v_is_2p25pf {architecture 1, DR-03} -body {
+test c_for_45ua_at_5v_is_2p25pf {45 uA at 5.0 V from V_oc 6.0 V} -body {
     # 5 * 45e-6 / (1e8 * (6.0 - 5.0)) = 2.25e-4 / 1e8 = 2.25e-12 F
     dickson::c_for_i 6.0 5.0 5 45e-6 100e6
 } -match close -result 2.25e-12
@@ -100,15 +100,15 @@ test ripple_open_10ua_into_10pf {} -body {
     # 10e-6 / (1e8 * 10e-12) = 1e-5 / 1e-3 = 10 mV
     dickson::ripple_open_v 10e-6 100e6 10e-12
 } -match close -result 0.010
-test transfer_charge_is_0p42pc {DR-02: 1.4 V * 1.5 pF / 5} -body {
+test transfer_charge_is_0p42pc {1.4 V * 1.5 pF / 5} -body {
     # (6.7 - 5.3) * 1.5e-12 / 5 = 2.1e-12 / 5 = 0.42e-12 C
     dickson::q_transfer_c 6.7 5.3 1.5e-12 5
 } -match close -result 0.42e-12
-test ripple_two_transfers_into_15pf_is_56mv {DR-02, load term off} -body {
+test ripple_two_transfers_into_15pf_is_56mv {two transfers, load term off} -body {
     # 2 * 0.42 pC / (10 + 5) pF = 0.84 / 15 = 56 mV
     dickson::ripple_reg_v 2 6.7 5.3 1.5e-12 5 10e-12 5e-12 0 0
 } -match close -result 0.056
-test ripple_with_load_over_two_periods {DR-02 with the load term} -body {
+test ripple_with_load_over_two_periods {two transfers with the load term} -body {
     # (0.84 pC + 10e-6 * 20e-9) / 15 pF = (0.84 + 0.2) pC / 15 pF = 69.333 mV
     dickson::ripple_reg_v 2 6.7 5.3 1.5e-12 5 10e-12 5e-12 10e-6 20e-9
 } -match close -result 0.0693333333
@@ -116,14 +116,14 @@ test ripple_one_transfer_is_half_the_burst_term {n_burst = 1: the other phase ga
     # 1 * 0.42 pC / 15 pF = 28 mV
     dickson::ripple_reg_v 1 6.7 5.3 1.5e-12 5 10e-12 5e-12 0 0
 } -match close -result 0.028
-test c_total_for_50mv_is_20p8pf {architecture 1: "about 21 pF"} -body {
+test c_total_for_50mv_is_20p8pf {about 21 pF for 50 mV} -body {
     # (2 * 0.42 pC + 10e-6 * 2 / 100e6) / 50 mV = (0.84 + 0.2) pC / 0.05 V = 20.8 pF
     dickson::c_total_for_ripple 2 6.7 5.3 1.5e-12 5 10e-6 20e-9 0.050
 } -match close -result 20.8e-12
 test c_total_for_ripple_inverts_ripple_reg {20.8 pF as 15.8 + 5 pF gives back 50 mV} -body {
     dickson::ripple_reg_v 2 6.7 5.3 1.5e-12 5 15.8e-12 5e-12 10e-6 20e-9
 } -match close -result 0.050
-test n_burst_is_two_with_the_pipeline {architecture 1, phase plan} -body {
+test n_burst_is_two_with_the_pipeline {phase plan} -body {
     dickson::n_burst_from_pipeline false
 } -result 2
 test n_burst_is_one_when_a_decision_gates_the_same_cycle {} -body {
@@ -132,7 +132,7 @@ test n_burst_is_one_when_a_decision_gates_the_same_cycle {} -body {
 
 # ---- efficiency and losses
 
-test eff_ceiling_at_5p3v_is_73p6pct {architecture 1} -body {
+test eff_ceiling_at_5p3v_is_73p6pct {5.3 V over six times 1.2 V} -body {
     # 5.3 / ((5 + 1) * 1.2) = 5.3 / 7.2 = 0.7361111
     dickson::eff_ceiling 5.3 5 1.2
 } -match close -result 0.7361111111
@@ -140,15 +140,15 @@ test eff_ceiling_at_6_vdd_is_one {the bound itself} -body {
     # 7.2 / (6 * 1.2) = 1
     dickson::eff_ceiling 7.2 5 1.2
 } -match close -result 1.0
-test p_divider_4uw_at_5p5v {DR-11: 4 uW} -body {
+test p_divider_4uw_at_5p5v {divider loss 4 uW} -body {
     # 5.5^2 / 7.5625e6 = 30.25 / 7.5625e6 = 4e-6 W
     dickson::p_divider_w 5.5 7.5625e6
 } -match close -result 4e-6
-test p_divider_20mohm_at_5p3v {architecture 1: 20 MOhm or more} -body {
+test p_divider_20mohm_at_5p3v {20 MOhm divider} -body {
     # 5.3^2 / 20e6 = 28.09 / 20e6 = 1.4045e-6 W
     dickson::p_divider_w 5.3 20e6
 } -match close -result 1.4045e-6
-test p_comparator_16p5uw_at_100mhz {DR-11 probe: 165 fJ a decision} -body {
+test p_comparator_16p5uw_at_100mhz {165 fJ a decision} -body {
     # 165e-15 * 1e8 = 16.5e-6 W
     dickson::p_comparator_w 165e-15 100e6
 } -match close -result 16.5e-6
@@ -160,7 +160,7 @@ test p_bottom_plate_five_stages_20ff {} -body {
     # 5 * 20e-15 * 1.44 * 1e8 = 100e-15 * 1.44e8 = 14.4e-6 W
     dickson::p_bottom_plate_w 5 20e-15 1.2 100e6
 } -match close -result 14.4e-6
-test efficiency_dr11_is_59p5pct {DR-11: 55 uW out, 72 uW ideal in, 4 + 16.5 uW lost} -body {
+test efficiency_dr11_is_59p5pct {55 uW out, 72 uW ideal in, 4 + 16.5 uW lost} -body {
     # P_out = 5.5 * 10e-6 = 55 uW; ceiling 5.5 / 7.2; ideal in = 55 * 7.2 / 5.5 = 72 uW
     # (= 6 * 10 uA * 1.2 V); in = 72 + 4 + 16.5 = 92.5 uW; 55 / 92.5 = 0.5945946
     dickson::efficiency 5.5 10e-6 5 1.2 {4e-6 16.5e-6}
@@ -177,7 +177,7 @@ test efficiency_without_losses_is_the_ceiling {} -body {
 # 25 MHz it is 1333.333 ns. A step of n cycles decays (V_oc - v) by exp(-n * C / (N * C_total))
 # whatever its clock, so 16 cycles give exp(-16 * 1.5 / 50) = exp(-0.48) = 0.6187834.
 
-test settle_one_step_at_100mhz_is_522ns {architecture 1: under 1 us at full rate} -body {
+test settle_one_step_at_100mhz_is_522ns {under 1 us at full rate} -body {
     # tau * ln((6.0 - 1.2) / (6.0 - 5.0)) = 333.333 ns * ln 4.8 = 333.333 * 1.5686159 = 522.872 ns
     dickson::settle_s 6.0 1.2 5.0 5 1.5e-12 10e-12 {100e6} {inf}
 } -match close -result 522.8719726e-9
@@ -205,7 +205,7 @@ test settle_just_below_v_oc_is_finite {just inside the bound} -body {
     # 333.333 ns * ln(4.8 / 1e-3) = 333.333 * ln 4800 = 333.333 * 8.4763711 = 2825.457 ns
     dickson::settle_s 6.0 1.2 5.999 5 1.5e-12 10e-12 {100e6} {inf}
 } -match close -result 2825.4570e-9
-test surge_at_start_is_144ua_out {architecture 1 numbers at full rate} -body {
+test surge_at_start_is_144ua_out {hand estimate at full rate} -body {
     # (6.0 - 1.2) * 1e8 * 1.5e-12 / 5 = 4.8 * 1.5e-4 / 5 = 144e-6 A
     dickson::surge_a 6.0 1.2 5 100e6 1.5e-12
 } -match close -result 144e-6

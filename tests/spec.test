@@ -46,12 +46,12 @@ proc toml2json_exit {args} {
 
 # --- The real specification -----------------------------------------------------------------------
 
-test pvt_gives_fifteen_corners_and_fifteen_rows {DR-09: the include is resolved and merged} -body {
+test pvt_gives_fifteen_corners_and_fifteen_rows {the include is resolved and merged} -body {
     set s [spec::load $pvt]
     list [llength [spec::corner_names $s]] [llength [spec::row_names $s]]
 } -result {15 15}
 
-test pvt_alone_through_tomllib_gives_twelve_corners_no_rows {the DR-09 fault this reader mends} -body {
+test pvt_alone_through_tomllib_gives_twelve_corners_no_rows {tomllib alone ignores the include} -body {
     set d [alone $pvt]
     list [llength [dict get $d corner]] [dict exists $d spec]
 } -result {12 0}

@@ -9,7 +9,14 @@ foreach lib {spec corners dickson ngspice lookup inputs devices predict report c
 set design_name vpp_pump
 
 proc usage {} {
-    return "usage: tclsh tool/pumpsize.tcl predict|report|check|size|simulate (see the head of tool/pumpsize.tcl)"
+    return [join {
+        "usage: tclsh tool/pumpsize.tcl predict  --spec FILE --corner NAME ?--tables DIR?"
+        "       tclsh tool/pumpsize.tcl report   --spec FILE --simulated CSV ?--tables DIR?"
+        "       tclsh tool/pumpsize.tcl check    --spec FILE ?--tables DIR?"
+        "       tclsh tool/pumpsize.tcl size     --spec FILE --tables DIR --out FILE.params"
+        "       tclsh tool/pumpsize.tcl simulate --spec FILE --out CSV ?--runs DIR?"
+        "FILE is a limits file, signoff/vpp_pump.toml or its JSON; DIR defaults to build/tables."
+    } \n]
 }
 
 # Parse the command options
