@@ -25,20 +25,10 @@ proc size::design {root name kit} {
     }
     set override [dict get $d override]
     if {[catch {dict size $override}]} {
-        return -code error "size: [shown $file $root]: override is no dict of PARAM {value reason}"
+        return -code error "size: [spec::shown $file $root]: override is no dict of PARAM {value reason}"
     }
-    return [dict create file [shown $file $root] choice [dict get $d choice] \
+    return [dict create file [spec::shown $file $root] choice [dict get $d choice] \
         estimate [dict get $d estimate] override $override grid_um [dict get $d kit grid_um]]
-}
-
-# Show a path relative to the root
-proc size::shown {path root} {
-    set p [file normalize $path]
-    set r [file normalize $root]/
-    if {[string first $r $p] == 0} {
-        return [string range $p [string length $r] end]
-    }
-    return $path
 }
 
 # Gather what every step reads
