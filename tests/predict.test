@@ -8,18 +8,59 @@ foreach lib {spec dickson ngspice devices inputs predict} { source [file join $r
 set tables [file join $root build tables]
 set spec [spec::load [file join $root signoff vpp_pump_pvt.limits.toml] $root]
 set inputs [inputs::load $root vpp_pump sky130]
+puts "predicting tt_27 from $tables"
 set tt [predict::figures $spec tt_27 $inputs $tables]
 proc value {figs name} { lindex [dict get $figs $name] 0 }
 proc near {a b {rel 1e-6}} { expr {abs($a - $b) <= $rel * abs($b)} }
-set sizes [dict get $inputs params pump_stage]
-set mim [devices::mim [devices::load $tables tt_27 mim]]
-set ca [dict get $mim ca_f_per_um2]
-set cp [dict get $mim cp_f_per_um]
 
-# By hand from the MIM table at tt_27, C = ca 30 x 30 + cp 2 (30 + 30).
+# Match a hand value within 1e-4 relative
+# The smallest term of any figure below is the divider's 1.39 of the 191.0 uW drawn (0.7 % of the
+# efficiency), so a dropped term or a factor of 2 in any one term fails. The hand values carry six
+# or seven digits, as the table rows do.
+proc hand_value {expected actual} {
+    if {![string is double -strict $actual]} { return 0 }
+    expr {abs($actual - $expected) <= 1e-4 * abs($expected)}
+}
+customMatch hand hand_value
+
+# List the printed figures
+test figures_at_tt_27 {each has a hand value below} -body {
+    dict keys $tt
+} -result [join {
+    c_stage c_out v_d6 v_last v_oc v_out_load v_out_heavy i_at_vout_min c_for_heavy stage_drop
+    v_trip n_burst ripple_open ripple_reg trip_sigma trip_budget trip_room
+    duty eff_ceiling p_divider p_comparator p_clock p_bottom_plate efficiency
+    t_settle i_surge_step1 i_surge_step2 i_surge_step3
+}]
+test every_figure_is_a_number {} -body {
+    set bad {}
+    dict for {name f} $tt { if {![string is double -strict [lindex $f 0]]} { lappend bad $name } }
+    set bad
+} -result {}
+
+# Compute the capacitors by hand
+# The hand values below take these inputs. The tt_27 corner gives VDD 1.2 V, iload 10 uA, cload
+# 10 pF, fclk 100 MHz and vref 0.6 V. The spec rows give vout_min 5.0 V, vout_max 5.6 V and 45 uA
+# for load45_min. design/vpp_pump.tcl gives 5 stages, so 6 pumping capacitors with the output
+# stage's own, and alpha 0.95.
+#
+# Rows of build/tables/tt_27/mim.tsv (W x L in um, C in pF), with area A and perimeter P:
+#   10 x 10  0.206045  A 100  P 40
+#   20 x 20  0.812045  A 400  P 80
+#   30 x 30  1.81805   A 900  P 120
+#   30 x 10  0.612045  A 300  P 80
+# The least-squares fit C = ca A + cp P takes these sums:
+#   sum A^2 = 1070000, sum A P = 168000, sum P^2 = 28800
+#   sum A C = 20.6045 + 324.818 + 1636.245 + 183.6135 = 2165.281
+#   sum P C = 8.2418 + 64.9636 + 218.166 + 48.9636 = 340.335
+#   det = 1070000 x 28800 - 168000^2 = 2.592e9
+#   ca = (2165.281 x 28800 - 340.335 x 168000) / det = 5183812.8 / 2.592e9 = 1.999928e-3 pF/um2
+#   cp = (340.335 x 1070000 - 2165.281 x 168000) / det = 391242 / 2.592e9 = 1.509421e-4 pF/um
+# pump_stage is 30 x 30 um, so C = 900 ca + 120 cp = 1.799935 + 0.018113 = 1.818048 pF. The
+# perimeter is 1.0 % of it.
 test stage_capacitance_by_hand {} -body {
-    near [value $tt c_stage] [expr {1e12 * ($ca * 900 + $cp * 120)}]
-} -result 1
+    value $tt c_stage
+} -match hand -result 1.818048
 test stage_capacitance_near_the_kit_formula {2.00 fF/um2 x 30.15^2 = 1.818045 pF within 0.1 %} -body {
     near [value $tt c_stage] 1.818045 1e-3
 } -result 1
@@ -27,35 +68,216 @@ test stage_capacitance_follows_cap_corner {ss_120 has cap high: 2.23 x 30.245^2 
     near [value [predict::figures $spec ss_120 $inputs $tables] c_stage] 2.0399149 1e-3
 } -result 1
 
-# V_oc = VDD + 6 alpha VDD - V_d6 - V_last, and VDD + 6 alpha VDD = 1.2 + 6 x 0.95 x 1.2 = 8.04 V.
+# pump_core has 10 units of 30 x 30 um, so C_out = 10 x 1.818048 = 18.18048 pF.
+test output_capacitance_by_hand {} -body {
+    value $tt c_out
+} -match hand -result 18.18048
+
+# Solve the output stage by hand at 10 uA
+# MO and MD6 are 18/1 um, so each carries 10 / 18 = 0.555556 uA/um. Rows of
+# build/tables/tt_27/native_drop.tsv at L 1 um (V), at 0.5 and 0.63 uA/um:
+#   VSB 5.0  0.862374  0.871926
+#   VSB 5.5  0.919905  0.929429
+#   VSB 6.0  0.976541  0.986037
+# The current is read on a log scale, t = ln(0.555556 / 0.5) / ln(0.63 / 0.5) = 0.105361 /
+# 0.231112 = 0.455886, which gives 0.866729 at VSB 5.0, 0.924247 at 5.5 and 0.980870 at 6.0. VSB
+# is read linearly between these.
+#
+# Each of three passes starts from V (the trip point 5.28 V in the first) and takes V_last at VSB
+# V, V_d6 at VSB V + V_last - alpha VDD = V + V_last - 1.14, V_oc = VDD + 6 alpha VDD - V_d6 -
+# V_last = 8.04 - V_d6 - V_last and V = V_oc - 6 x 10 uA / (100 MHz x 1.818048 pF) = V_oc -
+# 0.330024.
+#   pass 1, V 5.28:
+#     V_last = 0.866729 + 0.56 x 0.057518 = 0.898939, at VSB 5.038939
+#     V_d6 = 0.866729 + 0.077878 x 0.057518 = 0.871208
+#     V_oc = 6.269853, V = 5.939829
+#   pass 2, V 5.939829:
+#     V_last = 0.924247 + 0.879658 x 0.056623 = 0.974056, at VSB 5.773885
+#     V_d6 = 0.924247 + 0.547770 x 0.056623 = 0.955263
+#     V_oc = 6.110681, V = 5.780657
+#   pass 3, V 5.780657:
+#     V_last = 0.924247 + 0.561314 x 0.056623 = 0.956030, at VSB 5.596687
+#     V_d6 = 0.924247 + 0.193374 x 0.056623 = 0.935196
+#     V_oc = 6.148774, V = 5.818750
+test v_last_by_hand {pass 3} -body {
+    value $tt v_last
+} -match hand -result 0.956030
+test v_d6_by_hand {pass 3} -body {
+    value $tt v_d6
+} -match hand -result 0.935196
+
+# V_oc = 8.04 - 0.935196 - 0.956030 = 6.148774 V. Each drop is 15 % of it.
 test v_oc_by_hand {} -body {
-    near [value $tt v_oc] [expr {8.04 - [value $tt v_d6] - [value $tt v_last]}]
-} -result 1
+    value $tt v_oc
+} -match hand -result 6.148774
 
-# V_out = V_oc - 6 I / (f C) at 10 uA and 100 MHz.
-test v_out_at_10ua_by_hand {} -body {
-    near [value $tt v_out_load] [expr {[value $tt v_oc] - 6 * 10e-6 / (100e6 * 1e-12 * [value $tt c_stage])}]
-} -result 1
-test output_diode_drop_near_the_native_estimate {V_last 0.904 V at 8/1 um and 10 uA; 18 um runs lower in density} -body {
-    expr {[value $tt v_last] > 0.85 && [value $tt v_last] < 1.0}
-} -result 1
+# V_out = 6.148774 - 0.330024 = 5.818750 V. The droop is 5.7 % of it.
+test v_out_load_by_hand {} -body {
+    value $tt v_out_load
+} -match hand -result 5.818750
 
-# trip = 0.6 x 8.8 = 5.28 V, and with six pumping capacitors ceiling = 5.28 / (7 x 1.2) = 62.857 %.
-test trip_by_hand {} -body { near [value $tt v_trip] 5.28 } -result 1
-test ceiling_by_hand {} -body { near [value $tt eff_ceiling] 62.857143 } -result 1
+# Solve the output stage by hand at 45 uA
+# Each device carries 45 / 18 = 2.5 uA/um, a row of the table, so only VSB is interpolated. Rows
+# at L 1 um and 2.5 uA/um (V):
+#   VSB 4.0  0.827737
+#   VSB 4.5  0.887137
+#   VSB 5.0  0.94541
+#   VSB 5.5  1.00269
+# The passes run as at 10 uA, with V = V_oc - 6 x 45 uA / (100 MHz x 1.818048 pF) = V_oc -
+# 1.485109.
+#   pass 1, V 5.28:
+#     V_last = 0.94541 + 0.56 x 0.05728 = 0.977487, at VSB 5.117487
+#     V_d6 = 0.94541 + 0.234974 x 0.05728 = 0.958869
+#     V_oc = 6.103644, V = 4.618535
+#   pass 2, V 4.618535:
+#     V_last = 0.887137 + 0.237070 x 0.058273 = 0.900952, at VSB 4.379487
+#     V_d6 = 0.827737 + 0.758974 x 0.0594 = 0.872820
+#     V_oc = 6.266228, V = 4.781119
+#   pass 3, V 4.781119:
+#     V_last = 0.887137 + 0.562238 x 0.058273 = 0.919900, at VSB 4.561019
+#     V_d6 = 0.887137 + 0.122038 x 0.058273 = 0.894249
+#     V_oc = 6.225851, V = 4.740742
+test v_out_heavy_by_hand {pass 3} -body {
+    value $tt v_out_heavy
+} -match hand -result 4.740742
+
+# I = (6.225851 - 5.0) x 100 MHz x 1.818048 pF / 6 = 1.225851 x 30.30080 uA = 37.14427 uA.
+test i_at_vout_min_by_hand {} -body {
+    value $tt i_at_vout_min
+} -match hand -result 37.14427
+
+# C = 6 x 45 uA / (100 MHz x (6.225851 - 5.0)) = 270 uA / 122.5851 MV/s = 2.2025515 pF.
+test c_for_heavy_by_hand {} -body {
+    value $tt c_for_heavy
+} -match hand -result 2.2025515
+
+# Compute the switch drop by hand
+# MS is nfet_g5v0d10v5 at L 0.5 um, VSB 0 and VGS 2 alpha VDD = 2.28 V. Rows of
+# build/tables/tt_27/switch_ron.tsv there (Ohm um):
+#   VGS 2.2  3121.26
+#   VGS 2.3  2974.57
+# R_on W = 3121.26 - 0.8 x 146.69 = 3003.908 Ohm um, and MS is 4.055 um wide, so R_on = 740.7911
+# Ohm. The transfer lasts t_x = (0.5 - 0.02 - 2 x 0.02) / 100 MHz = 4.4 ns. At 45 uA:
+#   I R_on = 45 uA x 740.7911 Ohm = 33.33560 mV
+#   I / (f C) = 45 uA / (100 MHz x 1.818048 pF) = 247.5182 mV
+#   R_on C = 740.7911 x 1.818048 pF = 1.346794 ns, exp(-4.4 / 1.346794) = 0.0381199
+#   247.5182 mV x 0.0381199 = 9.43537 mV, for a total of 42.77097 mV
+# The decaying term is 22 % of the total.
+test stage_drop_by_hand {} -body {
+    value $tt stage_drop
+} -match hand -result 42.77097
+
+# Compute the regulation figures by hand
+# trip = 0.6 x 8.8 = 5.28 V.
+test trip_by_hand {} -body {
+    value $tt v_trip
+} -match hand -result 5.28
+
+# decision_gates_same_cycle is 0, so a burst is 2 transfers.
+test n_burst_by_hand {} -body {
+    value $tt n_burst
+} -result 2
+
+# The load drains C_L + C_out = 10 + 18.18048 = 28.18048 pF for 0.5 + 0.02 + 2 x 0.02 = 0.56 of a
+# period, so 0.56 x 10 uA / (100 MHz x 28.18048 pF) = 0.56 x 3.548556 mV = 1.987191 mV.
+test ripple_open_by_hand {} -body {
+    value $tt ripple_open
+} -match hand -result 1.987191
+
+# One transfer carries q = (6.148774 - 5.28) x 1.818048 pF / 6 = 0.868774 x 0.303008 pF =
+# 0.2632455 pC. The loop delay is 2 periods, 20 ns.
+#   2 q = 0.5264910 pC, I t_delay = 10 uA x 20 ns = 0.2 pC
+#   (0.5264910 + 0.2) pC / 28.18048 pF = 25.77994 mV
+# The load's share is 28 % of the ripple, and C_out 65 % of the capacitance.
+test ripple_reg_by_hand {} -body {
+    value $tt ripple_reg
+} -match hand -result 25.77994
+
+# sigma = 8.8 x 5 mV = 44 mV.
+test trip_sigma_by_hand {} -body {
+    value $tt trip_sigma
+} -match hand -result 44.0
+
+# The late transfer is q / C_total = 0.2632455 pC / 28.18048 pF = 9.341415 mV, so the budget
+# is 2.2 x 44 + 25.77994 + 9.341415 = 96.8 + 35.121355 = 131.92136 mV. The late transfer is
+# 7.1 % of it.
+test trip_budget_by_hand {} -body {
+    value $tt trip_budget
+} -match hand -result 131.92136
 
 # room = min(5.6 - 5.28, 5.28 - 5.0) = 0.28 V.
-test trip_room_by_hand {} -body { near [value $tt trip_room] 280.0 } -result 1
+test trip_room_by_hand {} -body {
+    value $tt trip_room
+} -match hand -result 280.0
 
-# The open-loop ripple is 10 uA for 0.56 of a 10 ns period into C_L + C_out.
-test ripple_open_by_hand {} -body {
-    near [value $tt ripple_open] [expr {1e3 * 0.56 * 10e-6 / (100e6 * (10e-12 + 1e-12 * [value $tt c_out]))}]
-} -result 1
-test every_figure_is_a_number {} -body {
-    set bad {}
-    dict for {name f} $tt { if {![string is double -strict [lindex $f 0]]} { lappend bad $name } }
-    set bad
-} -result {}
+# Compute the efficiency by hand
+# At the trip the pump gives (6.148774 - 5.28) x 100 MHz x 1.818048 pF / 6 = 0.868774 x 30.30080
+# uA = 26.32455 uA, so it runs 10 / 26.32455 = 37.98735 % of the cycles.
+test duty_by_hand {} -body {
+    value $tt duty
+} -match hand -result 37.98735
+
+# With six pumping capacitors, ceiling = 5.28 / (7 x 1.2) = 62.857143 %.
+test ceiling_by_hand {} -body {
+    value $tt eff_ceiling
+} -match hand -result 62.857143
+
+# P = 5.28^2 / 20 MOhm = 27.8784 / 20e6 = 1.39392 uW.
+test p_divider_by_hand {} -body {
+    value $tt p_divider
+} -match hand -result 1.39392
+
+# P = 165 fJ x 100 MHz = 16.5 uW.
+test p_comparator_by_hand {} -body {
+    value $tt p_comparator
+} -match hand -result 16.5
+
+# P = 0.3798735 x 1.5 pF x 1.2^2 x 100 MHz = 0.3798735 x 216 uW = 82.05268 uW.
+test p_clock_by_hand {} -body {
+    value $tt p_clock
+} -match hand -result 82.05268
+
+# P = 0.3798735 x 6 x 21.5 fF x 1.2^2 x 100 MHz = 0.3798735 x 18.576 uW = 7.056530 uW.
+test p_bottom_plate_by_hand {} -body {
+    value $tt p_bottom_plate
+} -match hand -result 7.056530
+
+# P_out = 5.28 V x 10 uA = 52.8 uW, and the ideal pump draws 52.8 / 0.6285714 = 84 uW. With the
+# losses it draws 84 + 1.39392 + 16.5 + 82.05268 + 7.056530 = 191.0031 uW, so the efficiency is
+# 52.8 / 191.0031 = 27.64353 %.
+test efficiency_by_hand {} -body {
+    value $tt efficiency
+} -match hand -result 27.64353
+
+# Compute the soft start by hand
+# The output charges C_total from V_oc = 6.148774 V through 6 / (f C), so tau = 6 x 28.18048 /
+# (1.818048 f) = 93.00243 / f. The clock runs CLK/4 and CLK/2 for 16 cycles each, then CLK.
+#   step 1, 25 MHz: tau = 3.720097 us for 0.64 us; 5.0 V would take
+#     3.720097 x ln(4.948774 / 1.148774) = 5.433 us, so the output ends at
+#     6.148774 - 4.948774 x exp(-0.64 / 3.720097) = 6.148774 - 4.166604 = 1.982170 V
+#   step 2, 50 MHz: tau = 1.860049 us for 0.32 us; 5.0 V would take
+#     1.860049 x ln(4.166604 / 1.148774) = 2.396 us, so the output ends at
+#     6.148774 - 4.166604 x 0.8419467 = 6.148774 - 3.508059 = 2.640715 V
+#   step 3, 100 MHz: tau = 0.9300243 us, and 5.0 V takes
+#     0.9300243 x ln(3.508059 / 1.148774) = 0.9300243 x 1.116368 = 1.038249 us
+# t = 0.64 + 0.32 + 1.038249 = 1.998249 us.
+test t_settle_by_hand {} -body {
+    value $tt t_settle
+} -match hand -result 1.998249
+
+# Each step's supply peak is 7 (V_oc - V_start) f C / 6, from its starting output above.
+#   step 1: 7 x 4.948774 V x 25 MHz x 1.818048 pF / 6 = 7 x 4.948774 x 7.575200 uA = 0.2624157 mA
+#   step 2: 7 x 4.166604 V x 15.15040 uA = 0.4418800 mA
+#   step 3: 7 x 3.508059 V x 30.30080 uA = 0.7440790 mA
+test surge_step1_by_hand {} -body {
+    value $tt i_surge_step1
+} -match hand -result 0.2624157
+test surge_step2_by_hand {} -body {
+    value $tt i_surge_step2
+} -match hand -result 0.4418800
+test surge_step3_by_hand {} -body {
+    value $tt i_surge_step3
+} -match hand -result 0.7440790
 
 # Refuse bad inputs
 # A corner without tables must fail instead of taking a neighbouring corner's values.
