@@ -6,35 +6,27 @@ cd $root
 foreach lib {spec corners dickson devices inputs size} { source [file join $root tool lib $lib.tcl] }
 
 set config [file join $root signoff vpp_pump.toml]
-set full_spec [spec::load $config $root]
-set spec $full_spec
+set spec [spec::load $config $root]
 set design [size::design $root vpp_pump [dict get $spec kit]]
 set work [file join $root build test_size]
 
-# Check a table folder for every corner
-proc has_tables {dir corners} {
-    foreach c $corners {
-        foreach kind {switch_ron native_drop mim} {
-            if {![file readable [file join $dir $c $kind.tsv]]} { return 0 }
-        }
-    }
-    return 1
+# Require every corner's tables
+# Sizing at fewer corners than the spec names would pass tests that the full run fails, so a
+# missing corner stops the file.
+set tables [file join $root build tables]
+set missing {}
+foreach corner [spec::corner_names $spec] {
+    set kinds [lmap kind $size::kinds {
+        if {[file readable [file join $tables $corner $kind.tsv]]} { continue }
+        set kind
+    }]
+    if {[llength $kinds]} { lappend missing "$corner ([join $kinds {, }])" }
 }
-
-# Use build/tables when it holds every corner
-# Otherwise tt_27's tables are built into build/test_size and the sizing runs at tt_27 alone,
-# which skips the tests that need all corners.
-if {[has_tables [file join $root build tables] [spec::corner_names $spec]]} {
-    set tables [file join $root build tables]
-} else {
-    set tables [file join $work tables]
-    if {![has_tables $tables tt_27]} {
-        file delete -force $tables
-        devices::build $spec tt_27 $tables
-    }
-    dict set spec corners [dict create tt_27 [dict get $spec corners tt_27]]
+if {[llength $missing]} {
+    puts stderr "size.test: build/tables has no tables for corner [join $missing {; }]\
+        of signoff/vpp_pump.toml; run make tables"
+    exit 1
 }
-testConstraint all_corners [expr {[llength [spec::corner_names $spec]] > 1}]
 puts "size.test: tables $tables, corners [join [spec::corner_names $spec] {, }]"
 
 # Size the design
@@ -71,7 +63,7 @@ test ms_width_by_hand {MS's width from R*W and the drop budget} -body {
 } -result {1 1 1}
 
 # With the three corners of make tables, ss_120 is the worst and gives 4.055 um.
-test ms_width_at_ss_120_is_4p055 {} -constraints all_corners -body {
+test ms_width_at_ss_120_is_4p055 {} -body {
     dict get $sizes pump_stage ms_w
 } -result 4.055
 
@@ -115,6 +107,47 @@ test v_oc_by_hand {six pumping capacitors, both output diodes' drops} -body {
     }
     set bad
 } -result {}
+
+# MO and MD6 at tt_27 take VSB = V_trip = 0.6 x 8.8 = 5.28 V and I/W = 10 uA / 18 um
+# = 0.55556 uA/um at L 1 um. The rows of build/tables/tt_27/native_drop.tsv around them are VSB
+# 5.0 and 5.5 V (t = 0.28 / 0.5 = 0.56) and I/W 0.5 and 0.63 uA/um, taken on a log scale
+# (t = ln(0.55556 / 0.5) / ln(0.63 / 0.5) = 0.105361 / 0.231112 = 0.455884):
+#   VSB 5.0: 0.862374 + 0.455884 x (0.871926 - 0.862374) = 0.866729 V
+#   VSB 5.5: 0.919905 + 0.455884 x (0.929429 - 0.919905) = 0.924247 V
+#   drop: 0.866729 + 0.56 x (0.924247 - 0.866729) = 0.898939 V
+# V_oc = 1.2 + 6 x 0.95 x 1.2 - 2 x 0.898939 = 8.04 - 1.797878 = 6.242122 V.
+test output_diode_drops_at_tt_27_by_hand {MD6 and MO at the trip point as body bias} -body {
+    set drop [dict get $steps out drop tt_27]
+    set v_oc [dict get $steps stage v_oc tt_27]
+    list [expr {abs($drop - 0.898939) <= 5e-6}] [expr {abs($v_oc - 6.242122) <= 1e-5}] \
+        [format %.4f $drop] [format %.4f $v_oc]
+} -result {1 1 0.8989 6.2421}
+
+# ---- worst corner of the stage capacitance, either order
+
+# Size the stage capacitance from given output-stage drops
+proc stage_cap_with_drops {drops} {
+    set ctx [size::context $::spec $::tables $::design]
+    set cap [size::choose_capacitor $ctx]
+    set stage [size::stage_cap $ctx [dict create drop $drops] $cap]
+    set out {}
+    foreach key {w_reach w_heavy} {
+        lassign [dict get $stage $key] corner c
+        lappend out $corner [format %.4f [expr {1e12 * $c}]]
+    }
+    return $out
+}
+
+# V_oc = 8.04 - 2 V_last, so drops of 0.95, 0.90 and 0.85 V give 6.14, 6.24 and 6.34 V. At 10 uA,
+# 100 MHz and 6 capacitors the reach to 5.28 + 0.2 = 5.48 V needs 6 x 10 uA / (100 MHz x (V_oc -
+# 5.48)) = 0.9091, 0.7895 and 0.6977 pF, and 45 uA at 5.0 V needs 6 x 45 uA / (100 MHz x (V_oc -
+# 5.0)) = 2.3684, 2.1774 and 2.0149 pF. The greatest of each is worst, at 0.95 V.
+test stage_worst_corner_is_the_greatest_need {} -body {
+    stage_cap_with_drops {tt_27 0.95 ss_120 0.85 ff_m40 0.90}
+} -result {tt_27 0.9091 tt_27 2.3684}
+test stage_worst_corner_is_the_greatest_need_swapped {} -body {
+    stage_cap_with_drops {tt_27 0.85 ss_120 0.95 ff_m40 0.90}
+} -result {ss_120 0.9091 ss_120 2.3684}
 
 # ---- just past each bound
 
@@ -192,10 +225,10 @@ test corners_in_the_other_order_give_the_same_sizes {} -body {
         [expr {[lindex [dict get $o cout worst] 0] eq [lindex [dict get $steps cout worst] 0]}] \
         [expr {[lindex [dict get $o out worst] 0] eq [lindex [dict get $steps out worst] 0]}]
 } -result {1 1 1 1 1}
-test worst_switch_corner_is_the_greatest_rw {ss_120: the slow, hot corner} -constraints all_corners -body {
+test worst_switch_corner_is_the_greatest_rw {ss_120: the slow, hot corner} -body {
     lindex [dict get $steps ms worst] 0
 } -result ss_120
-test worst_capacitor_corner_is_the_least_density {ff_m40: cap low} -constraints all_corners -body {
+test worst_capacitor_corner_is_the_least_density {ff_m40: cap low} -body {
     dict get $steps cap least_corner
 } -result ff_m40
 
@@ -254,7 +287,7 @@ test override_of_a_count_that_is_no_whole_number_fails {} -body {
 test missing_table_folder_fails {} -body {
     size::run $spec [file join $work no_such_tables] $design
 } -returnCodes error -match glob -result {*no table folder*no_such_tables*}
-test table_folder_without_a_corner_fails {} -constraints all_corners -body {
+test table_folder_without_a_corner_fails {} -body {
     set partial [file join $work partial]
     file delete -force $partial
     file mkdir $partial
@@ -294,7 +327,7 @@ test params_text_twice_is_byte_identical {} -body {
     set f [open [file join $work b.params] rb]; set b [read $f]; close $f
     expr {$a eq $b && [string length $a] > 0}
 } -result 1
-test command_twice_is_byte_identical {} -constraints all_corners -body {
+test command_twice_is_byte_identical {} -body {
     pumpsize --spec $config --tables $tables --out [file join $work one.params]
     pumpsize --spec $config --tables $tables --out [file join $work two.params]
     set f [open [file join $work one.params] rb]; set a [read $f]; close $f
@@ -312,6 +345,34 @@ test params_file_reads_as_the_layout_reads_it {} -body {
     }
     list [dict keys $body] [lsort -unique $out] [dict keys [dict get $body pump_core]]
 } -result {{pump_stage pump_out pump_core} 1 {cout_units cout_w cout_l}}
+
+# ---- skipped tests in the suite runner
+
+# Run tests/all.tcl on case files
+proc run_all {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root tests all.tcl] {*}$args 2>@1} out]
+    return [list $status $out]
+}
+test runner_fails_a_skipped_test_by_name {} -body {
+    lassign [run_all tests/cases/size/skips_one.test] status out
+    list $status \
+        [regexp -line {^FAIL skips_one:never_runs skipped \(constraint never_true\)$} $out] \
+        [regexp -line {^1 passed, 1 failed$} $out]
+} -result {1 1 1}
+test runner_fails_an_unnamed_skip {} -body {
+    lassign [run_all tests/cases/size/skips_unnamed.test] status out
+    list $status [regexp -line {: 1 tests skipped but 0 named \(1 by never_true\)$} $out] \
+        [regexp -line {^1 passed, 1 failed$} $out]
+} -result {1 1 1}
+test runner_names_each_failed_test {} -body {
+    lassign [run_all tests/cases/size/fails_two.test] status out
+    list $status [lsearch -all -inline -regexp [split $out \n] {^FAIL }] \
+        [regexp -line {^1 passed, 2 failed$} $out]
+} -result {1 {{FAIL fails_two:first_fails} {FAIL fails_two:second_fails}} 1}
+test runner_passes_a_file_without_skips {} -body {
+    run_all tests/cases/size/passes.test
+} -result {0 {ran  tests/cases/size/passes.test: 2 tests, 0 failed
+2 passed, 0 failed}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
