@@ -58,7 +58,7 @@ size: spec tables
 report-schematic: spec tables netlists
 	@mkdir -p build/report
 	tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out build/report/schematic.csv --runs build/report/runs
-	tclsh tool/pumpsize.tcl report --spec signoff/vpp_pump.toml --simulated build/report/schematic.csv | tee build/report/schematic.md
+	set -o pipefail; tclsh tool/pumpsize.tcl report --spec signoff/vpp_pump.toml --simulated build/report/schematic.csv --pending signoff/pending | tee build/report/schematic.md
 
 check-repeat:
 	@rm -rf $(REPEAT) && mkdir -p $(REPEAT)

@@ -67,9 +67,27 @@ test value_that_is_no_number_is_an_error {} -setup {
 } -body {
     ngspice::values [file join $work garbled.log] vb
 } -returnCodes error -match glob -result {*'0.3abc', no number*}
+
 test job_without_deck_fails {} -body {
     ngspice::run [list {name x dir /tmp}]
 } -returnCodes error -match glob -result {*has no deck*}
+
+# Reject values that string is double takes
+set values_log [file join $root tests cases report values.log]
+test good_value_of_a_log_is_read {} -body {
+    ngspice::values $values_log v_good
+} -result {v_good 3.000000e-01}
+foreach {name value} {v_nan nan v_minus_nan -nan v_upper_nan NaN v_inf inf v_minus_inf -inf
+        v_upper_inf Inf v_infinity infinity v_hex 0x10} {
+    test value_${name}_is_an_error "$name = $value" -body {
+        ngspice::values $values_log [list v_good $name]
+    } -returnCodes error -result "ngspice: $values_log prints $name = '$value', no number"
+}
+foreach {name value} {v_overflow 1e999 v_minus_overflow -1.5e999} {
+    test value_${name}_is_an_error "$name = $value, past the largest double" -body {
+        ngspice::values $values_log $name
+    } -returnCodes error -result "ngspice: $values_log prints $name = '$value', out of range"
+}
 
 # Read tables as wrdata writes them
 test table_is_read {} -setup {

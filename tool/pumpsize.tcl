@@ -11,7 +11,7 @@ set design_name vpp_pump
 proc usage {} {
     return [join {
         "usage: tclsh tool/pumpsize.tcl predict  --spec FILE --corner NAME ?--tables DIR?"
-        "       tclsh tool/pumpsize.tcl report   --spec FILE --simulated CSV ?--tables DIR?"
+        "       tclsh tool/pumpsize.tcl report   --spec FILE --simulated CSV ?--tables DIR? ?--pending LIST?"
         "       tclsh tool/pumpsize.tcl check    --spec FILE ?--tables DIR?"
         "       tclsh tool/pumpsize.tcl size     --spec FILE --tables DIR --out FILE.params"
         "       tclsh tool/pumpsize.tcl simulate --spec FILE --out CSV ?--runs DIR?"
@@ -84,9 +84,13 @@ proc main {argv} {
             puts [report::lines [predict::figures $spec [dict get $o corner] $inputs [dict get $o tables]]]
         }
         report {
-            set o [options $argv {spec simulated} [list tables [tables_dir]]]
+            global root
+            set o [options $argv {spec simulated} [list tables [tables_dir] pending [file join $root signoff pending]]]
             lassign [load_all [dict get $o spec]] spec inputs
             set simulated [report::read_simulated [dict get $o simulated]]
+            set pending [spec::shown [dict get $o pending] $root]
+            set misses [report::read_pending [dict get $o pending]]
+            set limits [report::limits $spec]
             set predictions [dict create]
             foreach row $simulated {
                 set c [dict get $row corner]
@@ -95,6 +99,13 @@ proc main {argv} {
                 }
             }
             puts [report::table $predictions $simulated]
+
+            # Judge the errors against the pending list
+            lassign [report::verdict $predictions $simulated $limits $misses $pending] lines failed
+            puts "\n$lines"
+            if {[llength $failed]} {
+                return -code error "report: [llength $failed] figure(s) disagree with $pending: [join $failed {, }]"
+            }
         }
         check {
             set o [options $argv {spec} [list tables [tables_dir]]]

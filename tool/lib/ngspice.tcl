@@ -168,14 +168,21 @@ proc ngspice::values {log required} {
     }
 
     # Check the required names
+    # Take decimal text only, because string is double also takes nan, inf and an overflow such
+    # as 1e999.
+    set decimal {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     set out [dict create]
     foreach name $required {
         if {![dict exists $found $name]} {
             return -code error "ngspice: $log prints no $name"
         }
         set v [dict get $found $name]
-        if {![string is double -strict $v]} {
+        if {![regexp $decimal $v]} {
             return -code error "ngspice: $log prints $name = '$v', no number"
+        }
+        set x [scan $v %g]
+        if {!($x > -Inf && $x < Inf)} {
+            return -code error "ngspice: $log prints $name = '$v', out of range"
         }
         dict set out $name $v
     }
