@@ -73,7 +73,7 @@ test job_without_deck_fails {} -body {
 } -returnCodes error -match glob -result {*has no deck*}
 
 # Reject values that string is double takes
-set values_log [file join $root tests cases report values.log]
+set values_log [file join $root tests cases report values.out]
 test good_value_of_a_log_is_read {} -body {
     ngspice::values $values_log v_good
 } -result {v_good 3.000000e-01}
