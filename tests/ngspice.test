@@ -105,6 +105,15 @@ test garbled_table_fails {} -setup {
     puts $f " 0.0 x1.0"
     close $f
 } -body { ngspice::table [file join $work nan.txt] 2 } -returnCodes error -match glob -result {*'x1.0' is no number*}
+foreach {name value why} {nan nan {no number} inf inf {no number} minus_inf -inf {no number} overflow 1e999 {out of range}} {
+    test table_with_${name}_fails {} -setup {
+        set f [open [file join $work $name.txt] w]
+        puts $f " 0.0 1.0\n 0.5 $value"
+        close $f
+    } -body {
+        ngspice::table [file join $work $name.txt] 2
+    } -returnCodes error -match glob -result "*line 2: '$value' is $why"
+}
 test empty_table_fails {} -setup {
     close [open [file join $work empty.txt] w]
 } -body { ngspice::table [file join $work empty.txt] 2 } -returnCodes error -match glob -result {*holds no rows*}

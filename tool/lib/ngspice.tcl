@@ -155,6 +155,20 @@ proc ngspice::log_errors {log} {
     }
 }
 
+# Say why a text is no finite decimal number
+# Take decimal text only, because string is double also takes nan, inf and an overflow such as
+# 1e999. An empty result means the text is a number.
+proc ngspice::not_a_number {text} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
+        return "no number"
+    }
+    set x [scan $text %g]
+    if {!($x > -Inf && $x < Inf)} {
+        return "out of range"
+    }
+    return ""
+}
+
 # Read a log's `name = value` lines, each name in REQUIRED as a number
 proc ngspice::values {log required} {
     set f [open $log]
@@ -168,21 +182,14 @@ proc ngspice::values {log required} {
     }
 
     # Check the required names
-    # Take decimal text only, because string is double also takes nan, inf and an overflow such
-    # as 1e999.
-    set decimal {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     set out [dict create]
     foreach name $required {
         if {![dict exists $found $name]} {
             return -code error "ngspice: $log prints no $name"
         }
         set v [dict get $found $name]
-        if {![regexp $decimal $v]} {
-            return -code error "ngspice: $log prints $name = '$v', no number"
-        }
-        set x [scan $v %g]
-        if {!($x > -Inf && $x < Inf)} {
-            return -code error "ngspice: $log prints $name = '$v', out of range"
+        if {[set why [not_a_number $v]] ne ""} {
+            return -code error "ngspice: $log prints $name = '$v', $why"
         }
         dict set out $name $v
     }
@@ -206,9 +213,9 @@ proc ngspice::table {path ncols} {
             return -code error "ngspice: $path line $n has [llength $fields] fields, not $ncols"
         }
         foreach v $fields {
-            if {![string is double -strict $v]} {
+            if {[set why [not_a_number $v]] ne ""} {
                 close $f
-                return -code error "ngspice: $path line $n: '$v' is no number"
+                return -code error "ngspice: $path line $n: '$v' is $why"
             }
         }
         lappend rows $fields

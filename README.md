@@ -63,7 +63,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
     tclsh tool/pumpsize.tcl check    --spec signoff/vpp_pump.limits.toml
     tclsh tool/pumpsize.tcl size     --spec signoff/vpp_pump.toml --tables build/tables --out FILE.params
     tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out FILE.csv
-    tclsh tool/pumpsize.tcl report   --spec signoff/vpp_pump.limits.toml --simulated FILE.csv
+    tclsh tool/pumpsize.tcl report   --spec signoff/vpp_pump.limits.toml --simulated FILE.csv [--pending signoff/pending]
 
 `make tables` sweeps the device tables at the three CI corners into `build/tables/CORNER/`, and
 `make tables PVT=1` at all fifteen. Each ngspice run has one thread and its own folder, and four
@@ -79,6 +79,10 @@ its reason, and the tool prints it.
 `make report-schematic` runs the stage and chain benches on the schematic netlists at the CI
 corners and prints each prediction beside its simulated figure and the error
 (`build/report/schematic.md`). `report` reads a CSV whose header is `name,corner,view,value`.
+Each error is judged against a row of the specification: `predict_ripple` (20 %) for the ripple,
+and `predict_vout` (20 %) for the output and for the stage drop, which is a term of it. A miss must have a `miss:report:FIGURE_CORNER` row in the pending list (the extracted view
+adds `_extracted`), and `report` exits 1 on a miss without a row and on a row whose miss has gone
+or whose figure and corner the table does not hold.
 
 ## Where things are
 
