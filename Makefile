@@ -92,6 +92,8 @@ signoff: netlists layout
 test-own: netlists test-tool
 	tests/run_magic.test.sh
 	tests/stage_bench.test.sh
+	tests/start_bench.test.sh
+	tests/chain_bench.test.sh
 test-tool: spec
 	tclsh tests/all.tcl
 

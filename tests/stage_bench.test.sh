@@ -5,22 +5,26 @@ cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
 lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 net=$PWD/build/netlist/pump_stage.spice
+cases=$PWD/tests/cases/bench
 pass=0 failed=0
 ok()  { pass=$((pass+1)); echo "ok   $1"; }
 bad() { failed=$((failed+1)); echo "FAIL $1"; }
 
 # Check the inputs
+command -v ngspice > /dev/null || { echo "FAIL no ngspice"; echo "0 passed, 1 failed"; exit 1; }
 [ -f "$lib" ] || { echo "FAIL no kit library $lib"; echo "0 passed, 1 failed"; exit 1; }
 [ -s "$net" ] || { echo "FAIL no $net (make netlists)"; echo "0 passed, 1 failed"; exit 1; }
 
 tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
 
 # Run the bench on one cell at tt
+# PARAMS adds a .param line for a stand-in cell.
 run_bench() {
-    local name=$1 cell=$2 iload=$3
+    local name=$1 cell=$2 iload=$3 params=${4:-}
     { echo "stage bench test $name"
       echo ".lib $lib tt"
       echo ".param vdd=1.2 iload=$iload cload=10e-12 fclk=100e6 vref=0.6"
+      [ -n "$params" ] && echo ".param $params"
       [ -n "$cell" ] && echo ".include $cell"
       tail -n +2 benches/stage.spice; } > "$tmp/$name.spice"
     (cd "$tmp" && ngspice -b "$name.spice" > "$name.out" 2>&1)
@@ -38,6 +42,15 @@ need() {
     done
 }
 figs="vms_drop_mv q_rev_fc q_gap_fc q_gate_fc q_prev_fc body_fwd_mv vgs_on_v vgs_off_v"
+
+# Compare one figure with its hand value
+near() {
+    local name=$1 fig=$2 want=$3 tol=$4 v; v=$(figure "$name" "$fig")
+    if [[ ! "$v" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]]; then bad "$name: $fig = '$v', not a number"
+    elif awk -v v="$v" -v w="$want" -v t="$tol" 'BEGIN { d = v - w; exit !(d <= t && d >= -t) }'; then
+        ok "$name: $fig = $v, hand value $want within $tol"
+    else bad "$name: $fig = $v, hand value $want within $tol"; fi
+}
 
 # Check charge conservation
 # The charge drawn from PREV and NEXT in one cycle must equal iload / fclk, which is 450 fC at
@@ -79,6 +92,64 @@ held always_on NEXT q_rev_fc 750 "MS conducts back while it should be off"
 # Hold MS off with its gate at PREV
 # Only the native diode then transfers, with a drop above stage_drop's 189 mV.
 held always_off PREV vms_drop_mv 189 "MS never turns on"
+
+# Run a stand-in cell of known charges
+# tests/cases/bench/stage_charge.spice passes each current for 0.01 T = 100 ps in an edge or gap
+# and for 0.4 T = 4 ns in a flat phase, so a pulse carries I x 100 ps or I x 4 ns:
+#   PREV rise (0 to 0.02 T), drawn            0.4 mA x 100 ps =  40 fC
+#   transfer (0.02 to 0.46 T), drawn          200 uA x 4 ns   = 800 fC
+#   PREV fall (0.46 to 0.48 T), returned      0.7 mA x 100 ps =  70 fC
+#   gap 1 (0.48 to 0.5 T), returned           1 mA x 100 ps   = 100 fC
+#   CLK rise (0.5 to 0.52 T), returned        0.2 mA x 100 ps =  20 fC
+#   off phase (0.52 to 0.96 T), returned      10 uA x 4 ns    =  40 fC
+#   CLK fall (0.96 to 0.98 T), returned       0.5 mA x 100 ps =  50 fC
+#   gap 2 (0.98 to 1 T), returned             0.3 mA x 100 ps =  30 fC
+#   from NEXT, drawn                          25 uA x 4 ns + 5 uA x 4 ns = 100 + 20 = 120 fC
+# q_rev_fc counts from the end of PREV's fall: 100 + 20 + 40 + 50 + 30 = 240 fC.
+# q_gap_fc is both gaps: 100 + 30 = 130 fC.
+# q_prev_fc is all drawn less all returned: 40 + 800 - (70 + 100 + 20 + 40 + 50 + 30) = 530 fC.
+# The smallest term is 20 fC, so 2 fC catches a dropped term, a factor of 2, a sign or a window.
+run_bench charge "$cases/stage_charge.spice" 45e-6
+near charge q_rev_fc 240 2
+near charge q_gap_fc 130 2
+near charge q_prev_fc 530 2
+near charge q_gate_fc 120 2
+
+# Run a stand-in cell of known levels
+# tests/cases/bench/stage_levels.spice sets PREV - NODE to 50 mV at 0.46 T of each period and
+# 400 mV at 0.44 T and 0.48 T, plus a ramp of 0.1 V over 20 T. GATE - PREV is 2 V at 0.46 T,
+# -0.25 V at 0.96 T and 1 V at 0.44, 0.48, 0.94 and 0.98 T.
+#   vms_drop_mv at 19.46 T         50 + 100 x 19.46 / 20 = 50 + 97.3 = 147.3 mV
+#   the same at 18.46 T            50 + 100 x 18.46 / 20 = 50 + 92.3 = 142.3 mV
+#   vms_drop_drift_mv              147.3 - 142.3 = 5.0 mV
+#   vgs_on_v = GATE - NODE         (GATE - PREV) + (PREV - NODE) = 2 + 0.1473 = 2.1473 V
+#   vgs_off_v at 19.96 T           -0.25 V
+run_bench levels "$cases/stage_levels.spice" 45e-6
+near levels vms_drop_mv 147.3 0.5
+near levels vms_drop_drift_mv 5.0 0.2
+near levels vgs_on_v 2.1473 0.001
+near levels vgs_off_v -0.25 0.001
+
+# Run stand-in cells of known junction peaks
+# tests/cases/bench/stage_junctions.spice sets PREV - NODE from drop_base to drop_peak and
+# PREV - GATE from gate_base up to gate_peak and down to gate_trough. With PREV - NEXT = -2 vdd =
+# -2.4 V throughout, the four maxima are
+#   MS source   PREV - NODE                     drop_peak
+#   MN drain    PREV - GATE                     gate_peak
+#   MP drain    GATE - NEXT = -2.4 - (PREV - GATE), so    -2.4 - gate_trough
+#   deep n-well PREV - NEXT                     -2.4
+# MS source worst: 0.5 > 0.2 > -2.4 + 0.5 = -1.9 > -2.4, so 500 mV
+run_bench junction_ms "$cases/stage_junctions.spice" 45e-6 \
+    "drop_base=0.1 drop_peak=0.5 gate_base=0 gate_peak=0.2 gate_trough=-0.5"
+near junction_ms body_fwd_mv 500 1
+# MN drain worst, and the deep n-well above MP: 0.45 > 0.2 > -2.4 > -2.4 - 0.1 = -2.5, so 450 mV
+run_bench junction_mn "$cases/stage_junctions.spice" 45e-6 \
+    "drop_base=0.1 drop_peak=0.2 gate_base=0.3 gate_peak=0.45 gate_trough=0.1"
+near junction_mn body_fwd_mv 450 1
+# MP drain worst: -2.4 + 2.75 = 0.35 > 0.25 > 0.1 > -2.4, so 350 mV
+run_bench junction_mp "$cases/stage_junctions.spice" 45e-6 \
+    "drop_base=0 drop_peak=0.1 gate_base=0 gate_peak=0.25 gate_trough=-2.75"
+near junction_mp body_fwd_mv 350 1
 
 # Run the bench without its cell
 run_bench nocell "" 45e-6
