@@ -44,8 +44,9 @@ except where a row says otherwise.
      - partly covered: ``tests/dickson.test`` (``ripple_two_transfers_into_15pf_is_56mv``,
        ``c_total_for_50mv_is_20p8pf``, ``n_burst_is_two_with_the_pipeline``) and
        ``tests/size.test`` (``output_capacitor_units_just_past``, ``ripple_within_its_share``).
-       The printed ``ripple_reg`` has no hand value yet, so C_out dropped from it passes
-       (issue 10). The ``reg`` bench (rows ``ripple`` and ``predict_ripple``) is not built yet.
+       ``tests/predict.test`` (``ripple_reg_by_hand``, ``trip_budget_by_hand``) holds the
+       printed ripple at tt_27 to a hand value from the inputs, within 1e-4. The ``reg`` bench
+       (rows ``ripple`` and ``predict_ripple``) is not built yet.
    * - DR-03
      - The output stage has no following node, and a native device at 5 V of body bias has
        about 0.7 V of threshold, so V_oc is about 0.9 V under the first estimate and
@@ -58,8 +59,10 @@ except where a row says otherwise.
        (``native_drop_8_1_at_10ua_5v_matches_direct_op_of_native_drop_spice_tt_27``, against a
        direct ``.op`` of ``design/native_drop.spice``), ``tests/dickson.test``
        (``v_oc_last_stage_drop_0p9_gives_6p0``), ``tests/predict.test`` (``v_oc_by_hand``),
-       ``tests/size.test`` (``output_diodes_by_hand``). The output diode's body bias set to 0
-       in the sizing passes every test (issue 10). The ``open`` bench is not built yet
+       ``tests/size.test`` (``output_diodes_by_hand``, and
+       ``output_diode_drops_at_tt_27_by_hand``, which reads the drop at the trip point's body
+       bias from the table rows by hand, so a body bias of 0 fails). The ``open`` bench is not
+       built yet
        (pump_core, issue 12); ``make report-schematic`` runs the chain bench in its place.
    * - DR-04
      - A footer's weak gate drive moves the trip point by about +150 mV, and READY can rise at
@@ -104,9 +107,9 @@ except where a row says otherwise.
        must fit in the room to the nearer band edge. The offset sigma is sized to about 5 mV.
      - partly covered: ``make check-design`` and ``tests/check.test``
        (``budget_just_over_room_fails``, ``budget_just_under_room_passes``,
-       ``trip_above_the_band_fails_the_check``). The printed ``trip_budget`` has no hand value
-       yet, so the sigma doubled or the late transfer left out passes (issue 10). The ``trip``
-       bench is not built yet (issue 14).
+       ``trip_above_the_band_fails_the_check``), ``tests/predict.test``
+       (``trip_sigma_by_hand``, ``trip_budget_by_hand``, each against a hand value within 1e-4).
+       The ``trip`` bench is not built yet (issue 14).
    * - DR-09
      - The fifteen-corner specification is read wrongly: tomllib gives 12 corners and 0 rows
        because it ignores ``include``, and a clamping table lookup judges the wrong corner.
@@ -134,9 +137,9 @@ except where a row says otherwise.
        A miss of the stretch row is an ``unmet:`` row with its best figure.
      - partly covered: ``tests/dickson.test`` (``efficiency_dr11_is_59p5pct``,
        ``eff_ceiling_at_5p3v_is_73p6pct``, ``p_divider_20mohm_at_5p3v``,
-       ``p_comparator_16p5uw_at_100mhz``). The power figures and efficiency that ``pumpsize
-       predict`` prints have no hand value yet, so a doubled duty passes (issue 10). The
-       ``reg`` bench (``efficiency``) is not built yet.
+       ``p_comparator_16p5uw_at_100mhz``), ``tests/predict.test`` (``duty_by_hand``, the four
+       ``p_*_by_hand`` tests and ``efficiency_by_hand``). The stretch row is predicted unmet
+       (``unmet:predict:efficiency``), and the ``reg`` bench (``efficiency``) is not built yet.
    * - DR-12
      - The fifteen-corner run and the study do not fit one issue: 67 to 114 minutes on 8 cores.
      - low
@@ -210,5 +213,8 @@ except where a row says otherwise.
      - partly covered, measured and not met: signoff's ``stage`` and ``start`` benches on the
        extracted stage at the three CI corners (rows ``stage_body_fwd`` and ``start_body_fwd``,
        stretch, with their ``unmet:`` rows in ``signoff/pending``). ``tests/stage_bench.test.sh``
-       checks the junction figure, but a maximum turned into a minimum passes it (issue 10).
-       The ``reg`` bench and the rating check carry the limit in their pending rows.
+       checks the junction figure against stand-in cells whose worst junction is known (MS's
+       source, MN's drain and MP's drain in turn), and ``tests/start_bench.test.sh`` the start
+       figures. The deep n-well figure of the stage bench cannot be checked this way
+       (``miss:bench:stage_dnwell_max``). The ``reg`` bench and the rating check carry the limit
+       in their pending rows.
