@@ -121,6 +121,35 @@ test switch_ron_between_grid_points_within_3pct_of_direct_op {VSB 0.5 V, VGS 2.3
     set t [devices::ron [table tt_27 switch_ron] sky130_fd_pr__nfet_g5v0d10v5 $l 0.5 2.35]
     list [within $t $op 0.03] $t $op
 } -match glob -result {1 *}
+
+# Run the pfet switch as the table mirrors it (source at 0, gate at -VGS, drain at -VDS, n-well at
+# +VSB) and return its R*W
+proc pfet_ron {name l vsb vgs} {
+    set c [devices::corner_of $::spec tt_27]
+    set w $devices::switch_w_um
+    set vds $devices::switch_vds
+    set deck [join [list "switch_ron at tt_27: pfet at one point (tests/devices.test)" [devices::header $c] \
+        "vb b 0 $vsb" "vg g 0 -$vgs" "vd d 0 -$vds" "xm d g 0 b sky130_fd_pr__pfet_g5v0d10v5 W=$w L=$l" \
+        .control op "let r_times_w = $vds / abs(i(vd)) * $w" "print r_times_w" .endc .end] \n]
+    return [dict get [direct $name $deck r_times_w] r_times_w]
+}
+test switch_ron_pfet_at_2vdd_matches_direct_op {
+    pfet_g5v0d10v5 at L 0.5 um, n-well at the source, V_SG = 2 VDD of the corner, against a direct
+    .op of one device at the table's width and VDS, within 1 %.
+} -body {
+    set vgs [expr {2 * [dict get [devices::corner_of $spec tt_27] vdd]}]
+    set op [pfet_ron ron_pfet_point 0.5 0 $vgs]
+    set t [devices::ron [table tt_27 switch_ron] sky130_fd_pr__pfet_g5v0d10v5 0.5 0 $vgs]
+    list [within $t $op 0.01] $t $op
+} -match glob -result {1 *}
+test switch_ron_pfet_long_with_well_bias_matches_direct_op {
+    The grid point L 1 um, n-well 3 V above the source, V_SG 2.4 V: the body's sense and the
+    second length, within 1 %.
+} -body {
+    set op [pfet_ron ron_pfet_well 1 3 2.4]
+    set t [devices::ron [table tt_27 switch_ron] sky130_fd_pr__pfet_g5v0d10v5 1 3 2.4]
+    list [within $t $op 0.01] $t $op
+} -match glob -result {1 *}
 test switch_ron_pfet_above_nfet_at_same_drive {the design's choice: the NMOS is the stronger} -body {
     set t [table tt_27 switch_ron]
     expr {[devices::ron $t sky130_fd_pr__pfet_g5v0d10v5 0.5 0 2.4] > 2 * [devices::ron $t sky130_fd_pr__nfet_g5v0d10v5 0.5 0 2.4]}
@@ -213,6 +242,142 @@ test mismatch_resistor_ratio_sigma_plausible {between 0.3 and 10 % for both segm
         expr {$s > 0.3 && $s < 10}
     }
 } -result {1 1}
+
+# Read a matching constant of the kit (models_global.spice)
+proc kit_matching {name} {
+    set path [file join [ngspice::pdk_root] sky130A libs.tech combined continuous models_global.spice]
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp -line "^\\+ sw_mm_$name = (\\S+)" $text -> v] || ![string is double -strict $v]} {
+        return -code error "no number for sw_mm_$name in $path"
+    }
+    return $v
+}
+
+# List the pair sizes (W L in um)
+set pair_sizes {{1 0.35} {2 1} {4 2}}
+
+# Step each pair device's delvto by +5 and -5 mV in one direct run, diode-connected at 0.5 uA a
+# square as in the table, and return the VGS moved per volt of delvto by device and size
+proc vgs_per_vth {} {
+    set c [devices::corner_of $::spec tt_27]
+    set lines [list "mismatch at tt_27: VGS per delvto of the pair devices (tests/devices.test)" \
+        [devices::header $c]]
+    set names {}
+    set alters {}
+    set prints {}
+    set k 0
+    foreach {device polarity} {sky130_fd_pr__nfet_01v8_lvt 1 sky130_fd_pr__pfet_01v8_lvt -1} {
+        foreach size $::pair_sizes {
+            lassign $size w l
+            incr k
+            set i [format %.6g [expr {0.5e-6 * $w / $l}]]
+            lappend lines [expr {$polarity > 0 ? "i$k 0 d$k $i" : "i$k d$k 0 $i"}] \
+                "x$k d$k d$k 0 0 $device W=$w L=$l"
+            set m "@m.x$k.m$device\[delvto\]"
+            lappend names [list $device $w $l] $k
+            lappend prints "let nominal$k = abs($m)" "print nominal$k"
+            lappend alters "alter $m = STEP"
+        }
+    }
+    set up [lmap k [dict values $names] {list "let up$k = v(d$k)" "print up$k"}]
+    set down [lmap k [dict values $names] {list "let down$k = v(d$k)" "print down$k"}]
+    lappend lines .control op {*}$prints {*}[string map {STEP 0.005} $alters] op {*}[concat {*}$up] \
+        {*}[string map {STEP -0.005} $alters] op {*}[concat {*}$down] .endc .end
+    set required {}
+    dict for {key k} $names { lappend required nominal$k up$k down$k }
+    set v [direct vgs_per_vth [join $lines \n]\n $required]
+
+    # Refuse a nominal delvto, because the steps are set as absolute values around zero
+    set out {}
+    dict for {key k} $names {
+        if {[dict get $v nominal$k] > 1e-12} {
+            return -code error "$key has a nominal delvto of [dict get $v nominal$k] V, not 0"
+        }
+        dict set out $key [expr {abs([dict get $v up$k] - [dict get $v down$k]) / 0.01}]
+    }
+    return $out
+}
+
+# Compare each row's sigma with a hand figure
+proc rows_near {device sizes hand tol} {
+    set t [table tt_27 mismatch]
+    set out {}
+    foreach size $sizes expected $hand {
+        set sigma [devices::mismatch_sigma $t $device {*}$size]
+        lappend out [expr {[within $sigma $expected $tol] ? 1 :
+            "$size: sigma $sigma, hand [format %.4g $expected]"}]
+    }
+    return $out
+}
+
+# The lvt fets' only mismatch term is delvto = sw_mm_vth0 AGAUSS(0, 1, 1) / sqrt(L W)
+# (models_fet.spice), drawn for each device of a pair, so a pair's dVth has the sigma
+# sqrt(2) sw_mm_vth0 / sqrt(W L). At fixed current a diode's VGS moves by s dVth, s from the
+# direct run above (nfet 0.97 to 0.99, pfet 0.79 to 0.87). The pfet at 1 x 0.35 um:
+# 1.41421 * 10.89 mV um / 0.59161 um * 0.786 = 20.46 mV.
+# A sigma of 40 samples spreads by 1 / sqrt(2 * 39) = 11.3 %, so each row is held within 35 %
+# (3.1 of those) of the hand figure, where a factor of 2 or one half lies far outside.
+proc fet_hand {device} {
+    set a [kit_matching vth0_$device]
+    set s [vgs_per_vth]
+    return [lmap size $::pair_sizes {
+        lassign $size w l
+        expr {sqrt(2) * 1000 * $a / sqrt($w * $l) * [dict get $s [list $device $w $l]]}
+    }]
+}
+test mismatch_nfet_sigma_of_every_size_near_the_kits_delvto_term {
+    sky130_fd_pr__nfet_01v8_lvt with sw_mm_vth0 5.456e-3 V um: 12.6, 5.35 and 2.70 mV by hand.
+} -body {
+    rows_near sky130_fd_pr__nfet_01v8_lvt $pair_sizes [fet_hand sky130_fd_pr__nfet_01v8_lvt] 0.35
+} -result {1 1 1}
+test mismatch_pfet_sigma_of_every_size_near_the_kits_delvto_term {
+    sky130_fd_pr__pfet_01v8_lvt with sw_mm_vth0 1.089e-2 V um: 20.5, 9.42 and 4.62 mV by hand.
+} -body {
+    rows_near sky130_fd_pr__pfet_01v8_lvt $pair_sizes [fet_hand sky130_fd_pr__pfet_01v8_lvt] 0.35
+} -result {1 1 1}
+
+# The xhigh_po body carries rbody0 (1 + sw_mm_res_xhigh_po AGAUSS(0, 1, 1) / sqrt(W L)), the heads
+# their own term (models_resistors.spice). At W 0.35 um the body is
+# 2000 ohm (L - 0.0592) / (0.35 - 0.056 - 0.0672 (0.69 - 0.35)) = 2000 ohm (L - 0.0592) / 0.271152
+# and each head 188.2 / (0.271152 + 1.41) = 111.95 ohm, so the body holds 0.99696 of R at L 10 um
+# (73322 ohm) and 0.99939 at L 50. The heads' 0.063 / sqrt(0.35) = 10.6 % acts on 0.3 % of R and
+# adds 0.01 % of the sigma in quadrature, which is left out. The ratio's sigma is then
+# 100 sqrt(2) 0.0464 / sqrt(0.35 L) * share: 100 * 1.41421 * 0.0464 / 1.87083 * 0.99696 = 3.497 %
+# at L 10 and 100 * 1.41421 * 0.0464 / 4.18330 * 0.99939 = 1.568 % at L 50, each within 35 % as above.
+proc resistor_share {l} {
+    set body [expr {2000 * ($l - 0.0592) / (0.35 - 0.056 - 0.0672 * (0.69 - 0.35))}]
+    set head [expr {188.2 / (0.35 - 0.056 - 0.0672 * (0.69 - 0.35) + 1.41)}]
+    return [expr {$body / ($body + 2 * $head)}]
+}
+test mismatch_resistor_sigma_of_both_lengths_near_the_kits_body_term {
+    sky130_fd_pr__res_xhigh_po_0p35 at L 10 and 50 um: 3.497 and 1.568 % by hand.
+} -body {
+    set a [kit_matching sky130_fd_pr__res_xhigh_po]
+    set hand [lmap l {10 50} {expr {100 * sqrt(2) * $a / sqrt(0.35 * $l) * [resistor_share $l]}}]
+    list {*}[rows_near sky130_fd_pr__res_xhigh_po_0p35 {{0.35 10} {0.35 50}} $hand 0.35] \
+        [within [lindex $hand 0] 3.497 1e-3] [within [lindex $hand 1] 1.568 1e-3]
+} -result {1 1 1 1}
+test mismatch_a_column_is_sigma_times_sqrt_wl_in_every_row {
+    A = sigma sqrt(W L), held to 2e-5 for two figures of 6 digits each.
+} -body {
+    lmap row [dict get [table tt_27 mismatch] rows] {
+        lassign $row device w l n sigma a
+        expr {[within $a [expr {$sigma * sqrt($w * $l)}] 2e-5] ? 1 : "$device $w $l: A $a, sigma $sigma"}
+    }
+} -result {1 1 1 1 1 1 1 1}
+test mismatch_samples_column_counts_the_runs_of_seeds_1001_to_1040 {
+    40 folders s1001 to s1040, one log each, and 40 in every row.
+} -body {
+    set dirs [lsort [glob -nocomplain -directory [file join $work runs devices tt_27 mismatch] -type d s*]]
+    set logs [lmap d $dirs {llength [glob -nocomplain -directory $d *.log]}]
+    list [llength $dirs] [file tail [lindex $dirs 0]] [file tail [lindex $dirs end]] [lsort -unique $logs] \
+        [lsort -unique [lmap row [dict get [table tt_27 mismatch] rows] {lindex $row 3}]]
+} -result {40 s1001 s1040 1 40}
+test kit_matching_of_a_name_the_kit_lacks_fails {the made-up kit's device} -body {
+    kit_matching vth0_nokit_nfet
+} -returnCodes error -match glob -result {no number for sw_mm_vth0_nokit_nfet in */models_global.spice}
 test mismatch_only_at_the_typical_corner {ss_120 has no mismatch table} -body {
     devices::load $work ss_120 mismatch
 } -returnCodes error -match glob -result {*no mismatch table for corner "ss_120"*typical corner only*}
