@@ -3,6 +3,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tool lib spec.tcl]
+source [file join $root tool lib ngspice.tcl]
 source [file join $root tool lib report.tcl]
 set cases [file join $root tests cases report]
 

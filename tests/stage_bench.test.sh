@@ -3,54 +3,21 @@
 set -u
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
-lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+. tests/bench_lib.sh
 net=$PWD/build/netlist/pump_stage.spice
-cases=$PWD/tests/cases/bench
-pass=0 failed=0
-ok()  { pass=$((pass+1)); echo "ok   $1"; }
-bad() { failed=$((failed+1)); echo "FAIL $1"; }
+[ -s "$net" ] || stop "no $net (make netlists)"
 
-# Check the inputs
-command -v ngspice > /dev/null || { echo "FAIL no ngspice"; echo "0 passed, 1 failed"; exit 1; }
-[ -f "$lib" ] || { echo "FAIL no kit library $lib"; echo "0 passed, 1 failed"; exit 1; }
-[ -s "$net" ] || { echo "FAIL no $net (make netlists)"; echo "0 passed, 1 failed"; exit 1; }
-
-tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
-
-# Run the bench on one cell at tt
+# Run the bench on one cell
 # PARAMS adds a .param line for a stand-in cell.
 run_bench() {
     local name=$1 cell=$2 iload=$3 params=${4:-}
-    { echo "stage bench test $name"
-      echo ".lib $lib tt"
-      echo ".param vdd=1.2 iload=$iload cload=10e-12 fclk=100e6 vref=0.6"
-      [ -n "$params" ] && echo ".param $params"
-      [ -n "$cell" ] && echo ".include $cell"
-      tail -n +2 benches/stage.spice; } > "$tmp/$name.spice"
-    (cd "$tmp" && ngspice -b "$name.spice" > "$name.out" 2>&1)
+    run_deck "$name" benches/stage.spice \
+        ".param vdd=1.2 iload=$iload cload=10e-12 fclk=100e6 vref=0.6" \
+        ${params:+".param $params"} ${cell:+".include $cell"}
 }
 
-# Read one printed figure
-figure() { awk -v f="$2" '$1 == f && $2 == "=" { print $3; exit }' "$tmp/$1.out"; }
-
-# Check that each figure is a number
-need() {
-    local name=$1; shift
-    for f in "$@"; do
-        local v; v=$(figure "$name" "$f")
-        [[ "$v" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] || return 1
-    done
-}
+# Name the figures of a run
 figs="vms_drop_mv q_rev_fc q_gap_fc q_gate_fc q_prev_fc body_fwd_mv vgs_on_v vgs_off_v"
-
-# Compare one figure with its hand value
-near() {
-    local name=$1 fig=$2 want=$3 tol=$4 v; v=$(figure "$name" "$fig")
-    if [[ ! "$v" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]]; then bad "$name: $fig = '$v', not a number"
-    elif awk -v v="$v" -v w="$want" -v t="$tol" 'BEGIN { d = v - w; exit !(d <= t && d >= -t) }'; then
-        ok "$name: $fig = $v, hand value $want within $tol"
-    else bad "$name: $fig = $v, hand value $want within $tol"; fi
-}
 
 # Check charge conservation
 # The charge drawn from PREV and NEXT in one cycle must equal iload / fclk, which is 450 fC at
@@ -153,7 +120,5 @@ near junction_mp body_fwd_mv 350 1
 
 # Run the bench without its cell
 run_bench nocell "" 45e-6
-if need nocell vms_drop_mv; then bad "bench without its cell printed vms_drop_mv"; else ok "bench without its cell prints no figure"; fi
-
-echo "$pass passed, $failed failed"
-[ "$failed" -eq 0 ]
+none nocell vms_drop_mv
+finish

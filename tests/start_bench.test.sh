@@ -3,44 +3,16 @@
 set -u
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
-lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
-cases=$PWD/tests/cases/bench
-pass=0 failed=0
-ok()  { pass=$((pass+1)); echo "ok   $1"; }
-bad() { failed=$((failed+1)); echo "FAIL $1"; }
+. tests/bench_lib.sh
 
-# Check the inputs
-command -v ngspice > /dev/null || { echo "FAIL no ngspice"; echo "0 passed, 1 failed"; exit 1; }
-[ -f "$lib" ] || { echo "FAIL no kit library $lib"; echo "0 passed, 1 failed"; exit 1; }
-
-tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
-
-# Run the bench on the stand-in cells at tt
+# Run the bench on the stand-in cells
 # PARAMS sets the stand-in's pulses, and an empty one leaves the cells out.
 run_bench() {
-    local name=$1 params=$2
-    { echo "start bench test $name"
-      echo ".lib $lib tt"
-      echo ".param vdd=1.2 iload=10e-6 cload=10e-12 fclk=100e6 vref=0.6"
-      if [ -n "$params" ]; then
-          echo ".param $params"
-          echo ".include $cases/start_stage.spice"
-          echo ".include $cases/start_output.spice"
-      fi
-      tail -n +2 benches/start.spice; } > "$tmp/$name.spice"
-    (cd "$tmp" && ngspice -b "$name.spice" > "$name.out" 2>&1)
-}
-
-# Read one printed figure
-figure() { awk -v f="$2" '$1 == f && $2 == "=" { print $3; exit }' "$tmp/$1.out"; }
-
-# Compare one figure with its hand value
-near() {
-    local name=$1 fig=$2 want=$3 tol=$4 v; v=$(figure "$name" "$fig")
-    if [[ ! "$v" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]]; then bad "$name: $fig = '$v', not a number"
-    elif awk -v v="$v" -v w="$want" -v t="$tol" 'BEGIN { d = v - w; exit !(d <= t && d >= -t) }'; then
-        ok "$name: $fig = $v, hand value $want within $tol"
-    else bad "$name: $fig = $v, hand value $want within $tol"; fi
+    local name=$1 params=$2 cells=()
+    [ -n "$params" ] && cells=(".param $params" ".include $cases/start_stage.spice" \
+        ".include $cases/start_output.spice")
+    run_deck "$name" benches/start.spice \
+        ".param vdd=1.2 iload=10e-6 cload=10e-12 fclk=100e6 vref=0.6" "${cells[@]}"
 }
 
 # Stand-in levels
@@ -73,9 +45,5 @@ near gate_high body_fwd_late_mv 400 1
 
 # Run the bench without its cells
 run_bench nocell ""
-v=$(figure nocell body_fwd_mv)
-[ -z "$v" ] && ok "bench without its cells prints no body_fwd_mv" \
-    || bad "bench without its cells printed body_fwd_mv = $v"
-
-echo "$pass passed, $failed failed"
-[ "$failed" -eq 0 ]
+none nocell body_fwd_mv
+finish

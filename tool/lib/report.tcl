@@ -21,17 +21,13 @@ proc report::lines {figures} {
 }
 
 # Check a decimal number
-# Accept decimal text only, because string is double also takes nan, inf and an overflow.
 proc report::number {value} {
-    set decimal {^\s*[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?\s*$}
-    if {![regexp $decimal $value]} {
-        return -code error "'$value' is no number"
+    set value [string trim $value]
+    set why [ngspice::not_a_number $value]
+    if {$why ne ""} {
+        return -code error "'$value' is $why"
     }
-    set x [scan $value %g]
-    if {!($x > -Inf && $x < Inf)} {
-        return -code error "'$value' is out of range"
-    }
-    return $x
+    return [scan $value %g]
 }
 
 # Read the simulated figures

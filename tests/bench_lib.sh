@@ -1,0 +1,54 @@
+# Bench test helpers
+# Sourced by the bench test scripts from the project root.
+: "${PDK_ROOT:=/opt/pdk}"
+lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+cases=$PWD/tests/cases/bench
+pass=0 failed=0
+ok()  { pass=$((pass+1)); echo "ok   $1"; }
+bad() { failed=$((failed+1)); echo "FAIL $1"; }
+finish() { echo "$pass passed, $failed failed"; [ "$failed" -eq 0 ]; }
+
+# Stop on a missing input
+stop() { bad "$1"; finish; exit 1; }
+command -v ngspice > /dev/null || stop "no ngspice"
+[ -f "$lib" ] || stop "no kit library $lib"
+
+tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
+
+# Run a bench at tt behind the given lines
+# run_deck NAME BENCH LINE... writes a title, the kit at tt and each LINE, then the bench without
+# its title line.
+run_deck() {
+    local name=$1 bench=$2; shift 2
+    { echo "$(basename "$bench" .spice) bench test $name"
+      echo ".lib $lib tt"
+      printf '%s\n' "$@"
+      tail -n +2 "$bench"; } > "$tmp/$name.spice"
+    (cd "$tmp" && ngspice -b "$name.spice" > "$name.out" 2>&1)
+}
+
+# Read one printed figure
+figure() { awk -v f="$2" '$1 == f && $2 == "=" { print $3; exit }' "$tmp/$1.out"; }
+is_number() { [[ "$1" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]]; }
+
+# Check that each figure is a number
+need() {
+    local name=$1; shift
+    for f in "$@"; do is_number "$(figure "$name" "$f")" || return 1; done
+}
+
+# Compare one figure with its hand value
+near() {
+    local name=$1 fig=$2 want=$3 tol=$4 v; v=$(figure "$name" "$fig")
+    if ! is_number "$v"; then bad "$name: $fig = '$v', not a number"
+    elif awk -v v="$v" -v w="$want" -v t="$tol" 'BEGIN { d = v - w; exit !(d <= t && d >= -t) }'; then
+        ok "$name: $fig = $v, hand value $want within $tol"
+    else bad "$name: $fig = $v, hand value $want within $tol"; fi
+}
+
+# Check that a run without cells prints no figure
+none() {
+    local name=$1 fig=$2 v; v=$(figure "$name" "$fig")
+    [ -z "$v" ] && ok "$name: bench without its cells prints no $fig" \
+        || bad "$name: bench without its cells printed $fig = $v"
+}
