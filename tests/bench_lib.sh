@@ -1,5 +1,4 @@
 # Bench test helpers
-# Sourced by the bench test scripts from the project root.
 : "${PDK_ROOT:=/opt/pdk}"
 lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 cases=$PWD/tests/cases/bench
