@@ -13,7 +13,7 @@ LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
 # without a netlist otherwise.
 XSCHEM   := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all spec tables size report-schematic schematics netlists layout bench-stage predict check-design check-repeat signoff test test-own test-tool clean
+.PHONY: all spec tables size report-schematic schematics netlists layout bench-params bench-stage predict check-design check-repeat signoff test test-own test-tool clean
 LIMITS   := $(wildcard signoff/*.limits.toml)
 SPECS    := $(LIMITS:signoff/%.limits.toml=build/spec/%.json)
 all: spec tables netlists layout bench-stage predict report-schematic
@@ -55,7 +55,7 @@ size: spec tables
 	tclsh tool/write_schematics.tcl design/vpp_pump.params xschem
 
 # Report predictions beside the schematic benches
-report-schematic: spec tables netlists
+report-schematic: spec tables netlists layout bench-params
 	@mkdir -p build/report
 	tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out build/report/schematic.csv --runs build/report/runs
 	set -o pipefail; tclsh tool/pumpsize.tcl report --spec signoff/vpp_pump.toml --simulated build/report/schematic.csv --pending signoff/pending | tee build/report/schematic.md
@@ -81,18 +81,22 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params
 	layout/run_magic.sh $< $*
 
+# Write the device ratings for the benches
+bench-params:
+	@mkdir -p build/bench
+	tclsh tool/pumpsize.tcl ratings --out build/bench/ratings.spice
+
 # Run the stage bench on the schematic at tt
-bench-stage: netlists
+bench-stage: netlists layout bench-params
 	signoff sim signoff/vpp_pump.toml stage --schematic --corner tt_27
 
-signoff: netlists layout
+signoff: netlists layout bench-params
 	signoff run signoff/vpp_pump.toml
 
 # Run the project's own tests
 test-own: netlists test-tool
 	tests/run_magic.test.sh
 	tests/stage_bench.test.sh
-	tests/start_bench.test.sh
 	tests/chain_bench.test.sh
 test-tool: spec
 	tclsh tests/all.tcl

@@ -32,6 +32,12 @@ Iload NODE VSS {iload}
 * Place the stage
 xdut PREV NODE NEXT CLK VSS pump_stage
 
+* Add its well junctions
+.include $ROOT/benches/junctions.spice
+.include $ROOT/build/layout/pump_stage.wells.spice
+dpw xdut.pw xdut.nw pw2dn_plain area={pw_area} pj={pw_perim}
+ddn VSS xdut.nw ps2dn_plain area={dnw_area} pj={dnw_perim}
+
 * Start NODE at its end-of-transfer level
 .ic v(NODE)={stage*vdd}
 
@@ -42,7 +48,7 @@ xdut PREV NODE NEXT CLK VSS pump_stage
 .csparam tstop={tstop}
 
 * Save the measured nets
-.save v(PREV) v(NODE) v(NEXT) v(xdut.GATE) i(Vprev) i(Vnext)
+.save v(PREV) v(NODE) v(NEXT) v(xdut.GATE) v(xdut.PW) v(xdut.NW) i(Vprev) i(Vnext)
 .tran {tper/1000} {tstop} 0 {tper/200}
 
 .control
@@ -87,16 +93,14 @@ meas tran m_q_next integ i(Vnext) from=$&t0 to=$&tstop
 meas tran m_q_prev integ i(Vprev) from=$&t0 to=$&tstop
 
 * Find the worst body forward bias
-let fwd_ms_source = v(PREV) - v(NODE)
-let fwd_mn_drain = v(PREV) - v(xdut.GATE)
-let fwd_mp_drain = v(xdut.GATE) - v(NEXT)
-let fwd_dnwell = v(PREV) - v(NEXT)
-meas tran m_fwd_ms_source max fwd_ms_source from=$&t0 to=$&tstop
-meas tran m_fwd_mn_drain max fwd_mn_drain from=$&t0 to=$&tstop
-meas tran m_fwd_mp_drain max fwd_mp_drain from=$&t0 to=$&tstop
+* The p-well (PW) holds MS, MN and its selectors, the deep n-well and MP's n-well (NW) hold MP and
+* the n-well selectors.
+let fwd_pw = max(max(v(xdut.PW) - v(PREV), v(xdut.PW) - v(NODE)), v(xdut.PW) - v(xdut.GATE))
+let fwd_nw = max(max(v(xdut.GATE) - v(xdut.NW), v(NODE) - v(xdut.NW)), v(NEXT) - v(xdut.NW))
+let fwd_dnwell = v(xdut.PW) - v(xdut.NW)
+meas tran m_fwd_pw max fwd_pw from=$&t0 to=$&tstop
+meas tran m_fwd_nw max fwd_nw from=$&t0 to=$&tstop
 meas tran m_fwd_dnwell max fwd_dnwell from=$&t0 to=$&tstop
-let fwd_a = (m_fwd_ms_source + m_fwd_mn_drain + abs(m_fwd_ms_source - m_fwd_mn_drain))/2
-let fwd_b = (m_fwd_mp_drain + m_fwd_dnwell + abs(m_fwd_mp_drain - m_fwd_dnwell))/2
 
 * Scale and print the figures
 let vms_drop_mv = 1e3*m_drop
@@ -107,7 +111,7 @@ let q_rev_fc = 1e15*m_q_rev
 let q_gap_fc = 1e15*(m_q_gap1 + m_q_gap2)
 let q_gate_fc = -1e15*m_q_next
 let q_prev_fc = -1e15*m_q_prev
-let body_fwd_mv = 1e3*(fwd_a + fwd_b + abs(fwd_a - fwd_b))/2
+let body_fwd_mv = 1e3*max(max(m_fwd_pw, m_fwd_nw), m_fwd_dnwell)
 print vms_drop_mv vms_drop_drift_mv vgs_on_v vgs_off_v q_rev_fc q_gap_fc q_gate_fc q_prev_fc body_fwd_mv
 .endc
 .end

@@ -133,7 +133,7 @@ proc main {argv} {
                 set mim [devices::mim [devices::load [dict get $o tables] $c mim]]
                 dict set couts $c [expr {[dict get $core cout_units] * [predict::mim_f $mim [dict get $core cout_w] [dict get $core cout_l]]}]
             }
-            set netlists [lmap c {pump_stage pump_out} { file join $root build netlist $c.spice }]
+            set netlists [list [file join $root build netlist pump_stage.spice]]
             set rows [simulate::run $root $spec $netlists $couts [dict get $o runs]]
             set f [open [dict get $o out] w]
             puts -nonewline $f [simulate::csv $rows]

@@ -26,7 +26,9 @@ proc simulate::deck {root bench corner_name corner iload cout netlists} {
         }
         lappend out ".include [file normalize $n]"
     }
-    return [join [concat $out [lrange $lines 1 end]] \n]
+    # Give the deck's includes the project's root, as signoff does
+    set body [string map [list \$ROOT [file normalize $root]] [join [lrange $lines 1 end] \n]]
+    return [join [concat $out [list $body]] \n]
 }
 
 # Run every bench at every corner
