@@ -98,6 +98,7 @@ test-own: netlists test-tool
 	tests/run_magic.test.sh
 	tests/stage_bench.test.sh
 	tests/chain_bench.test.sh
+	tests/stage_cap.test.sh
 test-tool: spec
 	tclsh tests/all.tcl
 
