@@ -96,6 +96,7 @@ signoff: netlists layout bench-params
 # Run the project's own tests
 test-own: netlists test-tool
 	tests/run_magic.test.sh
+	tests/junctions.test.sh
 	tests/stage_bench.test.sh
 	tests/chain_bench.test.sh
 test-tool: spec

@@ -8,11 +8,13 @@ net=$PWD/build/netlist/pump_stage.spice
 [ -s "$net" ] || stop "no $net (make netlists)"
 
 # Run the bench on one cell
-# PARAMS adds a .param line for a stand-in cell.
+# PARAMS adds a .param line for a stand-in cell, and vdd (1.2 V unless set) is the supply.
 run_bench() {
-    local name=$1 cell=$2 iload=$3 params=${4:-}
+    local name=$1 cell=$2 iload=$3 params
+    params=$(echo ${4:-})
+    echo "run $name"
     run_deck "$name" benches/stage.spice \
-        ".param vdd=1.2 iload=$iload cload=10e-12 fclk=100e6 vref=0.6" \
+        ".param vdd=${vdd:-1.2} iload=$iload cload=10e-12 fclk=100e6 vref=0.6" \
         ${params:+".param $params"} ${cell:+".include $cell"}
 }
 
@@ -31,8 +33,8 @@ if need nominal $figs; then
 else bad "nominal run printed every figure"; fi
 
 # Check body_fwd_mv against the junction maxima
-if need nominal body_fwd_mv m_fwd_ms_source m_fwd_mn_drain m_fwd_mp_drain m_fwd_dnwell; then
-    want=$(for f in m_fwd_ms_source m_fwd_mn_drain m_fwd_mp_drain m_fwd_dnwell; do figure nominal $f; done \
+if need nominal body_fwd_mv m_fwd_pw m_fwd_nw m_fwd_dnwell; then
+    want=$(for f in m_fwd_pw m_fwd_nw m_fwd_dnwell; do figure nominal $f; done \
         | awk 'NR == 1 || $1 + 0 > m { m = $1 + 0 } END { print 1000 * m }')
     got=$(figure nominal body_fwd_mv)
     awk -v a="$got" -v b="$want" 'BEGIN { d = a - b; exit !(d < 0.01 && d > -0.01) }' \
@@ -44,8 +46,8 @@ else bad "nominal run printed the junction maxima"; fi
 # FIG must come out above FLOOR, or else the measurement has the wrong sense or window.
 held() {
     local name=$1 gate=$2 fig=$3 floor=$4 why=$5 cell=$tmp/cell_$1.spice
-    sed "s/^XMS PREV GATE NODE PREV/XMS PREV $gate NODE PREV/" "$net" > "$cell"
-    grep -q "^XMS PREV $gate NODE PREV" "$cell" || { bad "$name: stage could not be made"; return; }
+    sed "s/^XMS PREV GATE NODE /XMS PREV $gate NODE /" "$net" > "$cell"
+    grep -q "^XMS PREV $gate NODE " "$cell" || { bad "$name: stage could not be made"; return; }
     run_bench "$name" "$cell" 45e-6
     local v; v=$(figure "$name" "$fig")
     awk -v v="$v" -v f="$floor" 'BEGIN { exit !(v + 0 > f) }' && ok "$name: $fig = $v > $floor ($why)" \
@@ -98,25 +100,67 @@ near levels vgs_on_v 2.1473 0.001
 near levels vgs_off_v -0.25 0.001
 
 # Run stand-in cells of known junction peaks
-# tests/cases/bench/stage_junctions.spice sets PREV - NODE from drop_base to drop_peak and
-# PREV - GATE from gate_base up to gate_peak and down to gate_trough. With PREV - NEXT = -2 vdd =
-# -2.4 V throughout, the four maxima are
-#   MS source   PREV - NODE                     drop_peak
-#   MN drain    PREV - GATE                     gate_peak
-#   MP drain    GATE - NEXT = -2.4 - (PREV - GATE), so    -2.4 - gate_trough
-#   deep n-well PREV - NEXT                     -2.4
-# MS source worst: 0.5 > 0.2 > -2.4 + 0.5 = -1.9 > -2.4, so 500 mV
-run_bench junction_ms "$cases/stage_junctions.spice" 45e-6 \
-    "drop_base=0.1 drop_peak=0.5 gate_base=0 gate_peak=0.2 gate_trough=-0.5"
-near junction_ms body_fwd_mv 500 1
-# MN drain worst, and the deep n-well above MP: 0.45 > 0.2 > -2.4 > -2.4 - 0.1 = -2.5, so 450 mV
-run_bench junction_mn "$cases/stage_junctions.spice" 45e-6 \
-    "drop_base=0.1 drop_peak=0.2 gate_base=0.3 gate_peak=0.45 gate_trough=0.1"
-near junction_mn body_fwd_mv 450 1
-# MP drain worst: -2.4 + 2.75 = 0.35 > 0.25 > 0.1 > -2.4, so 350 mV
-run_bench junction_mp "$cases/stage_junctions.spice" 45e-6 \
-    "drop_base=0 drop_peak=0.1 gate_base=0 gate_peak=0.25 gate_trough=-2.75"
-near junction_mp body_fwd_mv 350 1
+# tests/cases/bench/stage_junctions.spice sets PREV - NODE from drop_base to a peak drop_peak
+# (0.25 T) and PREV - GATE from gate_base to a peak gate_peak (0.65 T) and a trough gate_trough
+# (0.85 T). PW sits pw_below under PREV and NW nw_above over NEXT, and they rise by pw_kick at
+# 0.45 T and nw_kick at 0.15 T. With PREV - NEXT = -2 vdd = -2.4 V throughout, the terms are
+#   p-well     PW - PREV = -pw_below, PW - NODE = (PREV - NODE) - pw_below,
+#              PW - GATE = (PREV - GATE) - pw_below, each + pw_kick at 0.45 T
+#   n-well     GATE - NW = -2.4 - (PREV - GATE) - nw_above, NODE - NW = -2.4 - (PREV - NODE) - nw_above,
+#              NEXT - NW = -nw_above, each - nw_kick at 0.15 T
+#   deep well  PW - NW = -2.4 - pw_below - nw_above + pw_kick (0.45 T) - nw_kick (0.15 T)
+# Each run checks the three maxima (m_fwd_pw, m_fwd_nw, m_fwd_dnwell) and body_fwd_mv.
+junctions() {
+    local name=$1 params=$2 pw=$3 nw=$4 dnw=$5 body=$6
+    run_bench "$name" "$cases/stage_junctions.spice" 45e-6 "$params"
+    near "$name" m_fwd_pw "$pw" 0.001
+    near "$name" m_fwd_nw "$nw" 0.001
+    near "$name" m_fwd_dnwell "$dnw" 0.001
+    near "$name" body_fwd_mv "$(awk -v b="$body" 'BEGIN { print 1000 * b }')" 1
+}
+
+# Let PW - NODE lead
+#   p-well     max(-0.1, 0.5 - 0.1, 0.2 - 0.1) = 0.4
+#   n-well     max(-2.4 + 0.5 - 0.2, -2.4 - 0.1 - 0.2, -0.2) = -0.2
+#   deep well  -2.4 - 0.1 - 0.2 = -2.7
+#   body       0.4 V
+junctions pw_node "drop_base=0.1 drop_peak=0.5 gate_base=0 gate_peak=0.2 gate_trough=-0.5
+    pw_below=0.1 nw_above=0.2 pw_kick=0 nw_kick=0" 0.4 -0.2 -2.7 0.4
+
+# Let GATE - NW lead
+#   p-well     max(-0.2, 0.1 - 0.2, 0.25 - 0.2) = 0.05
+#   n-well     max(-2.4 + 2.75 - 0, -2.4 - 0 - 0, 0) = 0.35
+#   deep well  -2.4 - 0.2 - 0 = -2.6
+#   body       0.35 V
+junctions nw_gate "drop_base=0 drop_peak=0.1 gate_base=0 gate_peak=0.25 gate_trough=-2.75
+    pw_below=0.2 nw_above=0 pw_kick=0 nw_kick=0" 0.05 0.35 -2.6 0.35
+
+# Let NEXT - NW lead, with NW pulled down by 0.45 V at 0.15 T
+#   p-well     max(-0.25, 0.1 - 0.25, 0.1 - 0.25) = -0.15
+#   n-well     NEXT - NW -0.15 + 0.45 = 0.3, GATE - NW and NODE - NW -2.4 - 0.15 + 0.45 = -2.1
+#   deep well  -2.4 - 0.25 - 0.15 + 0.45 = -2.35
+#   body       0.3 V
+junctions nw_next "drop_base=0 drop_peak=0.1 gate_base=0 gate_peak=0.1 gate_trough=-0.1
+    pw_below=0.25 nw_above=0.15 pw_kick=0 nw_kick=-0.45" -0.15 0.3 -2.35 0.3
+
+# Give PW - NW a peak and a trough
+# PW rises by 0.3 V at 0.45 T and NW by 0.5 V at 0.15 T, with PREV - NODE 0.05 V at 0.45 T:
+#   p-well     PW - NODE 0.05 - 0.1 + 0.3 = 0.25 at 0.45 T, above PW - PREV 0.2 and PW - GATE 0.2
+#   n-well     NEXT - NW = -0.2
+#   deep well  peak -2.4 - 0.1 - 0.2 + 0.3 = -2.4 at 0.45 T, trough -2.7 - 0.5 = -3.2 at 0.15 T
+#   body       0.25 V
+# A minimum would read -3.2 V and NW - PW 3.2 V.
+junctions dnw_peak "drop_base=0.05 drop_peak=0.1 gate_base=0 gate_peak=0.15 gate_trough=-0.1
+    pw_below=0.1 nw_above=0.2 pw_kick=0.3 nw_kick=0.5" 0.25 -0.2 -2.4 0.25
+
+# Let the deep well lead
+# At vdd 0.1 V, PREV - NEXT = -0.2 V, and PW sits 0.3 V over PREV and NW 0.3 V under NEXT:
+#   p-well     max(0.3, 0.05 + 0.3, 0.05 + 0.3) = 0.35
+#   n-well     max(-0.2 + 0.05 + 0.3, -0.2 - 0 + 0.3, 0.3) = 0.3
+#   deep well  -0.2 + 0.3 + 0.3 = 0.4
+#   body       0.4 V
+vdd=0.1 junctions dnw_worst "drop_base=0 drop_peak=0.05 gate_base=0 gate_peak=0.05 gate_trough=-0.05
+    pw_below=-0.3 nw_above=-0.3 pw_kick=0 nw_kick=0" 0.35 0.3 0.4 0.4
 
 # Run the bench without its cell
 run_bench nocell "" 45e-6

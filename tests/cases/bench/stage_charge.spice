@@ -20,4 +20,9 @@ Inext_off NEXT VSS PULSE(0 5u {0.54/fclk} {0.002/fclk} {0.002/fclk} {0.398/fclk}
 * Hold NODE and GATE
 Rnode NODE VSS 1k
 Rgate GATE VSS 1k
+
+* Hold the wells at VSS
+* The bench's well diodes then carry no current into PREV or NEXT.
+Rpw PW VSS 1k
+Rnw NW VSS 1k
 .ends

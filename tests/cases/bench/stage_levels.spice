@@ -12,4 +12,9 @@ Enode NODE ramp PREV VSS 1
 * It peaks at 2 V at the end of each transfer and dips to -0.25 V where CLK starts to fall
 * (0.96 T), and sits at 1 V otherwise.
 Vgate GATE PREV PWL(0 1 {0.44/fclk} 1 {0.46/fclk} 2 {0.48/fclk} 1 {0.94/fclk} 1 {0.96/fclk} -0.25 {0.98/fclk} 1 {1/fclk} 1) r=0
+
+* Hold the wells at VSS
+* The bench's well diodes then carry no current into PREV or NEXT.
+Rpw PW VSS 1k
+Rnw NW VSS 1k
 .ends
