@@ -6,8 +6,7 @@ namespace eval kit {
     # ongrid(0.005) checks of libs.tech/klayout/drc/sky130A_mr.drc)
     variable grid_um 0.005
 
-    # Devices the project uses. No voltage ratings are listed yet, because the device-rating
-    # check is not built.
+    # List the devices the project uses
     variable devices {
         sky130_fd_pr__nfet_g5v0d10v5
         sky130_fd_pr__pfet_g5v0d10v5
@@ -31,6 +30,32 @@ namespace eval kit {
         low  {ca_f_per_um2 1.78e-15 dw_um 0.055}
     }
 
+    # Give each device's range in V, as {min max}, where the SPICE models are valid
+    # The ranges are taken from the SKY130 device documentation (skywater-pdk,
+    # docs/rules/device-details/*/index.rst), section "Operating Voltages where SPICE models are
+    # valid" of these pages:
+    #   cap_mim_m3_1        "MiM Capacitor", |Vc0 - Vc1|
+    #   nfet_05v0_nvt       "5.0V native NMOS FET"
+    #   nfet_g5v0d10v5      "5.0V/10.5V NMOS FET"
+    #   pfet_g5v0d10v5      "5.0V/10.5V PMOS FET"
+    #   nfet_01v8_lvt       "1.8V low-VT NMOS FET"
+    #   pfet_01v8_lvt       "1.8V low-VT PMOS FET"
+    #   res_xhigh_po_0p35   "P- poly precision resistors", |Vr0 - Vr1|, section "Operating ranges
+    #                       where SPICE models are valid"
+    # The PMOS ranges keep the pages' own signs, so VDS and VGS run negative and VBS positive.
+    # The v of a two-terminal device is the magnitude across it. The resistor page also limits the
+    # current to 500 uA per um of width (100 uA/um preferred), which is not carried here.
+    variable ratings {
+        sky130_fd_pr__cap_mim_m3_1      {v {0 5.0}}
+        sky130_fd_pr__nfet_05v0_nvt     {vds {0 5.5} vgs {0 5.5} vbs {-5.5 0.3}}
+        sky130_fd_pr__nfet_g5v0d10v5    {vds {0 11.0} vgs {0 5.5} vbs {-5.5 0}}
+        sky130_fd_pr__pfet_g5v0d10v5    {vds {-11.0 0} vgs {-5.5 0} vbs {0 5.5}}
+        sky130_fd_pr__nfet_01v8_lvt     {vds {0 1.95} vgs {0 1.95} vbs {-1.95 0.3}}
+        sky130_fd_pr__pfet_01v8_lvt     {vds {-1.95 0} vgs {-1.95 0} vbs {-0.1 1.95}}
+        sky130_fd_pr__res_xhigh_po_0p35 {v {0 5.0}}
+    }
+
     # Collect what pumpsize reads into one dict
-    variable data [dict create name $name grid_um $grid_um devices $devices models $models mim $mim]
+    variable data [dict create name $name grid_um $grid_um devices $devices models $models mim $mim \
+        ratings $ratings]
 }
