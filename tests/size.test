@@ -3,7 +3,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-foreach lib {spec corners dickson devices inputs size} { source [file join $root tool lib $lib.tcl] }
+foreach lib {spec corners dickson devices inputs size ratings} { source [file join $root tool lib $lib.tcl] }
 
 set config [file join $root signoff vpp_pump.toml]
 set spec [spec::load $config $root]

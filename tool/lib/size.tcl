@@ -28,7 +28,8 @@ proc size::design {root name kit} {
         return -code error "size: [spec::shown $file $root]: override is no dict of PARAM {value reason}"
     }
     return [dict create file [spec::shown $file $root] choice [dict get $d choice] \
-        estimate [dict get $d estimate] override $override grid_um [dict get $d kit grid_um]]
+        estimate [dict get $d estimate] override $override grid_um [dict get $d kit grid_um] \
+        kit [dict get $d kit]]
 }
 
 # Gather what every step reads
@@ -665,6 +666,8 @@ proc size::run {spec tables design} {
     lappend lines {*}[dict get $steps line lines]
     foreach step {cout ms} { lappend lines {*}[dict get $steps $step lines] }
     lappend lines {*}[override_lines $applied] {*}[summary_lines $ctx $steps $sizes]
+    dict set steps parts [ratings::size_parts $ctx $steps]
+    lappend lines {*}[dict get $steps parts lines]
     return [dict create sizes $sizes lines $lines steps $steps]
 }
 
