@@ -84,7 +84,7 @@ build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params
 # Write the device ratings for the benches
 bench-params:
 	@mkdir -p build/bench
-	tclsh tool/pumpsize.tcl ratings --out build/bench/ratings.spice
+	tclsh tool/pumpsize.tcl ratings --spec signoff/vpp_pump.toml --out build/bench/ratings.spice
 
 # Run the stage bench on the schematic at tt
 bench-stage: netlists layout bench-params

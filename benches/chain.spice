@@ -42,6 +42,8 @@ chain: five pump_stage cells and the output stage pump_out from enable, loop ope
 .csparam r_nvt_vbs_min = {r_nvt_vbs_min}
 .csparam r_hvn_vds_max = {r_hvn_vds_max}
 .csparam r_hvn_vgs_max = {r_hvn_vgs_max}
+.csparam r_hvp_vds_min = {r_hvp_vds_min}
+.csparam r_hvp_vgs_min = {r_hvp_vgs_min}
 
 * Drive the supply
 vdd vdd 0 {vdd}
@@ -215,7 +217,20 @@ let v_hvn_vgs = max(v_hvn_vgs, v(n2) - min(v(x2.gate), v(n1)))
 let v_hvn_vgs = max(v_hvn_vgs, v(n3) - min(v(x3.gate), v(n2)))
 let v_hvn_vgs = max(v_hvn_vgs, v(n4) - min(v(x4.gate), v(n3)))
 let v_hvn_vgs = max(v_hvn_vgs, v(n5) - min(v(x5.gate), v(n4)))
+* MP's source is the higher of GATE and NEXT, so its VGS is NODE against that.
+let v_hvp_vds = abs(v(x1.gate) - v(n2))
+let v_hvp_vds = max(v_hvp_vds, abs(v(x2.gate) - v(n3)))
+let v_hvp_vds = max(v_hvp_vds, abs(v(x3.gate) - v(n4)))
+let v_hvp_vds = max(v_hvp_vds, abs(v(x4.gate) - v(n5)))
+let v_hvp_vds = max(v_hvp_vds, abs(v(x5.gate) - v(n6)))
+let v_hvp_vgs = v(n1) - max(v(x1.gate), v(n2))
+let v_hvp_vgs = min(v_hvp_vgs, v(n2) - max(v(x2.gate), v(n3)))
+let v_hvp_vgs = min(v_hvp_vgs, v(n3) - max(v(x3.gate), v(n4)))
+let v_hvp_vgs = min(v_hvp_vgs, v(n4) - max(v(x4.gate), v(n5)))
+let v_hvp_vgs = min(v_hvp_vgs, v(n5) - max(v(x5.gate), v(n6)))
 meas tran m_v_mim max v_mim from=0 to=$&tstop
+meas tran m_v_hvp_vds max v_hvp_vds from=0 to=$&tstop
+meas tran m_v_hvp_vgs min v_hvp_vgs from=0 to=$&tstop
 meas tran m_v_nvt_vds max v_nvt_vds from=0 to=$&tstop
 meas tran m_v_nvt_source max v_nvt_source from=0 to=$&tstop
 meas tran m_v_hvn_vds max v_hvn_vds from=0 to=$&tstop
@@ -246,10 +261,11 @@ if well_ok > 0
   let mim_margin_v = r_mim_v_max - m_v_mim
   let nvt_margin_v = min(r_nvt_vds_max - m_v_nvt_vds, -m_v_nvt_source - r_nvt_vbs_min)
   let hvn_margin_v = min(r_hvn_vds_max - m_v_hvn_vds, r_hvn_vgs_max - m_v_hvn_vgs)
+  let hvp_margin_v = min(-m_v_hvp_vds - r_hvp_vds_min, m_v_hvp_vgs - r_hvp_vgs_min)
   print vout_open ripple_open_mv
   print start_fwd_pw_mv start_fwd_nw_mv start_fwd_dnw_mv start_fwd_sub_mv start_fwd_native_mv start_fwd_mv
   print fwd_pw_mv fwd_nw_mv fwd_dnw_mv fwd_sub_mv fwd_native_mv body_fwd_mv
-  print mim_margin_v nvt_margin_v hvn_margin_v
+  print mim_margin_v nvt_margin_v hvn_margin_v hvp_margin_v
 end
 .endc
 .end

@@ -2,8 +2,9 @@
 
 * Model the well junctions with plain diodes
 * The kit's parasitic well-diode subcircuits (sky130_fd_pr__model__parasitic__diode_pw2dn, _ps2dn,
-* _pd2nw) give no usable forward current in ngspice 45: with area in um2 the current comes out in
-* steps of 2^-16 A, and with area in m2 only gmin's current flows (tests/junctions.test.sh). These
+* _pd2nw) have the right polarity but no usable forward current below about 0.1 mA in ngspice 45:
+* with area in um2 the current moves in steps of 2^-16 A (0 A at 0.5 V), and with area in m2 only
+* gmin's current flows (tests/junctions.test.sh). These
 * models take the same parameters from continuous/models_diodes.spice, per m2 and per m, so
 * instances give area in m2 and pj in m. The capacitances follow the corner through the kit's
 * sw_* parameters.

@@ -46,6 +46,7 @@ ddn VSS xdut.nw ps2dn_plain area={dnw_area} pj={dnw_perim}
 .csparam tedge={tedge}
 .csparam twide={twide}
 .csparam tstop={tstop}
+.csparam vdd={vdd}
 
 * Save the measured nets
 .save v(PREV) v(NODE) v(NEXT) v(xdut.GATE) v(xdut.PW) v(xdut.NW) i(Vprev) i(Vnext)
@@ -92,6 +93,18 @@ meas tran m_q_gap2 integ i(Vprev) from=$&t_gap2_from to=$&tstop
 meas tran m_q_next integ i(Vnext) from=$&t0 to=$&tstop
 meas tran m_q_prev integ i(Vprev) from=$&t0 to=$&tstop
 
+* Check that the well nets are the stage's own
+* A misspelt or unlabelled net would carry only the added diodes and follow its neighbour, so the
+* deep n-well would never rise above the p-well. In a working stage it does by about 2 VDD.
+let split = v(xdut.NW) - v(xdut.PW)
+meas tran m_split max split from=$&t0 to=$&tstop
+let well_ok = 0
+if m_split >= vdd/2
+  let well_ok = 1
+else
+  echo "stage: xdut.pw or xdut.nw carries only the bench's diodes (the deep n-well rose at most $&m_split V above the p-well)"
+end
+
 * Find the worst body forward bias
 * The p-well (PW) holds MS, MN and its selectors, the deep n-well and MP's n-well (NW) hold MP and
 * the n-well selectors.
@@ -112,6 +125,9 @@ let q_gap_fc = 1e15*(m_q_gap1 + m_q_gap2)
 let q_gate_fc = -1e15*m_q_next
 let q_prev_fc = -1e15*m_q_prev
 let body_fwd_mv = 1e3*max(max(m_fwd_pw, m_fwd_nw), m_fwd_dnwell)
-print vms_drop_mv vms_drop_drift_mv vgs_on_v vgs_off_v q_rev_fc q_gap_fc q_gate_fc q_prev_fc body_fwd_mv
+* Print nothing when a well net is not the stage's own, so the run gives no figures
+if well_ok > 0
+  print vms_drop_mv vms_drop_drift_mv vgs_on_v vgs_off_v q_rev_fc q_gap_fc q_gate_fc q_prev_fc body_fwd_mv
+end
 .endc
 .end

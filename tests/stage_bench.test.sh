@@ -154,13 +154,27 @@ junctions dnw_peak "drop_base=0.05 drop_peak=0.1 gate_base=0 gate_peak=0.15 gate
     pw_below=0.1 nw_above=0.2 pw_kick=0.3 nw_kick=0.5" 0.25 -0.2 -2.4 0.25
 
 # Let the deep well lead
-# At vdd 0.1 V, PREV - NEXT = -0.2 V, and PW sits 0.3 V over PREV and NW 0.3 V under NEXT:
+# At vdd 0.1 V, PREV - NEXT = -0.2 V, and PW sits 0.3 V over PREV and NW 0.3 V under NEXT. NW
+# rises by 0.5 V at 0.15 T, so that it passes PW by 0.1 V, more than the vdd/2 that the bench's
+# well check asks of a stage's own wells:
 #   p-well     max(0.3, 0.05 + 0.3, 0.05 + 0.3) = 0.35
-#   n-well     max(-0.2 + 0.05 + 0.3, -0.2 - 0 + 0.3, 0.3) = 0.3
-#   deep well  -0.2 + 0.3 + 0.3 = 0.4
+#   n-well     max(-0.2 + 0.05 + 0.3, -0.2 - 0 + 0.3, 0.3) = 0.3, and 0.3 - 0.5 at 0.15 T
+#   deep well  -0.2 + 0.3 + 0.3 = 0.4, and 0.4 - 0.5 at 0.15 T
 #   body       0.4 V
 vdd=0.1 junctions dnw_worst "drop_base=0 drop_peak=0.05 gate_base=0 gate_peak=0.05 gate_trough=-0.05
-    pw_below=-0.3 nw_above=-0.3 pw_kick=0 nw_kick=0" 0.35 0.3 0.4 0.4
+    pw_below=-0.3 nw_above=-0.3 pw_kick=0 nw_kick=0.5" 0.35 0.3 0.4 0.4
+
+# Run a stand-in whose wells never part
+# A stage whose NW never rises vdd/2 above PW has a p-well or n-well net that is not its own, so
+# the bench prints no figure.
+junctions_none() {
+    local name=$1 params=$2
+    run_bench "$name" "$cases/stage_junctions.spice" 45e-6 "$params"
+    none "$name" body_fwd_mv "stage whose wells never part"
+    says "$name" "carries only the bench's diodes"
+}
+vdd=0.1 junctions_none wells_shut "drop_base=0 drop_peak=0.05 gate_base=0 gate_peak=0.05 gate_trough=-0.05
+    pw_below=-0.3 nw_above=-0.3 pw_kick=0 nw_kick=0"
 
 # Run the bench without its cell
 run_bench nocell "" 45e-6

@@ -24,5 +24,6 @@ Rgate GATE VSS 1k
 * Hold the wells at VSS
 * The bench's well diodes then carry no current into PREV or NEXT.
 Rpw PW VSS 1k
-Rnw NW VSS 1k
+* Hold NW 2 V above PW, as in a working stage, so that the bench reads the wells as its own
+Vnw NW VSS 2
 .ends

@@ -16,5 +16,6 @@ Vgate GATE PREV PWL(0 1 {0.44/fclk} 1 {0.46/fclk} 2 {0.48/fclk} 1 {0.94/fclk} 1 
 * Hold the wells at VSS
 * The bench's well diodes then carry no current into PREV or NEXT.
 Rpw PW VSS 1k
-Rnw NW VSS 1k
+* Hold NW 2 V above PW, as in a working stage, so that the bench reads the wells as its own
+Vnw NW VSS 2
 .ends
