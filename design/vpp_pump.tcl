@@ -11,9 +11,12 @@ namespace eval design {
     # node is the highest voltage at hand, so it can turn on an NMOS only, because a PMOS would need
     # a gate below both of its terminals.
     #
-    # The isolated p-well is tied to the previous node, so the source-body bias of MS never exceeds
-    # its own forward drop. In the substrate MS would see Vsb = 5 V at the fifth stage and lose its
+    # The isolated p-well is selected to the lower of the previous node and the stage's own node
+    # by the cross-coupled pair MWA and MWB, so the source-body bias of MS never exceeds a
+    # selector's drop. In the substrate MS would see Vsb = 5 V at the fifth stage and lose its
     # overdrive (the native diode, which is in the substrate, has about 0.7 V of threshold at 5 V).
+    # A p-well tied to PREV forward-biases against NODE whenever NODE falls below PREV, which the
+    # falling clock edge causes at start-up.
     #
     # With 2 VDD of gate drive and Vsb near 0, W = 4 um and L = 0.5 um carry 45 uA at 100 MHz. A
     # PMOS needs about 3.5 times the width for the same drive (Ron.W at VGS 2.4 V, VSB 0 and tt_27
@@ -21,18 +24,20 @@ namespace eval design {
     # 3.5 times the gate charge, which the pair takes from the next node every cycle. A wider MS
     # drops less but returns more charge in the non-overlap gaps, and the stage bench weighs both.
     #
-    # One deep n-well a stage holds MS and MN in its p-well and MP in its n-well ring. The deep
-    # n-well and ring sit at the next node, which is never below the p-well (the previous node), so
-    # neither junction forward-biases in regulation.
+    # One deep n-well a stage holds MS, MN and their selectors in its p-well, and MP and its
+    # selectors in its n-well ring. The deep n-well, the ring and MP's n-well are one net, selected
+    # to the higher of the stage's node and the next node by the pair MWC and MWD. The p-well then
+    # sits at the lowest and the n-well at the highest of the levels around it, so neither well
+    # junction forward-biases by more than a selector's drop while the nodes cross.
     #
-    # MN is made the stronger of the auxiliary pair (W 8 um against 2 um for MP). In each
-    # non-overlap gap NODE sits one VDD above PREV and one below NEXT, so MN and MP both conduct,
-    # and MS, whose gate still holds the next node's level, conducts back into PREV until MN has
-    # pulled its gate down. The clkgen non-overlap must stay within the stage bench's gap of a
-    # fiftieth of the period for the same reason (stage bench q_rev_fc and q_gap_fc).
+    # MN is made twice as wide as MS to pull its gate down quickly. In each non-overlap gap NODE
+    # sits one VDD above PREV and one below NEXT, so MN and MP both conduct, and MS, whose gate
+    # still holds the next node's level, conducts back into PREV until MN has pulled its gate down.
+    # The clkgen non-overlap must stay within the stage bench's gap of a fiftieth of the period for
+    # the same reason (stage bench q_rev_fc and q_gap_fc).
     dict set choice switch sky130_fd_pr__nfet_g5v0d10v5
-    dict set choice switch_body pwell_at_previous_node
-    dict set choice ring_body  dnwell_at_next_node
+    dict set choice switch_body pwell_selected_low
+    dict set choice ring_body  dnwell_selected_high
 
     # Put the MIM top plate (met4) on the pumped node, so that alpha stays near 1. The bottom plate
     # (met3) goes to the clock phase, whose driver takes its substrate parasitic. The kit's
@@ -52,8 +57,18 @@ namespace eval design {
     dict set choice native_l_um 1.0
 
     # Take the kit's largest MIM unit (wmax and lmax 30.0 in sky130_fd_pr__cap_mim_m3_1_defaults,
-    # $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl). A stage holds one unit, C_out whole units.
+    # $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl). A stage holds one or two units, C_out whole
+    # units.
     dict set choice cap_unit_max_um 30.0
+
+    # Choose the stage's unit count against the reach target, the open-loop output at 10 uA of at
+    # least V_trip + 0.25 V. The tool takes the fewest units whose predicted output meets it.
+    dict set choice unit_reach_margin_v 0.25
+
+    # Draw at least two units a stage, because the prediction is optimistic here. The chain bench
+    # on the schematic with the junctions modelled gave 5.27 to 5.59 V with one unit and 5.71 to
+    # 5.87 V with two, at the three CI corners, against a target of 5.53 V.
+    dict set choice cap_units_min 2
 
     # MO and MD6 of the output stage each conduct on one phase of two, so at 45 uA each peaks at
     # 90 uA. A peak of 5 uA per um of width keeps the native device in moderate inversion, where
@@ -90,12 +105,19 @@ namespace eval design {
     # Keep MS fingers within 10 um, so that the devices stay under the 30 um capacitor.
     dict set choice ms_finger_max_um 10.0
 
-    # Scale the auxiliary pair and MD with MS, as in the hand design (MS 4, MN 8, MP 2, MD 4 um).
-    # MN is twice MS and MP half of it, so that MN wins over MP in the non-overlap gaps (stage
-    # bench q_rev_fc). MD sets the node's initial voltage at enable and is as wide as MS.
+    # Scale the auxiliary pair and MD with MS. MN is twice MS, so that it pulls MS's gate down to
+    # PREV quickly in the non-overlap gaps (stage bench q_rev_fc). MP is also twice MS, four times
+    # the hand design's 2 um, because a schematic study of the five-stage chain found that this
+    # width keeps GATE following NEXT in the gaps. MD sets the node's initial voltage at enable and
+    # is as wide as MS.
     dict set choice mn_ratio 2.0
-    dict set choice mp_ratio 0.5
+    dict set choice mp_ratio 2.0
     dict set choice md_ratio 1.0
+
+    # Draw the well selectors small, at W 1.0 um and the 5 V devices' L. They carry only the
+    # wells' own charge, not the load, so a wider selector would only add gate and junction load
+    # to the nodes.
+    dict set choice selector_w_um 1.0
 
     # Size overrides
     # Each key is a size of design/vpp_pump.params written as cell.key, and each value the size and

@@ -80,15 +80,22 @@ test ms_wider_than_a_finger_is_split {} -body {
         [expr {[dict get $st ms_w] >= $w}]
 } -result {1 1 1 1}
 
-# MN = 2 x 4.055 = 8.110, MP = 0.5 x 4.055 = 2.0275 rounded up to 2.030, and MD = 4.055, with
-# L 0.5, 0.5 and 1.0 um.
+# MN = 2 x 4.055 = 8.110, MP = 2 x 4.055 = 8.110 and MD = 4.055, with L 0.5, 0.5 and 1.0 um.
 test auxiliary_devices_by_ratio {MN, MP, MD from MS by the design's ratios, rounded up} -body {
     set ms [dict get $sizes pump_stage ms_w]
     set st [dict get $sizes pump_stage]
     list [expr {[dict get $st mn_w] == [size::grid_up [expr {2.0 * $ms}] 0.005]}] \
-        [expr {[dict get $st mp_w] == [size::grid_up [expr {0.5 * $ms}] 0.005]}] \
+        [expr {[dict get $st mp_w] == [size::grid_up [expr {2.0 * $ms}] 0.005]}] \
         [expr {[dict get $st md_w] == $ms}] [dict get $st mn_l] [dict get $st mp_l] [dict get $st md_l]
 } -result {1 1 1 0.500 0.500 1.000}
+test auxiliary_devices_at_ms_4p055 {} -body {
+    lmap key {mn_w mp_w md_w} { dict get $sizes pump_stage $key }
+} -result {8.110 8.110 4.055}
+
+# The four well selectors take selector_w_um 1.0 um at the 5 V devices' L of 0.5 um.
+test selectors_as_chosen {} -body {
+    list [dict get $sizes pump_stage sel_w] [dict get $sizes pump_stage sel_l]
+} -result {1.000 0.500}
 
 # MO and MD6 each conduct for half the period, so 2 x 45 uA / 5 uA/um = 18 um. The quotient is
 # 18.000000000000004 in binary and must still round to 18.000.
@@ -183,10 +190,124 @@ test reach_need_at_one_unit_holds {} -body {
     size::stage_c 1.6e-12 0.5e-12 1.6e-12
 } -result {1.6e-12 1}
 
-# Check the stage capacitor against one 30 x 30 um unit
-test stage_capacitor_within_one_unit {} -body {
+# Check the stage capacitor's unit against the kit's 30 x 30 um and its count against the layout's two
+test stage_capacitor_units_within_the_layout {} -body {
     set st [dict get $sizes pump_stage]
-    expr {[dict get $st cap_w] <= 30.0 && [dict get $st cap_l] <= 30.0}
+    list [expr {[dict get $st cap_w] <= 30.0 && [dict get $st cap_l] <= 30.0}] [dict get $st cap_units]
+} -result {1 2}
+
+# ---- the stage's capacitor units
+
+# At ff_m40 one 30 x 30 um unit is 900 x 1.779993 + 120 x 0.049051 = 1601.994 + 5.886 = 1607.880 fF
+# (ca and cp of build/tables/ff_m40/mim.tsv). At 10 uA and 100 MHz the six capacitors droop by
+# 6 x 10e-6 / (100e6 x 1.607880e-12) = 0.373162 V with one unit and 0.186581 V with two, so from
+# V_oc = 6.201199 V the output is 5.828037 V and 6.014618 V. The target is 0.6 x 8.8 + 0.25 = 5.53 V,
+# which one unit reaches with 0.298037 V to spare, so the reach alone takes one unit and
+# cap_units_min takes two.
+test stage_units_by_hand {ff_m40, the worst corner for one and for two units} -body {
+    set u [dict get $steps units]
+    list [expr {abs([dict get $steps stage v_oc ff_m40] - 6.201199) <= 1e-6}] \
+        [expr {abs([dict get $u c_at ff_m40] - 2 * 1.607880e-12) <= 2e-18}] \
+        [format %.6f [dict get $u outputs 1 ff_m40]] [format %.6f [dict get $u outputs 2 ff_m40]] \
+        [format %.6f [lindex [dict get $u slacks] 0]] [dict get $u fewest] [dict get $u units] [dict get $u rule]
+} -result {1 1 5.828037 6.014618 0.298037 1 2 cap_units_min}
+test stage_units_rule_is_printed {} -body {
+    llength [lsearch -all -glob [dict get $result lines] \
+        "*cap_units 2, decided by cap_units_min 2 (design/vpp_pump.tcl; the reach target alone takes 1)"]
+} -result 1
+
+# The line step and C_out take the chosen two units. At ff_m40 the line's V_oc is 6.201199 - 1.34 =
+# 4.861199 V (VDD 200 mV lower, 1 + 6 x 0.95 = 6.7 times 0.2 V) and the output at 10 uA
+# 4.861199 - 0.186581 = 4.674618 V; with one unit it would be 4.861199 - 0.373162 = 4.488037 V.
+test line_step_takes_the_chosen_units {} -body {
+    list [format %.6f [dict get $steps line v_oc ff_m40]] [format %.6f [dict get $steps line v_out ff_m40]]
+} -result {4.861199 4.674618}
+
+# Size with another reach margin and cap_units_min 1
+proc units_with_margin {margin} {
+    set d $::design
+    dict set d choice cap_units_min 1
+    dict set d choice unit_reach_margin_v $margin
+    return [dict get [size::run $::spec $::tables $d] steps units]
+}
+
+# One unit's worst output is 5.828037 V, so a margin 1 uV under 5.828037 - 5.28 = 0.548037 V takes one
+# unit and 1 uV over takes two.
+test reach_target_just_met_by_one_unit {} -body {
+    set m [expr {[lindex [corners::worst min [dict get $steps units outputs 1]] 1] - 5.28}]
+    set u [units_with_margin [expr {$m - 1e-6}]]
+    list [dict get $u units] [dict get $u rule]
+} -result {1 reach}
+test reach_target_just_missed_by_one_unit {} -body {
+    set m [expr {[lindex [corners::worst min [dict get $steps units outputs 1]] 1] - 5.28}]
+    set u [units_with_margin [expr {$m + 1e-6}]]
+    list [dict get $u units] [dict get $u rule]
+} -result {2 reach}
+test reach_target_missed_by_two_units_fails {} -body {
+    units_with_margin 1.0
+} -returnCodes error -match glob -result {*even 2 capacitor units a stage miss the reach target*}
+
+# The slack is taken where it is least, in either order. One unit is 1818.048 fF at tt_27 (900 x
+# 1.999928 + 120 x 0.150942) and 1607.880 fF at ff_m40, so it droops 6e-5 / (1e8 x 1.818048e-12) =
+# 0.330024 V and 0.373162 V. V_oc of 6.0 V at ff_m40 and 6.3 V elsewhere gives 5.626838 V there,
+# under tt_27's 5.969976 V. V_oc of 6.0 V at tt_27 gives 5.669976 V there, under ff_m40's
+# 5.926838 V. ss_120 at 6.3 V is higher than either.
+proc units_with_v_oc {v_oc} {
+    set ctx [size::context $::spec $::tables $::design]
+    set stage [dict create side 30.000 v_oc $v_oc]
+    set u [size::stage_units $ctx $stage [size::choose_capacitor $ctx]]
+    return [list [lindex [corners::worst min [dict get $u outputs 1]] 0] \
+        [format %.6f [expr {[lindex [dict get $u slacks] 0] + 5.53}]]]
+}
+test unit_slack_worst_at_low_ff_m40 {} -body {
+    units_with_v_oc {tt_27 6.3 ss_120 6.3 ff_m40 6.0}
+} -result {ff_m40 5.626838}
+test unit_slack_worst_at_low_tt_27 {} -body {
+    units_with_v_oc {tt_27 6.0 ss_120 6.3 ff_m40 6.3}
+} -result {tt_27 5.669976}
+
+# Pick from given worst slacks, one and two units
+test pick_one_unit_just_past_the_target {} -body {
+    list [size::pick_units {1e-9 0.2} 1] [size::pick_units {-1e-9 0.2} 1]
+} -result {{1 reach 1} {2 reach 2}}
+test pick_takes_cap_units_min_over_the_reach {} -body {
+    list [size::pick_units {0.3 0.5} 2] [size::pick_units {-0.1 0.5} 2]
+} -result {{2 cap_units_min 1} {2 reach 2}}
+test pick_with_no_count_reaching_fails {} -body {
+    size::pick_units {-0.3 -1e-9} 1
+} -returnCodes error -match glob -result {*even 2 capacitor units*worst slack -0.000 V*}
+
+# Refuse a unit count that the layout cannot draw
+proc run_with_units_min {value} {
+    set d $::design
+    dict set d choice cap_units_min $value
+    size::run $::spec $::tables $d
+}
+test cap_units_min_of_three_fails {} -body {
+    run_with_units_min 3
+} -returnCodes error -match glob -result {*cap_units_min '3' is no unit count from 1 to 2*}
+test cap_units_min_of_zero_fails {} -body {
+    run_with_units_min 0
+} -returnCodes error -match glob -result {*cap_units_min '0' is no unit count*}
+test cap_units_min_garbled_fails {} -body {
+    run_with_units_min two
+} -returnCodes error -match glob -result {*cap_units_min 'two' is no unit count*}
+test cap_units_min_missing_fails {} -body {
+    set d $design
+    dict unset d choice cap_units_min
+    size::run $spec $tables $d
+} -returnCodes error -match glob -result {*design/vpp_pump.tcl has no choice cap_units_min*}
+test unit_reach_margin_missing_fails {} -body {
+    set d $design
+    dict unset d choice unit_reach_margin_v
+    size::run $spec $tables $d
+} -returnCodes error -match glob -result {*has no choice unit_reach_margin_v*}
+test override_of_three_units_fails {} -body {
+    size::apply_overrides $sizes {pump_stage.cap_units {3 "why"}} 0.005
+} -returnCodes error -match glob -result {*cap_units 3: the layout draws at most 2 units a stage*}
+test override_of_one_unit_holds {} -body {
+    lassign [size::apply_overrides $sizes {pump_stage.cap_units {1 "why"}} 0.005] s
+    dict get $s pump_stage cap_units
 } -result 1
 
 # The written MS width meets 0.5 x 189 mV at 45 uA at every corner, and one grid step less does not.
@@ -242,7 +363,7 @@ test every_length_on_the_grid {} -body {
     set bad {}
     dict for {cell kv} $sizes {
         dict for {key v} $kv {
-            if {$key in {ms_nf cout_units}} { continue }
+            if {$key in {ms_nf cap_units cout_units}} { continue }
             if {!([size::on_grid $v 0.005] && [regexp {^\d+\.\d{3}$} $v])} { lappend bad $cell.$key=$v }
         }
     }
@@ -340,7 +461,7 @@ test params_file_reads_as_the_layout_reads_it {} -body {
     set text [size::params_text $sizes $header]
     set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     set out {}
-    foreach key {cap_w cap_l ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l} {
+    foreach key {cap_w cap_l cap_units ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l sel_w sel_l} {
         lappend out [string is double -strict [dict get $body pump_stage $key]]
     }
     list [dict keys $body] [lsort -unique $out] [dict keys [dict get $body pump_core]]

@@ -35,7 +35,7 @@ C {lab_pin.sym} 280 -150 0 0 {name=l6 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 320 -120 0 1 {name=l7 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 320 -150 0 1 {name=l8 sig_type=std_logic lab=PREV}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -150 0 0 {name=MP
-W=2.030
+W=8.110
 L=0.500
 nf=1
 mult=1

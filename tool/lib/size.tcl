@@ -3,13 +3,16 @@ namespace eval size {
     # List the parameter cells and keys
     # The layout generator reads the keys of pump_stage by these names.
     variable layout {
-        pump_stage {cap_w cap_l ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l}
+        pump_stage {cap_w cap_l cap_units ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l sel_w sel_l}
         pump_out   {cap_w cap_l md_w md_l mo_w mo_l}
         pump_core  {cout_units cout_w cout_l}
     }
     # List the whole-number keys
     # Every other key is a length in um.
-    variable counts {ms_nf 1 cout_units 0}
+    variable counts {ms_nf 1 cap_units 1 cout_units 0}
+    # Set the most capacitor units a stage
+    # The layout generator draws one or two units side by side.
+    variable stage_units_max 2
     # Set the diode conduction share
     # Each output diode conducts on one phase of two, so its peak is the load over this share.
     variable conduction_share 0.5
@@ -454,9 +457,9 @@ proc size::stage_cap {ctx out cap} {
         [figure_row "V_oc (V)" $v_oc %.3f min] \
         [list "C for reach (pF)" {*}[cells [scaled $reach 1e12] %.3f [scaled $w_reach 1e12]]] \
         [list "C for 45 uA (pF)" {*}[cells [scaled $heavy 1e12] %.3f [scaled $w_heavy 1e12]]] \
-        [figure_row "C as drawn (pF)" $c_at %.3f min 1e12] \
-        [figure_row "V_out at iload (V)" $vo_load %.3f min] \
-        [figure_row "V_out at 45 uA (V)" $vo_heavy %.3f min]]
+        [figure_row "C of one unit (pF)" $c_at %.3f min 1e12] \
+        [figure_row "V_out at iload, one unit (V)" $vo_load %.3f min] \
+        [figure_row "V_out at 45 uA, one unit (V)" $vo_heavy %.3f min]]
     set lines [list "3 stage capacitance: $n pumping capacitors, V_oc = VDD + $n alpha VDD - V_d6 - V_last,\
         V_out = V_oc - $n I / (f C)" \
         "  (a) binding reach: V_out(iload) >= V_trip + [format %g $margin] V; (b) load45_*:\
@@ -471,11 +474,87 @@ proc size::stage_cap {ctx out cap} {
             [format %.3f [expr {1e12 * [lindex $w_heavy 1]}]] pF at [lindex $w_heavy 0], one\
             $side_max x $side_max um unit gives [format %.3f [expr {1e12 * [dict get $cap c_unit]}]] pF at\
             [dict get $cap least_corner]" \
-            "  C = one unit, $side x $side um (the reach needs\
+            "  unit $side x $side um (the reach needs\
             [format %.3f [expr {1e12 * [lindex $w_reach 1]}]] pF at [lindex $w_reach 0])"
     }
     return [dict create side $side c $c c_at $c_at v_oc $v_oc reach $reach heavy $heavy \
         w_reach $w_reach w_heavy $w_heavy heavy_met $heavy_met vo_load $vo_load vo_heavy $vo_heavy \
+        lines $lines]
+}
+
+# Pick the stage's unit count
+# SLACKS holds the worst slack against the reach target for 1, 2, ... units. The fewest units with
+# no negative slack are taken, and then at least MIN.
+proc size::pick_units {slacks min} {
+    set fewest 0
+    set k 0
+    foreach slack $slacks {
+        incr k
+        if {$slack >= 0} {
+            set fewest $k
+            break
+        }
+    }
+    if {!$fewest} {
+        return -code error "size: even [llength $slacks] capacitor units a stage miss the reach\
+            target (worst slack [format %.3f [lindex $slacks end]] V)"
+    }
+    if {$min > $fewest} {
+        return [list $min cap_units_min $fewest]
+    }
+    return [list $fewest reach $fewest]
+}
+
+# Choose the capacitor units a stage (step 3, continued)
+proc size::stage_units {ctx stage cap} {
+    variable stage_units_max
+    set n [dict get $ctx n_caps]
+    set file [dict get $ctx design file]
+    set margin [choice $ctx unit_reach_margin_v]
+    if {![dict exists $ctx design choice cap_units_min]} {
+        return -code error "size: $file has no choice cap_units_min"
+    }
+    set min [dict get $ctx design choice cap_units_min]
+    if {![string is integer -strict $min] || $min < 1 || $min > $stage_units_max} {
+        return -code error "size: $file: choice cap_units_min '$min' is no unit count from 1 to\
+            $stage_units_max"
+    }
+    set side [dict get $stage side]
+    set unit [each $ctx corner { mim_c [dict get $cap mims $corner] $side $side }]
+    set target [each $ctx corner { expr {[v_trip $ctx $corner] + $margin} }]
+    set rows [list [corner_header $ctx figure] \
+        [list "V_trip + [format %g $margin] V (V)" {*}[plain $target %.3f]]]
+    set slacks {}
+    set outputs [dict create]
+    for {set k 1} {$k <= $stage_units_max} {incr k} {
+        set v [each $ctx corner {
+            dickson::v_out [dict get $stage v_oc $corner] $n [at $ctx $corner iload] \
+                [at $ctx $corner fclk] [expr {$k * [dict get $unit $corner]}]
+        }]
+        dict set outputs $k $v
+        set slack [each $ctx corner { expr {[dict get $v $corner] - [dict get $target $corner]} }]
+        lappend slacks [lindex [corners::worst min $slack] 1]
+        lappend rows [figure_row "V_out at iload, $k unit[expr {$k > 1 ? "s" : ""}] (V)" $v %.3f min]
+    }
+    lassign [pick_units $slacks $min] units rule fewest
+    set c_at [scaled $unit $units]
+    set vo_heavy [each $ctx corner {
+        set droop [dickson::droop_v $n [dict get $ctx i_heavy] [at $ctx $corner fclk] [dict get $c_at $corner]]
+        expr {[dict get $stage v_oc $corner] - $droop}
+    }]
+    set heavy_met [expr {[lindex [corners::worst min $vo_heavy] 1] >= [dict get $ctx v_min]}]
+    set lines [list "  units a stage: the fewest, 1 to $stage_units_max, whose V_out at iload reaches\
+        V_trip + [format %g $margin] V (unit_reach_margin_v) at every corner, and at least\
+        cap_units_min $min" {*}[columns $rows]]
+    if {$rule eq "reach"} {
+        lappend lines "  cap_units $units, decided by the reach target ($fewest unit[expr {$fewest > 1 ? "s" : ""}]\
+            reach it; cap_units_min $min)"
+    } else {
+        lappend lines "  cap_units $units, decided by cap_units_min $min ($file; the reach target\
+            alone takes $fewest)"
+    }
+    return [dict create units $units rule $rule fewest $fewest slacks $slacks outputs $outputs \
+        c_at $c_at vo_load [dict get $outputs $units] vo_heavy $vo_heavy heavy_met $heavy_met \
         lines $lines]
 }
 
@@ -571,6 +650,8 @@ proc size::switches {ctx dev} {
         dict set sizes ${key}_w [grid_up [expr {[choice $ctx $ratio] * $ms_w}] $grid]
         dict set sizes ${key}_l [if {$key eq "md"} { set l_md } else { set l }]
     }
+    dict set sizes sel_w [length_choice $ctx selector_w_um]
+    dict set sizes sel_l $l
     set drop [each $ctx corner { expr {2.0 * $i * [dict get $rw $corner] / $ms_w} }]
     set rows [list [corner_header $ctx figure] \
         [figure_row "R*W (Ohm um)" $rw %.0f max] \
@@ -583,7 +664,8 @@ proc size::switches {ctx dev} {
         "  MS W = [format %.0f [lindex $worst 1]] / [format %.1f $r_max] = [format %.4f $w] um\
         -> $ms_w um, nf $nf (fingers at most [format %g $finger] um)" \
         "  MN [dict get $sizes mn_w]/$l (x[lindex $ratio 0]), MP [dict get $sizes mp_w]/$l\
-        (x[lindex $ratio 1]), MD [dict get $sizes md_w]/$l_md (x[lindex $ratio 2]) um"]
+        (x[lindex $ratio 1]), MD [dict get $sizes md_w]/$l_md (x[lindex $ratio 2]) um" \
+        "  well selectors MWA to MWD [dict get $sizes sel_w]/$l um (selector_w_um)"]
     return [dict create sizes $sizes r_max $r_max w $w rw $rw worst $worst drop $drop lines $lines]
 }
 
@@ -619,6 +701,14 @@ proc size::apply_overrides {sizes overrides grid} {
         lappend applied [list $param [dict get $sizes $cell $key] $value $reason]
         dict set sizes $cell $key $value
     }
+    # Check the stage's units against what the layout draws
+    variable stage_units_max
+    set units [dict get $sizes pump_stage cap_units]
+    if {$units > $stage_units_max} {
+        return -code error "size: pump_stage cap_units $units: the layout draws at most\
+            $stage_units_max units a stage"
+    }
+
     # Check the fingers against the grid
     set ms_w [dict get $sizes pump_stage ms_w]
     set nf [dict get $sizes pump_stage ms_nf]
@@ -638,8 +728,12 @@ proc size::run {spec tables design} {
     dict set steps cap [choose_capacitor $ctx]
     dict set steps out [output_stage $ctx]
     dict set steps stage [stage_cap $ctx [dict get $steps out] [dict get $steps cap]]
-    dict set steps line [line_step $ctx [dict get $steps out] [dict get $steps stage]]
-    dict set steps cout [output_cap $ctx [dict get $steps out] [dict get $steps stage] [dict get $steps cap]]
+    dict set steps units [stage_units $ctx [dict get $steps stage] [dict get $steps cap]]
+
+    # Take the line step and C_out with the chosen units
+    set chosen [dict merge [dict get $steps stage] [dict filter [dict get $steps units] key c_at]]
+    dict set steps line [line_step $ctx [dict get $steps out] $chosen]
+    dict set steps cout [output_cap $ctx [dict get $steps out] $chosen [dict get $steps cap]]
     dict set steps ms [switches $ctx [dict get $steps dev]]
 
     # Collect the sizes
@@ -647,7 +741,8 @@ proc size::run {spec tables design} {
     set out [dict get $steps out]
     set ms [dict get $steps ms sizes]
     set sizes [dict create \
-        pump_stage [dict merge [dict create cap_w $side cap_l $side] $ms] \
+        pump_stage [dict merge [dict create cap_w $side cap_l $side \
+            cap_units [dict get $steps units units]] $ms] \
         pump_out [dict create cap_w $side cap_l $side md_w [dict get $out w] md_l [dict get $out l] \
             mo_w [dict get $out w] mo_l [dict get $out l]] \
         pump_core [dict create cout_units [dict get $steps cout units] \
@@ -661,7 +756,7 @@ proc size::run {spec tables design} {
     lappend lines {*}[choice_lines $ctx]
     lappend lines "1 devices"
     foreach step {dev native cap} { lappend lines {*}[dict get $steps $step lines] }
-    foreach step {out stage} { lappend lines {*}[dict get $steps $step lines] }
+    foreach step {out stage units} { lappend lines {*}[dict get $steps $step lines] }
     lappend lines {*}[dict get $steps line lines]
     foreach step {cout ms} { lappend lines {*}[dict get $steps $step lines] }
     lappend lines {*}[override_lines $applied] {*}[summary_lines $ctx $steps $sizes]
@@ -672,7 +767,7 @@ proc size::run {spec tables design} {
 proc size::choice_lines {ctx} {
     set keys {stages switch diode capacitor hv_l_um native_l_um cap_unit_max_um
         native_j_max_a_per_um reach_margin_v line_step_v ripple_fraction drop_fraction
-        ms_finger_max_um mn_ratio mp_ratio md_ratio}
+        ms_finger_max_um mn_ratio mp_ratio md_ratio selector_w_um unit_reach_margin_v cap_units_min}
     set words {}
     foreach key $keys {
         set v [dict get $ctx design choice $key]
@@ -707,7 +802,8 @@ proc size::summary_lines {ctx steps sizes} {
     set st [dict get $sizes pump_stage]
     set po [dict get $sizes pump_out]
     set pc [dict get $sizes pump_core]
-    set stage [dict get $steps stage]
+    set stage [dict get $steps units]
+    set units [dict get $stage units]
     set vo [corners::worst min [dict get $stage vo_load]]
     set vh [corners::worst min [dict get $stage vo_heavy]]
     set rp [corners::worst max [dict get $steps cout ripple]]
@@ -716,10 +812,11 @@ proc size::summary_lines {ctx steps sizes} {
     set v_trip [v_trip $ctx [lindex $vo 0]]
     set rows [list {figure worst value bound} \
         [list "V_out at iload" [lindex $vo 0] [format "%.3f V" [lindex $vo 1]] \
-            [format ">= %.3f V (V_trip + margin)" [expr {$v_trip + [choice $ctx reach_margin_v]}]]] \
+            [format ">= %.3f V (V_trip + unit_reach_margin_v)" \
+                [expr {$v_trip + [choice $ctx unit_reach_margin_v]}]]] \
         [list "V_out at 45 uA" [lindex $vh 0] [format "%.3f V" [lindex $vh 1]] \
             [format ">= %g V (load45_min, stretch)%s" [dict get $ctx v_min] \
-            [expr {[dict get $stage heavy_met] ? "" : ": not met with one unit"}]]] \
+            [expr {[dict get $stage heavy_met] ? "" : ": not met with $units units"}]]] \
         [list "ripple" [lindex $rp 0] [format "%.1f mV" [expr {1e3 * [lindex $rp 1]}]] \
             [format "<= %.1f mV (ripple_fraction x ripple)" \
                 [expr {1e3 * [choice $ctx ripple_fraction] * [dict get $ctx ripple_max]}]]] \
@@ -730,10 +827,10 @@ proc size::summary_lines {ctx steps sizes} {
             [format ">= %.3f V (V_trip, line: stretch)%s" $v_trip \
             [expr {[llength [dict get $steps line short]] ? ": does not reach regulation" : ""}]]]]
     set lines [list "summary" \
-        "  pump_stage  C [dict get $st cap_w] x [dict get $st cap_l] um,\
+        "  pump_stage  C [dict get $st cap_units] x [dict get $st cap_w] x [dict get $st cap_l] um,\
         MS [dict get $st ms_w]/[dict get $st ms_l] nf [dict get $st ms_nf],\
         MN [dict get $st mn_w]/[dict get $st mn_l], MP [dict get $st mp_w]/[dict get $st mp_l],\
-        MD [dict get $st md_w]/[dict get $st md_l]" \
+        MD [dict get $st md_w]/[dict get $st md_l], MWA to MWD [dict get $st sel_w]/[dict get $st sel_l]" \
         "  pump_out    C [dict get $po cap_w] x [dict get $po cap_l] um,\
         MD6 [dict get $po md_w]/[dict get $po md_l], MO [dict get $po mo_w]/[dict get $po mo_l]" \
         "  pump_core   C_out [dict get $pc cout_units] x [dict get $pc cout_w] x [dict get $pc cout_l] um" \
