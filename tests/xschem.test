@@ -16,8 +16,8 @@ foreach cell [xschem_writer::cells] {
 # to the wrong instance or property cannot pass.
 set distinct {
 pump_stage {
-    cap_w 31.005 cap_l 32.010 ms_w 4.115 ms_l 0.505 ms_nf 3 mn_w 8.225 mn_l 0.515
-    mp_w 2.335 mp_l 0.525 md_w 4.445 md_l 1.005
+    cap_w 31.005 cap_l 32.010 cap_units 2 ms_w 4.115 ms_l 0.505 ms_nf 3 mn_w 8.225 mn_l 0.515
+    mp_w 2.335 mp_l 0.525 md_w 4.445 md_l 1.005 sel_w 1.115 sel_l 0.535
 }
 pump_out {
     cap_w 33.015 cap_l 34.020 md_w 18.555 md_l 1.015 mo_w 19.665 mo_l 1.025
@@ -57,7 +57,9 @@ proc holds {text inst prop value} {
 # List each value's instance by hand, not from the writer's map
 set expected {
     pump_stage {MS {W 4.115 L 0.505 nf 3} MN {W 8.225 L 0.515} MP {W 2.335 L 0.525}
-                MD {W 4.445 L 1.005} C {W 31.005 L 32.010}}
+                MD {W 4.445 L 1.005} MWA {W 1.115 L 0.535} MWB {W 1.115 L 0.535}
+                MWC {W 1.115 L 0.535} MWD {W 1.115 L 0.535} C1 {W 31.005 L 32.010}
+                C2 {W 31.005 L 32.010}}
     pump_out   {C {W 33.015 L 34.020} MD {W 18.555 L 1.015} MO {W 19.665 L 1.025}}
 }
 test each_value_lands_on_its_instance {every size, as written in the params file} -body {
@@ -81,7 +83,7 @@ test every_mapped_size_of_pump_stage_and_pump_out {} -body {
         dict for {inst props} $instances { incr n [dict size $props] }
     }
     list [xschem_writer::cells] $n
-} -result {{pump_stage pump_out} 17}
+} -result {{pump_stage pump_out} 27}
 test writing_changes_nothing_but_the_sizes {the copy differs from its input only on size lines} -body {
     set changed {}
     foreach cell [xschem_writer::cells] {
@@ -121,6 +123,23 @@ test committed_schematics_are_as_the_writer_writes_them {} -body {
 } -result {1 1}
 
 # Refuse bad inputs
+# The schematic draws both capacitor units, C1 and C2, so a count other than 2 is refused.
+test params_with_one_capacitor_unit_fails {} -body {
+    set text [string map {{cap_units 2} {cap_units 1}} $distinct]
+    xschem_writer::write $root [params_file one_unit $text] [file join $work in] [file join $work one_unit]
+} -returnCodes error -match glob -result {*one_unit.params gives pump_stage cap_units as '1', but the schematic draws exactly 2 (C1, C2)*}
+test params_with_three_capacitor_units_fails {} -body {
+    set text [string map {{cap_units 2} {cap_units 3}} $distinct]
+    xschem_writer::write $root [params_file three_units $text] [file join $work in] [file join $work three_units]
+} -returnCodes error -match glob -result {*gives pump_stage cap_units as '3', but the schematic draws exactly 2*}
+test params_with_garbled_capacitor_units_fails {} -body {
+    set text [string map {{cap_units 2} {cap_units 2.0}} $distinct]
+    xschem_writer::write $root [params_file units_garbled $text] [file join $work in] [file join $work units_garbled]
+} -returnCodes error -match glob -result {*gives pump_stage cap_units as '2.0', but the schematic draws exactly 2*}
+test params_without_capacitor_units_fails {} -body {
+    set text [string map {{cap_units 2} {}} $distinct]
+    xschem_writer::write $root [params_file no_units $text] [file join $work in] [file join $work no_units]
+} -returnCodes error -match glob -result {*no_units.params has no cap_units for cell pump_stage*}
 test params_missing_a_key_fails_naming_it {} -body {
     set text [string map {{ ms_nf 3} {}} $distinct]
     xschem_writer::write $root [params_file no_nf $text] [file join $work in] [file join $work no_nf]
@@ -183,11 +202,11 @@ test no_stale_copy_passes_for_a_new_one {a failed run leaves no old copy behind 
 } -result {1 0}
 
 # Netlist a schematic as make netlists does
-proc netlist {dir} {
+proc netlist {dir {cell pump_out}} {
     exec xschem -n -s -q -x --rcfile [file join $::root xschem xschemrc] --tcl {set undo_type memory} \
-        --tcl {set lvs_netlist 1; set top_subckt 1} -o $dir -N pump_out.spice \
-        [file join $dir pump_out.sch] < /dev/null 2>@1
-    return [slurp [file join $dir pump_out.spice]]
+        --tcl {set lvs_netlist 1; set top_subckt 1} -o $dir -N $cell.spice \
+        [file join $dir $cell.sch] < /dev/null 2>@1
+    return [slurp [file join $dir $cell.spice]]
 }
 test written_pump_out_netlists_with_its_sizes_and_ports {} -setup {
     set dir [file join $work net]
@@ -208,6 +227,33 @@ test pump_out_schematic_pins_alone_give_the_same_order {without its symbol, xsch
 } -body {
     regexp -line {^\.subckt pump_out PREV NODE CLK VPP VSS$} [netlist $dir]
 } -result 1
+
+# Check every device line of pump_stage against its drain, gate, source and body, written out by hand
+test written_pump_stage_netlists_with_its_wells_and_units {} -setup {
+    set dir [file join $work net_stage]
+    file mkdir $dir
+    file copy [file join $work once pump_stage.sch] [file join $root xschem pump_stage.sym] $dir
+} -body {
+    set n [netlist $dir pump_stage]
+    set want {
+        {^\.subckt pump_stage PREV NODE NEXT CLK VSS$}
+        {^XMS PREV GATE NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.505 W=4\.115 nf=3 }
+        {^XMN GATE NODE PREV PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.515 W=8\.225 }
+        {^XMP GATE NODE NEXT NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.525 W=2\.335 }
+        {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.005 W=4\.445 }
+        {^XMWA PREV NODE PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 }
+        {^XMWB NODE PREV PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 }
+        {^XMWC NEXT NODE NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 }
+        {^XMWD NODE NEXT NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 }
+        {^XC1 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=31\.005 L=32\.010 }
+        {^XC2 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=31\.005 L=32\.010 }
+    }
+    set missing {}
+    foreach pattern $want {
+        if {![regexp -line $pattern $n]} { lappend missing $pattern }
+    }
+    list $missing [llength [regexp -all -inline -line {^X\S+} $n]] [regexp -line {MF=[02-9]| m=[02-9]} $n]
+} -result {{} 10 0}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -10,13 +10,25 @@ namespace eval xschem_writer {
             MN {W mn_w L mn_l}
             MP {W mp_w L mp_l}
             MD {W md_w L md_l}
-            C  {W cap_w L cap_l}
+            MWA {W sel_w L sel_l}
+            MWB {W sel_w L sel_l}
+            MWC {W sel_w L sel_l}
+            MWD {W sel_w L sel_l}
+            C1 {W cap_w L cap_l}
+            C2 {W cap_w L cap_l}
         }
         pump_out {
             C  {W cap_w L cap_l}
             MD {W md_w L md_l}
             MO {W mo_w L mo_l}
         }
+    }
+
+    # Map cell -> count key -> the instances that the schematic draws for it
+    # The schematic always holds both capacitor units, so a parameter file with another count is
+    # refused here, to avoid a schematic that no longer matches the layout.
+    variable units {
+        pump_stage {cap_units {C1 C2}}
     }
 }
 
@@ -44,6 +56,7 @@ proc xschem_writer::read_params {path} {
 # not a default.
 proc xschem_writer::edits {sizes params_path} {
     variable map
+    variable units
     set out {}
     dict for {cell instances} $map {
         if {![dict exists $sizes $cell] || [catch {dict size [dict get $sizes $cell]}]} {
@@ -61,6 +74,20 @@ proc xschem_writer::edits {sizes params_path} {
                         $key as '$value', no number"
                 }
                 lappend out [list $cell $inst $prop $value]
+            }
+        }
+    }
+    dict for {cell counts} $units {
+        dict for {key instances} $counts {
+            if {![dict exists $sizes $cell $key]} {
+                return -code error "xschem_writer: the parameter file $params_path has no $key for\
+                    cell $cell"
+            }
+            set value [dict get $sizes $cell $key]
+            set drawn [llength $instances]
+            if {$value ne $drawn} {
+                return -code error "xschem_writer: the parameter file $params_path gives $cell $key\
+                    as '$value', but the schematic draws exactly $drawn ([join $instances {, }])"
             }
         }
     }
