@@ -2,7 +2,7 @@
 
 namespace eval pump_stage {
     variable cell pump_stage
-    variable keys {cap_w cap_l ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l}
+    variable keys {cap_w cap_l cap_units ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l sel_w sel_l}
 
     # Layout rules in um, named as in the sky130 rule manual or Magic's deck
     variable rule [dict create]
@@ -16,6 +16,7 @@ namespace eval pump_stage {
     dict set rule ndiff_ptap      0.37  ;# diff/tap.15b, MV n-diffusion to MV p-tap
     dict set rule nwell_ptap      0.76  ;# diff/tap.20, MV n-tap or p-diffusion to p-tap
     dict set rule diff_tap        0.27  ;# diff/tap.3, MV diffusion to MV tap
+    dict set rule mvdiff_space    0.30  ;# diff/tap.15a, MV diffusion to MV diffusion
     dict set rule tap_licon       0.12  ;# licon.7, applied all round
     dict set rule li_licon        0.08  ;# li.5, li past licon at its ends
     dict set rule m1_mcon_side    0.03  ;# met1.4, met1 round mcon
@@ -154,6 +155,18 @@ proc pump_stage::select_bbox {cellname layers x1 y1 x2 y2} {
     set out {}
     foreach v $b { lappend out [magic::i2u $v] }
     return $out
+}
+
+proc pump_stage::painted {cellname layers x1 y1 x2 y2} {
+    # Test for paint in a window, because an empty selection still has a bounding box
+    load $cellname
+    select top cell
+    setbox $x1 $y1 $x2 $y2
+    select clear
+    select area $layers
+    set found [llength [lindex [what -list] 0]]
+    select clear
+    return [expr {$found > 0}]
 }
 
 proc pump_stage::cell_bbox {cellname} {
@@ -295,7 +308,10 @@ proc pump_stage::draw {sizes} {
     within_kit sky130_fd_pr__nfet_g5v0d10v5 $mn_w $mn_l
     within_kit sky130_fd_pr__pfet_g5v0d10v5 $mp_w $mp_l
     within_kit sky130_fd_pr__nfet_05v0_nvt $md_w $md_l
+    within_kit sky130_fd_pr__nfet_g5v0d10v5 $sel_w $sel_l
+    within_kit sky130_fd_pr__pfet_g5v0d10v5 $sel_w $sel_l
     within_kit sky130_fd_pr__cap_mim_m3_1 $cap_w $cap_l
+    if {$cap_units ni {1 2}} { error "cap_units = $cap_units: the stage draws one or two capacitor units" }
 
     # Generate the devices and capacitor
     # Each transistor has gate contacts on one side only, so that its columns can run to the buses
@@ -305,6 +321,10 @@ proc pump_stage::draw {sizes} {
     set mn [mos $cell sky130_fd_pr__nfet_g5v0d10v5 mvnfet mvndiff mvndc w $mn_w l $mn_l nf 1 m 1 guard 0 topc 0 botc 1]
     set mp [mos $cell sky130_fd_pr__pfet_g5v0d10v5 mvpfet mvpdiff mvpdc w $mp_w l $mp_l nf 1 m 1 guard 0 topc 0 botc 1]
     set md [mos $cell sky130_fd_pr__nfet_05v0_nvt mvnnfet mvndiff mvndc w $md_w l $md_l nf 1 m 1 guard 0 topc 1 botc 0]
+    set mwa [mos $cell sky130_fd_pr__nfet_g5v0d10v5 mvnfet mvndiff mvndc w $sel_w l $sel_l nf 1 m 1 guard 0 topc 0 botc 1]
+    set mwb [mos $cell sky130_fd_pr__nfet_g5v0d10v5 mvnfet mvndiff mvndc w $sel_w l $sel_l nf 1 m 1 guard 0 topc 1 botc 0]
+    set mwc [mos $cell sky130_fd_pr__pfet_g5v0d10v5 mvpfet mvpdiff mvpdc w $sel_w l $sel_l nf 1 m 1 guard 0 topc 0 botc 1]
+    set mwd [mos $cell sky130_fd_pr__pfet_g5v0d10v5 mvpfet mvpdiff mvpdc w $sel_w l $sel_l nf 1 m 1 guard 0 topc 1 botc 0]
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
     set cap_bb [cell_bbox $cap]
     set capm [select_bbox $cap mimcap {*}$cap_bb]
@@ -335,19 +355,28 @@ proc pump_stage::draw {sizes} {
     set y_act [expr {$Y0 + $dnwell_ring_in + $ndiff_nwell}]        ;# every device's active bottom
 
     # Plan the block left to right
+    # The p-well holds MS, MWA, the PW tap, MWB and MN, and the n-well band MP, MWC and MWD.
     set md_x [expr {$edge + $ndiff_ptap}]
     set X0 [grid [expr {max($md_x + [width $md] + $ndiff_nwell + $dnwell_ring_out, $edge + $nwell_ptap - ($ring_mid - $tap_half))}]]
     set ms_x [expr {$X0 + $dnwell_ring_in + $ndiff_nwell}]
-    set tap_x [expr {$ms_x + [width $ms] + $ndiff_ptap + $tap_half}]   ;# p-well tap centre
-    set mn_x [expr {$tap_x + $tap_half + $ndiff_ptap}]
+    set mwa_x [expr {$ms_x + [width $ms] + $mvdiff_space}]
+    set tap_x [expr {$mwa_x + [width $mwa] + $ndiff_ptap + $tap_half}]   ;# p-well tap centre
+    set mwb_x [expr {$tap_x + $tap_half + $ndiff_ptap}]
+    set mn_x [expr {$mwb_x + [width $mwb] + $mvdiff_space}]
     set hole_x2 [expr {max($mn_x + [width $mn] + $ndiff_nwell, $X0 + $dnwell_ring_in + $mvnwell_space)}] ;# p-well hole right edge
     set mp_x [expr {$hole_x2 + $nwell_pdiff}]
-    set X1 [grid [expr {$mp_x + [width $mp] + $diff_tap + $tap_half + $ring_mid}]]
+    set mwc_x [expr {$mp_x + [width $mp] + $mvdiff_space}]
+    set mwd_x [expr {$mwc_x + [width $mwc] + $mvdiff_space}]
+    set X1 [grid [expr {$mwd_x + [width $mwd] + $diff_tap + $tap_half + $ring_mid}]]
 
     # Place the devices
     set ms [place $ms {*}[origin_for $ms $ms_x $y_act]]
+    set mwa [place $mwa {*}[origin_for $mwa $mwa_x $y_act]]
+    set mwb [place $mwb {*}[origin_for $mwb $mwb_x $y_act]]
     set mn [place $mn {*}[origin_for $mn $mn_x $y_act]]
     set mp [place $mp {*}[origin_for $mp $mp_x $y_act]]
+    set mwc [place $mwc {*}[origin_for $mwc $mwc_x $y_act]]
+    set mwd [place $mwd {*}[origin_for $mwd $mwd_x $y_act]]
     set md [place $md {*}[origin_for $md $md_x $y_act]]
 
     # Find the block's top
@@ -389,25 +418,48 @@ proc pump_stage::draw {sizes} {
     lappend gate_x [pad_to $ms $y_gate]
 
     # Wire MN
-    # The PREV jumper from MS over the tap runs at the middle of the height that both columns
-    # share, because at a taller MN's middle it would miss MS and the tap. It must also clear the
-    # PREV via below, and a short MN's column is extended up to it.
+    # The PREV jumper from MS to MN runs in met2 over the selectors and the PW tap, at the middle
+    # of the height that both columns share, because at a taller MN's middle it would miss MS. It
+    # must also clear the PREV via below, and a short MN's column is extended up to it.
     lassign [dict get $ms strip_y] s1 s2
     lassign [dict get $mn strip_y] n1 n2
-    set y_jump [expr {max((max($s1, $n1) + min($s2, $n2)) / 2.0, $y_prev + $v1_m1_y + $m1_space + $strip)}]
-    if {$y_jump + $strip > $s2} { error "MS (w = $ms_fw a finger) is too narrow for the PREV jumper to land on it" }
-    strip_to $mn 0 [expr {$y_jump + $strip}]
-    rect m1 [lindex $prev_x end] [expr {$y_jump - $strip}] [lindex [dict get $mn strips] 0] [expr {$y_jump + $strip}]
+    set y_jump [expr {max((max($s1, $n1) + min($s2, $n2)) / 2.0, $y_prev + 2 * $v1_m2_y + $m2_space)}]
+    if {$y_jump + $v1_m1_y > $s2} { error "MS (w = $ms_fw a finger) is too narrow for the PREV jumper to land on it" }
+    set jump_x [list [lindex $prev_x end] [strip_to $mn 0 [expr {$y_jump + $v1_m1_y}]]]
     lappend gate_x [strip_to $mn 1 [expr {$y_gate + $v1_m1_y}]]
     lappend node_x [pad_to $mn $y_node]
+
+    # Wire the p-well selectors
+    # MWA (PREV, gate NODE, PW) has its gate contact below and MWB (PW, gate PREV, NODE) above, so
+    # that each reaches its nets without crossing the other's. Both sources join the PW tap in met1.
+    lassign [dict get $mwa active] w1 w2 w3 w4
+    set y_pw [expr {($w2 + $w4) / 2.0}]
+    if {$y_jump < [lindex [dict get $mwb pad] 0]} { error "the selectors (w = $sel_w) reach above the PREV jumper" }
+    lappend node_x [pad_to $mwa $y_node]
+    lappend jump_x [strip_to $mwa 0 [expr {$y_jump + $v1_m1_y}]]
+    rect m1 [lindex [dict get $mwa strips] 1] [expr {$y_pw - $strip}] $tap_x [expr {$y_pw + $strip}]
+    lappend jump_x [pad_to $mwb $y_jump]
+    rect m1 $tap_x [expr {$y_pw - $strip}] [lindex [dict get $mwb strips] 0] [expr {$y_pw + $strip}]
+    lappend node_x [strip_to $mwb 1 $y_node]
 
     # Wire MP
     lappend gate_x [strip_to $mp 0 [expr {$y_gate + $v1_m1_y}]]
     lassign [dict get $mp active] p1 p2 p3 p4
     set y_next [expr {($p2 + $p4) / 2.0}]
     set ring_x [expr {$X1 - $ring_mid}]
-    rect m1 [lindex [dict get $mp strips] 1] [expr {$y_next - $strip}] $ring_x [expr {$y_next + $strip}]
+    set next_x [list [lindex [dict get $mp strips] 1]]
     lappend node_x [pad_to $mp $y_node]
+
+    # Wire the n-well selectors
+    # MWC (NEXT, gate NODE, NW) has its gate contact below and MWD (NW, gate NEXT, NODE) above.
+    # Their NW columns run to the ring's top and bottom bars.
+    if {$y_next < [lindex [dict get $mwd pad] 0]} { error "the selectors (w = $sel_w) reach above the NEXT bus" }
+    lappend node_x [pad_to $mwc $y_node]
+    lappend next_x [strip_to $mwc 0 [expr {$y_next + $v1_m1_y}]]
+    strip_to $mwc 1 [expr {$Y1 - $ring_mid}]
+    lappend next_x [pad_to $mwd $y_next]
+    strip_to $mwd 0 [expr {$Y0 + $ring_mid}]
+    lappend node_x [strip_to $mwd 1 $y_node]
 
     # Wire MD as a diode on PREV
     lassign [dict get $md pad] q1 q2 qh
@@ -416,18 +468,25 @@ proc pump_stage::draw {sizes} {
     lappend prev_x [strip_to $md 0 $y_prev]
     lappend node_x [strip_to $md 1 $y_node]
 
-    # Place the capacitor and outline
-    # The capacitor covers the cell, so the devices are wired in li, met1 and met2 only. The
-    # outline grows beyond the capacitor where the deep n-well block and edge ring need room.
+    # Place the capacitor units and outline
+    # The first unit covers the devices, so they are wired in li, met1 and met2 only. A second
+    # unit is placed to its right with the bottom plates' met3 abutting. The outline grows beyond
+    # the capacitors where the deep n-well block and edge ring need room.
     lassign $cap_bb cb1 cb2 cb3 cb4
     lassign $capm cm1 cm2 cm3 cm4
     lassign $cap_m3 m31 m32 m33 m34
-    set cap_ox [grid [expr {-$m31}]]
+    set cap_pitch [grid [expr {$m33 - $m31}]]
     set cap_oy [grid [expr {$capm_bottom - $cm2}]]
-    box position [um [expr {$cap_ox + $cb1}]] [um [expr {$cap_oy + $cb2}]]
-    getcell $cap
+    set cap_oxs {}
+    for {set k 0} {$k < $cap_units} {incr k} {
+        set ox [grid [expr {$k * $cap_pitch - $m31}]]
+        box position [um [expr {$ox + $cb1}]] [um [expr {$cap_oy + $cb2}]]
+        getcell $cap
+        lappend cap_oxs $ox
+    }
+    set cap_ox [lindex $cap_oxs 0]
     set clear [expr {max($dnwell_ring_out + $ptap_nwell, $nwell_ptap + $tap_half - $ring_mid) + $edge}]
-    set W [grid [expr {max($cap_ox + $m33, $X1 + $clear)}]]
+    set W [grid [expr {max([lindex $cap_oxs end] + $m33, $X1 + $clear)}]]
     set H [grid [expr {max($cap_oy + $m34, $Y1 + $clear)}]]
 
     # Draw the VSS edge ring
@@ -442,28 +501,35 @@ proc pump_stage::draw {sizes} {
     set v1 [expr {[dict get $cut via1] / 2.0}]
     bus $y_prev 0 [expr {[tcl::mathfunc::max {*}$prev_x] + $v1}]
     bus $y_gate [expr {[tcl::mathfunc::min {*}$gate_x] - $v1}] [expr {[tcl::mathfunc::max {*}$gate_x] + $v1}]
+    foreach x $jump_x { via via1 $x $y_jump }
+    bus $y_jump [expr {[tcl::mathfunc::min {*}$jump_x] - $v1}] [expr {[tcl::mathfunc::max {*}$jump_x] + $v1}]
 
     # Route NEXT to the edge
-    via via1 $ring_x $y_next
-    bus $y_next $ring_x $W
+    foreach x $next_x { via via1 $x $y_next }
+    bus $y_next [expr {[tcl::mathfunc::min {*}$next_x] - $v1}] $W
 
-    # Lift NODE to the top plate
-    # The via2 and via3 sit on a met3 island below the MIM, with the via3 under the top plate.
-    set xi [lindex $node_x 0]
+    # Lift NODE to each top plate
+    # The via2 and via3 sit on a met3 island below each MIM, with the via3 under the top plate.
+    # The second unit's island repeats the first's one pitch to the right.
     set step [expr {$v2_m3_x + $v3_m3_x}]         ;# via2 and via3 met3 abutting
     lassign $plate t1 t2 t3 t4
-    set xv3 [expr {min(max($xi + $step, $cap_ox + $t1 + $v3_m4), $cap_ox + $t3 - $v3_m4)}]
-    set xv2 [expr {$xv3 - $step}]
     set v2 [expr {[dict get $cut via2] / 2.0}]
-    rect m2 [expr {$xi - $v1}] [expr {$island_y - $v2_m2_y}] [expr {$xi + $v1}] $y_node
-    rect m2 [expr {min($xi - $v1, $xv2 - $v2)}] [expr {$island_y - $v2_m2_y}] [expr {max($xi + $v1, $xv2 + $v2)}] [expr {$island_y + $v2_m2_y}]
-    via via2 $xv2 $island_y
-    via via3 $xv3 $island_y
-    rect m3 [expr {$xv2 - $v2_m3_x}] [expr {$island_y - $v2_m3_y}] [expr {$xv3 + $v3_m3_x}] [expr {$island_y + $v2_m3_y}]
-    # Run met4 up into the plate
-    rect m4 [expr {$xv3 - $v3_m4}] [expr {$island_y - $v3_m4}] [expr {$xv3 + $v3_m4}] [expr {$cap_oy + $t2 + 2 * $v3_m4}]
+    set xv3_first [expr {min(max([lindex $node_x 0] + $step, $cap_ox + $t1 + $v3_m4), $cap_ox + $t3 - $v3_m4)}]
+    foreach ox $cap_oxs {
+        set shift [expr {$ox - $cap_ox}]
+        set xi [expr {[lindex $node_x 0] + $shift}]
+        set xv3 [expr {$xv3_first + $shift}]
+        set xv2 [expr {$xv3 - $step}]
+        rect m2 [expr {$xi - $v1}] [expr {$island_y - $v2_m2_y}] [expr {$xi + $v1}] $y_node
+        rect m2 [expr {min($xi - $v1, $xv2 - $v2)}] [expr {$island_y - $v2_m2_y}] [expr {max($xi + $v1, $xv2 + $v2)}] [expr {$island_y + $v2_m2_y}]
+        via via2 $xv2 $island_y
+        via via3 $xv3 $island_y
+        rect m3 [expr {$xv2 - $v2_m3_x}] [expr {$island_y - $v2_m3_y}] [expr {$xv3 + $v3_m3_x}] [expr {$island_y + $v2_m3_y}]
+        # Run met4 up into the plate
+        rect m4 [expr {$xv3 - $v3_m4}] [expr {$island_y - $v3_m4}] [expr {$xv3 + $v3_m4}] [expr {$cap_oy + $t2 + 2 * $v3_m4}]
+    }
 
-    # Label the ports and GATE
+    # Label the ports, GATE and the wells
     # Each label sits on a patch of its own metal drawn in this cell. The ports are numbered in
     # the symbol's pin order (PREV NODE NEXT CLK VSS).
     set tag 0.2
@@ -485,7 +551,21 @@ proc pump_stage::draw {sizes} {
     set gx [expr {([lindex $gate_x 0] + [lindex $gate_x end]) / 2.0}]
     setbox [expr {$gx - $tag}] [expr {$y_gate - $v1_m2_y}] [expr {$gx + $tag}] [expr {$y_gate + $v1_m2_y}]
     label GATE c metal2
-    return [list $W $H]
+    set ty [expr {($a2 + $a4) / 2.0}]
+    setbox [expr {$tap_x - $strip}] [expr {$ty - $tag}] [expr {$tap_x + $strip}] [expr {$ty + $tag}]
+    label PW c metal1
+    set ny [expr {($Y0 + $Y1) / 2.0}]
+    setbox [expr {$ring_x - $strip}] [expr {$ny - $tag}] [expr {$ring_x + $strip}] [expr {$ny + $tag}]
+    label NW c metal1
+
+    # Return the outline and the wells
+    # PW is the p-well hole in the deep n-well, and DNW the deep n-well with its n-well ring, as
+    # seen from the substrate.
+    set wells [dict create \
+        pw [list $hx1 $hy1 $hole_x2 $hy2] \
+        dnw [list [expr {$X0 - $dnwell_ring_out}] [expr {$Y0 - $dnwell_ring_out}] \
+            [expr {$X1 + $dnwell_ring_out}] [expr {$Y1 + $dnwell_ring_out}]]]
+    return [list $W $H $wells]
 }
 
 proc pump_stage::main {} {
@@ -494,17 +574,78 @@ proc pump_stage::main {} {
     set out [file join build layout]
     file mkdir $out
 
-    # Delete the old GDS first, so that a failed run leaves no stale drawing to be checked.
-    file delete -force [file join $out $cell.gds]
+    # Delete the old GDS and wells first, so that a failed run leaves no stale drawing to be checked.
+    file delete -force [file join $out $cell.gds] [file join $out $cell.wells.spice]
 
     # Draw the stage
-    lassign [draw $sizes] W H
+    lassign [draw $sizes] W H wells
 
     # Flatten before writing, so that Magic derives HVI over the whole stage at once. Per cell, the
     # kit cells' HVI and the stage's disagree at their borders and can leave hvi.2a gaps.
     foreach inst [cellname list childinst $cell] { flatten -doinplace $inst }
     gds write [file join $out $cell.gds]
     puts [format "%s: width_um = %.3f height_um = %.3f area_um2 = %.1f" $cell $W $H [expr {$W * $H}]]
+
+    # Write the wells for the benches' junction diodes
+    set params [well_params $wells]
+    write_wells [file join $out $cell.wells.spice] $params
+    puts "$cell: wells [join [lmap {k v} $params { format "%s = %.4e" $k $v }] {, }]"
+}
+
+# Wells
+
+proc pump_stage::measure_wells {wells} {
+    # Measure the wells as drawn and check them against the plan
+    variable cell
+    lassign [dict get $wells dnw] x1 y1 x2 y2
+    set window [list [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]]
+    if {![painted $cell nwell {*}$window]} { error "wells: no n-well round the deep n-well" }
+    set ring [select_bbox $cell nwell {*}$window]
+    foreach got $ring want [list $x1 $y1 $x2 $y2] {
+        if {abs($got - $want) > 1e-6} { error "wells: the n-well ring is drawn at {$ring}, not {$x1 $y1 $x2 $y2}" }
+    }
+    lassign [dict get $wells pw] p1 p2 p3 p4
+    if {![painted $cell dnwell $p1 $p2 $p3 $p4]} { error "wells: no deep n-well under the p-well {$p1 $p2 $p3 $p4}" }
+    set deep [select_bbox $cell dnwell $x1 $y1 $x2 $y2]
+    if {[lindex $deep 0] > $p1 || [lindex $deep 1] > $p2 || [lindex $deep 2] < $p3 || [lindex $deep 3] < $p4} {
+        error "wells: the deep n-well {$deep} does not hold the p-well {$p1 $p2 $p3 $p4}"
+    }
+
+    # Require the hole to be free of n-well, with n-well along each side
+    if {[painted $cell nwell [expr {$p1 + 0.005}] [expr {$p2 + 0.005}] [expr {$p3 - 0.005}] [expr {$p4 - 0.005}]]} {
+        error "wells: n-well is drawn inside the p-well {$p1 $p2 $p3 $p4}"
+    }
+    foreach side [list [list [expr {$p1 - 0.01}] $p2 $p1 $p4] [list $p3 $p2 [expr {$p3 + 0.01}] $p4] \
+                       [list $p1 [expr {$p2 - 0.01}] $p3 $p2] [list $p1 $p4 $p3 [expr {$p4 + 0.01}]]] {
+        set b [select_bbox $cell nwell {*}$side]
+        if {![painted $cell nwell {*}$side] || ([lindex $b 2] - [lindex $b 0]) * ([lindex $b 3] - [lindex $b 1]) <
+            0.99 * ([lindex $side 2] - [lindex $side 0]) * ([lindex $side 3] - [lindex $side 1])} {
+            error "wells: the p-well {$p1 $p2 $p3 $p4} is not closed by n-well along {$side}"
+        }
+    }
+    return [dict create pw [list $p1 $p2 $p3 $p4] dnw $ring]
+}
+
+proc pump_stage::well_params {wells} {
+    # Convert the measured rectangles to SPICE units (m2 and m)
+    set out {}
+    dict for {name box} [measure_wells $wells] {
+        lassign $box x1 y1 x2 y2
+        set w [expr {$x2 - $x1}]
+        set h [expr {$y2 - $y1}]
+        lappend out ${name}_area [expr {$w * $h * 1e-12}] ${name}_perim [expr {2 * ($w + $h) * 1e-6}]
+    }
+    return $out
+}
+
+proc pump_stage::write_wells {path params} {
+    variable cell
+    set f [open $path w]
+    puts $f "* generated by layout/pump_stage.tcl from the drawn wells of $cell; do not edit"
+    puts $f "* PW is the p-well inside the deep n-well, DNW the deep n-well with its n-well ring"
+    puts $f "* against the substrate. Areas in m2, perimeters in m."
+    puts $f ".param [join [lmap {k v} $params { format %s=%.6e $k $v }] { }]"
+    close $f
 }
 
 # Exit with status 1 on any error, because magic -dnull exits 0 after a script error.
