@@ -266,7 +266,7 @@ proc size::choose_switch {ctx} {
     set v_sub [dict get $ctx v_min]
     set cands {}
     dict for {device polarity} [dict get $ctx parts switch] {
-        set body [expr {$polarity > 0 ? "deep n-well, p-well at PREV" : "own n-well"}]
+        set body [expr {$polarity > 0 ? "deep n-well, selected p-well" : "own n-well"}]
         lappend cands [list $device $body 0.0]
     }
     dict for {device polarity} [dict get $ctx parts switch] {
