@@ -12,7 +12,7 @@ namespace eval design {
     # a gate below both of its terminals.
     #
     # The isolated p-well is selected to the lower of the previous node and the stage's own node
-    # by the cross-coupled pair MWA and MWB, so the source-body bias of MS never exceeds a
+    # by the cross-coupled pair MWA and MWB, so the source-body bias of MS stays within a
     # selector's drop. In the substrate MS would see Vsb = 5 V at the fifth stage and lose its
     # overdrive (the native diode, which is in the substrate, has about 0.7 V of threshold at 5 V).
     # A p-well tied to PREV forward-biases against NODE whenever NODE falls below PREV, which the
@@ -27,8 +27,8 @@ namespace eval design {
     # One deep n-well a stage holds MS, MN and their selectors in its p-well, and MP and its
     # selectors in its n-well ring. The deep n-well, the ring and MP's n-well are one net, selected
     # to the higher of the stage's node and the next node by the pair MWC and MWD. The p-well then
-    # sits at the lowest and the n-well at the highest of the levels around it, so neither well
-    # junction forward-biases by more than a selector's drop while the nodes cross.
+    # follows the lower and the n-well the higher of their two nodes, so neither well junction
+    # forward-biases by more than a selector's drop while the nodes cross.
     #
     # MN is made twice as wide as MS to pull its gate down quickly. In each non-overlap gap NODE
     # sits one VDD above PREV and one below NEXT, so MN and MP both conduct, and MS, whose gate
