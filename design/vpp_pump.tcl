@@ -110,6 +110,11 @@ namespace eval design {
     # Top-plate ratio alpha = C/(C + C_par)
     dict set estimate alpha 0.95
 
+    # Gate capacitance of the 5 V devices per um2, eps_ox / toxe for the toxe of 11.6 nm in
+    # sky130_fd_pr__nfet_g5v0d10v5__tt.pm3.spice (3.9 x 8.854e-12 / 11.6e-9 F/m2). The overlap
+    # capacitance is left out. It sets the gate charge of MS that each stage returns to PREV.
+    dict set estimate gate_cap_f_per_um2 2.977e-15
+
     # A decision acts on the next rising edge at the earliest and never gates the other phase of
     # the same cycle, so n_burst = 2. The loop responds in two periods, from the transfer to the
     # gated clock.

@@ -94,6 +94,87 @@ test c_for_i_just_below_v_oc_is_large {just inside the bound} -body {
     dickson::c_for_i 6.0 5.999 5 45e-6 100e6
 } -match close -result 2.25e-9
 
+# ---- charge returned backwards
+
+test gate_charge_6ff_over_2p28v {} -body {
+    # 6 fF * 2.28 V = 13.68 fC
+    dickson::q_gate_c 6e-15 2.28
+} -match close -result 13.68e-15
+test edge_charge_in_triode {v 1.14 V below v_ov 1.5 V} -body {
+    # area = 1.14^2 / 2 - 1.14^3 / (6 * 1.5) = 0.6498 - 1.481544 / 9 = 0.6498 - 0.164616 = 0.485184
+    # q = 1.35 mS * 0.2 ns * 0.485184 / 1.14 = 2.7e-13 * 0.425600 = 114.912 fC
+    dickson::q_edge_c 1.35e-3 1.5 1.14 0.2e-9
+} -match close -result 114.912e-15
+test edge_charge_past_saturation {v 1.14 V above v_ov 1.0 V} -body {
+    # area = 1.0^2 / 3 + 1.0 / 2 * (1.14 - 1.0) = 0.333333 + 0.07 = 0.403333
+    # q = 2.7e-13 * 0.403333 / 1.14 = 2.7e-13 * 0.353801 = 95.5263 fC
+    dickson::q_edge_c 1.35e-3 1.0 1.14 0.2e-9
+} -match close -result 95.52631579e-15
+test edge_charge_at_v_ov_joins_both_laws {v = v_ov = 1.14 V} -body {
+    # triode: 1.14^2 / 2 - 1.14^3 / (6 * 1.14) = 1.14^2 / 3 = 0.4332, as the saturated form gives
+    # q = 2.7e-13 * 0.4332 / 1.14 = 2.7e-13 * 0.38 = 102.6 fC
+    dickson::q_edge_c 1.35e-3 1.14 1.14 0.2e-9
+} -match close -result 102.6e-15
+test edge_charge_without_edge_is_zero {} -body {
+    dickson::q_edge_c 1.35e-3 1.5 1.14 0
+} -result 0.0
+test edge_charge_zero_overdrive_fails {} -body {
+    dickson::q_edge_c 1.35e-3 0 1.14 0.2e-9
+} -returnCodes error -match glob -result {*v_ov*}
+test gate_charge_negative_capacitance_fails {} -body {
+    dickson::q_gate_c -1e-18 2.28
+} -returnCodes error -match glob -result {*c_gate*}
+test turn_off_time_9fc_at_90ua {} -body {
+    # 6 fF * 1.5 V / (100 - 10) uA = 9 fC / 90 uA = 100 ps
+    dickson::t_off_s 6e-15 1.5 100e-6 10e-6
+} -match close -result 100e-12
+test turn_off_with_mp_just_below_mn {} -body {
+    # 6 fF * 1.5 V / (100 - 99.9) uA = 9 fC / 0.1 uA = 90 ns
+    dickson::t_off_s 6e-15 1.5 100e-6 99.9e-6
+} -match close -result 90e-9
+test turn_off_with_mp_equal_to_mn_fails {} -body {
+    dickson::t_off_s 6e-15 1.5 100e-6 100e-6
+} -returnCodes error -match glob -result {*i_mp*not below*i_mn*}
+test gap_charge_gap_shorter_than_turn_off {50 ps of 100 ps} -body {
+    # 1 mA * 50 ps * (1 - 50 / (2 * 100)) = 50 fC * 0.75 = 37.5 fC
+    dickson::q_gap_c 1e-3 100e-12 50e-12
+} -match close -result 37.5e-15
+test gap_charge_gap_longer_than_turn_off {200 ps of 100 ps} -body {
+    # 1 mA * 100 ps / 2 = 50 fC
+    dickson::q_gap_c 1e-3 100e-12 200e-12
+} -match close -result 50e-15
+test gap_charge_gap_equal_to_turn_off {} -body {
+    dickson::q_gap_c 1e-3 100e-12 100e-12
+} -match close -result 50e-15
+test gap_charge_zero_turn_off_fails {} -body {
+    dickson::q_gap_c 1e-3 0 50e-12
+} -returnCodes error -match glob -result {*t_off*}
+test returned_charge_loss_five_stages {} -body {
+    # 5 * 150 fC / 1.8 pF = 750 fC / 1.8 pF = 416.667 mV
+    dickson::v_rev 5 150e-15 1.8e-12
+} -match close -result 0.4166666667
+test returned_charge_loss_one_stage_is_a_fifth {} -body {
+    # 150 fC / 1.8 pF = 83.333 mV
+    dickson::v_rev 1 150e-15 1.8e-12
+} -match close -result 0.0833333333
+test returned_charge_loss_zero_stages_fails {} -body {
+    dickson::v_rev 0 150e-15 1.8e-12
+} -returnCodes error -match glob -result {*n_switched*}
+test window_loss_six_transfers {R_on 740 Ohm, C 1.8 pF, t_x 4.4 ns, 10 uA} -body {
+    # 6 * 2 * 10 uA / (100 MHz * 1.8 pF) = 12 * 55.5556 mV = 0.666667 V
+    # 2 t_x / (R_on C) = 8.8 ns / 1.332 ns = 6.606607, exp = 739.96775
+    # 0.666667 / 738.96775 = 0.902159 mV
+    dickson::v_window 6 10e-6 100e6 1.8e-12 740 4.4e-9
+} -match close -result 0.90215935e-3
+test window_loss_in_the_fast_limit {t_x = R_on C / 200, where the loss nears N I R_on / (f t_x)} -body {
+    # 2 t_x / (R_on C) = 0.01, exp(0.01) - 1 = 0.010050167
+    # 0.666667 V / 0.010050167 = 66.33389 V; N I R_on / (f t_x) = 6 * 10 uA * 740 / 0.6660 = 66.667 V
+    dickson::v_window 6 10e-6 100e6 1.8e-12 740 6.66e-12
+} -match close -result 66.33389
+test window_loss_zero_resistance_fails {} -body {
+    dickson::v_window 6 10e-6 100e6 1.8e-12 0 4.4e-9
+} -returnCodes error -match glob -result {*r_on*}
+
 # ---- ripple
 
 test ripple_open_10ua_into_10pf {} -body {

@@ -95,6 +95,85 @@ proc dickson::switch_drop_v {i r_on c f t_x} {
     return [expr {$i * $r_on + $i / ($f * $c) * exp(-$t_x / ($r_on * $c))}]
 }
 
+# Compute the gate charge returned
+# MP charges the gate of MS from NEXT and MN empties it into PREV, so each cycle carries
+# C_gate V_swing from NEXT back to PREV.
+proc dickson::q_gate_c {c_gate v_swing} {
+    set who dickson::q_gate_c
+    set c_gate [non_negative $who c_gate $c_gate]
+    set v_swing [non_negative $who v_swing $v_swing]
+    return [expr {$c_gate * $v_swing}]
+}
+
+# Compute the conduction back through an edge
+# While PREV falls by v over t_edge, the gate of MS still follows NEXT, so MS conducts back with
+# its full overdrive v_ov and a drain voltage that ramps from 0 to v. The current is the square
+# law in triode, g (x - x^2 / (2 v_ov)), and g v_ov / 2 once x passes v_ov, averaged over the ramp.
+proc dickson::q_edge_c {g_on v_ov v t_edge} {
+    set who dickson::q_edge_c
+    set g_on [non_negative $who g_on $g_on]
+    set v_ov [positive $who v_ov $v_ov]
+    set v [positive $who v $v]
+    set t_edge [non_negative $who t_edge $t_edge]
+    if {$v <= $v_ov} {
+        set area [expr {$v * $v / 2.0 - $v ** 3 / (6.0 * $v_ov)}]
+    } else {
+        set area [expr {$v_ov * $v_ov / 3.0 + $v_ov / 2.0 * ($v - $v_ov)}]
+    }
+    return [expr {$g_on * $t_edge * $area / $v}]
+}
+
+# Compute the turn-off time of MS
+# MN, at its gap drive, removes the gate charge above threshold against MP's current.
+proc dickson::t_off_s {c_gate v_ov i_mn i_mp} {
+    set who dickson::t_off_s
+    set c_gate [positive $who c_gate $c_gate]
+    set v_ov [non_negative $who v_ov $v_ov]
+    set i_mn [positive $who i_mn $i_mn]
+    set i_mp [non_negative $who i_mp $i_mp]
+    if {$i_mp >= $i_mn} {
+        return -code error "$who: MP's i_mp = $i_mp A is not below MN's i_mn = $i_mn A; the gate\
+            of MS is never pulled down"
+    }
+    return [expr {$c_gate * $v_ov / ($i_mn - $i_mp)}]
+}
+
+# Compute the conduction back in a gap
+# The back current of MS falls from i_back to 0 as its gate drive falls over t_off, and a gap
+# longer than t_off adds nothing.
+proc dickson::q_gap_c {i_back t_off t_gap} {
+    set who dickson::q_gap_c
+    set i_back [non_negative $who i_back $i_back]
+    set t_off [positive $who t_off $t_off]
+    set t_gap [non_negative $who t_gap $t_gap]
+    set t [expr {min($t_gap, $t_off)}]
+    return [expr {$i_back * $t * (1.0 - $t / (2.0 * $t_off))}]
+}
+
+# Compute the loss of the returned charge
+# Each of the n_switched transfers carries q_rev forward again besides the load's I/f.
+proc dickson::v_rev {n_switched q_rev c} {
+    set who dickson::v_rev
+    set n_switched [count $who n_switched $n_switched]
+    set q_rev [non_negative $who q_rev $q_rev]
+    set c [positive $who c $c]
+    return [expr {$n_switched * $q_rev / $c}]
+}
+
+# Compute the loss of the short transfer window
+# Two stage capacitors share one transfer through R_on, so they settle with R_on C / 2. A window
+# t_x leaves 2 q / (C (exp(2 t_x / (R_on C)) - 1)) between them for a charge q = I/f.
+proc dickson::v_window {N i f c r_on t_x} {
+    set who dickson::v_window
+    set N [count $who N $N]
+    set i [non_negative $who i $i]
+    set f [positive $who f $f]
+    set c [positive $who c $c]
+    set r_on [positive $who r_on $r_on]
+    set t_x [positive $who t_x $t_x]
+    return [expr {$N * 2.0 * $i / ($f * $c) / (exp(2.0 * $t_x / ($r_on * $c)) - 1.0)}]
+}
+
 # Compute the output under load
 proc dickson::v_out {v_oc N i f c} {
     set who dickson::v_out

@@ -8,19 +8,77 @@ proc predict::mim_f {mim w_um l_um} {
     return [expr {$ca * $w_um * $l_um + $cp * 2.0 * ($w_um + $l_um)}]
 }
 
+# Find a threshold from the switch table
+# The triode conductance at 50 mV is extrapolated to zero from its steepest step along VGS at
+# VSB 0, which is the usual linear extrapolation at the peak transconductance.
+proc predict::threshold {table device l} {
+    set best ""
+    set last ""
+    foreach vgs [dict get $table vgs] {
+        set g [expr {1.0 / [devices::ron $table $device $l 0 $vgs]}]
+        if {$last ne ""} {
+            lassign $last v0 g0
+            set slope [expr {($g - $g0) / ($vgs - $v0)}]
+            if {$best eq "" || $slope > [lindex $best 0]} {
+                set best [list $slope [expr {$v0 - $g0 / $slope}]]
+            }
+        }
+        set last [list $vgs $g]
+    }
+    if {$best eq "" || !([lindex $best 0] > 0)} {
+        return -code error "predict: [devices::shown $table] gives $device no rising conductance"
+    }
+    return [lindex $best 1]
+}
+
+# Find a switch's conductance and saturation current
+# The saturation current of the square law is g V_ov / 2, with g the triode conductance at VGS.
+proc predict::switch_drive {table device l w vgs} {
+    set g [expr {$w / [devices::ron $table $device $l 0 $vgs]}]
+    set v_ov [expr {$vgs - [threshold $table $device $l]}]
+    return [list $g $v_ov [expr {$v_ov > 0 ? $g * $v_ov / 2.0 : 0.0}]]
+}
+
+# Estimate the charge each stage returns backwards
+# MS holds 2 alpha VDD of gate drive while PREV falls, and MN and MP each see alpha VDD in the gap.
+proc predict::reverse_charge {table device_n device_p sizes alpha vdd fclk edge gap cox} {
+    set v [expr {$alpha * $vdd}]
+    set ms_w [dict get $sizes ms_w]
+    set ms_l [dict get $sizes ms_l]
+    lassign [switch_drive $table $device_n $ms_l $ms_w [expr {2.0 * $v}]] g_ms v_ov_ms
+    lassign [switch_drive $table $device_n [dict get $sizes mn_l] [dict get $sizes mn_w] $v] - - i_mn
+    lassign [switch_drive $table $device_p [dict get $sizes mp_l] [dict get $sizes mp_w] $v] - - i_mp
+    if {!($v_ov_ms > 0)} {
+        return -code error "predict: MS has no gate drive above threshold at 2 alpha VDD = [expr {2.0 * $v}] V"
+    }
+
+    # Sum the gate, edge and gap charges
+    set c_gate [expr {$cox * $ms_w * $ms_l}]
+    set q_gate [dickson::q_gate_c $c_gate [expr {2.0 * $v}]]
+    set q_edge [dickson::q_edge_c $g_ms $v_ov_ms $v [expr {$edge / $fclk}]]
+    set x [expr {min($v, $v_ov_ms)}]
+    set i_back [expr {$g_ms * ($x - $x * $x / (2.0 * $v_ov_ms))}]
+    set t_off [dickson::t_off_s $c_gate $v_ov_ms $i_mn $i_mp]
+    set q_gap [dickson::q_gap_c $i_back $t_off [expr {$gap / $fclk}]]
+    return [dict create q_gate $q_gate q_edge $q_edge q_gap $q_gap \
+        q_rev [expr {$q_gate + $q_edge + $q_gap}] t_off $t_off i_back $i_back]
+}
+
 # Solve the output stage drops
 # MO is biased at VPP over the substrate and MD6 at the low level of node 6. Because V_out and
-# both drops depend on each other, three fixed passes are run from the trip point.
-proc predict::output_stage {native out n_caps vdd alpha i f c v_start} {
+# both drops depend on each other, three fixed passes are run from the trip point. The returned
+# charge and the transfer window lower V_out in each pass.
+proc predict::output_stage {native out n_caps vdd alpha i f c v_start v_rev r_on t_x} {
     set v $v_start
+    set window [dickson::v_window $n_caps $i $f $c $r_on $t_x]
     foreach pass {1 2 3} {
         set v_last [devices::native_drop $native [dict get $out mo_l] $v [expr {$i / [dict get $out mo_w]}]]
         set vsb_d6 [expr {$v + $v_last - $alpha * $vdd}]
         set v_d6 [devices::native_drop $native [dict get $out md_l] $vsb_d6 [expr {$i / [dict get $out md_w]}]]
         set v_oc [dickson::v_oc $n_caps $vdd $alpha [expr {$v_d6 + $v_last}]]
-        set v [dickson::v_out $v_oc $n_caps $i $f $c]
+        set v [expr {[dickson::v_out $v_oc $n_caps $i $f $c] - $v_rev - $window}]
     }
-    return [list $v_d6 $v_last $v_oc $v]
+    return [list $v_d6 $v_last $v_oc $v $window]
 }
 
 # Get a bound of a row
@@ -66,27 +124,48 @@ proc predict::figures {spec corner_name inputs tables} {
     set gain [inputs::number $inputs estimate divider_gain]
     set v_trip [expr {$vref * $gain}]
 
+    # Estimate the returned charge
+    # R_on is read at VSB 0 because the p-well sits at the previous node, with 2 alpha VDD of gate
+    # drive. The transfer lasts half a period less the non-overlap gap and two edges.
+    set switch_ron [devices::load $tables $corner_name switch_ron]
+    set device_n [inputs::get $inputs choice switch]
+    set device_p [string map {nfet pfet} $device_n]
+    set ron [expr {[devices::ron $switch_ron $device_n [dict get $sizes ms_l] 0 [expr {2.0 * $alpha * $vdd}]] \
+        / [dict get $sizes ms_w]}]
+    set gap [inputs::number $inputs choice clock_gap_fraction]
+    set edge [inputs::number $inputs choice clock_edge_fraction]
+    set t_x [expr {(0.5 - $gap - 2.0 * $edge) / $fclk}]
+    set rev [reverse_charge $switch_ron $device_n $device_p $sizes $alpha $vdd $fclk $edge $gap \
+        [inputs::number $inputs estimate gate_cap_f_per_um2]]
+    set q_rev [dict get $rev q_rev]
+    set v_rev [dickson::v_rev $N $q_rev $c]
+
     # Predict the output under load
     set f [dict create]
     dict set f c_stage [list [expr {$c * 1e12}] pF "cap_mim_m3_1 of the params, the corner's MIM table"]
     dict set f c_out [list [expr {$c_out * 1e12}] pF "pump_core's output capacitor"]
-    lassign [output_stage $native $out $n_caps $vdd $alpha $iload $fclk $c $v_trip] v_d6 v_last v_oc v_out
+    dict set f q_gate [list [expr {1e15 * [dict get $rev q_gate]}] fC "MS's gate charge over 2 alpha VDD, NEXT to PREV"]
+    dict set f q_edge [list [expr {1e15 * [dict get $rev q_edge]}] fC "MS back while PREV falls"]
+    dict set f q_gap [list [expr {1e15 * [dict get $rev q_gap]}] fC "MS back in the gap until MN turns it off"]
+    dict set f q_rev [list [expr {1e15 * $q_rev}] fC "returned a stage and cycle"]
+    dict set f v_rev [list $v_rev V "N q_rev / C"]
+    lassign [output_stage $native $out $n_caps $vdd $alpha $iload $fclk $c $v_trip $v_rev $ron $t_x] \
+        v_d6 v_last v_oc v_out window
     dict set f v_d6 [list $v_d6 V "MD6's drop at the load"]
     dict set f v_last [list $v_last V "MO's drop at the load"]
     dict set f v_oc [list $v_oc V "VDD + 6 alpha VDD - V_d6 - V_last"]
+    dict set f v_window [list [expr {1e3 * $window}] mV "transfers cut short by the gap and edges"]
     dict set f v_out_load [list $v_out V "open loop at the corner's iload"]
-    lassign [output_stage $native $out $n_caps $vdd $alpha $i_heavy $fclk $c $v_trip] - - v_oc_heavy v_out_heavy
+    lassign [output_stage $native $out $n_caps $vdd $alpha $i_heavy $fclk $c $v_trip $v_rev $ron $t_x] \
+        - - v_oc_heavy v_out_heavy
     dict set f v_out_heavy [list $v_out_heavy V "open loop at load45_min's iload"]
-    dict set f i_at_vout_min [list [expr {1e6 * [dickson::i_at_v $v_oc_heavy $v_min $n_caps $fclk $c]}] uA "deliverable at vout_min"]
-    dict set f c_for_heavy [list [expr {1e12 * [dickson::c_for_i $v_oc_heavy $v_min $n_caps $i_heavy $fclk]}] pF "stage capacitance for load45_min's iload at vout_min"]
+    # Count the returned charge as load
+    # Each of the N switched transfers carries q_rev besides the n_caps transfers' I/f.
+    set i_back [expr {$N * $fclk * $q_rev / $n_caps}]
+    set i_min [expr {[dickson::i_at_v $v_oc_heavy $v_min $n_caps $fclk $c] - $i_back}]
+    dict set f i_at_vout_min [list [expr {1e6 * $i_min}] uA "deliverable at vout_min"]
+    dict set f c_for_heavy [list [expr {1e12 * [dickson::c_for_i $v_oc_heavy $v_min $n_caps [expr {$i_heavy + $i_back}] $fclk]}] pF "stage capacitance for load45_min's iload at vout_min"]
     # Predict the switch drop
-    # R_on is read at VSB 0 because the p-well sits at the previous node, with 2 alpha VDD of gate
-    # drive. The transfer lasts half a period less the non-overlap gap and two edges.
-    set ron [expr {[devices::ron [devices::load $tables $corner_name switch_ron] \
-        [inputs::get $inputs choice switch] [dict get $sizes ms_l] 0 [expr {2.0 * $alpha * $vdd}]] \
-        / [dict get $sizes ms_w]}]
-    set t_x [expr {(0.5 - [inputs::number $inputs choice clock_gap_fraction] \
-        - 2.0 * [inputs::number $inputs choice clock_edge_fraction]) / $fclk}]
     dict set f stage_drop [list [expr {1e3 * [dickson::switch_drop_v $i_heavy $ron $c $fclk $t_x]}] mV "MS at load45_min's iload, end of transfer"]
 
     # Predict the regulation figures

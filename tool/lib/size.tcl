@@ -1,4 +1,10 @@
 # Pump sizing
+
+# Load the stage's loss model
+if {[namespace which -command predict::reverse_charge] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] predict.tcl]
+}
+
 namespace eval size {
     # List the parameter cells and keys
     # The layout generator reads the keys of pump_stage by these names.
@@ -401,6 +407,17 @@ proc size::stage_c {c_reach c_heavy c_unit} {
     return [list [expr {max($c_reach, $c_heavy)}] 1]
 }
 
+# Estimate the charge a stage returns
+proc size::q_rev {ctx corner ms} {
+    set table [table $ctx $corner switch_ron]
+    set device [dict get $ctx design choice switch]
+    set rev [predict::reverse_charge $table $device [string map {nfet pfet} $device] $ms \
+        [estimate $ctx alpha] [at $ctx $corner vdd] [at $ctx $corner fclk] \
+        [choice $ctx clock_edge_fraction] [choice $ctx clock_gap_fraction] \
+        [estimate $ctx gate_cap_f_per_um2]]
+    return [dict get $rev q_rev]
+}
+
 # Compute V_oc at a supply
 proc size::v_oc {ctx corner out vdd} {
     set drop [dict get $out drop $corner]
@@ -414,6 +431,15 @@ proc size::stage_cap {ctx out cap} {
     set v_min [dict get $ctx v_min]
     set i_heavy [dict get $ctx i_heavy]
     set v_oc [each $ctx corner { v_oc $ctx $corner $out [at $ctx $corner vdd] }]
+
+    # Count the returned charge as load
+    # MS, MN and MP are sized from the tables alone, so the charge that each of the N switched
+    # stages returns is known before C. The transfer window is left out, as it is under 1 mV.
+    set ms [dict get [switches $ctx [choose_switch $ctx]] sizes]
+    set q_rev [each $ctx corner { q_rev $ctx $corner $ms }]
+    set i_back [each $ctx corner {
+        expr {[dict get $ctx stages] * [at $ctx $corner fclk] * [dict get $q_rev $corner] / $n}
+    }]
     set reach [dict create]
     foreach corner [dict get $ctx corners] {
         set v [expr {[v_trip $ctx $corner] + $margin}]
@@ -422,7 +448,7 @@ proc size::stage_cap {ctx out cap} {
                 [format %.3f $v] V: V_oc is [format %.3f [dict get $v_oc $corner]] V"
         }
         dict set reach $corner [dickson::c_for_i [dict get $v_oc $corner] $v $n \
-            [at $ctx $corner iload] [at $ctx $corner fclk]]
+            [expr {[at $ctx $corner iload] + [dict get $i_back $corner]}] [at $ctx $corner fclk]]
     }
     set heavy [each $ctx corner {
         # Give Inf where a stretch row is out of reach
@@ -442,23 +468,27 @@ proc size::stage_cap {ctx out cap} {
         set side $side_max
     }
     set c_at [each $ctx corner { mim_c [dict get $cap mims $corner] $side $side }]
+    set v_rev [each $ctx corner {
+        dickson::v_rev [dict get $ctx stages] [dict get $q_rev $corner] [dict get $c_at $corner]
+    }]
     set vo_load [each $ctx corner {
-        dickson::v_out [dict get $v_oc $corner] $n [at $ctx $corner iload] [at $ctx $corner fclk] \
-            [dict get $c_at $corner]
+        expr {[dickson::v_out [dict get $v_oc $corner] $n [at $ctx $corner iload] [at $ctx $corner fclk] \
+            [dict get $c_at $corner]] - [dict get $v_rev $corner]}
     }]
     set vo_heavy [each $ctx corner {
         set droop [dickson::droop_v $n $i_heavy [at $ctx $corner fclk] [dict get $c_at $corner]]
-        expr {[dict get $v_oc $corner] - $droop}
+        expr {[dict get $v_oc $corner] - $droop - [dict get $v_rev $corner]}
     }]
     set rows [list [corner_header $ctx figure] \
         [figure_row "V_oc (V)" $v_oc %.3f min] \
+        [figure_row "q_rev (fC)" $q_rev %.1f max 1e15] \
         [list "C for reach (pF)" {*}[cells [scaled $reach 1e12] %.3f [scaled $w_reach 1e12]]] \
         [list "C for 45 uA (pF)" {*}[cells [scaled $heavy 1e12] %.3f [scaled $w_heavy 1e12]]] \
         [figure_row "C as drawn (pF)" $c_at %.3f min 1e12] \
         [figure_row "V_out at iload (V)" $vo_load %.3f min] \
         [figure_row "V_out at 45 uA (V)" $vo_heavy %.3f min]]
     set lines [list "3 stage capacitance: $n pumping capacitors, V_oc = VDD + $n alpha VDD - V_d6 - V_last,\
-        V_out = V_oc - $n I / (f C)" \
+        V_out = V_oc - ($n I + [dict get $ctx stages] f q_rev) / (f C)" \
         "  (a) binding reach: V_out(iload) >= V_trip + [format %g $margin] V; (b) load45_*:\
         V_out([format %g [expr {1e6 * $i_heavy}]] uA) >= [format %g $v_min] V" {*}[columns $rows]]
     if {$heavy_met} {
@@ -474,7 +504,8 @@ proc size::stage_cap {ctx out cap} {
             "  C = one unit, $side x $side um (the reach needs\
             [format %.3f [expr {1e12 * [lindex $w_reach 1]}]] pF at [lindex $w_reach 0])"
     }
-    return [dict create side $side c $c c_at $c_at v_oc $v_oc reach $reach heavy $heavy \
+    return [dict create side $side c $c c_at $c_at v_oc $v_oc q_rev $q_rev v_rev $v_rev \
+        reach $reach heavy $heavy \
         w_reach $w_reach w_heavy $w_heavy heavy_met $heavy_met vo_load $vo_load vo_heavy $vo_heavy \
         lines $lines]
 }
@@ -485,8 +516,8 @@ proc size::line_step {ctx out stage} {
     set step [choice $ctx line_step_v]
     set v_oc [each $ctx corner { v_oc $ctx $corner $out [expr {[at $ctx $corner vdd] - $step}] }]
     set v_out [each $ctx corner {
-        dickson::v_out [dict get $v_oc $corner] $n [at $ctx $corner iload] [at $ctx $corner fclk] \
-            [dict get $stage c_at $corner]
+        expr {[dickson::v_out [dict get $v_oc $corner] $n [at $ctx $corner iload] [at $ctx $corner fclk] \
+            [dict get $stage c_at $corner]] - [dict get $stage v_rev $corner]}
     }]
     set short {}
     foreach corner [dict get $ctx corners] {
