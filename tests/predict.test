@@ -14,8 +14,8 @@ proc value {figs name} { lindex [dict get $figs $name] 0 }
 proc near {a b {rel 1e-6}} { expr {abs($a - $b) <= $rel * abs($b)} }
 
 # Match a hand value within 1e-4 relative
-# The smallest term of any figure below is the divider's 1.39 of the 191.0 uW drawn (0.7 % of the
-# efficiency), so a dropped term or a factor of 2 in any one term fails. The hand values carry six
+# The smallest term of any figure below is V_window's 0.96 mV of the 5.44 V of V_out (1.8e-4 of
+# it), so a dropped term or a factor of 2 in any one term fails. The hand values carry six
 # or seven digits, as the table rows do.
 proc hand_value {expected actual} {
     if {![string is double -strict $actual]} { return 0 }
@@ -27,7 +27,8 @@ customMatch hand hand_value
 test figures_at_tt_27 {each has a hand value below} -body {
     dict keys $tt
 } -result [join {
-    c_stage c_out v_d6 v_last v_oc v_out_load v_out_heavy i_at_vout_min c_for_heavy stage_drop
+    c_stage c_out q_gate q_edge q_gap q_rev v_rev v_d6 v_last v_oc v_window v_out_load v_out_heavy
+    i_at_vout_min c_for_heavy stage_drop
     v_trip n_burst ripple_open ripple_reg trip_sigma trip_budget trip_room
     duty eff_ceiling p_divider p_comparator p_clock p_bottom_plate efficiency
     t_settle i_surge_step1 i_surge_step2 i_surge_step3
@@ -73,83 +74,138 @@ test output_capacitance_by_hand {} -body {
     value $tt c_out
 } -match hand -result 18.18048
 
+# Compute the returned charge by hand
+# The switch table build/tables/tt_27/switch_ron.tsv at L 0.5 um and VSB 0 gives R*W (Ohm um):
+#   VGS        1.0      1.1      1.2      2.2      2.3
+#   nfet   22647.8  13545.9  9707.87  3121.26  2974.57
+#   pfet  190922    79610.7  47303.1
+# The steepest step of 1/(R*W) sets each threshold:
+#   nfet, 1.0 to 1.1 V: 4.415438e-5 to 7.382310e-5 S, slope 2.966872e-4 S/V,
+#     V_t = 1.0 - 4.415438e-5 / 2.966872e-4 = 1.0 - 0.148825 = 0.851175 V
+#   pfet, 1.1 to 1.2 V: 1.256113e-5 to 2.114027e-5 S, slope 8.579140e-5 S/V,
+#     V_t = 1.1 - 1.256113e-5 / 8.579140e-5 = 1.1 - 0.146415 = 0.953585 V
+# alpha VDD = 0.95 x 1.2 = 1.14 V.
+#   MS at 2.28 V: R*W = 3121.26 - 0.8 x 146.69 = 3003.908, g = 4.055 / 3003.908 = 1.349908 mS,
+#     V_ov = 2.28 - 0.851175 = 1.428825 V
+#   MN at 1.14 V: R*W = 13545.9 - 0.4 x 3838.03 = 12010.688, g = 8.11 / 12010.688 = 0.6752319 mS,
+#     V_ov = 0.288825 V, I = 0.6752319 mS x 0.288825 / 2 = 97.51192 uA
+#   MP at 1.14 V: R*W = 79610.7 - 0.4 x 32307.6 = 66687.66, g = 2.03 / 66687.66 = 30.44041 uS,
+#     V_ov = 0.186415 V, I = 30.44041 uS x 0.186415 / 2 = 2.837271 uA
+# The gate of MS is 2.977 fF/um2 x 4.055 x 0.5 um = 6.035867 fF, and the edge and gap are 0.2 ns.
+#   q_gate = 6.035867 fF x 2.28 V = 13.76178 fC
+#   q_edge = 1.349908 mS x 0.2 ns x (1.14^2 / 2 - 1.14^3 / (6 x 1.428825)) / 1.14
+#          = 2.699816e-13 x (0.6498 - 0.1728164) / 1.14 = 2.699816e-13 x 0.4184066 = 112.9622 fC
+#   I_back = 1.349908 mS x (1.14 - 1.14^2 / (2 x 1.428825)) = 1.349908 mS x 0.6852207 = 0.9249850 mA
+#   t_off = 6.035867 fF x 1.428825 V / (97.51192 - 2.837271) uA = 8.624198 fC / 94.67465 uA
+#         = 91.0930 ps, shorter than the gap
+#   q_gap = 0.9249850 mA x 91.0930 ps / 2 = 42.12983 fC
+#   q_rev = 13.76178 + 112.9622 + 42.12983 = 168.8538 fC
+# The edge is 67 % of q_rev and the gate charge 8 %.
+test q_gate_by_hand {} -body {
+    value $tt q_gate
+} -match hand -result 13.76178
+test q_edge_by_hand {} -body {
+    value $tt q_edge
+} -match hand -result 112.9622
+test q_gap_by_hand {} -body {
+    value $tt q_gap
+} -match hand -result 42.12983
+test q_rev_by_hand {} -body {
+    value $tt q_rev
+} -match hand -result 168.8538
+
+# The five switched stages lose 5 x 168.8538 fC / 1.818048 pF = 844.269 / 1818.048 = 0.4643821 V.
+test v_rev_by_hand {} -body {
+    value $tt v_rev
+} -match hand -result 0.4643821
+
+# R_on = 3003.908 / 4.055 = 740.7911 Ohm, R_on C = 1.346794 ns and t_x = 4.4 ns, so
+# 2 t_x / (R_on C) = 6.534036 and exp(6.534036) - 1 = 687.1704. The window loses
+# 6 x 2 x 10 uA / (100 MHz x 1.818048 pF) / 687.1704 = 0.6600485 V / 687.1704 = 0.960531 mV.
+test v_window_by_hand {} -body {
+    value $tt v_window
+} -match hand -result 0.960531
+
 # Solve the output stage by hand at 10 uA
 # MO and MD6 are 18/1 um, so each carries 10 / 18 = 0.555556 uA/um. Rows of
 # build/tables/tt_27/native_drop.tsv at L 1 um (V), at 0.5 and 0.63 uA/um:
 #   VSB 5.0  0.862374  0.871926
 #   VSB 5.5  0.919905  0.929429
-#   VSB 6.0  0.976541  0.986037
 # The current is read on a log scale, t = ln(0.555556 / 0.5) / ln(0.63 / 0.5) = 0.105361 /
-# 0.231112 = 0.455886, which gives 0.866729 at VSB 5.0, 0.924247 at 5.5 and 0.980870 at 6.0. VSB
+# 0.231112 = 0.455886, which gives 0.866729 at VSB 5.0 and 0.924247 at 5.5, 0.057518 apart. VSB
 # is read linearly between these.
 #
 # Each of three passes starts from V (the trip point 5.28 V in the first) and takes V_last at VSB
 # V, V_d6 at VSB V + V_last - alpha VDD = V + V_last - 1.14, V_oc = VDD + 6 alpha VDD - V_d6 -
-# V_last = 8.04 - V_d6 - V_last and V = V_oc - 6 x 10 uA / (100 MHz x 1.818048 pF) = V_oc -
-# 0.330024.
+# V_last = 8.04 - V_d6 - V_last and V = V_oc - 6 x 10 uA / (100 MHz x 1.818048 pF) - V_rev -
+# V_window = V_oc - 0.330024 - 0.464382 - 0.000961 = V_oc - 0.795367.
 #   pass 1, V 5.28:
 #     V_last = 0.866729 + 0.56 x 0.057518 = 0.898939, at VSB 5.038939
 #     V_d6 = 0.866729 + 0.077878 x 0.057518 = 0.871208
-#     V_oc = 6.269853, V = 5.939829
-#   pass 2, V 5.939829:
-#     V_last = 0.924247 + 0.879658 x 0.056623 = 0.974056, at VSB 5.773885
-#     V_d6 = 0.924247 + 0.547770 x 0.056623 = 0.955263
-#     V_oc = 6.110681, V = 5.780657
-#   pass 3, V 5.780657:
-#     V_last = 0.924247 + 0.561314 x 0.056623 = 0.956030, at VSB 5.596687
-#     V_d6 = 0.924247 + 0.193374 x 0.056623 = 0.935196
-#     V_oc = 6.148774, V = 5.818750
+#     V_oc = 6.269853, V = 5.474486
+#   pass 2, V 5.474486:
+#     V_last = 0.866729 + 0.948972 x 0.057518 = 0.921312, at VSB 5.255798
+#     V_d6 = 0.866729 + 0.511596 x 0.057518 = 0.896155
+#     V_oc = 6.222533, V = 5.427166
+#   pass 3, V 5.427166:
+#     V_last = 0.866729 + 0.854332 x 0.057518 = 0.915868, at VSB 5.203034
+#     V_d6 = 0.866729 + 0.406068 x 0.057518 = 0.890085
+#     V_oc = 6.234047, V = 5.438680
 test v_last_by_hand {pass 3} -body {
     value $tt v_last
-} -match hand -result 0.956030
+} -match hand -result 0.915868
 test v_d6_by_hand {pass 3} -body {
     value $tt v_d6
-} -match hand -result 0.935196
+} -match hand -result 0.890085
 
-# V_oc = 8.04 - 0.935196 - 0.956030 = 6.148774 V. Each drop is 15 % of it.
+# V_oc = 8.04 - 0.890085 - 0.915868 = 6.234047 V.
 test v_oc_by_hand {} -body {
     value $tt v_oc
-} -match hand -result 6.148774
+} -match hand -result 6.234047
 
-# V_out = 6.148774 - 0.330024 = 5.818750 V. The droop is 5.7 % of it.
+# V_out = 6.234047 - 0.795367 = 5.438680 V. The returned charge is 58 % of the loss.
 test v_out_load_by_hand {} -body {
     value $tt v_out_load
-} -match hand -result 5.818750
+} -match hand -result 5.438680
 
 # Solve the output stage by hand at 45 uA
 # Each device carries 45 / 18 = 2.5 uA/um, a row of the table, so only VSB is interpolated. Rows
 # at L 1 um and 2.5 uA/um (V):
+#   VSB 3.5  0.76704
 #   VSB 4.0  0.827737
 #   VSB 4.5  0.887137
 #   VSB 5.0  0.94541
 #   VSB 5.5  1.00269
-# The passes run as at 10 uA, with V = V_oc - 6 x 45 uA / (100 MHz x 1.818048 pF) = V_oc -
-# 1.485109.
+# The passes run as at 10 uA, with V = V_oc - 6 x 45 uA / (100 MHz x 1.818048 pF) - V_rev -
+# 4.5 V_window = V_oc - 1.485109 - 0.464382 - 0.004322 = V_oc - 1.953813.
 #   pass 1, V 5.28:
 #     V_last = 0.94541 + 0.56 x 0.05728 = 0.977487, at VSB 5.117487
 #     V_d6 = 0.94541 + 0.234974 x 0.05728 = 0.958869
-#     V_oc = 6.103644, V = 4.618535
-#   pass 2, V 4.618535:
-#     V_last = 0.887137 + 0.237070 x 0.058273 = 0.900952, at VSB 4.379487
-#     V_d6 = 0.827737 + 0.758974 x 0.0594 = 0.872820
-#     V_oc = 6.266228, V = 4.781119
-#   pass 3, V 4.781119:
-#     V_last = 0.887137 + 0.562238 x 0.058273 = 0.919900, at VSB 4.561019
-#     V_d6 = 0.887137 + 0.122038 x 0.058273 = 0.894249
-#     V_oc = 6.225851, V = 4.740742
+#     V_oc = 6.103644, V = 4.149831
+#   pass 2, V 4.149831:
+#     V_last = 0.827737 + 0.299660 x 0.0594 = 0.845537, at VSB 3.855368
+#     V_d6 = 0.76704 + 0.710736 x 0.060697 = 0.810180
+#     V_oc = 6.384283, V = 4.430470
+#   pass 3, V 4.430470:
+#     V_last = 0.827737 + 0.860940 x 0.0594 = 0.878877, at VSB 4.169347
+#     V_d6 = 0.827737 + 0.338694 x 0.0594 = 0.847855
+#     V_oc = 6.313268, V = 4.359455
 test v_out_heavy_by_hand {pass 3} -body {
     value $tt v_out_heavy
-} -match hand -result 4.740742
+} -match hand -result 4.359455
 
-# I = (6.225851 - 5.0) x 100 MHz x 1.818048 pF / 6 = 1.225851 x 30.30080 uA = 37.14427 uA.
+# The returned charge counts as 5 x 100 MHz x 168.8538 fC / 6 = 14.07115 uA of load, so
+# I = (6.313268 - 5.0) x 100 MHz x 1.818048 pF / 6 - 14.07115 = 1.313268 x 30.30080 - 14.07115
+# = 39.79307 - 14.07115 = 25.72192 uA.
 test i_at_vout_min_by_hand {} -body {
     value $tt i_at_vout_min
-} -match hand -result 37.14427
+} -match hand -result 25.72192
 
-# C = 6 x 45 uA / (100 MHz x (6.225851 - 5.0)) = 270 uA / 122.5851 MV/s = 2.2025515 pF.
+# C = (6 x 45 uA + 5 x 100 MHz x 168.8538 fC) / (100 MHz x (6.313268 - 5.0)) = (270 + 84.4269) uA
+# / 131.3268 MV/s = 2.698816 pF.
 test c_for_heavy_by_hand {} -body {
     value $tt c_for_heavy
-} -match hand -result 2.2025515
+} -match hand -result 2.698816
 
 # Compute the switch drop by hand
 # MS is nfet_g5v0d10v5 at L 0.5 um, VSB 0 and VGS 2 alpha VDD = 2.28 V. Rows of
@@ -184,26 +240,26 @@ test ripple_open_by_hand {} -body {
     value $tt ripple_open
 } -match hand -result 1.987191
 
-# One transfer carries q = (6.148774 - 5.28) x 1.818048 pF / 6 = 0.868774 x 0.303008 pF =
-# 0.2632455 pC. The loop delay is 2 periods, 20 ns.
-#   2 q = 0.5264910 pC, I t_delay = 10 uA x 20 ns = 0.2 pC
-#   (0.5264910 + 0.2) pC / 28.18048 pF = 25.77994 mV
-# The load's share is 28 % of the ripple, and C_out 65 % of the capacitance.
+# One transfer carries q = (6.234047 - 5.28) x 1.818048 pF / 6 = 0.954047 x 0.303008 pF =
+# 0.2890839 pC. The loop delay is 2 periods, 20 ns.
+#   2 q = 0.5781678 pC, I t_delay = 10 uA x 20 ns = 0.2 pC
+#   (0.5781678 + 0.2) pC / 28.18048 pF = 27.61372 mV
+# The load's share is 26 % of the ripple, and C_out 65 % of the capacitance.
 test ripple_reg_by_hand {} -body {
     value $tt ripple_reg
-} -match hand -result 25.77994
+} -match hand -result 27.61372
 
 # sigma = 8.8 x 5 mV = 44 mV.
 test trip_sigma_by_hand {} -body {
     value $tt trip_sigma
 } -match hand -result 44.0
 
-# The late transfer is q / C_total = 0.2632455 pC / 28.18048 pF = 9.341415 mV, so the budget
-# is 2.2 x 44 + 25.77994 + 9.341415 = 96.8 + 35.121355 = 131.92136 mV. The late transfer is
-# 7.1 % of it.
+# The late transfer is q / C_total = 0.2890839 pC / 28.18048 pF = 10.25830 mV, so the budget
+# is 2.2 x 44 + 27.61372 + 10.25830 = 96.8 + 37.87202 = 134.67202 mV. The late transfer is
+# 7.6 % of it.
 test trip_budget_by_hand {} -body {
     value $tt trip_budget
-} -match hand -result 131.92136
+} -match hand -result 134.67202
 
 # room = min(5.6 - 5.28, 5.28 - 5.0) = 0.28 V.
 test trip_room_by_hand {} -body {
@@ -211,11 +267,11 @@ test trip_room_by_hand {} -body {
 } -match hand -result 280.0
 
 # Compute the efficiency by hand
-# At the trip the pump gives (6.148774 - 5.28) x 100 MHz x 1.818048 pF / 6 = 0.868774 x 30.30080
-# uA = 26.32455 uA, so it runs 10 / 26.32455 = 37.98735 % of the cycles.
+# At the trip the pump gives (6.234047 - 5.28) x 100 MHz x 1.818048 pF / 6 = 0.954047 x 30.30080
+# uA = 28.90839 uA, so it runs 10 / 28.90839 = 34.59205 % of the cycles.
 test duty_by_hand {} -body {
     value $tt duty
-} -match hand -result 37.98735
+} -match hand -result 34.59205
 
 # With six pumping capacitors, ceiling = 5.28 / (7 x 1.2) = 62.857143 %.
 test ceiling_by_hand {} -body {
@@ -232,52 +288,52 @@ test p_comparator_by_hand {} -body {
     value $tt p_comparator
 } -match hand -result 16.5
 
-# P = 0.3798735 x 1.5 pF x 1.2^2 x 100 MHz = 0.3798735 x 216 uW = 82.05268 uW.
+# P = 0.3459205 x 1.5 pF x 1.2^2 x 100 MHz = 0.3459205 x 216 uW = 74.71883 uW.
 test p_clock_by_hand {} -body {
     value $tt p_clock
-} -match hand -result 82.05268
+} -match hand -result 74.71883
 
-# P = 0.3798735 x 6 x 21.5 fF x 1.2^2 x 100 MHz = 0.3798735 x 18.576 uW = 7.056530 uW.
+# P = 0.3459205 x 6 x 21.5 fF x 1.2^2 x 100 MHz = 0.3459205 x 18.576 uW = 6.425819 uW.
 test p_bottom_plate_by_hand {} -body {
     value $tt p_bottom_plate
-} -match hand -result 7.056530
+} -match hand -result 6.425819
 
 # P_out = 5.28 V x 10 uA = 52.8 uW, and the ideal pump draws 52.8 / 0.6285714 = 84 uW. With the
-# losses it draws 84 + 1.39392 + 16.5 + 82.05268 + 7.056530 = 191.0031 uW, so the efficiency is
-# 52.8 / 191.0031 = 27.64353 %.
+# losses it draws 84 + 1.39392 + 16.5 + 74.71883 + 6.425819 = 183.0386 uW, so the efficiency is
+# 52.8 / 183.0386 = 28.84638 %.
 test efficiency_by_hand {} -body {
     value $tt efficiency
-} -match hand -result 27.64353
+} -match hand -result 28.84638
 
 # Compute the soft start by hand
-# The output charges C_total from V_oc = 6.148774 V through 6 / (f C), so tau = 6 x 28.18048 /
+# The output charges C_total from V_oc = 6.234047 V through 6 / (f C), so tau = 6 x 28.18048 /
 # (1.818048 f) = 93.00243 / f. The clock runs CLK/4 and CLK/2 for 16 cycles each, then CLK.
-#   step 1, 25 MHz: tau = 3.720097 us for 0.64 us; 5.0 V would take
-#     3.720097 x ln(4.948774 / 1.148774) = 5.433 us, so the output ends at
-#     6.148774 - 4.948774 x exp(-0.64 / 3.720097) = 6.148774 - 4.166604 = 1.982170 V
+#   step 1, 25 MHz: tau = 3.720097 us for 0.64 us, and exp(-0.64 / 3.720097) = 0.8419467; 5.0 V
+#     would take 3.720097 x ln(5.034047 / 1.234047) = 5.23 us, so the output ends at
+#     6.234047 - 5.034047 x 0.8419467 = 6.234047 - 4.238399 = 1.995648 V
 #   step 2, 50 MHz: tau = 1.860049 us for 0.32 us; 5.0 V would take
-#     1.860049 x ln(4.166604 / 1.148774) = 2.396 us, so the output ends at
-#     6.148774 - 4.166604 x 0.8419467 = 6.148774 - 3.508059 = 2.640715 V
+#     1.860049 x ln(4.238399 / 1.234047) = 2.30 us, so the output ends at
+#     6.234047 - 4.238399 x 0.8419467 = 6.234047 - 3.568506 = 2.665541 V
 #   step 3, 100 MHz: tau = 0.9300243 us, and 5.0 V takes
-#     0.9300243 x ln(3.508059 / 1.148774) = 0.9300243 x 1.116368 = 1.038249 us
-# t = 0.64 + 0.32 + 1.038249 = 1.998249 us.
+#     0.9300243 x ln(3.568506 / 1.234047) = 0.9300243 x 1.061848 = 0.987545 us
+# t = 0.64 + 0.32 + 0.987545 = 1.947545 us.
 test t_settle_by_hand {} -body {
     value $tt t_settle
-} -match hand -result 1.998249
+} -match hand -result 1.947545
 
 # Each step's supply peak is 7 (V_oc - V_start) f C / 6, from its starting output above.
-#   step 1: 7 x 4.948774 V x 25 MHz x 1.818048 pF / 6 = 7 x 4.948774 x 7.575200 uA = 0.2624157 mA
-#   step 2: 7 x 4.166604 V x 15.15040 uA = 0.4418800 mA
-#   step 3: 7 x 3.508059 V x 30.30080 uA = 0.7440790 mA
+#   step 1: 7 x 5.034047 V x 25 MHz x 1.818048 pF / 6 = 7 x 5.034047 x 7.575200 uA = 0.2669374 mA
+#   step 2: 7 x 4.238399 V x 15.15040 uA = 0.4494941 mA
+#   step 3: 7 x 3.568506 V x 30.30080 uA = 0.7569002 mA
 test surge_step1_by_hand {} -body {
     value $tt i_surge_step1
-} -match hand -result 0.2624157
+} -match hand -result 0.2669374
 test surge_step2_by_hand {} -body {
     value $tt i_surge_step2
-} -match hand -result 0.4418800
+} -match hand -result 0.4494941
 test surge_step3_by_hand {} -body {
     value $tt i_surge_step3
-} -match hand -result 0.7440790
+} -match hand -result 0.7569002
 
 # Refuse bad inputs
 # A corner without tables must fail instead of taking a neighbouring corner's values.
