@@ -81,10 +81,11 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params
 	layout/run_magic.sh $< $*
 
-# Write the device ratings for the benches
+# Write the device ratings and pump_core's output capacitor for the benches
 bench-params:
 	@mkdir -p build/bench
 	tclsh tool/pumpsize.tcl ratings --spec signoff/vpp_pump.toml --out build/bench/ratings.spice
+	tclsh tool/pumpsize.tcl core --params design/vpp_pump.params --out build/bench/core.spice
 
 # Run the stage bench on the schematic at tt
 bench-stage: netlists layout bench-params

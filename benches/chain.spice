@@ -81,8 +81,8 @@ ddn4 vss x4.nw ps2dn_plain area={dnw_area} pj={dnw_perim}
 ddn5 vss x5.nw ps2dn_plain area={dnw_area} pj={dnw_perim}
 
 * Load the output from 1 us
-* pump_core's output capacitor is not drawn yet, so the tool passes cout from the parameter file.
-cout vpp 0 {cout}
+* pump_core's output capacitor is not drawn yet, so its MIM units come from the parameter file.
+.include $ROOT/build/bench/core.spice
 cl vpp 0 {cload}
 il vpp 0 pwl(0 0 1u 0 1.01u {iload})
 

@@ -114,7 +114,7 @@ proc predict::figures {spec corner_name inputs tables} {
     set core [inputs::get $inputs params pump_core]
     set mim [devices::mim [devices::load $tables $corner_name mim]]
     set native [devices::load $tables $corner_name native_drop]
-    set c [mim_f $mim [dict get $sizes cap_w] [dict get $sizes cap_l]]
+    set c [expr {[dict get $sizes cap_units] * [mim_f $mim [dict get $sizes cap_w] [dict get $sizes cap_l]]}]
     set c_out [expr {[dict get $core cout_units] * [mim_f $mim [dict get $core cout_w] [dict get $core cout_l]]}]
     set alpha [inputs::number $inputs estimate alpha]
     set c_total [expr {$cload + $c_out}]

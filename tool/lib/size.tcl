@@ -401,11 +401,8 @@ proc size::output_stage {ctx} {
 # The binding reach must fit in one MIM unit. The 45 uA rows are stretch rows, so the unit is
 # taken when their need does not fit.
 proc size::stage_c {c_reach c_heavy c_unit} {
-    if {$c_reach > $c_unit} {
-        return -code error "size: the binding reach needs [format %.3f [expr {1e12 * $c_reach}]] pF\
-            a stage, more than one MIM unit's [format %.3f [expr {1e12 * $c_unit}]] pF"
-    }
-    if {$c_heavy > $c_unit} {
+    # Take a whole unit where one unit is not enough, and leave the count to stage_units
+    if {$c_reach > $c_unit || $c_heavy > $c_unit} {
         return [list $c_unit 0]
     }
     return [list [expr {max($c_reach, $c_heavy)}] 1]
@@ -560,8 +557,10 @@ proc size::stage_units {ctx stage cap} {
     set outputs [dict create]
     for {set k 1} {$k <= $stage_units_max} {incr k} {
         set v [each $ctx corner {
-            dickson::v_out [dict get $stage v_oc $corner] $n [at $ctx $corner iload] \
-                [at $ctx $corner fclk] [expr {$k * [dict get $unit $corner]}]
+            set c [expr {$k * [dict get $unit $corner]}]
+            expr {[dickson::v_out [dict get $stage v_oc $corner] $n [at $ctx $corner iload] \
+                [at $ctx $corner fclk] $c] \
+                - [dickson::v_rev [dict get $ctx stages] [dict get $stage q_rev $corner] $c]}
         }]
         dict set outputs $k $v
         set slack [each $ctx corner { expr {[dict get $v $corner] - [dict get $target $corner]} }]
@@ -570,9 +569,14 @@ proc size::stage_units {ctx stage cap} {
     }
     lassign [pick_units $slacks $min] units rule fewest
     set c_at [scaled $unit $units]
+    set v_rev [each $ctx corner {
+        dickson::v_rev [dict get $ctx stages] [dict get $stage q_rev $corner] [dict get $c_at $corner]
+    }]
     set vo_heavy [each $ctx corner {
-        set droop [dickson::droop_v $n [dict get $ctx i_heavy] [at $ctx $corner fclk] [dict get $c_at $corner]]
-        expr {[dict get $stage v_oc $corner] - $droop}
+        set c [dict get $c_at $corner]
+        set droop [dickson::droop_v $n [dict get $ctx i_heavy] [at $ctx $corner fclk] $c]
+        expr {[dict get $stage v_oc $corner] - $droop \
+            - [dickson::v_rev [dict get $ctx stages] [dict get $stage q_rev $corner] $c]}
     }]
     set heavy_met [expr {[lindex [corners::worst min $vo_heavy] 1] >= [dict get $ctx v_min]}]
     set lines [list "  units a stage: the fewest, 1 to $stage_units_max, whose V_out at iload reaches\
@@ -586,7 +590,7 @@ proc size::stage_units {ctx stage cap} {
             alone takes $fewest)"
     }
     return [dict create units $units rule $rule fewest $fewest slacks $slacks outputs $outputs \
-        c_at $c_at vo_load [dict get $outputs $units] vo_heavy $vo_heavy heavy_met $heavy_met \
+        c_at $c_at v_rev $v_rev vo_load [dict get $outputs $units] vo_heavy $vo_heavy heavy_met $heavy_met \
         lines $lines]
 }
 
@@ -763,7 +767,7 @@ proc size::run {spec tables design} {
     dict set steps units [stage_units $ctx [dict get $steps stage] [dict get $steps cap]]
 
     # Take the line step and C_out with the chosen units
-    set chosen [dict merge [dict get $steps stage] [dict filter [dict get $steps units] key c_at]]
+    set chosen [dict merge [dict get $steps stage] [dict filter [dict get $steps units] key c_at v_rev]]
     dict set steps line [line_step $ctx [dict get $steps out] $chosen]
     dict set steps cout [output_cap $ctx [dict get $steps out] $chosen [dict get $steps cap]]
     dict set steps ms [switches $ctx [dict get $steps dev]]
