@@ -15,15 +15,17 @@ command -v ngspice > /dev/null || stop "no ngspice"
 tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
 
 # Make the root that the benches' $ROOT includes read
-# It holds the junction models from benches/ and the tests' own well sizes and ratings.
+# It holds the junction models from benches/ and the tests' own well sizes, ratings and output
+# capacitor.
 root=$tmp/root
-for f in "$cases/wells.spice" "$cases/ratings.spice" benches/junctions.spice; do
+for f in "$cases/wells.spice" "$cases/ratings.spice" "$cases/core.spice" benches/junctions.spice; do
     [ -f "$f" ] || stop "no $f"
 done
 mkdir -p "$root/benches" "$root/build/layout" "$root/build/bench" "$root/build/netlist"
 cp benches/junctions.spice "$root/benches/junctions.spice"
 cp "$cases/wells.spice" "$root/build/layout/pump_stage.wells.spice"
 cp "$cases/ratings.spice" "$root/build/bench/ratings.spice"
+cp "$cases/core.spice" "$root/build/bench/core.spice"
 
 # Set the output stage that the chain bench includes
 # use_output FILE copies FILE in as pump_out's netlist, and no FILE leaves none.

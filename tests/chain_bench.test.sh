@@ -19,7 +19,7 @@ run_chain() {
     for k in "${!p[@]}"; do line+=" $k=${p[$k]}"; done
     echo "run $name"
     run_deck "$name" benches/chain.spice \
-        ".param iload=10e-6 cload=10e-12 fclk=100e6 vref=0.6 cout=1.8e-12" "$line" \
+        ".param iload=10e-6 cload=10e-12 fclk=100e6 vref=0.6" "$line" \
         ${cell:+".include $cell"}
 }
 
@@ -47,14 +47,14 @@ cell=$stand_in
 #   substrate  -NW, highest in stage 1: -(1.2 + 0.85)                         -2050 mV
 #   native     -NODE of stage 1 = -1.4 V, VPP at 4 V or more                  -1400 mV
 # A kick adds its gate, pw and nw values at its peak to one stage's nets, and a dip pulls VPP
-# (4 V before 599 T, 5 V from 600 T) down by its value.
+# (4 V before 1399 T, 5 V from 1400 T) down by its value.
 
 # Kicks and dips outside the windows
 # Every run but sub_worst kicks stage 3 (PREV 1.6 V) by PW +1 V and NW -1 V at 252.5 T, just after
-# the enable window (2 + 200 + 50 = 252 T), and at 599.5 T, just before the steady one (600 T).
+# the enable window (2 + 200 + 50 = 252 T), and at 1399.5 T, just before the steady one (1400 T).
 # VPP dips by 4.9 V at both.
 #   PW - PREV -0.3 + 1 = 0.7 V, GATE - NW -0.35 + 1 = 0.65 V, PW - NW -1.15 + 2 = 0.85 V,
-#   -NW -(1.6 + 0.85) + 1 = -1.45 V, -VPP 4.9 - 4 = 0.9 V at 252.5 T and 4.9 - 4.5 = 0.4 V at 599.5 T
+#   -NW -(1.6 + 0.85) + 1 = -1.45 V, -VPP 4.9 - 4 = 0.9 V at 252.5 T and 4.9 - 4.5 = 0.4 V at 1399.5 T
 # Each is above what any window below reads, so a window that takes them in reads too high.
 
 # Kick in the enable window
@@ -71,16 +71,16 @@ run_chain enable a_prev=1.4 a_at=251.5 a_gate=-1.0 b_prev=1.8 b_at=240 b_nw=-0.7
 start_and_steady enable 200 350 -450 -1950 100 350  -300 -350 -1150 -2050 -1400 -300
 
 # Kick in the steady window
-# Stage 5 (PREV 2.0 V) PW +0.55 V at 600.5 T, just inside:
+# Stage 5 (PREV 2.0 V) PW +0.55 V at 1400.5 T, just inside:
 #   PW - PREV -0.3 + 0.55 = 0.25 V                                            250 mV
 #   PW - NW -1.15 + 0.55 = -0.6 V
-# Stage 1 (PREV 1.2 V) NW -0.75 V at 699 T:
+# Stage 1 (PREV 1.2 V) NW -0.75 V at 1499 T:
 #   GATE - NW -0.35 + 0.75 = 0.4 V                                            400 mV
 #   PW - NW -1.15 + 0.75 = -0.4 V                                             -400 mV
 #   -NW -2.05 + 0.75 = -1.3 V                                                 -1300 mV
-# VPP dips by 5.3 V at 620 T: -VPP = 5.3 - 5 = 0.3 V                          300 mV
+# VPP dips by 5.3 V at 1420 T: -VPP = 5.3 - 5 = 0.3 V                          300 mV
 # body_fwd_mv takes the n-well's 400 mV, and the enable window the p-well's -300 mV.
-run_chain steady a_prev=2.0 a_at=600.5 a_pw=0.55 b_prev=1.2 b_at=699 b_nw=-0.75 dip_at=620 dip_a=5.3
+run_chain steady a_prev=2.0 a_at=1400.5 a_pw=0.55 b_prev=1.2 b_at=1499 b_nw=-0.75 dip_at=1420 dip_a=5.3
 start_and_steady steady -300 -350 -1150 -2050 -1400 -300  250 400 -400 -1300 300 400
 
 # Let the deep well lead from enable and the native diodes in steady state
@@ -89,18 +89,18 @@ start_and_steady steady -300 -350 -1150 -2050 -1400 -300  250 400 -400 -1300 300
 #   GATE - NW -0.35 + 0.9 = 0.55 V                                            550 mV
 #   PW - NW -1.15 + 0.9 + 0.9 = 0.65 V                                        650 mV
 #   -NW -(2.0 + 0.85) + 0.9 = -1.95 V                                         -1950 mV
-# Stage 2 GATE +0.45 V at 610 T: GATE - NW -0.35 + 0.45 = 0.1 V               100 mV
-# VPP dips by 5.15 V at 699 T: -VPP = 5.15 - 5 = 0.15 V                       150 mV
-run_chain dnw_native a_prev=2.0 a_at=100 a_pw=0.9 a_nw=-0.9 b_prev=1.4 b_at=610 b_gate=0.45 \
-    dip_at=699 dip_a=5.15
+# Stage 2 GATE +0.45 V at 1410 T: GATE - NW -0.35 + 0.45 = 0.1 V               100 mV
+# VPP dips by 5.15 V at 1499 T: -VPP = 5.15 - 5 = 0.15 V                       150 mV
+run_chain dnw_native a_prev=2.0 a_at=100 a_pw=0.9 a_nw=-0.9 b_prev=1.4 b_at=1410 b_gate=0.45 \
+    dip_at=1499 dip_a=5.15
 start_and_steady dnw_native 600 550 650 -1950 -1400 650  -300 100 -1150 -2050 150 150
 
 # Let the native diodes lead from enable and the deep well in steady state
 # VPP dips by 4.25 V at 10 T: -VPP = 4.25 - 4 = 0.25 V                        250 mV
 # Stage 4 GATE -0.7 V at 30 T: PW - GATE -0.8 + 0.7 = -0.1 V                  -100 mV
-# Stage 1 PW +0.9 V and NW -0.9 V at 650 T gives 600, 550 and 650 mV as above, and
+# Stage 1 PW +0.9 V and NW -0.9 V at 1450 T gives 600, 550 and 650 mV as above, and
 #   -NW -2.05 + 0.9 = -1.15 V                                                 -1150 mV
-run_chain native_dnw a_prev=1.2 a_at=650 a_pw=0.9 a_nw=-0.9 b_prev=1.8 b_at=30 b_gate=-0.7 \
+run_chain native_dnw a_prev=1.2 a_at=1450 a_pw=0.9 a_nw=-0.9 b_prev=1.8 b_at=30 b_gate=-0.7 \
     dip_at=10 dip_a=4.25
 start_and_steady native_dnw -100 -350 -1150 -2050 250 250  600 550 650 -1150 -1400 650
 
@@ -127,16 +127,28 @@ start_and_steady sub_worst -300 100 -200 250 200 250  -300 100 -200 250 200 250
 #                  min(5.5 - 0.8, 5.5 - 4.8) = min(4.7, 0.7)                  0.7 V
 #   hvn_margin_v   GATE - PREV = 0.6 + 4.92 = 5.52 as VDS and VGS,
 #                  min(11 - 5.52, 5.5 - 5.52) = min(5.48, -0.02)              -0.02 V
-# The stand-in holds VPP from 600 to 700 T at 5 V with triangles of +0.2 V
-# (2 T wide, 650 T), +30 mV (1 T, 694 T) and -10 mV (1 T, 697 T).
+# The stand-in holds VPP from 1400 to 1500 T at 5 V with triangles of +0.2 V
+# (2 T wide, 1450 T), +30 mV (1 T, 1494 T) and -10 mV (1 T, 1497 T).
 #   vout_open      5 + (0.5 x 2 x 0.2 + 0.5 x 1 x 0.03 - 0.5 x 1 x 0.01) / 100 = 5.0021 V
-#   ripple_open_mv over 690 to 700 T, 5030 - 4990 = 40 mV
+#   ripple_open_mv over 1490 to 1500 T, 5030 - 4990 = 40 mV
+#   hvp_margin_v   MP's VDS |GATE - NEXT| = 4.92 - 0.6 = 4.32, VGS NODE - max(GATE, NEXT) = -4.92,
+#                  min(11 - 4.32, -4.92 + 5.5) = min(6.68, 0.58)              0.58 V
 run_chain hvn_past step=0.6 step1=0.6 gate_above=4.92 d_pw=0 d_nw=0 dip_d=0
 near hvn_past mim_margin_v 0.2 0.001
 near hvn_past nvt_margin_v 0.7 0.001
 near hvn_past hvn_margin_v -0.02 0.001
+near hvn_past hvp_margin_v 0.58 0.001
 near hvn_past vout_open 5.0021 0.0005
 near hvn_past ripple_open_mv 40 1
+
+# step 0.6 V, gate_above 5.52 V: the nodes as above; HV pfet VDS -11 V and VGS -5.5 V
+#   hvp_margin_v   VDS |GATE - NEXT| = 5.52 - 0.6 = 4.92, VGS NODE - max(GATE, NEXT) = -5.52,
+#                  min(11 - 4.92, -5.52 + 5.5) = min(6.08, -0.02)             -0.02 V
+#   hvn_margin_v   GATE - PREV = 0.6 + 5.52 = 6.12, min(11 - 6.12, 5.5 - 6.12)   -0.62 V
+run_chain hvp_past step=0.6 step1=0.6 gate_above=5.52 d_pw=0 d_nw=0 dip_d=0
+near hvp_past hvp_margin_v -0.02 0.001
+near hvp_past hvn_margin_v -0.62 0.001
+near hvp_past mim_margin_v 0.2 0.001
 
 # step 0.64 V, gate_above 1 V: nodes 1.84, 2.48, 3.12, 3.76, 4.40, 5.04 V
 #   mim_margin_v   5 - 5.04                                                   -0.04 V
@@ -166,10 +178,13 @@ near nvt_past hvn_margin_v 4.13 0.001
 #                  min(5.5 - 8.9, 3.7 + 5.5) = min(-3.4, 9.2)                 -3.4 V
 #   hvn_margin_v   VDS worst |1.2 - (-4.7)| = 5.9 in stage 1, VGS worst NODE - PREV = 0.2 in
 #                  the others, min(11 - 5.9, 5.5 - 0.2) = min(5.1, 5.3)       5.1 V
+#   hvp_margin_v   GATE = NODE and NEXT = NODE + 0.2 in every stage: VDS 0.2, VGS -0.2,
+#                  min(11 - 0.2, -0.2 + 5.5) = min(10.8, 5.3)                 5.3 V
 run_chain vds_worst step1=-5.9 step=0.2 gate_above=0 nw_above=4.2 d_pw=0 d_nw=0 dip_d=0
 near vds_worst mim_margin_v -0.9 0.001
 near vds_worst nvt_margin_v -3.4 0.001
 near vds_worst hvn_margin_v 5.1 0.001
+near vds_worst hvp_margin_v 5.3 0.001
 
 # Misname a well net of the stand-in
 # The bench's diode then makes its own net, which follows its neighbour through the diode, so
@@ -192,7 +207,7 @@ done
 # with the p-well net named PWELL must not.
 figs="vout_open ripple_open_mv start_fwd_pw_mv start_fwd_nw_mv start_fwd_dnw_mv start_fwd_sub_mv
     start_fwd_native_mv start_fwd_mv fwd_pw_mv fwd_nw_mv fwd_dnw_mv fwd_sub_mv fwd_native_mv
-    body_fwd_mv mim_margin_v nvt_margin_v hvn_margin_v"
+    body_fwd_mv mim_margin_v nvt_margin_v hvn_margin_v hvp_margin_v"
 use_output "$cases/study_out.spice"
 cell=$cases/study_stage.spice
 run_chain study

@@ -15,9 +15,9 @@ Vkick_a kick_a VSS PWL(0 0 {(a_at - 0.5)/fclk} 0 {a_at/fclk} 1 {(a_at + 0.5)/fcl
 Vkick_b kick_b VSS PWL(0 0 {(b_at - 0.5)/fclk} 0 {b_at/fclk} 1 {(b_at + 0.5)/fclk} 0)
 
 * Kick the stage whose PREV sits at d_prev just outside both windows
-* Its triangles peak at 252.5 T, after the enable window, and at 599.5 T, before the steady one.
+* Its triangles peak at 252.5 T, after the enable window, and at 1399.5 T, before the steady one.
 Bsel_d sel_d VSS V = u(0.05 - abs(v(PREV) - {d_prev}))
-Vkick_d kick_d VSS PWL(0 0 {252/fclk} 0 {252.5/fclk} 1 {253/fclk} 0 {599/fclk} 0 {599.5/fclk} 1 {600/fclk} 0)
+Vkick_d kick_d VSS PWL(0 0 {252/fclk} 0 {252.5/fclk} 1 {253/fclk} 0 {1399/fclk} 0 {1399.5/fclk} 1 {1400/fclk} 0)
 
 * Set GATE, PW and NW
 * PW sits pw_below under the lower of PREV and NODE, NW nw_above over the higher of NODE and
