@@ -14,7 +14,7 @@ proc value {figs name} { lindex [dict get $figs $name] 0 }
 proc near {a b {rel 1e-6}} { expr {abs($a - $b) <= $rel * abs($b)} }
 
 # Match a hand value within 1e-4 relative
-# The smallest term of any figure below is V_window's 0.96 mV of the 5.44 V of V_out (1.8e-4 of
+# The smallest term of any figure below is V_window's 13.08 mV of the 5.75 V of V_out (2.3e-3 of
 # it), so a dropped term or a factor of 2 in any one term fails. The hand values carry six
 # or seven digits, as the table rows do.
 proc hand_value {expected actual} {
@@ -43,7 +43,8 @@ test every_figure_is_a_number {} -body {
 # The hand values below take these inputs. The tt_27 corner gives VDD 1.2 V, iload 10 uA, cload
 # 10 pF, fclk 100 MHz and vref 0.6 V. The spec rows give vout_min 5.0 V, vout_max 5.6 V and 45 uA
 # for load45_min. design/vpp_pump.tcl gives 5 stages, so 6 pumping capacitors with the output
-# stage's own, and alpha 0.95.
+# stage's own, and alpha 0.95. design/vpp_pump.params gives the stage 2 units (cap_units) and
+# pump_core 23 (cout_units), all 30 x 30 um.
 #
 # Rows of build/tables/tt_27/mim.tsv (W x L in um, C in pF), with area A and perimeter P:
 #   10 x 10  0.206045  A 100  P 40
@@ -57,22 +58,22 @@ test every_figure_is_a_number {} -body {
 #   det = 1070000 x 28800 - 168000^2 = 2.592e9
 #   ca = (2165.281 x 28800 - 340.335 x 168000) / det = 5183812.8 / 2.592e9 = 1.999928e-3 pF/um2
 #   cp = (340.335 x 1070000 - 2165.281 x 168000) / det = 391242 / 2.592e9 = 1.509421e-4 pF/um
-# pump_stage is 30 x 30 um, so C = 900 ca + 120 cp = 1.799935 + 0.018113 = 1.818048 pF. The
-# perimeter is 1.0 % of it.
+# A 30 x 30 um unit is 900 ca + 120 cp = 1.799935 + 0.018113 = 1.818048 pF, and its perimeter
+# is 1.0 % of it. The stage has 2 units, so C = 2 x 1.818048 = 3.636096 pF.
 test stage_capacitance_by_hand {} -body {
     value $tt c_stage
-} -match hand -result 1.818048
-test stage_capacitance_near_the_kit_formula {2.00 fF/um2 x 30.15^2 = 1.818045 pF within 0.1 %} -body {
-    near [value $tt c_stage] 1.818045 1e-3
+} -match hand -result 3.636096
+test stage_capacitance_near_the_kit_formula {2 x 2.00 fF/um2 x 30.15^2 = 3.636090 pF within 0.1 %} -body {
+    near [value $tt c_stage] 3.636090 1e-3
 } -result 1
-test stage_capacitance_follows_cap_corner {ss_120 has cap high: 2.23 x 30.245^2 = 2.0399 pF} -body {
-    near [value [predict::figures $spec ss_120 $inputs $tables] c_stage] 2.0399149 1e-3
+test stage_capacitance_follows_cap_corner {ss_120 has cap high: 2 x 2.23 x 30.245^2 = 4.0798 pF} -body {
+    near [value [predict::figures $spec ss_120 $inputs $tables] c_stage] 4.0798298 1e-3
 } -result 1
 
-# pump_core has 10 units of 30 x 30 um, so C_out = 10 x 1.818048 = 18.18048 pF.
+# pump_core has 23 units, so C_out = 23 x 1.818048 = 41.81510 pF.
 test output_capacitance_by_hand {} -body {
     value $tt c_out
-} -match hand -result 18.18048
+} -match hand -result 41.81510
 
 # Compute the returned charge by hand
 # The switch table build/tables/tt_27/switch_ron.tsv at L 0.5 um and VSB 0 gives R*W (Ohm um):
@@ -89,18 +90,18 @@ test output_capacitance_by_hand {} -body {
 #     V_ov = 2.28 - 0.851175 = 1.428825 V
 #   MN at 1.14 V: R*W = 13545.9 - 0.4 x 3838.03 = 12010.688, g = 8.11 / 12010.688 = 0.6752319 mS,
 #     V_ov = 0.288825 V, I = 0.6752319 mS x 0.288825 / 2 = 97.51192 uA
-#   MP at 1.14 V: R*W = 79610.7 - 0.4 x 32307.6 = 66687.66, g = 2.03 / 66687.66 = 30.44041 uS,
-#     V_ov = 0.186415 V, I = 30.44041 uS x 0.186415 / 2 = 2.837271 uA
+#   MP at 1.14 V: R*W = 79610.7 - 0.4 x 32307.6 = 66687.66, g = 8.11 / 66687.66 = 121.6117 uS,
+#     V_ov = 0.186415 V, I = 121.6117 uS x 0.186415 / 2 = 11.33511 uA
 # The gate of MS is 2.977 fF/um2 x 4.055 x 0.5 um = 6.035867 fF, and the edge and gap are 0.2 ns.
 #   q_gate = 6.035867 fF x 2.28 V = 13.76178 fC
 #   q_edge = 1.349908 mS x 0.2 ns x (1.14^2 / 2 - 1.14^3 / (6 x 1.428825)) / 1.14
 #          = 2.699816e-13 x (0.6498 - 0.1728164) / 1.14 = 2.699816e-13 x 0.4184066 = 112.9622 fC
 #   I_back = 1.349908 mS x (1.14 - 1.14^2 / (2 x 1.428825)) = 1.349908 mS x 0.6852207 = 0.9249850 mA
-#   t_off = 6.035867 fF x 1.428825 V / (97.51192 - 2.837271) uA = 8.624198 fC / 94.67465 uA
-#         = 91.0930 ps, shorter than the gap
-#   q_gap = 0.9249850 mA x 91.0930 ps / 2 = 42.12983 fC
-#   q_rev = 13.76178 + 112.9622 + 42.12983 = 168.8538 fC
-# The edge is 67 % of q_rev and the gate charge 8 %.
+#   t_off = 6.035867 fF x 1.428825 V / (97.51192 - 11.33511) uA = 8.624198 fC / 86.17681 uA
+#         = 100.0756 ps, shorter than the gap
+#   q_gap = 0.9249850 mA x 100.0756 ps / 2 = 46.28423 fC
+#   q_rev = 13.76178 + 112.9622 + 46.28423 = 173.0082 fC
+# The edge is 65 % of q_rev and the gate charge 8 %.
 test q_gate_by_hand {} -body {
     value $tt q_gate
 } -match hand -result 13.76178
@@ -109,64 +110,65 @@ test q_edge_by_hand {} -body {
 } -match hand -result 112.9622
 test q_gap_by_hand {} -body {
     value $tt q_gap
-} -match hand -result 42.12983
+} -match hand -result 46.28423
 test q_rev_by_hand {} -body {
     value $tt q_rev
-} -match hand -result 168.8538
+} -match hand -result 173.0082
 
-# The five switched stages lose 5 x 168.8538 fC / 1.818048 pF = 844.269 / 1818.048 = 0.4643821 V.
+# The five switched stages lose 5 x 173.0082 fC / 3.636096 pF = 865.041 / 3636.096 = 0.2379038 V.
 test v_rev_by_hand {} -body {
     value $tt v_rev
-} -match hand -result 0.4643821
+} -match hand -result 0.2379038
 
-# R_on = 3003.908 / 4.055 = 740.7911 Ohm, R_on C = 1.346794 ns and t_x = 4.4 ns, so
-# 2 t_x / (R_on C) = 6.534036 and exp(6.534036) - 1 = 687.1704. The window loses
-# 6 x 2 x 10 uA / (100 MHz x 1.818048 pF) / 687.1704 = 0.6600485 V / 687.1704 = 0.960531 mV.
+# R_on = 3003.908 / 4.055 = 740.7911 Ohm, R_on C = 740.7911 x 3.636096 pF = 2.693588 ns and
+# t_x = 4.4 ns, so 2 t_x / (R_on C) = 3.267018 and exp(3.267018) - 1 = 25.23300. The window loses
+# 6 x 2 x 10 uA / (100 MHz x 3.636096 pF) / 25.23300 = 0.3300243 V / 25.23300 = 13.07907 mV.
 test v_window_by_hand {} -body {
     value $tt v_window
-} -match hand -result 0.960531
+} -match hand -result 13.07907
 
 # Solve the output stage by hand at 10 uA
 # MO and MD6 are 18/1 um, so each carries 10 / 18 = 0.555556 uA/um. Rows of
 # build/tables/tt_27/native_drop.tsv at L 1 um (V), at 0.5 and 0.63 uA/um:
 #   VSB 5.0  0.862374  0.871926
 #   VSB 5.5  0.919905  0.929429
+#   VSB 6.0  0.976541  0.986037
 # The current is read on a log scale, t = ln(0.555556 / 0.5) / ln(0.63 / 0.5) = 0.105361 /
-# 0.231112 = 0.455886, which gives 0.866729 at VSB 5.0 and 0.924247 at 5.5, 0.057518 apart. VSB
-# is read linearly between these.
+# 0.231112 = 0.455886, which gives 0.866729 at VSB 5.0, 0.924247 at 5.5 and 0.980870 at 6.0,
+# 0.057518 and 0.056623 apart. VSB is read linearly between these.
 #
 # Each of three passes starts from V (the trip point 5.28 V in the first) and takes V_last at VSB
 # V, V_d6 at VSB V + V_last - alpha VDD = V + V_last - 1.14, V_oc = VDD + 6 alpha VDD - V_d6 -
-# V_last = 8.04 - V_d6 - V_last and V = V_oc - 6 x 10 uA / (100 MHz x 1.818048 pF) - V_rev -
-# V_window = V_oc - 0.330024 - 0.464382 - 0.000961 = V_oc - 0.795367.
+# V_last = 8.04 - V_d6 - V_last and V = V_oc - 6 x 10 uA / (100 MHz x 3.636096 pF) - V_rev -
+# V_window = V_oc - 0.165012 - 0.237904 - 0.013079 = V_oc - 0.415995.
 #   pass 1, V 5.28:
 #     V_last = 0.866729 + 0.56 x 0.057518 = 0.898939, at VSB 5.038939
 #     V_d6 = 0.866729 + 0.077878 x 0.057518 = 0.871208
-#     V_oc = 6.269853, V = 5.474486
-#   pass 2, V 5.474486:
-#     V_last = 0.866729 + 0.948972 x 0.057518 = 0.921312, at VSB 5.255798
-#     V_d6 = 0.866729 + 0.511596 x 0.057518 = 0.896155
-#     V_oc = 6.222533, V = 5.427166
-#   pass 3, V 5.427166:
-#     V_last = 0.866729 + 0.854332 x 0.057518 = 0.915868, at VSB 5.203034
-#     V_d6 = 0.866729 + 0.406068 x 0.057518 = 0.890085
-#     V_oc = 6.234047, V = 5.438680
+#     V_oc = 6.269853, V = 5.853858
+#   pass 2, V 5.853858:
+#     V_last = 0.924247 + 0.707716 x 0.056623 = 0.964320, at VSB 5.678178
+#     V_d6 = 0.924247 + 0.356356 x 0.056623 = 0.944425
+#     V_oc = 6.131255, V = 5.715260
+#   pass 3, V 5.715260:
+#     V_last = 0.924247 + 0.430520 x 0.056623 = 0.948624, at VSB 5.523884
+#     V_d6 = 0.924247 + 0.047768 x 0.056623 = 0.926952
+#     V_oc = 6.164424, V = 5.748429
 test v_last_by_hand {pass 3} -body {
     value $tt v_last
-} -match hand -result 0.915868
+} -match hand -result 0.948624
 test v_d6_by_hand {pass 3} -body {
     value $tt v_d6
-} -match hand -result 0.890085
+} -match hand -result 0.926952
 
-# V_oc = 8.04 - 0.890085 - 0.915868 = 6.234047 V.
+# V_oc = 8.04 - 0.926952 - 0.948624 = 6.164424 V.
 test v_oc_by_hand {} -body {
     value $tt v_oc
-} -match hand -result 6.234047
+} -match hand -result 6.164424
 
-# V_out = 6.234047 - 0.795367 = 5.438680 V. The returned charge is 58 % of the loss.
+# V_out = 6.164424 - 0.415995 = 5.748429 V. The returned charge is 57 % of the loss.
 test v_out_load_by_hand {} -body {
     value $tt v_out_load
-} -match hand -result 5.438680
+} -match hand -result 5.748429
 
 # Solve the output stage by hand at 45 uA
 # Each device carries 45 / 18 = 2.5 uA/um, a row of the table, so only VSB is interpolated. Rows
@@ -176,36 +178,36 @@ test v_out_load_by_hand {} -body {
 #   VSB 4.5  0.887137
 #   VSB 5.0  0.94541
 #   VSB 5.5  1.00269
-# The passes run as at 10 uA, with V = V_oc - 6 x 45 uA / (100 MHz x 1.818048 pF) - V_rev -
-# 4.5 V_window = V_oc - 1.485109 - 0.464382 - 0.004322 = V_oc - 1.953813.
+# The passes run as at 10 uA, with V = V_oc - 6 x 45 uA / (100 MHz x 3.636096 pF) - V_rev -
+# 4.5 V_window = V_oc - 0.742555 - 0.237904 - 0.058856 = V_oc - 1.039314.
 #   pass 1, V 5.28:
 #     V_last = 0.94541 + 0.56 x 0.05728 = 0.977487, at VSB 5.117487
 #     V_d6 = 0.94541 + 0.234974 x 0.05728 = 0.958869
-#     V_oc = 6.103644, V = 4.149831
-#   pass 2, V 4.149831:
-#     V_last = 0.827737 + 0.299660 x 0.0594 = 0.845537, at VSB 3.855368
-#     V_d6 = 0.76704 + 0.710736 x 0.060697 = 0.810180
-#     V_oc = 6.384283, V = 4.430470
-#   pass 3, V 4.430470:
-#     V_last = 0.827737 + 0.860940 x 0.0594 = 0.878877, at VSB 4.169347
-#     V_d6 = 0.827737 + 0.338694 x 0.0594 = 0.847855
-#     V_oc = 6.313268, V = 4.359455
+#     V_oc = 6.103644, V = 5.064330
+#   pass 2, V 5.064330:
+#     V_last = 0.94541 + 0.128660 x 0.05728 = 0.952780, at VSB 4.877110
+#     V_d6 = 0.887137 + 0.754220 x 0.058273 = 0.931088
+#     V_oc = 6.156132, V = 5.116818
+#   pass 3, V 5.116818:
+#     V_last = 0.94541 + 0.233636 x 0.05728 = 0.9587927, at VSB 4.935611
+#     V_d6 = 0.887137 + 0.871222 x 0.058273 = 0.9379057
+#     V_oc = 6.1433016, V = 5.103987
 test v_out_heavy_by_hand {pass 3} -body {
     value $tt v_out_heavy
-} -match hand -result 4.359455
+} -match hand -result 5.103987
 
-# The returned charge counts as 5 x 100 MHz x 168.8538 fC / 6 = 14.07115 uA of load, so
-# I = (6.313268 - 5.0) x 100 MHz x 1.818048 pF / 6 - 14.07115 = 1.313268 x 30.30080 - 14.07115
-# = 39.79307 - 14.07115 = 25.72192 uA.
+# The returned charge counts as 5 x 100 MHz x 173.0082 fC / 6 = 14.41735 uA of load, so
+# I = (6.1433016 - 5.0) x 100 MHz x 3.636096 pF / 6 - 14.41735 = 1.1433016 x 60.60160 - 14.41735
+# = 69.28590 - 14.41735 = 54.86855 uA.
 test i_at_vout_min_by_hand {} -body {
     value $tt i_at_vout_min
-} -match hand -result 25.72192
+} -match hand -result 54.86855
 
-# C = (6 x 45 uA + 5 x 100 MHz x 168.8538 fC) / (100 MHz x (6.313268 - 5.0)) = (270 + 84.4269) uA
-# / 131.3268 MV/s = 2.698816 pF.
+# C = (6 x 45 uA + 5 x 100 MHz x 173.0082 fC) / (100 MHz x (6.1433016 - 5.0)) = (270 + 86.50409)
+# uA / 114.33016 MV/s = 3.118198 pF.
 test c_for_heavy_by_hand {} -body {
     value $tt c_for_heavy
-} -match hand -result 2.698816
+} -match hand -result 3.118198
 
 # Compute the switch drop by hand
 # MS is nfet_g5v0d10v5 at L 0.5 um, VSB 0 and VGS 2 alpha VDD = 2.28 V. Rows of
@@ -215,13 +217,13 @@ test c_for_heavy_by_hand {} -body {
 # R_on W = 3121.26 - 0.8 x 146.69 = 3003.908 Ohm um, and MS is 4.055 um wide, so R_on = 740.7911
 # Ohm. The transfer lasts t_x = (0.5 - 0.02 - 2 x 0.02) / 100 MHz = 4.4 ns. At 45 uA:
 #   I R_on = 45 uA x 740.7911 Ohm = 33.33560 mV
-#   I / (f C) = 45 uA / (100 MHz x 1.818048 pF) = 247.5182 mV
-#   R_on C = 740.7911 x 1.818048 pF = 1.346794 ns, exp(-4.4 / 1.346794) = 0.0381199
-#   247.5182 mV x 0.0381199 = 9.43537 mV, for a total of 42.77097 mV
-# The decaying term is 22 % of the total.
+#   I / (f C) = 45 uA / (100 MHz x 3.636096 pF) = 123.7591 mV
+#   R_on C = 740.7911 x 3.636096 pF = 2.693588 ns, exp(-4.4 / 2.693588) = 0.1952432
+#   123.7591 mV x 0.1952432 = 24.16313 mV, for a total of 57.49873 mV
+# The decaying term is 42 % of the total.
 test stage_drop_by_hand {} -body {
     value $tt stage_drop
-} -match hand -result 42.77097
+} -match hand -result 57.49873
 
 # Compute the regulation figures by hand
 # trip = 0.6 x 8.8 = 5.28 V.
@@ -234,32 +236,32 @@ test n_burst_by_hand {} -body {
     value $tt n_burst
 } -result 2
 
-# The load drains C_L + C_out = 10 + 18.18048 = 28.18048 pF for 0.5 + 0.02 + 2 x 0.02 = 0.56 of a
-# period, so 0.56 x 10 uA / (100 MHz x 28.18048 pF) = 0.56 x 3.548556 mV = 1.987191 mV.
+# The load drains C_L + C_out = 10 + 41.81510 = 51.81510 pF for 0.5 + 0.02 + 2 x 0.02 = 0.56 of a
+# period, so 0.56 x 10 uA / (100 MHz x 51.81510 pF) = 0.56 x 1.929939 mV = 1.080766 mV.
 test ripple_open_by_hand {} -body {
     value $tt ripple_open
-} -match hand -result 1.987191
+} -match hand -result 1.080766
 
-# One transfer carries q = (6.234047 - 5.28) x 1.818048 pF / 6 = 0.954047 x 0.303008 pF =
-# 0.2890839 pC. The loop delay is 2 periods, 20 ns.
-#   2 q = 0.5781678 pC, I t_delay = 10 uA x 20 ns = 0.2 pC
-#   (0.5781678 + 0.2) pC / 28.18048 pF = 27.61372 mV
-# The load's share is 26 % of the ripple, and C_out 65 % of the capacitance.
+# One transfer carries q = (6.164424 - 5.28) x 3.636096 pF / 6 = 0.884424 x 0.606016 pF =
+# 0.5359751 pC. The loop delay is 2 periods, 20 ns.
+#   2 q = 1.0719502 pC, I t_delay = 10 uA x 20 ns = 0.2 pC
+#   (1.0719502 + 0.2) pC / 51.81510 pF = 24.54787 mV
+# The load's share is 16 % of the ripple, and C_out 81 % of the capacitance.
 test ripple_reg_by_hand {} -body {
     value $tt ripple_reg
-} -match hand -result 27.61372
+} -match hand -result 24.54787
 
 # sigma = 8.8 x 5 mV = 44 mV.
 test trip_sigma_by_hand {} -body {
     value $tt trip_sigma
 } -match hand -result 44.0
 
-# The late transfer is q / C_total = 0.2890839 pC / 28.18048 pF = 10.25830 mV, so the budget
-# is 2.2 x 44 + 27.61372 + 10.25830 = 96.8 + 37.87202 = 134.67202 mV. The late transfer is
-# 7.6 % of it.
+# The late transfer is q / C_total = 0.5359751 pC / 51.81510 pF = 10.34399 mV, so the budget
+# is 2.2 x 44 + 24.54787 + 10.34399 = 96.8 + 34.89186 = 131.69186 mV. The late transfer is
+# 7.9 % of it.
 test trip_budget_by_hand {} -body {
     value $tt trip_budget
-} -match hand -result 134.67202
+} -match hand -result 131.69186
 
 # room = min(5.6 - 5.28, 5.28 - 5.0) = 0.28 V.
 test trip_room_by_hand {} -body {
@@ -267,11 +269,11 @@ test trip_room_by_hand {} -body {
 } -match hand -result 280.0
 
 # Compute the efficiency by hand
-# At the trip the pump gives (6.234047 - 5.28) x 100 MHz x 1.818048 pF / 6 = 0.954047 x 30.30080
-# uA = 28.90839 uA, so it runs 10 / 28.90839 = 34.59205 % of the cycles.
+# At the trip the pump gives (6.164424 - 5.28) x 100 MHz x 3.636096 pF / 6 = 0.884424 x 60.60160
+# uA = 53.59751 uA, so it runs 10 / 53.59751 = 18.65758 % of the cycles.
 test duty_by_hand {} -body {
     value $tt duty
-} -match hand -result 34.59205
+} -match hand -result 18.65758
 
 # With six pumping capacitors, ceiling = 5.28 / (7 x 1.2) = 62.857143 %.
 test ceiling_by_hand {} -body {
@@ -288,52 +290,52 @@ test p_comparator_by_hand {} -body {
     value $tt p_comparator
 } -match hand -result 16.5
 
-# P = 0.3459205 x 1.5 pF x 1.2^2 x 100 MHz = 0.3459205 x 216 uW = 74.71883 uW.
+# P = 0.1865758 x 1.5 pF x 1.2^2 x 100 MHz = 0.1865758 x 216 uW = 40.30038 uW.
 test p_clock_by_hand {} -body {
     value $tt p_clock
-} -match hand -result 74.71883
+} -match hand -result 40.30038
 
-# P = 0.3459205 x 6 x 21.5 fF x 1.2^2 x 100 MHz = 0.3459205 x 18.576 uW = 6.425819 uW.
+# P = 0.1865758 x 6 x 21.5 fF x 1.2^2 x 100 MHz = 0.1865758 x 18.576 uW = 3.465832 uW.
 test p_bottom_plate_by_hand {} -body {
     value $tt p_bottom_plate
-} -match hand -result 6.425819
+} -match hand -result 3.465832
 
 # P_out = 5.28 V x 10 uA = 52.8 uW, and the ideal pump draws 52.8 / 0.6285714 = 84 uW. With the
-# losses it draws 84 + 1.39392 + 16.5 + 74.71883 + 6.425819 = 183.0386 uW, so the efficiency is
-# 52.8 / 183.0386 = 28.84638 %.
+# losses it draws 84 + 1.39392 + 16.5 + 40.30038 + 3.465832 = 145.6601 uW, so the efficiency is
+# 52.8 / 145.6601 = 36.24877 %.
 test efficiency_by_hand {} -body {
     value $tt efficiency
-} -match hand -result 28.84638
+} -match hand -result 36.24877
 
 # Compute the soft start by hand
-# The output charges C_total from V_oc = 6.234047 V through 6 / (f C), so tau = 6 x 28.18048 /
-# (1.818048 f) = 93.00243 / f. The clock runs CLK/4 and CLK/2 for 16 cycles each, then CLK.
-#   step 1, 25 MHz: tau = 3.720097 us for 0.64 us, and exp(-0.64 / 3.720097) = 0.8419467; 5.0 V
-#     would take 3.720097 x ln(5.034047 / 1.234047) = 5.23 us, so the output ends at
-#     6.234047 - 5.034047 x 0.8419467 = 6.234047 - 4.238399 = 1.995648 V
-#   step 2, 50 MHz: tau = 1.860049 us for 0.32 us; 5.0 V would take
-#     1.860049 x ln(4.238399 / 1.234047) = 2.30 us, so the output ends at
-#     6.234047 - 4.238399 x 0.8419467 = 6.234047 - 3.568506 = 2.665541 V
-#   step 3, 100 MHz: tau = 0.9300243 us, and 5.0 V takes
-#     0.9300243 x ln(3.568506 / 1.234047) = 0.9300243 x 1.061848 = 0.987545 us
-# t = 0.64 + 0.32 + 0.987545 = 1.947545 us.
+# The output charges C_total from V_oc = 6.164424 V through 6 / (f C), so tau = 6 x 51.81510 /
+# (3.636096 f) = 85.50121 / f. The clock runs CLK/4 and CLK/2 for 16 cycles each, then CLK.
+#   step 1, 25 MHz: tau = 3.420049 us for 0.64 us, and exp(-0.64 / 3.420049) = 0.8293344; 5.0 V
+#     would take 3.420049 x ln(4.964424 / 1.164424) = 4.96 us, so the output ends at
+#     6.164424 - 4.964424 x 0.8293344 = 6.164424 - 4.117168 = 2.047256 V
+#   step 2, 50 MHz: tau = 1.710024 us for 0.32 us; 5.0 V would take
+#     1.710024 x ln(4.117168 / 1.164424) = 2.16 us, so the output ends at
+#     6.164424 - 4.117168 x 0.8293344 = 6.164424 - 3.414509 = 2.749915 V
+#   step 3, 100 MHz: tau = 0.8550121 us, and 5.0 V takes
+#     0.8550121 x ln(3.414509 / 1.164424) = 0.8550121 x 1.075807 = 0.919828 us
+# t = 0.64 + 0.32 + 0.919828 = 1.879828 us.
 test t_settle_by_hand {} -body {
     value $tt t_settle
-} -match hand -result 1.947545
+} -match hand -result 1.879828
 
 # Each step's supply peak is 7 (V_oc - V_start) f C / 6, from its starting output above.
-#   step 1: 7 x 5.034047 V x 25 MHz x 1.818048 pF / 6 = 7 x 5.034047 x 7.575200 uA = 0.2669374 mA
-#   step 2: 7 x 4.238399 V x 15.15040 uA = 0.4494941 mA
-#   step 3: 7 x 3.568506 V x 30.30080 uA = 0.7569002 mA
+#   step 1: 7 x 4.964424 V x 25 MHz x 3.636096 pF / 6 = 7 x 4.964424 x 15.15040 uA = 0.5264911 mA
+#   step 2: 7 x 4.117168 V x 30.30080 uA = 0.8732743 mA
+#   step 3: 7 x 3.414509 V x 60.60160 uA = 1.448473 mA
 test surge_step1_by_hand {} -body {
     value $tt i_surge_step1
-} -match hand -result 0.2669374
+} -match hand -result 0.5264911
 test surge_step2_by_hand {} -body {
     value $tt i_surge_step2
-} -match hand -result 0.4494941
+} -match hand -result 0.8732743
 test surge_step3_by_hand {} -body {
     value $tt i_surge_step3
-} -match hand -result 0.7569002
+} -match hand -result 1.448473
 
 # Refuse bad inputs
 # A corner without tables must fail instead of taking a neighbouring corner's values.
