@@ -69,10 +69,13 @@ test ms_width_at_ss_120_is_4p055 {} -body {
 
 # MS wider than 10 um is split into fingers of at most 10 um, each on the grid. With drop_fraction
 # 0.15, R_on <= 0.15 x 189 mV / 90 uA = 315 Ohm and 4253 / 315 = 13.50 um, which takes 2 fingers.
+# The switch step is run alone, because a 13.5 um MS returns so much charge that even two
+# capacitor units miss the reach target and the whole run stops there.
 test ms_wider_than_a_finger_is_split {} -body {
     set d $design
     dict set d choice drop_fraction 0.15
-    set st [dict get [size::run $spec $tables $d] sizes pump_stage]
+    set ctx [size::context $spec $tables $d]
+    set st [dict get [size::switches $ctx [size::choose_switch $ctx]] sizes]
     set w [expr {[greatest {rw_at $corner}] / 315.0}]
     set nf [dict get $st ms_nf]
     set fw [expr {[dict get $st ms_w] / $nf}]
@@ -118,9 +121,9 @@ test v_oc_by_hand {six pumping capacitors, both output diodes' drops} -body {
 # MO and MD6 at tt_27 take VSB = V_trip = 0.6 x 8.8 = 5.28 V and I/W = 10 uA / 18 um
 # = 0.55556 uA/um at L 1 um. The rows of build/tables/tt_27/native_drop.tsv around them are VSB
 # 5.0 and 5.5 V (t = 0.28 / 0.5 = 0.56) and I/W 0.5 and 0.63 uA/um, taken on a log scale
-# (t = ln(0.55556 / 0.5) / ln(0.63 / 0.5) = 0.105361 / 0.231112 = 0.455884):
-#   VSB 5.0: 0.862374 + 0.455884 x (0.871926 - 0.862374) = 0.866729 V
-#   VSB 5.5: 0.919905 + 0.455884 x (0.929429 - 0.919905) = 0.924247 V
+# (t = ln(0.55556 / 0.5) / ln(0.63 / 0.5) = 0.105361 / 0.231112 = 0.455886):
+#   VSB 5.0: 0.862374 + 0.455886 x (0.871926 - 0.862374) = 0.866729 V
+#   VSB 5.5: 0.919905 + 0.455886 x (0.929429 - 0.919905) = 0.924247 V
 #   drop: 0.866729 + 0.56 x (0.924247 - 0.866729) = 0.898939 V
 # V_oc = 1.2 + 6 x 0.95 x 1.2 - 2 x 0.898939 = 8.04 - 1.797878 = 6.242122 V.
 test output_diode_drops_at_tt_27_by_hand {MD6 and MO at the trip point as body bias} -body {
@@ -129,6 +132,68 @@ test output_diode_drops_at_tt_27_by_hand {MD6 and MO at the trip point as body b
     list [expr {abs($drop - 0.898939) <= 5e-6}] [expr {abs($v_oc - 6.242122) <= 1e-5}] \
         [format %.4f $drop] [format %.4f $v_oc]
 } -result {1 1 0.8989 6.2421}
+
+# The other corners read the same rows of their own tables (V):
+#   ss_120: VSB 5.0  0.819855  0.832235, VSB 5.5  0.879113  0.891460
+#     0.819855 + 0.455886 x 0.012380 = 0.825499, 0.879113 + 0.455886 x 0.012347 = 0.884742
+#     drop 0.825499 + 0.56 x 0.059243 = 0.858675, V_oc = 8.04 - 1.717350 = 6.322650 V
+#   ff_m40: VSB 5.0  0.884452  0.891941, VSB 5.5  0.940775  0.948239
+#     0.884452 + 0.455886 x 0.007489 = 0.887866, 0.940775 + 0.455886 x 0.007464 = 0.944178
+#     drop 0.887866 + 0.56 x 0.056312 = 0.9194007, V_oc = 8.04 - 1.8388014 = 6.2011986 V
+test v_oc_at_ss_120_and_ff_m40_by_hand {} -body {
+    lmap corner {ss_120 ff_m40} { format %.6f [dict get $steps stage v_oc $corner] }
+} -result {6.322650 6.201199}
+
+# ---- the charge each stage returns
+
+# MS 4.055/0.5, MN and MP 8.110/0.5 um. Each corner's build/tables/CORNER/switch_ron.tsv at L
+# 0.5 um and VSB 0 gives R*W (Ohm um), and the steepest step of 1/(R*W) sets each threshold as in
+# tests/predict.test, which works tt_27 to q_rev = 13.76178 + 112.9622 + 46.28423 = 173.0082 fC.
+#   ss_120: nfet VGS 1.0 25253.6, 1.1 17142.2, 1.2 13015.4, 2.2 4470.37, 2.3 4253.24
+#           pfet VGS 1.1 62354.6, 1.2 44880
+#     nfet, 1.0 to 1.1 V: 3.959831e-5 to 5.833557e-5 S, slope 1.873725e-4 S/V,
+#       V_t = 1.0 - 0.211335 = 0.788665 V
+#     pfet, 1.1 to 1.2 V: 1.603731e-5 to 2.228164e-5 S, slope 6.244331e-5 S/V,
+#       V_t = 1.1 - 0.256830 = 0.843170 V
+#     MS at 2.28 V: R*W = 4470.37 - 0.8 x 217.13 = 4296.666, g = 0.9437550 mS, V_ov = 1.491335 V
+#     MN at 1.14 V: R*W = 17142.2 - 0.4 x 4126.8 = 15491.48, g = 0.5235136 mS,
+#       V_ov = 0.351335 V, I = 91.96424 uA
+#     MP at 1.14 V: R*W = 62354.6 - 0.4 x 17474.6 = 55364.76, g = 146.4831 uS,
+#       V_ov = 0.296830 V, I = 21.74028 uA
+#     q_edge = 0.9437550 mS x 0.2 ns x (0.6498 - 1.14^3 / (6 x 1.491335)) / 1.14
+#            = 1.887510e-13 x (0.6498 - 0.165572) / 1.14 = 1.887510e-13 x 0.424761 = 80.17406 fC
+#     I_back = 0.9437550 mS x (1.14 - 1.14^2 / (2 x 1.491335)) = 0.9437550 mS x 0.704283
+#            = 0.6646705 mA
+#     t_off = 6.035867 fF x 1.491335 V / (91.96424 - 21.74028) uA = 9.001498 fC / 70.22396 uA
+#           = 128.1827 ps, shorter than the 200 ps gap
+#     q_gap = 0.6646705 mA x 128.1827 ps / 2 = 42.59963 fC
+#     q_rev = 13.76178 + 80.17406 + 42.59963 = 136.5355 fC
+#   ff_m40: nfet VGS 1.0 18744.1, 1.1 10204.9, 1.2 7092.55, 2.2 2308.7, 2.3 2209.38
+#           pfet VGS 1.1 106461, 1.2 48795.3, 1.3 30940.1
+#     nfet, 1.0 to 1.1 V: 5.335012e-5 to 9.799214e-5 S, slope 4.464202e-4 S/V,
+#       V_t = 1.0 - 0.119507 = 0.880493 V
+#     pfet, 1.2 to 1.3 V: 2.049378e-5 to 3.232052e-5 S, slope 1.182674e-4 S/V,
+#       V_t = 1.2 - 0.173283 = 1.026717 V
+#     MS at 2.28 V: R*W = 2308.7 - 0.8 x 99.32 = 2229.244, g = 1.819002 mS, V_ov = 1.399507 V
+#     MN at 1.14 V: R*W = 10204.9 - 0.4 x 3112.35 = 8959.96, g = 0.9051380 mS,
+#       V_ov = 0.259507 V, I = 117.4446 uA
+#     MP at 1.14 V: R*W = 106461 - 0.4 x 57665.7 = 83394.72, g = 97.24836 uS,
+#       V_ov = 0.113283 V, I = 5.508313 uA
+#     q_edge = 1.819002 mS x 0.2 ns x (0.6498 - 1.14^3 / (6 x 1.399507)) / 1.14
+#            = 3.638005e-13 x (0.6498 - 0.176436) / 1.14 = 3.638005e-13 x 0.415231 = 151.0613 fC
+#     I_back = 1.819002 mS x (1.14 - 1.14^2 / (2 x 1.399507)) = 1.819002 mS x 0.675693
+#            = 1.229088 mA
+#     t_off = 6.035867 fF x 1.399507 V / (117.4446 - 5.508313) uA = 8.447235 fC / 111.9363 uA
+#           = 75.46468 ps
+#     q_gap = 1.229088 mA x 75.46468 ps / 2 = 46.37636 fC
+#     q_rev = 13.76178 + 151.0613 + 46.37636 = 211.1994 fC
+# The gate charge is 6.035867 fF x 2.28 V = 13.76178 fC at every corner.
+test q_rev_at_each_corner_by_hand {} -body {
+    set q [dict get $steps stage q_rev]
+    list [expr {abs([dict get $q tt_27] - 173.0082e-15) <= 1e-4 * 173.0082e-15}] \
+        [expr {abs([dict get $q ss_120] - 136.5355e-15) <= 1e-4 * 136.5355e-15}] \
+        [expr {abs([dict get $q ff_m40] - 211.1994e-15) <= 1e-4 * 211.1994e-15}]
+} -result {1 1 1}
 
 # ---- worst corner of the stage capacitance, either order
 
@@ -145,47 +210,62 @@ proc stage_cap_with_drops {drops} {
     return $out
 }
 
-# V_oc = 8.04 - 2 V_last, so drops of 0.95, 0.90 and 0.85 V give 6.14, 6.24 and 6.34 V. At 10 uA,
-# 100 MHz and 6 capacitors the reach to 5.28 + 0.2 = 5.48 V needs 6 x 10 uA / (100 MHz x (V_oc -
-# 5.48)) = 0.9091, 0.7895 and 0.6977 pF, and 45 uA at 5.0 V needs 6 x 45 uA / (100 MHz x (V_oc -
-# 5.0)) = 2.3684, 2.1774 and 2.0149 pF. The greatest of each is worst, at 0.95 V.
+# V_oc = 8.04 - 2 V_last, so drops of 0.95, 0.90 and 0.85 V give 6.14, 6.24 and 6.34 V. The five
+# switched stages return 5 f q_rev = 5 x 100 MHz x q_rev, which is 86.5041 uA at tt_27, 68.2678
+# uA at ss_120 and 105.5997 uA at ff_m40 (q_rev above). The reach to 5.28 + 0.2 = 5.48 V at 10 uA
+# needs (6 x 10 uA + 5 f q_rev) / (f (V_oc - 5.48)), and 45 uA at 5.0 V needs (6 x 45 uA + 5 f
+# q_rev) / (f (V_oc - 5.0)), in pF:
+#   drops tt_27 0.95, ss_120 0.85, ff_m40 0.90:
+#     reach: 146.5041 / 66 = 2.2198, 128.2678 / 86 = 1.4915, 165.5997 / 76 = 2.1789
+#     45 uA: 356.5041 / 114 = 3.1272, 338.2678 / 134 = 2.5244, 375.5997 / 124 = 3.0290
+#   drops tt_27 0.90, ss_120 0.85, ff_m40 0.95:
+#     reach: 146.5041 / 76 = 1.9277, 1.4915, 165.5997 / 66 = 2.5091
+#     45 uA: 356.5041 / 124 = 2.8750, 2.5244, 375.5997 / 114 = 3.2947
+# The greatest of each is worst, at tt_27 in the first order and at ff_m40 in the second.
 test stage_worst_corner_is_the_greatest_need {} -body {
     stage_cap_with_drops {tt_27 0.95 ss_120 0.85 ff_m40 0.90}
-} -result {tt_27 0.9091 tt_27 2.3684}
+} -result {tt_27 2.2198 tt_27 3.1272}
 test stage_worst_corner_is_the_greatest_need_swapped {} -body {
-    stage_cap_with_drops {tt_27 0.85 ss_120 0.95 ff_m40 0.90}
-} -result {ss_120 0.9091 ss_120 2.3684}
+    stage_cap_with_drops {tt_27 0.90 ss_120 0.85 ff_m40 0.95}
+} -result {ff_m40 2.5091 ff_m40 3.2947}
 
 # ---- just past each bound
 
-# At the worst corner, a little less than the stage capacitance for 45 uA gives V_out just under
-# vout_min's 5.0 V, and a little more gives just over.
+# Compute V_out with the returned charge
+proc v_out_at {corner i c} {
+    set v_oc [dict get $::steps stage v_oc $corner]
+    set q [dict get $::steps stage q_rev $corner]
+    expr {[dickson::v_out $v_oc 6 $i 100e6 $c] - [dickson::v_rev 5 $q $c]}
+}
+
+# At the worst corner, a little less than the stage capacitance for 45 uA gives V_out, less the
+# returned charge's 5 q_rev / C, just under vout_min's 5.0 V, and a little more gives just over.
 test heavy_load_bound_just_past {} -body {
     lassign [dict get $steps stage w_heavy] corner c
-    set v_oc [dict get $steps stage v_oc $corner]
-    list [expr {[dickson::v_out $v_oc 6 45e-6 100e6 [expr {$c * (1 - 1e-6)}]] < 5.0}] \
-        [expr {[dickson::v_out $v_oc 6 45e-6 100e6 [expr {$c * (1 + 1e-6)}]] >= 5.0}]
+    list [expr {[v_out_at $corner 45e-6 [expr {$c * (1 - 1e-6)}]] < 5.0}] \
+        [expr {[v_out_at $corner 45e-6 [expr {$c * (1 + 1e-6)}]] >= 5.0}]
 } -result {1 1}
 
-# The binding reach compares V_out at 10 uA with V_trip + 0.2 V = 0.6 x 8.8 + 0.2 = 5.48 V.
+# The binding reach compares V_out at 10 uA, less 5 q_rev / C, with V_trip + 0.2 V = 0.6 x 8.8 +
+# 0.2 = 5.48 V.
 test reach_bound_just_past {} -body {
     lassign [dict get $steps stage w_reach] corner c
-    set v_oc [dict get $steps stage v_oc $corner]
-    list [expr {[dickson::v_out $v_oc 6 10e-6 100e6 [expr {$c * (1 - 1e-6)}]] < 5.48}] \
-        [expr {[dickson::v_out $v_oc 6 10e-6 100e6 [expr {$c * (1 + 1e-6)}]] >= 5.48}]
+    list [expr {[v_out_at $corner 10e-6 [expr {$c * (1 - 1e-6)}]] < 5.48}] \
+        [expr {[v_out_at $corner 10e-6 [expr {$c * (1 + 1e-6)}]] >= 5.48}]
 } -result {1 1}
 
 # A unit just above the 45 uA need meets it with the need itself. A unit just below is taken whole
-# and the rows are reported unmet. A reach need just above one unit is an error.
+# and the rows are reported unmet. A reach need just above one unit also takes the whole unit,
+# because stage_units then counts the units, and a reach need of exactly one unit fits it.
 test unit_just_above_heavy_need_meets_it {} -body {
     size::stage_c 0.8e-12 2.0e-12 [expr {2.0e-12 * (1 + 1e-9)}]
 } -result {2e-12 1}
 test unit_just_below_heavy_need_takes_the_unit {} -body {
     size::stage_c 0.8e-12 2.0e-12 [expr {2.0e-12 * (1 - 1e-9)}]
 } -result [list [expr {2.0e-12 * (1 - 1e-9)}] 0]
-test reach_need_just_above_one_unit_fails {} -body {
+test reach_need_just_above_one_unit_takes_the_unit {} -body {
     size::stage_c [expr {1.6e-12 * (1 + 1e-9)}] 0.5e-12 1.6e-12
-} -returnCodes error -match glob -result {*binding reach needs*more than one MIM unit*}
+} -result {1.6e-12 0}
 test reach_need_at_one_unit_holds {} -body {
     size::stage_c 1.6e-12 0.5e-12 1.6e-12
 } -result {1.6e-12 1}
@@ -198,30 +278,42 @@ test stage_capacitor_units_within_the_layout {} -body {
 
 # ---- the stage's capacitor units
 
-# At ff_m40 one 30 x 30 um unit is 900 x 1.779993 + 120 x 0.049051 = 1601.994 + 5.886 = 1607.880 fF
-# (ca and cp of build/tables/ff_m40/mim.tsv). At 10 uA and 100 MHz the six capacitors droop by
-# 6 x 10e-6 / (100e6 x 1.607880e-12) = 0.373162 V with one unit and 0.186581 V with two, so from
-# V_oc = 6.201199 V the output is 5.828037 V and 6.014618 V. The target is 0.6 x 8.8 + 0.25 = 5.53 V,
-# which one unit reaches with 0.298037 V to spare, so the reach alone takes one unit and
-# cap_units_min takes two.
+# One 30 x 30 um unit is 900 ca + 120 cp, with ca and cp fitted to each corner's mim.tsv as in
+# tests/predict.test (sum A^2 1070000, sum A P 168000, sum P^2 28800, det 2.592e9):
+#   tt_27: 900 x 1.999928 + 120 x 0.150942 = 1799.935 + 18.113 = 1818.048 fF
+#   ss_120: sum A C 2432.2167, sum P C 382.54972, ca = 5779488 / 2.592e9 = 2.229741 fF/um2,
+#     cp = 715794.8 / 2.592e9 = 0.276155 fF/um, 2006.767 + 33.139 = 2039.905 fF
+#   ff_m40: sum A C 1912.833, sum P C 300.45148, ca = 4613741.8 / 2.592e9 = 1.779993 fF/um2,
+#     cp = 127139.6 / 2.592e9 = 0.049051 fF/um, 1601.994 + 5.886 = 1607.880 fF
+# At 10 uA and 100 MHz the six capacitors droop by 6 x 10e-6 / (100e6 x C), and the five switched
+# stages return 5 q_rev / C. With one unit and with two (V):
+#   tt_27: droop 0.330024, 0.165012; returned 865.041 / 1818.048 = 0.475808, 0.237904
+#     V_out = 6.242122 - 0.805832 = 5.436290, 6.242122 - 0.402916 = 5.839206
+#   ss_120: droop 0.294131, 0.147066; returned 682.6775 / 2039.905 = 0.334661, 0.167331
+#     V_out = 6.322650 - 0.628792 = 5.693858, 6.322650 - 0.314397 = 6.008253
+#   ff_m40: droop 0.373162, 0.186581; returned 1055.997 / 1607.880 = 0.656764, 0.328382
+#     V_out = 6.201199 - 1.029926 = 5.171273, 6.201199 - 0.514963 = 5.686236
+# The target is 0.6 x 8.8 + 0.25 = 5.53 V. ff_m40 is the least for one unit and for two, with
+# slacks of -0.358727 and 0.156236 V, so the reach alone takes two units, as many as
+# cap_units_min.
 test stage_units_by_hand {ff_m40, the worst corner for one and for two units} -body {
     set u [dict get $steps units]
-    list [expr {abs([dict get $steps stage v_oc ff_m40] - 6.201199) <= 1e-6}] \
-        [expr {abs([dict get $u c_at ff_m40] - 2 * 1.607880e-12) <= 2e-18}] \
+    list [expr {abs([dict get $u c_at ff_m40] - 2 * 1.607880e-12) <= 2e-18}] \
         [format %.6f [dict get $u outputs 1 ff_m40]] [format %.6f [dict get $u outputs 2 ff_m40]] \
-        [format %.6f [lindex [dict get $u slacks] 0]] [dict get $u fewest] [dict get $u units] [dict get $u rule]
-} -result {1 1 5.828037 6.014618 0.298037 1 2 cap_units_min}
+        [lmap slack [dict get $u slacks] { format %.6f $slack }] [dict get $u fewest] \
+        [dict get $u units] [dict get $u rule]
+} -result {1 5.171273 5.686236 {-0.358727 0.156236} 2 2 reach}
 test stage_units_rule_is_printed {} -body {
     llength [lsearch -all -glob [dict get $result lines] \
-        "*cap_units 2, decided by cap_units_min 2 (design/vpp_pump.tcl; the reach target alone takes 1)"]
+        "*cap_units 2, decided by the reach target (2 units reach it; cap_units_min 2)"]
 } -result 1
 
 # The line step and C_out take the chosen two units. At ff_m40 the line's V_oc is 6.201199 - 1.34 =
 # 4.861199 V (VDD 200 mV lower, 1 + 6 x 0.95 = 6.7 times 0.2 V) and the output at 10 uA
-# 4.861199 - 0.186581 = 4.674618 V; with one unit it would be 4.861199 - 0.373162 = 4.488037 V.
+# 4.861199 - 0.514963 = 4.346236 V; with one unit it would be 4.861199 - 1.029926 = 3.831273 V.
 test line_step_takes_the_chosen_units {} -body {
     list [format %.6f [dict get $steps line v_oc ff_m40]] [format %.6f [dict get $steps line v_out ff_m40]]
-} -result {4.861199 4.674618}
+} -result {4.861199 4.346236}
 
 # Size with another reach margin and cap_units_min 1
 proc units_with_margin {margin} {
@@ -231,40 +323,79 @@ proc units_with_margin {margin} {
     return [dict get [size::run $::spec $::tables $d] steps units]
 }
 
-# One unit's worst output is 5.828037 V, so a margin 1 uV under 5.828037 - 5.28 = 0.548037 V takes one
-# unit and 1 uV over takes two.
+# Choose the units for given open-circuit outputs
+# The stage takes the design's returned charge at each corner, and the target stays 5.53 V.
+proc units_for {v_oc min} {
+    set d $::design
+    dict set d choice cap_units_min $min
+    set ctx [size::context $::spec $::tables $d]
+    set stage [dict create side 30.000 v_oc $v_oc q_rev [dict get $::steps stage q_rev]]
+    return [size::stage_units $ctx $stage [size::choose_capacitor $ctx]]
+}
+
+# One unit gives exactly 5.53 V at ff_m40 from V_oc = 5.53 + 0.373162 + 0.656764 = 6.559926 V. With
+# V_oc 6.6 V at tt_27 and ss_120 (one unit gives 6.6 - 0.805832 = 5.794168 and 6.6 - 0.628792 =
+# 5.971208 V there), 1 uV more at ff_m40 takes one unit and 1 uV less takes two.
+proc ff_m40_one_unit_v_oc {} {
+    set c [size::mim_c [devices::mim [devices::load $::tables ff_m40 mim]] 30.0 30.0]
+    set q [dict get $::steps stage q_rev ff_m40]
+    expr {5.53 + (6 * 10e-6 / 100e6 + 5 * $q) / $c}
+}
+test reach_boundary_v_oc_by_hand {} -body {
+    expr {abs([ff_m40_one_unit_v_oc] - 6.559926) <= 1e-6}
+} -result 1
 test reach_target_just_met_by_one_unit {} -body {
-    set m [expr {[lindex [corners::worst min [dict get $steps units outputs 1]] 1] - 5.28}]
-    set u [units_with_margin [expr {$m - 1e-6}]]
+    set u [units_for [list tt_27 6.6 ss_120 6.6 ff_m40 [expr {[ff_m40_one_unit_v_oc] + 1e-6}]] 1]
     list [dict get $u units] [dict get $u rule]
 } -result {1 reach}
 test reach_target_just_missed_by_one_unit {} -body {
-    set m [expr {[lindex [corners::worst min [dict get $steps units outputs 1]] 1] - 5.28}]
-    set u [units_with_margin [expr {$m + 1e-6}]]
+    set u [units_for [list tt_27 6.6 ss_120 6.6 ff_m40 [expr {[ff_m40_one_unit_v_oc] - 1e-6}]] 1]
     list [dict get $u units] [dict get $u rule]
 } -result {2 reach}
 test reach_target_missed_by_two_units_fails {} -body {
     units_with_margin 1.0
 } -returnCodes error -match glob -result {*even 2 capacitor units a stage miss the reach target*}
 
-# The slack is taken where it is least, in either order. One unit is 1818.048 fF at tt_27 (900 x
-# 1.999928 + 120 x 0.150942) and 1607.880 fF at ff_m40, so it droops 6e-5 / (1e8 x 1.818048e-12) =
-# 0.330024 V and 0.373162 V. V_oc of 6.0 V at ff_m40 and 6.3 V elsewhere gives 5.626838 V there,
-# under tt_27's 5.969976 V. V_oc of 6.0 V at tt_27 gives 5.669976 V there, under ff_m40's
-# 5.926838 V. ss_120 at 6.3 V is higher than either.
+# V_oc 6.0 V at ff_m40 gives 6.0 - 0.514963 = 5.485037 V with two units, 0.044963 V under the
+# target.
+test two_units_short_of_the_target_fail {} -body {
+    units_for {tt_27 6.6 ss_120 6.6 ff_m40 6.0} 1
+} -returnCodes error -match glob -result {*even 2 capacitor units a stage miss the reach target (worst slack -0.045 V)}
+
+# cap_units_min above the reach's count decides, and at or below it the reach does. With V_oc 6.6
+# V everywhere one unit reaches (5.570074 V at ff_m40, 6.6 - 1.029926); at the design's own V_oc
+# it takes two.
+test cap_units_min_above_the_reach_takes_it {} -body {
+    set u [units_for {tt_27 6.6 ss_120 6.6 ff_m40 6.6} 2]
+    list [dict get $u units] [dict get $u rule] [dict get $u fewest] \
+        [llength [lsearch -all -glob [dict get $u lines] \
+            "*cap_units 2, decided by cap_units_min 2 (design/vpp_pump.tcl; the reach target alone takes 1)"]]
+} -result {2 cap_units_min 1 1}
+test cap_units_min_at_the_reach_count {} -body {
+    set u [units_for {tt_27 6.6 ss_120 6.6 ff_m40 6.6} 1]
+    list [dict get $u units] [dict get $u rule] [dict get $u fewest]
+} -result {1 reach 1}
+test cap_units_min_below_the_reach_count {} -body {
+    set u [units_for [dict get $steps stage v_oc] 1]
+    list [dict get $u units] [dict get $u rule] [dict get $u fewest]
+} -result {2 reach 2}
+
+# The slack is taken where it is least, in either order. One unit loses 0.805832 V at tt_27,
+# 0.628792 V at ss_120 and 1.029926 V at ff_m40 (droop and returned charge above). V_oc of 6.1 V
+# at ff_m40 and 6.4 V elsewhere gives 5.070074 V there, under tt_27's 5.594168 V. V_oc of 6.1 V at
+# tt_27 gives 5.294168 V there, under ff_m40's 5.370074 V. ss_120 at 6.4 V gives 5.771208 V, higher
+# than either. Two units reach 5.53 V in both (6.1 - 0.514963 = 5.585037 V at ff_m40).
 proc units_with_v_oc {v_oc} {
-    set ctx [size::context $::spec $::tables $::design]
-    set stage [dict create side 30.000 v_oc $v_oc]
-    set u [size::stage_units $ctx $stage [size::choose_capacitor $ctx]]
+    set u [units_for $v_oc 2]
     return [list [lindex [corners::worst min [dict get $u outputs 1]] 0] \
         [format %.6f [expr {[lindex [dict get $u slacks] 0] + 5.53}]]]
 }
 test unit_slack_worst_at_low_ff_m40 {} -body {
-    units_with_v_oc {tt_27 6.3 ss_120 6.3 ff_m40 6.0}
-} -result {ff_m40 5.626838}
+    units_with_v_oc {tt_27 6.4 ss_120 6.4 ff_m40 6.1}
+} -result {ff_m40 5.070074}
 test unit_slack_worst_at_low_tt_27 {} -body {
-    units_with_v_oc {tt_27 6.0 ss_120 6.3 ff_m40 6.3}
-} -result {tt_27 5.669976}
+    units_with_v_oc {tt_27 6.1 ss_120 6.4 ff_m40 6.4}
+} -result {tt_27 5.294168}
 
 # Pick from given worst slacks, one and two units
 test pick_one_unit_just_past_the_target {} -body {

@@ -398,8 +398,8 @@ proc size::output_stage {ctx} {
 # Size the stage capacitance (step 3)
 
 # Pick the stage capacitance
-# The binding reach must fit in one MIM unit. The 45 uA rows are stretch rows, so the unit is
-# taken when their need does not fit.
+# A need above one MIM unit takes the whole unit, and stage_units then counts the units. The
+# second value tells whether both needs fit in one unit.
 proc size::stage_c {c_reach c_heavy c_unit} {
     # Take a whole unit where one unit is not enough, and leave the count to stage_units
     if {$c_reach > $c_unit || $c_heavy > $c_unit} {
@@ -456,7 +456,8 @@ proc size::stage_cap {ctx out cap} {
         if {[dict get $v_oc $corner] <= $v_min} {
             expr {Inf}
         } else {
-            dickson::c_for_i [dict get $v_oc $corner] $v_min $n $i_heavy [at $ctx $corner fclk]
+            dickson::c_for_i [dict get $v_oc $corner] $v_min $n \
+                [expr {$i_heavy + [dict get $i_back $corner]}] [at $ctx $corner fclk]
         }
     }]
     set w_reach [corners::worst max $reach]
