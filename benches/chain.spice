@@ -21,13 +21,15 @@ chain: five pump_stage cells and the output stage pump_out from enable, loop ope
 .param tstart = {2*per}
 .param tramp = {200*per}
 
-* Run 700 periods (7 us)
-* The enable window runs to 50 periods after the ramp. The output is averaged over the last 100
-* periods and its ripple taken over the last 10.
-.param tstop = {700*per}
+* Run 1500 periods (15 us)
+* With 23 units of output capacitor the output settles with a time constant of about 1.6 us
+* (schematic at tt: 5.16 V at 7 us, 5.61 V at 10 us, 5.68 V at 14 us), so the last 100 periods
+* sit within a few mV of the end. The enable window runs to 50 periods after the ramp. The output
+* is averaged over the last 100 periods and its ripple taken over the last 10.
+.param tstop = {1500*per}
 .param tenable = {tstart + tramp + 50*per}
-.param tmeas = {600*per}
-.param tripple = {690*per}
+.param tmeas = {1400*per}
+.param tripple = {1490*per}
 .param tstep = {per/100}
 
 * Pass the times to .control

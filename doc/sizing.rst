@@ -69,27 +69,33 @@ Sizes
      - size
      - rule, at the worst corner
    * - pump_stage
-     - C 30 x 30 um
-     - The reach (V_out at 10 uA at least the trip plus 0.2 V) needs 0.83 pF (ff_m40). The
-       45 uA stretch rows need 2.25 pF, more than one 30 um unit gives (1.61 pF at ff_m40), so
-       they are not met with one unit a stage.
+     - C 2 units of 30 x 30 um
+     - The reach (V_out at 10 uA at least the trip plus 0.25 V, ``unit_reach_margin_v``) with
+       the charge each stage returns (211 fC a cycle at ff_m40) is 5.171 V with one unit and
+       5.686 V with two (ff_m40), so the tool takes two (``cap_units``). The 45 uA need is
+       3.13 pF a stage (ff_m40).
    * - pump_stage
      - MS 4.055/0.5 um
      - 2 I R_on at 45 uA must stay under half of the 189 mV of row ``stage_drop``, so R_on is at
        most 1050 Ohm with R.W 4253 Ohm um (ss_120).
    * - pump_stage
-     - MN 8.110/0.5, MP 2.030/0.5, MD 4.055/1.0 um
-     - 2, 0.5 and 1 times MS, so that MN wins over MP in the non-overlap gaps.
+     - MN 8.110/0.5, MP 8.110/0.5, MD 4.055/1.0 um
+     - 2, 2 and 1 times MS. MP as wide as MN keeps GATE following NEXT in the non-overlap gaps
+       (``doc/stage_study.rst``).
+   * - pump_stage
+     - MWA to MWD 1.0/0.5 um
+     - The well selectors carry only well charge, so they take the smallest practical size
+       (``selector_w_um``).
    * - pump_out
      - C 30 x 30 um, MD6 and MO 18/1 um
      - Each diode conducts half the period, so 45 uA peaks at 90 uA, 5 uA/um in 18 um.
    * - pump_core
-     - C_out 10 units of 30 x 30 um
-     - The ripple must stay within 0.7 of the 50 mV row with two transfers a burst, which asks
-       for C_L + C_out of 25.97 pF (ss_120).
+     - C_out 23 units of 30 x 30 um
+     - The ripple must stay within 0.7 of the 50 mV row with two transfers a burst of the
+       two-unit stages, which asks for C_L + C_out of 46.23 pF (ss_120).
 
 The line step (VDD 1.0 V) leaves the open-loop output under the trip point at every CI corner
-(4.49 V at 10 uA, ff_m40), so the stretch row ``line`` cannot be met with five stages as they
+(4.35 V at 10 uA, ff_m40), so the stretch row ``line`` cannot be met with five stages as they
 are.
 
 Prediction beside simulation
