@@ -16,12 +16,12 @@ Built so far:
 
 | part | state |
 |---|---|
-| `pump_stage` | one charge-transfer stage, from schematic to layout to sign-off after extraction (`doc/pump_stage.rst`) |
+| `pump_stage` | one charge-transfer stage with selected wells and two MIM units, from schematic to layout to sign-off after extraction (`doc/pump_stage.rst`, chosen by the study in `doc/stage_study.rst`) |
 | `pump_out` | the output stage, schematic only |
-| `benches/stage.spice`, `benches/start.spice` | the stage in steady state and five stages from enable, run by signoff |
-| `benches/chain.spice` | five stages and the output stage, loop open, run by `pumpsize simulate` |
+| `benches/stage.spice` | the stage in steady state, run by signoff |
+| `benches/chain.spice` | five stages and the output stage from enable, loop open, with the well junctions as diodes (`benches/junctions.spice`): the worst forward bias of each kind of junction and the margin of each device kind to its ratings, run by signoff and by `pumpsize simulate` |
 | device tables | gm/ID of nfet_01v8_lvt and pfet_01v8_lvt, the native diode's drop, the switches' on-resistance, the MIM's density, mismatch of the comparator pair and the divider's resistors |
-| `pumpsize` | specification reader, worst corner, pump equations, predictions, design check, sizing of the pump (`doc/sizing.rst`), prediction beside simulation |
+| `pumpsize` | specification reader, worst corner, pump equations with the charge each stage returns, predictions, design check, sizing of the pump (`doc/sizing.rst`), the kit's device ratings and the parts they force stage by stage, prediction beside simulation |
 
 ## The two commands
 
@@ -64,6 +64,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
     tclsh tool/pumpsize.tcl size     --spec signoff/vpp_pump.toml --tables build/tables --out FILE.params
     tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out FILE.csv
     tclsh tool/pumpsize.tcl report   --spec signoff/vpp_pump.limits.toml --simulated FILE.csv [--pending signoff/pending]
+    tclsh tool/pumpsize.tcl ratings  --spec signoff/vpp_pump.toml --out FILE.spice
+    tclsh tool/pumpsize.tcl core     --params design/vpp_pump.params --out FILE.spice
 
 `make tables` sweeps the device tables at the three CI corners into `build/tables/CORNER/`, and
 `make tables PVT=1` at all fifteen. Each ngspice run has one thread and its own folder, and four
@@ -75,6 +77,12 @@ so the committed sizes are the ones that the recorded inputs give. Your choices 
 into `design/vpp_pump.tcl`, each with its reason, and the kit's figures are in
 `tool/kits/sky130.tcl`. An override of a computed size also goes into `design/vpp_pump.tcl`, with
 its reason, and the tool prints it.
+
+The benches include files by `$ROOT/...`, which signoff and `pumpsize simulate` replace with the
+project's root: the well junction models (`benches/junctions.spice`), the stage's well areas that
+the layout generator writes (`build/layout/pump_stage.wells.spice`), the device ratings
+(`pumpsize ratings`, from `tool/kits/sky130.tcl`) and pump_core's output capacitor
+(`pumpsize core`). `make bench-params` writes the last two into `build/bench/`.
 
 `make report-schematic` runs the stage and chain benches on the schematic netlists at the CI
 corners and prints each prediction beside its simulated figure and the error
@@ -92,8 +100,8 @@ or whose figure and corner the table does not hold.
 | `xschem/` | schematics and symbols; `xschemrc` adds this folder to the kit's library path |
 | `layout/` | Magic Tcl generators, one a cell, reading the parameter file; `run_magic.sh` fails unless a generator ends with `layout: DONE CELL` |
 | `tool/` | `pumpsize.tcl` (the command line), `lib/*.tcl` (one namespace a file), `kits/`, `toml2json.py` |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, the well junction models, and `study/` (the candidate stages of `doc/stage_study.rst` and the scripts that run them) |
 | `signoff/` | `vpp_pump.toml` (the configuration), the locked limits files, `pending` (what is not met, a row each) |
 | `tests/` | the project's own tests (`all.tcl` runs the tcltest files and honours the `miss:test:` rows of `signoff/pending`); `cases/` holds the inputs written for them and `faults/` the deliberate test bug patches; files from elsewhere will go in `fixtures/`, and there are none yet |
-| `doc/` | `design_review.rst` (the design review table), `pump_stage.rst` (the stage's sizes and measured figures), `sizing.rst` (what `make size` chose, and the predictions beside simulation) |
+| `doc/` | `design_review.rst` (the design review table), `pump_stage.rst` (the stage's sizes and measured figures), `stage_study.rst` (the candidate stages on the five-stage chain, and the choice), `sizing.rst` (what `make size` chose, and the predictions beside simulation) |
 | `build/` | everything made; ignored by git |
