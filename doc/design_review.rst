@@ -4,8 +4,10 @@ Design review
 This table holds every finding of the design reviews of vpp_pump and of the cases that later
 work showed to hold. Each row gives the case that fails, its severity, the fix that the design
 takes (or the reason for none), and the test or run that covers it. The findings DR-01 to DR-14
-come from the review of the plan, DR-15 to DR-19 from the review of the stage redesign, and
-J-01 from the second review of the plan (issue 7, case 1).
+come from the review of the plan, DR-15 to DR-19 from the review of the stage redesign, J-01
+from the second review of the plan (issue 7, case 1), and S-01 to S-05 from the review of the
+chosen stage (selected wells and a ramped clock swing, ``doc/stage_study.rst``), held on the
+requirements and the change alone before its layout was drawn (issue 11).
 
 The last column starts with one of these words:
 
@@ -183,8 +185,14 @@ except where a row says otherwise.
      - The ratings go into ``tool/kits/sky130.tcl`` with their source. The output capacitor's
        bottom plate goes to VDD or it is a series pair, the highest nodes' capacitors are series
        pairs, and a deep-n-well diode replaces the native one above 5.5 V.
-     - not built yet: the ratings and the chain bench's margins (issue 11), the output stage
-       (issue 12), the ``soa`` row.
+     - partly covered: the ratings are in ``tool/kits/sky130.tcl`` with their pages, and
+       ``tests/ratings.test`` checks a case just past each. ``pumpsize size`` prints the parts
+       that the ratings force stage by stage (series pairs for stage 5 and the output stage; no
+       diode within its ratings for stages 4, 5 and the output stage,
+       ``miss:test:ratings:sized_stages_within_ratings``). The chain bench prints each device
+       kind's margin: rows ``chain_native_rating`` and ``chain_switch_rating`` (binding) are met
+       extracted, ``chain_mim_rating`` is not (``unmet:chain_mim_rating``). The series pairs and
+       the output stage are not drawn yet (issue 12), and the ``soa`` row waits for ``reg``.
    * - DR-18
      - A diode that a bench adds on an internal net connects to nothing when the net's name
        differs between the views (``x1.wz`` reads 4e-20 V, with no warning), so the bench passes
@@ -192,29 +200,87 @@ except where a row says otherwise.
      - medium
      - Selected wells are labelled alike in both views, and the bench fails when the net carries
        only the added diode.
-     - not built yet: the chain and start benches' junction diodes and their tests (issue 11).
+     - covered: ``benches/chain.spice`` and ``benches/stage.spice`` print no figure unless
+       every stage's NW rises at least VDD/2 above its PW, which a net holding only the bench's
+       diodes never does. ``tests/chain_bench.test.sh`` runs stand-ins with PW or NW misnamed
+       and the study stage with its p-well renamed, and ``tests/stage_bench.test.sh`` a stand-in
+       whose wells never part; each must print the warning and no figure. PW and NW are labelled
+       in the layout and named in the schematic, and LVS compares them.
    * - DR-19
      - ``MF`` alone is ignored on ``cap_mim_m3_1`` in ngspice: ``MF=2`` gives one unit,
        1.82 pF.
      - low
      - Hand decks repeat the instance.
-     - not built yet: the chain bench's capacitance check (issue 11). The start bench's stand-in
-       output stage holds one instance with ``MF=1``.
+     - covered: ``tests/stage_cap.test.sh`` measures the charge that a 1 V step on CLK moves
+       into NODE of the schematic netlist against ``cap_units`` units by hand (3.636 pF at tt),
+       and a copy with one instance of ``MF=2`` must give half. The output capacitor of the
+       chain bench is written as repeated instances (``pumpsize core``).
    * - J-01
      - Body and well junctions conduct at enable and in the non-overlap gaps: a falling edge
        pulls node 2 to about -0.2 V at enable, so stage 1's p-well sits about 1.4 V above its
        deep n-well, and in steady state at 45 uA the p-well at PREV is up to 0.32 V above MS's
        source.
      - high
-     - No fix yet. The limit is 300 mV of forward bias, under which the kit's n+/p-well diode
-       at 120 C passes less than 1 % of the load's charge a cycle. A start-up scheme and a
-       stage whose wells do not follow the pump's own nodes are needed (the stage redesign,
-       issue 11).
-     - partly covered, measured and not met: signoff's ``stage`` and ``start`` benches on the
-       extracted stage at the three CI corners (rows ``stage_body_fwd`` and ``start_body_fwd``,
-       stretch, with their ``unmet:`` rows in ``signoff/pending``). ``tests/stage_bench.test.sh``
-       checks the junction figure against stand-in cells whose worst junction is known (MS's
-       source, MN's drain and MP's drain in turn), and ``tests/start_bench.test.sh`` the start
-       figures. The deep n-well figure of the stage bench cannot be checked this way
-       (``miss:bench:stage_dnwell_max``). The ``reg`` bench and the rating check carry the limit
-       in their pending rows.
+     - The stage was redesigned (``doc/stage_study.rst``): the p-well is selected from PREV and
+       NODE, the deep n-well and MP's n-well from NODE and NEXT, and the clock swing ramps over
+       200 periods at enable. That cuts the enable figure from 1.5 V to 0.54 to 0.69 V and the
+       steady one to 0.36 to 0.38 V (extracted), but does not meet 300 mV (S-01, S-02).
+     - partly covered, measured and not met: signoff's ``chain`` bench (every junction kind of
+       five stages and the output stage, well junctions as diodes from the layout's well areas)
+       and ``stage`` bench on the extracted stage at the three CI corners (rows
+       ``start_body_fwd``, ``chain_body_fwd``, ``stage_body_fwd``, stretch, with their
+       ``unmet:`` rows). ``tests/chain_bench.test.sh`` and ``tests/stage_bench.test.sh`` check
+       each junction figure and window against stand-ins with known peaks, including the deep
+       n-well's maximum against its minimum. The ``reg`` bench and the rating check carry the
+       limit in their pending rows.
+   * - S-01
+     - The selected wells float whenever their two terminals sit within a threshold of each
+       other, which happens in every transfer, and the next edge then moves a terminal past
+       them: the p-well, lifted through its 46 fF junction by the swinging deep n-well, sits
+       0.38 V above PREV when PREV falls, and the n-well lags NEXT by 0.29 V (review run, tt,
+       stage 3); 0.37 to 0.48 V pumping and up to 0.72 V in the first regulation cycles.
+     - high
+     - Not fixed. The study measured 357 to 386 mV on the schematic chain and 365 to 383 mV
+       extracted. The reviewer's proposal, a deep n-well held at its peak level on a local hold
+       capacitor or biased from a higher node, with selectors for the p-well only, is the next
+       candidate; wider selectors and coupling capacitors did not help (study variants G, H, I,
+       N).
+     - partly covered, measured and not met: signoff's ``chain`` and ``stage`` benches
+       (``unmet:chain_body_fwd``, ``unmet:stage_body_fwd``).
+   * - S-02
+     - Enable and burst restarts stay above 300 mV: with the 200-cycle ramp the n-well peaks at
+       0.63 to 0.74 V, and a restart after a 1 us stop with both phases low reaches 0.67 V
+       (p-well) and 0.80 V (n-well), with nothing ramping on a restart.
+     - high
+     - Not fixed. A slower ramp lowers the enable figure but breaks the settle row (study). The
+       well bias of S-01 is the fix that would also cover restarts.
+     - partly covered: the chain bench's enable window (``unmet:start_body_fwd``). Bursts and
+       restarts wait for the ``reg`` bench (issue 12 onward).
+   * - S-03
+     - MS conducts backwards after PREV's phase falls, because MN can pull GATE to PREV only
+       once PREV has fallen: -557 uA peak and about 110 fC a cycle in stage 3 at 10 uA; at
+       1.0 V supply the pump reaches about 4 V, and at 45 uA about 4.4 V.
+     - high
+     - Not fixed. The model now counts this charge (``q_edge``, ``q_gap`` in
+       ``pumpsize predict``). A gate phase that turns MS off before PREV falls is the next
+       candidate (``unmet:stage_rev``).
+     - partly covered, measured and not met: the stage bench's ``q_rev_fc`` (row
+       ``stage_rev``), ``tests/dickson.test`` for the model's terms; the 1.0 V and 45 uA reach
+       wait for the ``line`` and ``heavy`` benches (``unmet:predict:line``,
+       ``unmet:predict:load45``).
+   * - S-04
+     - The top stage runs outside the ratings open loop: node 5's and node 6's capacitors at
+       5.28 and 5.45 V against 5.0 V, MO's VBS at -5.64 V against -5.5 V (review run, tt).
+     - high
+     - As DR-17: series pairs for stage 5 and the output stage (printed by ``pumpsize size``),
+       not drawn yet.
+     - partly covered: the chain bench's margins (``unmet:chain_mim_rating``; the native margin
+       is met extracted, 0.08 V at ss_120, because the extracted output stays lower).
+   * - S-05
+     - A ramp counted in cycles of a clock that starts at a quarter rate takes up to
+       200 x 40 ns = 8 us, longer than the 6 us settle row; with the reviewer's rate schedule
+       VPP reached 5.0 V at 4.29 us against 2.19 us without the ramp.
+     - medium
+     - clkgen must ramp the driver supply over a fixed time from the full-rate timebase
+       (1 to 2 us). The chain bench ramps over 200 periods of the full-rate clock.
+     - not built yet: clkgen (``unbuilt:cell:clkgen``) and the ``reg`` bench's settle row.

@@ -179,14 +179,11 @@ is the one in the table below.
 Stage bench
 -----------
 
-The bench figures in this section and the next were taken on the previous stage, whose p-well was
-tied to PREV and whose deep n-well was tied to NEXT, with one capacitor unit and MP 2.03 um wide.
-They have not been run on the stage described above.
-
 ``benches/stage.spice`` runs the stage as the fifth of five, with ideal PREV and NEXT sources,
 the clock at ``{fclk}`` and ``{vdd}`` swing, edges and non-overlap gaps of a fiftieth of the
-period, and 45 uA drawn from NODE. The figures below are the extracted stage's, from the same
-run (``build/signoff/vpp_pump/spec/stage/*/run.log``).
+period, the well junctions as diodes of the layout's well areas, and 45 uA drawn from NODE. The
+figures below are the extracted stage's, from ``signoff run signoff/vpp_pump.toml`` at commit
+e5d8d70 (``build/signoff/vpp_pump/spec/stage/*/run.log``).
 
 .. list-table::
    :header-rows: 1
@@ -198,51 +195,50 @@ run (``build/signoff/vpp_pump/spec/stage/*/run.log``).
      - ff_m40
    * - ``vms_drop_mv``, MS's forward drop at the end of the transfer (mV)
      - at most 189
-     - 59.0
-     - 94.4
-     - 39.5
+     - 86.9
+     - 129.6
+     - 59.7
    * - ``vgs_on_v``, MS's gate drive at the end of the transfer (V)
      -
+     - 2.49
+     - 2.53
      - 2.46
-     - 2.50
-     - 2.44
-   * - ``vgs_off_v``, MS's gate to PREV while off (V)
-     -
-     - -0.00012
-     - -0.00014
-     - -0.00012
    * - ``q_rev_fc``, charge back into PREV while MS should be off (fC)
      - at most 75 (stretch)
-     - 140.3
-     - 128.2
-     - 149.3
+     - 150.3
+     - 159.4
+     - 131.2
    * - ``q_gap_fc``, the part of it in the non-overlap gaps (fC)
      -
-     - 111.0
-     - 94.8
-     - 123.2
+     - 116.5
+     - 108.8
+     - 113.0
    * - ``q_gate_fc``, charge per cycle from NEXT into MS's gate (fC)
      -
-     - 51.4
-     - 53.8
-     - 49.3
+     - 66.7
+     - 71.6
+     - 65.7
    * - ``body_fwd_mv``, worst forward bias of a body or well junction (mV)
      - at most 300 (stretch)
-     - 297.0
-     - 292.1
-     - 319.9
+     - 361.7
+     - 365.8
+     - 382.2
 
-The drop is met at every corner. The charge returned is not: in each non-overlap gap NODE sits
-one VDD above PREV and one below NEXT, so MN and MP both conduct, and MS, whose gate still holds
-the next node's level, conducts back into PREV until MN pulls its gate down. The same loss of
-charge lets the p-well at PREV rise up to 320 mV above MS's source at the start of the next
-transfer (ff_m40).
+The drop is met at every corner. It is higher than the first stage's (94.4 mV at ss_120),
+because MS's p-well now sits at the lower of PREV and NODE instead of PREV, so MS no longer has
+forward body bias during the transfer. The charge returned is not met: in each non-overlap gap
+MS, whose gate still holds the next node's level, conducts back into PREV until MN pulls its
+gate down. The junction figure is set by the selected wells, which float while their two
+terminals sit within a threshold of each other (``doc/stage_study.rst``).
 
-Start-up
---------
+Five stages from enable
+-----------------------
 
-``benches/start.spice`` starts five extracted stages from enable, with a stand-in output stage,
-and prints the worst forward bias of any junction through the first microsecond.
+``benches/chain.spice`` starts five extracted stages and the output stage (its schematic) from
+enable, with the clock swing ramped over 200 periods, runs 1500 periods at 10 uA, and prints the
+worst forward bias of each kind of junction from enable to 50 periods after the ramp and in the
+last 100 periods, the output, and each device kind's margin to its ratings. Figures from the same
+run (``build/signoff/vpp_pump/spec/chain/*/run.log``):
 
 .. list-table::
    :header-rows: 1
@@ -252,26 +248,52 @@ and prints the worst forward bias of any junction through the first microsecond.
      - tt_27
      - ss_120
      - ff_m40
-   * - ``body_fwd_mv``, from enable (mV)
+   * - ``start_fwd_mv``, from enable (mV)
      - at most 300 (stretch)
-     - 1527.8
-     - 1520.2
-     - 1514.7
-   * - ``body_fwd_late_mv``, after the first microsecond (mV)
+     - 647.2
+     - 538.0
+     - 693.0
+   * - ``body_fwd_mv``, in steady state (mV)
+     - at most 300 (stretch)
+     - 364.7
+     - 365.3
+     - 383.1
+   * - ``fwd_pw_mv``, n+ against the p-well, steady (mV)
      -
-     - 958.4
-     - 814.0
-     - 984.9
-   * - ``vpp_end``, output after 1 us, 10 uA (V)
+     - 284.8
+     - 275.1
+     - 295.3
+   * - ``fwd_nw_mv``, p+ against the n-well, steady (mV)
      -
-     - 3.92
-     - 4.04
-     - 3.93
+     - 364.7
+     - 365.3
+     - 383.1
+   * - ``vout_open``, open-loop output at 10 uA (V)
+     - at least 5.53 (stretch)
+     - 5.384
+     - 5.418
+     - 5.347
+   * - ``mim_margin_v``, pumping capacitors to 5.0 V (V)
+     - at least 0 (stretch)
+     - -0.218
+     - -0.226
+     - -0.199
+   * - ``nvt_margin_v``, native diodes to their VDS and VBS ranges (V)
+     - at least 0
+     - 0.114
+     - 0.076
+     - 0.152
+   * - ``hvn_margin_v``, MS and MN to their VDS and VGS ranges (V)
+     - at least 0
+     - 3.20
+     - 3.18
+     - 3.25
+   * - ``hvp_margin_v``, MP to its VDS and VGS ranges (V)
+     - at least 0
+     - 3.31
+     - 3.31
+     - 3.33
 
-At enable a falling clock edge drives node 2, whose charge has just moved on to node 3, to about
--0.2 V. The first stage's p-well, at VDD, then sits about 1.4 V above its deep n-well, and node
-2's native diode is forward-biased against the substrate. The limit is 300 mV because at 120 C
-the kit's n+/p-well diode passes less than 1 % of the charge that the 10 uA load takes a cycle
-there, and the whole of it near 0.55 V. The stage will be redesigned to meet it. The open rows
-and their reasons are listed in ``signoff/pending``, and the case is J-01 in
-``doc/design_review.rst``.
+The deep n-well against its p-well, and the wells against the substrate, stay reverse-biased by
+more than 1.6 V in steady state. The open rows and their reasons are listed in
+``signoff/pending``, and the cases are J-01 and S-01 to S-05 in ``doc/design_review.rst``.
