@@ -71,6 +71,9 @@ Candidates
      - 8 MOS, 2 MIM
      - 200
 
+A last candidate, T, ties each p-well to node k - 2 and each deep n-well to node k + 2 (stage 1's
+p-well to VSS, stage 5's deep n-well to VPP), so that no well floats (``st_t2``, two more ports).
+
 Three variants of D and J were also run: selectors of 2 um (G, and K for J) and 4 um (H), a
 5 x 5 um MIM from the p-well to PREV (I) and one from the n-well to NEXT in every stage (N).
 
@@ -136,7 +139,11 @@ one-stage bench's ``q_rev_fc`` at 45 uA on the candidate's schematic
      - 4.404 / 4.149 / 4.552
      - 80.2 / 101.0 / 69.4
 
-The run of C at ff -40 C stopped on a collapsed time step and gave no figures. The variants gave
+The run of C at ff -40 C stopped on a collapsed time step and gave no figures. T gave 547 and
+311 mV at enable and in steady state on the p-well at ss 120 C, but 817 mV on the n-well of
+stage 4, where node 6 sits about 0.8 V below node 5's peak because the output stage's native
+diode drops that much, and 5.396 V of output. Its runs at tt and ff stopped on a collapsed time
+step. The variants gave
 in steady state 349 / 361 / 315 mV (G), 353 / 391 / 296 mV (H), 434 / 435 / 412 mV (K) and
 524 / 500 / 544 mV (N), and I gave 327 mV at ss and 282 mV at ff (its run at tt stopped on a collapsed time step). None of them came under 550 mV at enable.
 
@@ -177,7 +184,9 @@ against PREV: a selected well floats while its two terminals sit within a thresh
 other, which happens in every transfer (PREV and NODE, or NODE and NEXT, differ by only the
 switch's drop), and the next clock edge then moves one terminal past the floating well before
 the selector turns on. Wider selectors couple the n-well to NODE's falling edge through their
-gates and make the n-well figure worse. An own n-well for MP (C, E, F) is worse still, because
+gates and make the n-well figure worse. Wells tied two nodes away (T) hold everywhere but at the top, where the native output stage's
+drop breaks the ladder that the ties assume. They may be worth a second run once the output
+stage has boosted switches. An own n-well for MP (C, E, F) is worse still, because
 GATE and NEXT also part by less than a threshold. A native first stage (D) brings the steady
 figure to 308 to 328 mV but costs 0.25 V of output at 10 uA, so the pump misses the reach
 target at every corner. The enable figure is the n-well against GATE or NEXT while the swing

@@ -132,3 +132,15 @@ XC1 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .ends
 
+
+* T2 wells two nodes away: p-well at node k-2 (PREV2), deep n-well and MP's n-well at node k+2 (NEXT2)
+.subckt st_t2 PREV NODE NEXT CLK VSS PREV2 NEXT2 wms=4.055 wmn=8.11 wmp=8.11 wmd=4.055
+rpw PW PREV2 1
+rnw NW NEXT2 1
+XMS PREV GATE NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={wms} ad={wms*ext} as={wms*ext} pd={2*(wms+ext)} ps={2*(wms+ext)}
+XMN GATE NODE PREV PW sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={wmn} ad={wmn*ext} as={wmn*ext} pd={2*(wmn+ext)} ps={2*(wmn+ext)}
+XMP GATE NODE NEXT NW sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={wmp} ad={wmp*ext} as={wmp*ext} pd={2*(wmp+ext)} ps={2*(wmp+ext)}
+XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1 W={wmd} ad={wmd*ext} as={wmd*ext} pd={2*(wmd+ext)} ps={2*(wmd+ext)}
+XC1 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+.ends

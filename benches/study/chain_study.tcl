@@ -27,6 +27,7 @@ set junctions {
     st_v1 {pw {PW {PREV NODE GATE}} nw {NW {GATE NEXT NODE}} dnw {{PW NW}} sub {NW} native {PREV NODE}}
     st_v2 {pw {PW {PREV NODE GATE}} nw {NW {NEXT NODE} NWP {GATE NEXT}} dnw {{PW NW}} sub {NW NWP} native {PREV NODE}}
     st_n1 {native {PREV NODE}}
+    st_t2 {pw {PW {PREV NODE GATE}} nw {NW {GATE NEXT}} dnw {{PW NW}} sub {NW} native {PREV NODE}}
     st_n4 {pw {PW {PREV NODE GATE}} nw {NW {GATE NEXT NODE}} dnw {{PW NW}} sub {NW} native {PREV NODE}}
     st_t4 {pw {PW {PREV NODE GATE}} nw {NW {GATE NEXT}} dnw {{PW NW}} sub {NW} native {PREV NODE}}
     st_w2 {pw {PW {PREV NODE GATE}} nw {NW {GATE NEXT NODE}} dnw {{PW NW}} sub {NW} native {PREV NODE}}
@@ -69,7 +70,13 @@ set exprs {}
 foreach k {1 2 3 4 5} v $variants {
     set prev [lindex $nets [expr {$k-1}]]; set node [lindex $nets $k]; set next [lindex $nets [expr {$k+1}]]
     set clk [expr {$k % 2 ? "phi1" : "phi2"}]
-    lappend lines "x$k $prev $node $next $clk vss $v"
+    if {$v eq "st_t2"} {
+        set prev2 [expr {$k == 1 ? "vss" : [lindex {vdd vdd n1 n2 n3 n4} [expr {$k - 1}]]}]
+        set next2 [lindex {- n3 n4 n5 n6 vpp} $k]
+        lappend lines "x$k $prev $node $next $clk vss $prev2 $next2 $v"
+    } else {
+        lappend lines "x$k $prev $node $next $clk vss $v"
+    }
     set map [list PREV $prev NODE $node NEXT $next]
     proc net {k map n} { if {[dict exists $map $n]} { return "v([dict get $map $n])" } ; return "v(x$k.$n)" }
     set j [dict get $junctions $v]
