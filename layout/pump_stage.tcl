@@ -143,13 +143,18 @@ proc pump_stage::edit {cellname} {
     select clear
 }
 
-proc pump_stage::select_bbox {cellname layers x1 y1 x2 y2} {
-    # Measure layers in a window of a cell
+proc pump_stage::select_window {cellname layers x1 y1 x2 y2} {
+    # Select layers in a window of a cell
     load $cellname
     select top cell
     setbox $x1 $y1 $x2 $y2
     select clear
     select area $layers
+}
+
+proc pump_stage::select_bbox {cellname layers x1 y1 x2 y2} {
+    # Measure layers in a window of a cell
+    select_window $cellname $layers $x1 $y1 $x2 $y2
     set b [select bbox]
     select clear
     set out {}
@@ -159,11 +164,7 @@ proc pump_stage::select_bbox {cellname layers x1 y1 x2 y2} {
 
 proc pump_stage::painted {cellname layers x1 y1 x2 y2} {
     # Test for paint in a window, because an empty selection still has a bounding box
-    load $cellname
-    select top cell
-    setbox $x1 $y1 $x2 $y2
-    select clear
-    select area $layers
+    select_window $cellname $layers $x1 $y1 $x2 $y2
     set found [llength [lindex [what -list] 0]]
     select clear
     return [expr {$found > 0}]
