@@ -596,7 +596,7 @@ proc pump_stage::main {} {
 # Wells
 
 proc pump_stage::measure_wells {wells} {
-    # Measure the wells as drawn and check them against the plan
+    # Measure the wells as drawn and check them against the planned outlines
     variable cell
     lassign [dict get $wells dnw] x1 y1 x2 y2
     set window [list [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]]
