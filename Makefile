@@ -100,6 +100,7 @@ test-own: netlists test-tool
 	tests/junctions.test.sh
 	tests/stage_bench.test.sh
 	tests/chain_bench.test.sh
+	tests/native_rating.test.sh
 	tests/stage_cap.test.sh
 test-tool: spec
 	tclsh tests/all.tcl

@@ -180,9 +180,10 @@ foreach kind pw nw dnw sub native
 end
 
 * Find the worst margin to each device kind's ratings
-* The MIM capacitors see NODE against their phase. A native diode's source is the lower of its
-* two terminals, so VBS is minus that level. The switches' worst gate voltage is taken against
-* the lower of their drain and source, and their drain-source voltage as a magnitude.
+* The MIM capacitors see NODE against their phase. Every FET's source is the lower of its two
+* channel terminals (the higher for MP), as the kit's rule beside the ratings takes it, so a
+* native diode's VBS is minus its lower terminal. The switches' worst gate voltage is taken
+* against the lower of their drain and source, and their drain-source voltage as a magnitude.
 let v_mim = abs(v(n1) - v(phi1))
 let v_mim = max(v_mim, abs(v(n2) - v(phi2)))
 let v_mim = max(v_mim, abs(v(n3) - v(phi1)))
@@ -196,9 +197,13 @@ let v_nvt_vds = max(v_nvt_vds, abs(v(n3) - v(n4)))
 let v_nvt_vds = max(v_nvt_vds, abs(v(n4) - v(n5)))
 let v_nvt_vds = max(v_nvt_vds, abs(v(n5) - v(n6)))
 let v_nvt_vds = max(v_nvt_vds, abs(v(n6) - v(vpp)))
-let v_nvt_source = min(v(n5), v(n6))
-let v_nvt_source = max(v_nvt_source, min(v(n6), v(vpp)))
+let v_nvt_source = min(v(vdd), v(n1))
+let v_nvt_source = max(v_nvt_source, min(v(n1), v(n2)))
+let v_nvt_source = max(v_nvt_source, min(v(n2), v(n3)))
+let v_nvt_source = max(v_nvt_source, min(v(n3), v(n4)))
 let v_nvt_source = max(v_nvt_source, min(v(n4), v(n5)))
+let v_nvt_source = max(v_nvt_source, min(v(n5), v(n6)))
+let v_nvt_source = max(v_nvt_source, min(v(n6), v(vpp)))
 let v_hvn_vds = abs(v(vdd) - v(n1))
 let v_hvn_vds = max(v_hvn_vds, abs(v(n1) - v(n2)))
 let v_hvn_vds = max(v_hvn_vds, abs(v(n2) - v(n3)))

@@ -35,6 +35,11 @@ test every_project_device_is_rated {} -body {
     lmap device [dict get $kit devices] { expr {[dict exists $table $device] ? [continue] : $device} }
 } -result {}
 
+# The source of each FET, the lower terminal for an NMOS and the higher for a PMOS
+test kit_sources {} -body {
+    lmap device [list $nvt $hvn $hvp $lvn $lvp] { ratings::source $table $device }
+} -result {lower lower higher lower higher}
+
 # ---- just past each rating
 
 # Judge a voltage by the sign of its margin
@@ -85,6 +90,12 @@ test margin_values_by_hand {} -body {
         [near [ratings::margin $table $nvt vds -2.0 1] 3.5]
 } -result {1 1 1 1}
 
+# A magnitude is judged against the edge of greater magnitude, 11.0 V for the HV PMOS's VDS.
+test magnitude_just_past_either_sign {} -body {
+    list [lmap v {10.999 11.001 -10.999 -11.001} { format %.3f [ratings::margin $table $hvp vds $v 1] }] \
+        [lmap v {5.499 -5.501} { format %.3f [ratings::margin $table $nvt vds $v 1] }]
+} -result {{0.001 -0.001 0.001 -0.001} {0.001 -0.001}}
+
 # ---- the worst margin, either order
 
 # On the native's VBS, -5.0 V is 0.5 V in, -2.0 V is 2.3 V in and +0.2 V is 0.1 V in, so +0.2 V is
@@ -101,6 +112,49 @@ test worst_margin_outside_either_order {5.2 V is 0.2 V out, 6.0 V is 1.0 V out} 
     list [lindex [ratings::worst $table $mim v {5.2 6.0 4.0}] 0] \
         [lindex [ratings::worst $table $mim v {4.0 6.0 5.2}] 0]
 } -result {6.0 6.0}
+
+# ---- the source of a FET that conducts both ways
+
+# Judge a native diode held between two levels, its body at VSS and its source by the kit's rule
+proc native_pick {from to} {
+    set levels [dict create p [list $from $from] q [list $to $to]]
+    set stress [ratings::diode_stress $levels p q vss [ratings::source $::table $::nvt]]
+    lassign [ratings::judge $::table $::nvt [dict create a $stress] vds] m quantity v
+    list [expr {$m >= 0 ? "in" : "out"}] [format %.3f $m] $quantity [format %.3f $v]
+}
+
+# Between 5.501 and 6.501 V the source is the 5.501 V terminal, so VBS is -5.501 V, 1 mV past
+# -5.5 V, and VDS 1.0 V is 4.5 V in. The body sits 6.501 V under the other terminal, which the
+# table bounds only through VBS - VDS = -6.501 V (within -11 V). Either order gives the same.
+test native_source_lower_just_past {} -body {
+    native_pick 5.501 6.501
+} -result {out -0.001 vbs -5.501}
+test native_source_lower_swapped {} -body {
+    native_pick 6.501 5.501
+} -result {out -0.001 vbs -5.501}
+
+# Between 5.499 and 6.499 V, VBS is -5.499 V, 1 mV in, in either order.
+test native_source_lower_just_inside {} -body {
+    list [native_pick 5.499 6.499] [native_pick 6.499 5.499]
+} -result {{in 0.001 vbs -5.499} {in 0.001 vbs -5.499}}
+
+# Between 1.0 and 6.499 V, VBS is -1.0 V (4.5 V in) and VDS 5.499 V (1 mV in), a point the table
+# accepts although the body sits 6.499 V under the higher terminal.
+test native_far_terminal_bounded_through_vds {} -body {
+    list [native_pick 1.0 6.499] [native_pick 6.499 1.0]
+} -result {{in 0.001 vds 5.499} {in 0.001 vds 5.499}}
+
+# A PMOS takes the higher terminal. Between 1.0 and 3.0 V with the body at VSS, VBS is -3.0 V,
+# and by the NMOS rule it would be -1.0 V.
+test diode_stress_source_higher_by_hand {} -body {
+    set levels [dict create p {1.0 1.0} q {3.0 3.0}]
+    list [dict get [ratings::diode_stress $levels p q vss higher] vbs] \
+        [dict get [ratings::diode_stress $levels q p vss higher] vbs] \
+        [dict get [ratings::diode_stress $levels p q vss lower] vbs]
+} -result {{-3.0 -3.0} {-3.0 -3.0} {-1.0 -1.0}}
+test diode_stress_with_garbled_source_fails {} -body {
+    ratings::diode_stress [dict create p {1.0 1.0} q {3.0 3.0}] p q vss drain
+} -returnCodes error -result {ratings: source 'drain' is none of lower, higher}
 
 # ---- missing or garbled input
 
@@ -123,14 +177,30 @@ test kit_with_unknown_quantity_fails {} -body {
     ratings::of_kit [dict replace $kit ratings [list $mim {vdd {0 5.0}}]]
 } -returnCodes error -match glob -result {*rates 'vdd'*}
 test kit_with_reversed_range_fails {} -body {
-    ratings::of_kit [dict replace $kit ratings [list $nvt {vbs {0.3 -5.5}}]]
+    ratings::of_kit [dict replace $kit ratings [list $nvt {source lower vbs {0.3 -5.5}}]]
 } -returnCodes error -match glob -result {*vbs range runs from 0.3 to -5.5 V*}
 test kit_with_garbled_number_fails {} -body {
-    ratings::of_kit [dict replace $kit ratings [list $nvt {vbs {-5.5 0.3V}}]]
+    ratings::of_kit [dict replace $kit ratings [list $nvt {source lower vbs {-5.5 0.3V}}]]
 } -returnCodes error -match glob -result {*vbs max '0.3V' is not a number*}
 test kit_with_one_bound_fails {} -body {
-    ratings::of_kit [dict replace $kit ratings [list $nvt {vbs -5.5}]]
+    ratings::of_kit [dict replace $kit ratings [list $nvt {source lower vbs -5.5}]]
 } -returnCodes error -match glob -result {*vbs range '-5.5' is no {min max}*}
+test kit_fet_without_source_fails {} -body {
+    ratings::of_kit [dict replace $kit ratings [list $nvt {vds {0 5.5} vbs {-5.5 0.3}}]]
+} -returnCodes error -match glob -result {*nfet_05v0_nvt rates vds, vgs, vbs but names no source*}
+test kit_with_garbled_source_fails {} -body {
+    ratings::of_kit [dict replace $kit ratings [list $nvt {source drain vbs {-5.5 0.3}}]]
+} -returnCodes error -match glob -result {*source 'drain' is none of lower, higher*}
+test kit_two_terminal_device_with_source_fails {} -body {
+    ratings::of_kit [dict replace $kit ratings [list $mim {source lower v {0 5.0}}]]
+} -returnCodes error -match glob -result {*cap_mim_m3_1 has a source but rates none of vds, vgs, vbs*}
+test source_of_unrated_device_fails {} -body {
+    list [catch {ratings::source $table sky130_fd_pr__nfet_01v8} a] $a \
+        [catch {ratings::source $table $mim} b] $b
+} -result {1 {ratings: no source rule for sky130_fd_pr__nfet_01v8 (the kit rates no such device)} 1 {ratings: no source rule for sky130_fd_pr__cap_mim_m3_1 (it is no FET of the kit)}}
+test source_is_no_rating {} -body {
+    ratings::range $table $nvt source
+} -returnCodes error -result {ratings: no rating of source for sky130_fd_pr__nfet_05v0_nvt (it rates vds, vgs, vbs)}
 
 # ---- bench parameters
 
@@ -157,7 +227,7 @@ test params_read_back_by_ngspice {each parameter as a source voltage against the
     set names {}
     set expect [dict create]
     dict for {device ranges} $table {
-        dict for {quantity range} $ranges {
+        dict for {quantity range} [dict remove $ranges source] {
             set stem r_[dict get $ratings::short $device]_$quantity
             dict set expect ${stem}_min [lindex $range 0]
             dict set expect ${stem}_max [lindex $range 1]
@@ -208,15 +278,16 @@ test cap_stress_by_hand {} -body {
 } -result {{5.760 5.700} {2.880 2.850}}
 
 # MD of stage 4 runs from node 3 to node 4. With node 3 high (4.62) node 4 is low (4.62), and with
-# node 3 low (3.48) node 4 is high (5.76). VDS is 0 and 2.28 V. A body at VSS sees -4.62, -4.62,
-# -3.48 and -5.76 V, and a p-well at node 4 sees 0, 0, 5.76 - 3.48 = 2.28 and 0 V.
+# node 3 low (3.48) node 4 is high (5.76). VDS is 0 and 2.28 V. The source is the lower terminal,
+# 4.62 and 3.48 V, so a body at VSS sees -4.62 and -3.48 V, and a p-well at node 4 sees
+# 4.62 - 4.62 = 0 and 5.76 - 3.48 = 2.28 V.
 test diode_stress_by_hand {} -body {
     set levels [ratings::node_levels 5 1.2 0.95 0.9 0.9 0]
-    set sub [ratings::diode_stress $levels 3 4 vss]
-    set well [ratings::diode_stress $levels 3 4 to]
+    set sub [ratings::diode_stress $levels 3 4 vss lower]
+    set well [ratings::diode_stress $levels 3 4 to lower]
     list [lmap v [dict get $sub vds] { format %.3f $v }] [lmap v [dict get $sub vbs] { format %.3f $v }] \
         [lmap v [dict get $well vbs] { format %.3f $v }]
-} -result {{0.000 2.280} {-4.620 -4.620 -3.480 -5.760} {0.000 0.000 2.280 0.000}}
+} -result {{0.000 2.280} {-4.620 -3.480} {0.000 2.280}}
 
 # Read the chosen parts of every stage
 proc chosen {at guard} {
@@ -232,30 +303,33 @@ proc chosen {at guard} {
 # With the levels above and no guard:
 #   capacitors: lows 1.20 to 4.62 V fit one unit (5.0 V), node 5's 5.76 and node 6's 6.00 V do
 #   not, and halves of 2.88 and 3.00 V fit a pair
-#   natives: VBS -2.34, -3.48, -4.62 V fit -5.5 V, -5.76 (node 4), -6.90 and -7.14 V do not; MO
-#   sees node 6's 7.14 V too
-#   deep n-well with its p-well at the source: at nodes 4 and 5 the p-well is 2.28 V above the
-#   drain while the diode blocks, at node 6 7.14 - 5.76 = 1.38 V, and MO's is 6.24 - 6.00 =
-#   0.24 V above node 6, all past its VBS maximum of 0 V
+#   natives: VBS against the lower terminal, which is node k - 1 high against node k low, fits
+#   -5.5 V in stages 1 to 4 (-1.20, -2.34, -3.48, -4.62 V) and not in stage 5 (-5.76 V), MD6
+#   (node 6 low, -6.00 V) or MO (the output, -6.24 V)
+#   deep n-well with its p-well at the node it charges: the p-well is 2.28 V above the lower
+#   terminal at node 5 while the diode blocks, 7.14 - 5.76 = 1.38 V at node 6, and MO's
+#   6.24 - 6.00 = 0.24 V, all past its VBS maximum of 0 V
 test stage_parts_by_hand {} -body {
     chosen $one 0
 } -result [list {stage1 single native} {stage2 single native} {stage3 single native} \
-    {stage4 single none} {stage5 series_pair none} {output series_pair none none}]
+    {stage4 single native} {stage5 series_pair none} {output series_pair none none}]
 test stage_margins_by_hand {} -body {
     set r [dict get [ratings::stage_parts $table $parts 5 $one 0] stages]
-    lmap {name key} {stage3 md stage4 capacitor stage4 md stage5 capacitor output md output mo} {
+    lmap {name key} {stage3 md stage4 capacitor stage4 md stage5 md stage5 capacitor output md
+            output mo} {
         format %.3f [dict get $r $name ${key}_margin]
     }
-} -result {0.880 0.380 -2.280 2.120 -1.380 -0.240}
+} -result {2.020 0.380 0.880 -2.280 2.120 -1.380 -0.240}
 
-# Node 3 is high at 4.62 V plus the guard, so its native is within -5.5 V up to a guard of 0.88 V.
-# Node 4 is low at 4.62 V plus the guard, so one MIM unit holds up to a guard of 0.38 V.
+# Stage 4's native sees node 3 high and node 4 low, both at 4.62 V plus the guard, so it is within
+# -5.5 V up to a guard of 0.88 V. Node 4 is low at 4.62 V plus the guard, so one MIM unit holds
+# up to a guard of 0.38 V.
 test native_switch_point {} -body {
-    list [lindex [chosen $one 0.879] 2] [lindex [chosen $one 0.881] 2]
-} -result {{stage3 single native} {stage3 single none}}
+    list [lindex [chosen $one 0.879] 3] [lindex [chosen $one 0.881] 3]
+} -result {{stage4 series_pair native} {stage4 series_pair none}}
 test capacitor_switch_point {} -body {
     list [lindex [chosen $one 0.379] 3] [lindex [chosen $one 0.381] 3]
-} -result {{stage4 single none} {stage4 series_pair none}}
+} -result {{stage4 single native} {stage4 series_pair native}}
 
 # Node 5 is low at 5.76 V plus the guard, so a pair (half each) holds up to a guard of 4.24 V.
 test series_pair_limit {} -body {
@@ -278,9 +352,12 @@ test worst_corner_either_order {} -body {
 
 test stage_line_names_the_voltage_and_rating {} -body {
     set lines [dict get [ratings::stage_parts $table $parts 5 $one 0] lines]
-    list [llength $lines] [string match "*stage 4, node 4 4.620 to 5.760 V at a:*VBS -5.760 V outside -5.5 to 0.3 V*" \
-        [lindex $lines 4]]
-} -result {8 1}
+    list [llength $lines] \
+        [string match "*stage 4, node 4 4.620 to 5.760 V at a:*VBS -4.620 V within -5.5 to 0.3 V*" \
+            [lindex $lines 4]] \
+        [string match "*stage 5, node 5 5.760 to 6.900 V at a:*VBS -5.760 V outside -5.5 to 0.3 V*" \
+            [lindex $lines 5]]
+} -result {8 1 1}
 test unrated_part_fails {} -body {
     ratings::stage_parts $table [dict replace $parts capacitor sky130_fd_pr__cap_mim_m4] 5 $one 0
 } -returnCodes error -result {ratings: no rating of v for sky130_fd_pr__cap_mim_m4 (the kit rates no such device)}
@@ -304,6 +381,11 @@ set sized [dict get [size::run $spec $tables $design] steps parts]
 test sized_node_levels {} -body {
     lmap name {stage1 stage2 stage3 stage4 stage5} { dict get $sized stages $name low }
 } -result {1.300 2.440 3.580 4.720 5.860}
+# Stage 4's native sees node 3 high and node 4 low, both 4.72 V, against its lower terminal, so
+# VBS is -4.72 V, 0.78 V in.
+test sized_stage4_native {} -body {
+    list [dict get $sized stages stage4 md] [dict get $sized stages stage4 md_margin]
+} -result {native 0.780}
 test sized_lines_are_printed {} -body {
     set r [size::run $spec $tables $design]
     llength [lsearch -all -glob [dict get $r lines] "  stage ?, node ?*"]

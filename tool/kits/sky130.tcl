@@ -45,13 +45,22 @@ namespace eval kit {
     # The PMOS ranges keep the pages' own signs, so VDS and VGS run negative and VBS positive.
     # The v of a two-terminal device is the magnitude across it. The resistor page also limits the
     # current to 500 uA per um of width (100 uA/um preferred), which is not carried here.
+    #
+    # Take a FET's source as the lower of its two channel terminals for an NMOS (source lower) and
+    # the higher for a PMOS (source higher), and its VGS and VBS against that terminal, whichever
+    # way the device conducts. The same sections name no source and give no VBD or VGD, as in
+    #   "5.0V native NMOS FET": VDS = 0 to 5.5V, VGS = 0 to 5.5V, VBS = +0.3 to -5.5V
+    #   "5.0V/10.5V NMOS FET":  VDS = 0 to 11.0V, VGS = 0 to 5.5V, VBS = 0 to -5.5V
+    # This is the model's own frame, because BSIM4 swaps source and drain so that an NMOS's VDS
+    # never runs below 0 (a PMOS's never above), the only sign these ranges admit. The body against
+    # the other terminal is then bounded through VBS - VDS alone (down to -11 V for the native).
     variable ratings {
         sky130_fd_pr__cap_mim_m3_1      {v {0 5.0}}
-        sky130_fd_pr__nfet_05v0_nvt     {vds {0 5.5} vgs {0 5.5} vbs {-5.5 0.3}}
-        sky130_fd_pr__nfet_g5v0d10v5    {vds {0 11.0} vgs {0 5.5} vbs {-5.5 0}}
-        sky130_fd_pr__pfet_g5v0d10v5    {vds {-11.0 0} vgs {-5.5 0} vbs {0 5.5}}
-        sky130_fd_pr__nfet_01v8_lvt     {vds {0 1.95} vgs {0 1.95} vbs {-1.95 0.3}}
-        sky130_fd_pr__pfet_01v8_lvt     {vds {-1.95 0} vgs {-1.95 0} vbs {-0.1 1.95}}
+        sky130_fd_pr__nfet_05v0_nvt     {source lower vds {0 5.5} vgs {0 5.5} vbs {-5.5 0.3}}
+        sky130_fd_pr__nfet_g5v0d10v5    {source lower vds {0 11.0} vgs {0 5.5} vbs {-5.5 0}}
+        sky130_fd_pr__pfet_g5v0d10v5    {source higher vds {-11.0 0} vgs {-5.5 0} vbs {0 5.5}}
+        sky130_fd_pr__nfet_01v8_lvt     {source lower vds {0 1.95} vgs {0 1.95} vbs {-1.95 0.3}}
+        sky130_fd_pr__pfet_01v8_lvt     {source higher vds {-1.95 0} vgs {-1.95 0} vbs {-0.1 1.95}}
         sky130_fd_pr__res_xhigh_po_0p35 {v {0 5.0}}
     }
 

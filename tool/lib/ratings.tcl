@@ -1,6 +1,8 @@
 # Device ratings
 namespace eval ratings {
     variable quantities {vds vgs vbs v}
+    variable fet_quantities {vds vgs vbs}
+    variable sources {lower higher}
 
     # Name the devices in bench parameters
     variable short {
@@ -22,6 +24,8 @@ namespace eval ratings {
 # Read the ratings of a kit
 proc ratings::of_kit {kit} {
     variable quantities
+    variable fet_quantities
+    variable sources
     set name [expr {[dict exists $kit name] ? [dict get $kit name] : "?"}]
     if {![dict exists $kit ratings]} {
         return -code error "ratings: the kit $name lists no device ratings"
@@ -34,6 +38,27 @@ proc ratings::of_kit {kit} {
         if {[catch {dict size $ranges}]} {
             return -code error "ratings: $device's ratings are no dict of quantity {min max}"
         }
+
+        # Check the source rule of a FET
+        set fet 0
+        foreach quantity $fet_quantities {
+            if {[dict exists $ranges $quantity]} { set fet 1 }
+        }
+        if {[dict exists $ranges source]} {
+            set rule [dict get $ranges source]
+            if {$rule ni $sources} {
+                return -code error "ratings: $device's source '$rule' is none of [join $sources {, }]"
+            }
+            if {!$fet} {
+                return -code error "ratings: $device has a source but rates none of\
+                    [join $fet_quantities {, }]"
+            }
+            set ranges [dict remove $ranges source]
+        } elseif {$fet} {
+            return -code error "ratings: $device rates [join $fet_quantities {, }] but names no\
+                source (lower or higher of its two terminals)"
+        }
+
         dict for {quantity range} $ranges {
             if {$quantity ni $quantities} {
                 return -code error "ratings: $device rates '$quantity', which is none of\
@@ -58,21 +83,44 @@ proc ratings::range {table device quantity} {
     if {![dict exists $table $device]} {
         return -code error "ratings: no rating of $quantity for $device (the kit rates no such device)"
     }
-    if {![dict exists $table $device $quantity]} {
+    if {$quantity eq "source" || ![dict exists $table $device $quantity]} {
         return -code error "ratings: no rating of $quantity for $device (it rates\
-            [join [dict keys [dict get $table $device]] {, }])"
+            [join [dict keys [dict remove [dict get $table $device] source]] {, }])"
     }
     return [dict get $table $device $quantity]
 }
 
+# Look up which terminal of a FET is its source
+# The result is lower or higher: the lower of its two channel terminals for an NMOS, the higher
+# for a PMOS, as the kit gives it beside the ratings.
+proc ratings::source {table device} {
+    if {![dict exists $table $device]} {
+        return -code error "ratings: no source rule for $device (the kit rates no such device)"
+    }
+    if {![dict exists $table $device source]} {
+        return -code error "ratings: no source rule for $device (it is no FET of the kit)"
+    }
+    return [dict get $table $device source]
+}
+
+# Pick the source's level of two terminals by the rule
+proc ratings::source_level {rule a b} {
+    switch -- $rule {
+        lower { return [expr {min($a, $b)}] }
+        higher { return [expr {max($a, $b)}] }
+        default { return -code error "ratings: source '$rule' is none of lower, higher" }
+    }
+}
+
 # Compute the margin of a voltage to its range
 # The margin is positive inside and negative outside. A v rating bounds the magnitude across a
-# two-terminal device, so only its maximum counts, and MAGNITUDE judges any quantity that way.
+# two-terminal device, so only its maximum counts, and MAGNITUDE judges any quantity that way,
+# against the edge of greater magnitude (5.5 V for the native's VDS, 11.0 V for the HV PMOS's).
 proc ratings::margin {table device quantity v {magnitude 0}} {
     lassign [range $table $device $quantity] low high
     set x [dickson::number ratings "$quantity of $device" $v]
     if {$quantity eq "v" || $magnitude} {
-        return [expr {$high - abs($x)}]
+        return [expr {max(abs($low), abs($high)) - abs($x)}]
     }
     return [expr {min($x - $low, $high - $x)}]
 }
@@ -102,7 +150,7 @@ proc ratings::params_text {table} {
             return -code error "ratings: $device has no short name for the bench parameters"
         }
         set words {}
-        dict for {quantity range} $ranges {
+        dict for {quantity range} [dict remove $ranges source] {
             lassign $range low high
             set stem r_[dict get $short $device]_$quantity
             lappend words ${stem}_min=$low ${stem}_max=$high
@@ -145,12 +193,12 @@ proc ratings::cap_stress {levels node vdd share} {
 }
 
 # List the voltages of a diode-connected device
-# Gate and drain are at FROM and the source at TO, and the two swing in opposite phases. The
-# device is symmetric, so when it blocks the lower terminal acts as its source. VDS is therefore
-# the magnitude between the terminals, judged against its maximum alone, and the body is held
-# against both terminals. The body is at VSS, FROM or TO. VGS is the forward drop or 0, so it is
-# not listed.
-proc ratings::diode_stress {levels from to body} {
+# The gate is at FROM, the channel runs from FROM to TO, and the two swing in opposite phases. The
+# source is the terminal that the kit's rule names (SOURCE lower or higher), in either phase, so
+# VBS is the body against that terminal and VDS the magnitude between the two, judged against its
+# maximum alone. The body is at VSS, FROM or TO. VGS is the forward drop while the device
+# conducts and 0 while it blocks, with the gate at its source, so it is not listed.
+proc ratings::diode_stress {levels from to body source} {
     set vds {}
     set vbs {}
     foreach {i j} {1 0 0 1} {
@@ -163,7 +211,7 @@ proc ratings::diode_stress {levels from to body} {
             default { return -code error "ratings: body '$body' is none of vss, from, to" }
         }
         lappend vds [expr {abs($a - $b)}]
-        lappend vbs [expr {$well - $a}] [expr {$well - $b}]
+        lappend vbs [expr {$well - [source_level $source $a $b]}]
     }
     return [dict create vds $vds vbs $vbs]
 }
@@ -217,13 +265,15 @@ proc ratings::choose_cap {table device levels_at at node} {
 
 # Choose a diode
 # The native in the substrate is kept while it is within its ratings. Past them the diode is an
-# isolated device in a deep n-well whose p-well is at its source (TO).
+# isolated device in a deep n-well whose p-well is tied to TO, the node that it charges.
 proc ratings::choose_diode {table native isolated levels_at from to} {
     set stress [dict create]
     set well [dict create]
+    set native_source [source $table $native]
+    set isolated_source [source $table $isolated]
     dict for {corner levels} $levels_at {
-        dict set stress $corner [diode_stress $levels $from $to vss]
-        dict set well $corner [diode_stress $levels $from $to to]
+        dict set stress $corner [diode_stress $levels $from $to vss $native_source]
+        dict set well $corner [diode_stress $levels $from $to to $isolated_source]
     }
     set first [judge $table $native $stress vds]
     set native_text "native [short $native], [verdict_text $table $native $first]"
@@ -231,7 +281,7 @@ proc ratings::choose_diode {table native isolated levels_at from to} {
         return [dict create part native margin [lindex $first 0] text $native_text]
     }
     set second [judge $table $isolated $well vds]
-    set well_text "deep n-well [short $isolated], p-well at its source,\
+    set well_text "deep n-well [short $isolated], p-well at the node it charges,\
         [verdict_text $table $isolated $second]"
     if {[lindex $second 0] >= 0} {
         return [dict create part deep_nwell margin [lindex $second 0] text "$well_text ($native_text)"]
