@@ -75,7 +75,7 @@ test ms_wider_than_a_finger_is_split {} -body {
     set d $design
     dict set d choice drop_fraction 0.15
     set ctx [size::context $spec $tables $d]
-    set st [dict get [size::switches $ctx [size::choose_switch $ctx]] sizes]
+    set st [dict get [stages::switches $ctx [stages::choose_switch $ctx]] sizes]
     set w [expr {[greatest {rw_at $corner}] / 315.0}]
     set nf [dict get $st ms_nf]
     set fw [expr {[dict get $st ms_w] / $nf}]
@@ -200,8 +200,8 @@ test q_rev_at_each_corner_by_hand {} -body {
 # Size the stage capacitance from given output-stage drops
 proc stage_cap_with_drops {drops} {
     set ctx [size::context $::spec $::tables $::design]
-    set cap [size::choose_capacitor $ctx]
-    set stage [size::stage_cap $ctx [dict create drop $drops] $cap]
+    set cap [capacitors::choose $ctx]
+    set stage [stages::capacitance $ctx [dict create drop $drops] $cap]
     set out {}
     foreach key {w_reach w_heavy} {
         lassign [dict get $stage $key] corner c
@@ -256,18 +256,18 @@ test reach_bound_just_past {} -body {
 
 # A unit just above the 45 uA need meets it with the need itself. A unit just below is taken whole
 # and the rows are reported unmet. A reach need just above one unit also takes the whole unit,
-# because stage_units then counts the units, and a reach need of exactly one unit fits it.
+# because stages::units then counts the units, and a reach need of exactly one unit fits it.
 test unit_just_above_heavy_need_meets_it {} -body {
-    size::stage_c 0.8e-12 2.0e-12 [expr {2.0e-12 * (1 + 1e-9)}]
+    stages::pick_capacitance 0.8e-12 2.0e-12 [expr {2.0e-12 * (1 + 1e-9)}]
 } -result {2e-12 1}
 test unit_just_below_heavy_need_takes_the_unit {} -body {
-    size::stage_c 0.8e-12 2.0e-12 [expr {2.0e-12 * (1 - 1e-9)}]
+    stages::pick_capacitance 0.8e-12 2.0e-12 [expr {2.0e-12 * (1 - 1e-9)}]
 } -result [list [expr {2.0e-12 * (1 - 1e-9)}] 0]
 test reach_need_just_above_one_unit_takes_the_unit {} -body {
-    size::stage_c [expr {1.6e-12 * (1 + 1e-9)}] 0.5e-12 1.6e-12
+    stages::pick_capacitance [expr {1.6e-12 * (1 + 1e-9)}] 0.5e-12 1.6e-12
 } -result {1.6e-12 0}
 test reach_need_at_one_unit_holds {} -body {
-    size::stage_c 1.6e-12 0.5e-12 1.6e-12
+    stages::pick_capacitance 1.6e-12 0.5e-12 1.6e-12
 } -result {1.6e-12 1}
 
 # Check the stage capacitor's unit against the kit's 30 x 30 um and its count against the layout's two
@@ -330,14 +330,14 @@ proc units_for {v_oc min} {
     dict set d choice cap_units_min $min
     set ctx [size::context $::spec $::tables $d]
     set stage [dict create side 30.000 v_oc $v_oc q_rev [dict get $::steps stage q_rev]]
-    return [size::stage_units $ctx $stage [size::choose_capacitor $ctx]]
+    return [stages::units $ctx $stage [capacitors::choose $ctx]]
 }
 
 # One unit gives exactly 5.53 V at ff_m40 from V_oc = 5.53 + 0.373162 + 0.656764 = 6.559926 V. With
 # V_oc 6.6 V at tt_27 and ss_120 (one unit gives 6.6 - 0.805832 = 5.794168 and 6.6 - 0.628792 =
 # 5.971208 V there), 1 uV more at ff_m40 takes one unit and 1 uV less takes two.
 proc ff_m40_one_unit_v_oc {} {
-    set c [size::mim_c [devices::mim [devices::load $::tables ff_m40 mim]] 30.0 30.0]
+    set c [capacitors::mim_c [devices::mim [devices::load $::tables ff_m40 mim]] 30.0 30.0]
     set q [dict get $::steps stage q_rev ff_m40]
     expr {5.53 + (6 * 10e-6 / 100e6 + 5 * $q) / $c}
 }
@@ -399,13 +399,13 @@ test unit_slack_worst_at_low_tt_27 {} -body {
 
 # Pick from given worst slacks, one and two units
 test pick_one_unit_just_past_the_target {} -body {
-    list [size::pick_units {1e-9 0.2} 1] [size::pick_units {-1e-9 0.2} 1]
+    list [stages::pick_units {1e-9 0.2} 1] [stages::pick_units {-1e-9 0.2} 1]
 } -result {{1 reach 1} {2 reach 2}}
 test pick_takes_cap_units_min_over_the_reach {} -body {
-    list [size::pick_units {0.3 0.5} 2] [size::pick_units {-0.1 0.5} 2]
+    list [stages::pick_units {0.3 0.5} 2] [stages::pick_units {-0.1 0.5} 2]
 } -result {{2 cap_units_min 1} {2 reach 2}}
 test pick_with_no_count_reaching_fails {} -body {
-    size::pick_units {-0.3 -1e-9} 1
+    stages::pick_units {-0.3 -1e-9} 1
 } -returnCodes error -match glob -result {*even 2 capacitor units*worst slack -0.000 V*}
 
 # Refuse a unit count that the layout cannot draw
