@@ -270,6 +270,55 @@ test reach_need_at_one_unit_holds {} -body {
     stages::pick_capacitance 1.6e-12 0.5e-12 1.6e-12
 } -result {1.6e-12 1}
 
+# Name each need over one unit, just past the unit
+test over_unit_reach_just_above {} -body {
+    stages::over_unit [expr {1.6e-12 * (1 + 1e-9)}] 0.5e-12 1.6e-12
+} -result reach
+test over_unit_heavy_just_above {} -body {
+    stages::over_unit 0.5e-12 [expr {1.6e-12 * (1 + 1e-9)}] 1.6e-12
+} -result heavy
+test over_unit_both_just_above {} -body {
+    stages::over_unit [expr {1.6e-12 * (1 + 1e-9)}] [expr {1.6e-12 * (1 + 1e-9)}] 1.6e-12
+} -result {reach heavy}
+test over_unit_both_at_the_unit {} -body {
+    stages::over_unit 1.6e-12 1.6e-12 1.6e-12
+} -result {}
+
+# Read the lines after the table for given drops and a given unit capacitance
+proc over_unit_message {drops c_unit} {
+    set ctx [size::context $::spec $::tables $::design]
+    set cap [capacitors::choose $ctx]
+    dict set cap c_unit $c_unit
+    set lines [dict get [stages::capacitance $ctx [dict create drop $drops] $cap] lines]
+    return [lrange $lines end-1 end]
+}
+
+# The message names what exceeds one unit. With the drops above (tt_27 0.95, ss_120 0.85, ff_m40
+# 0.90 V) the reach needs 2.2198 pF and 45 uA 3.1272 pF, both at tt_27. With drops of 1.22 V,
+# V_oc = 8.04 - 2.44 = 5.6 V at every corner, and ff_m40 is worst for both: the reach needs
+# 165.5997 / 12 = 13.7998 pF and 45 uA needs 375.5997 / 60 = 6.2600 pF, so the reach is the
+# greater. A unit between the needs leaves one of them over it, and one under both leaves both.
+test message_names_the_45_uA_rows_alone {} -body {
+    over_unit_message {tt_27 0.95 ss_120 0.85 ff_m40 0.90} 2.5e-12
+} -result [list "  45 uA rows (load45_min, load45_max) cannot be met with one unit a stage: they\
+    need 3.127 pF at tt_27, one 30.000 x 30.000 um unit gives 2.500 pF at ff_m40" \
+    "  unit 30.000 x 30.000 um (the reach needs 2.220 pF at tt_27)"]
+test message_names_the_reach_alone {} -body {
+    over_unit_message {tt_27 1.22 ss_120 1.22 ff_m40 1.22} 10e-12
+} -result [list "  the binding reach cannot be met with one unit a stage: it needs 13.800 pF at\
+    ff_m40, one 30.000 x 30.000 um unit gives 10.000 pF at ff_m40" \
+    "  unit 30.000 x 30.000 um (the 45 uA rows need 6.260 pF at ff_m40)"]
+test message_names_both_with_the_45_uA_need_greater {} -body {
+    over_unit_message {tt_27 0.95 ss_120 0.85 ff_m40 0.90} 2.0e-12
+} -result [list "  the binding reach and the 45 uA rows (load45_min, load45_max) cannot be met with\
+    one unit a stage: they need 2.220 pF at tt_27 and 3.127 pF at tt_27, one 30.000 x 30.000 um\
+    unit gives 2.000 pF at ff_m40" "  unit 30.000 x 30.000 um"]
+test message_names_both_with_the_reach_need_greater {} -body {
+    over_unit_message {tt_27 1.22 ss_120 1.22 ff_m40 1.22} 5e-12
+} -result [list "  the binding reach and the 45 uA rows (load45_min, load45_max) cannot be met with\
+    one unit a stage: they need 13.800 pF at ff_m40 and 6.260 pF at ff_m40, one 30.000 x 30.000 um\
+    unit gives 5.000 pF at ff_m40" "  unit 30.000 x 30.000 um"]
+
 # Check the stage capacitor's unit against the kit's 30 x 30 um and its count against the layout's two
 test stage_capacitor_units_within_the_layout {} -body {
     set st [dict get $sizes pump_stage]

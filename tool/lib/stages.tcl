@@ -95,15 +95,50 @@ proc stages::choose_native {ctx} {
 
 # Size the stage capacitance (step 3)
 
+# List the needs over one MIM unit
+proc stages::over_unit {c_reach c_heavy c_unit} {
+    set over {}
+    if {$c_reach > $c_unit} { lappend over reach }
+    if {$c_heavy > $c_unit} { lappend over heavy }
+    return $over
+}
+
 # Pick the stage capacitance
 # A need above one MIM unit takes the whole unit, and stages::units then counts the units. The
 # second value tells whether both needs fit in one unit.
 proc stages::pick_capacitance {c_reach c_heavy c_unit} {
     # Take a whole unit where one unit is not enough, and leave the count to stages::units
-    if {$c_reach > $c_unit || $c_heavy > $c_unit} {
+    if {[llength [over_unit $c_reach $c_heavy $c_unit]]} {
         return [list $c_unit 0]
     }
     return [list [expr {max($c_reach, $c_heavy)}] 1]
+}
+
+# Name the needs that one unit cannot hold
+# The reach and the 45 uA rows can each exceed the unit alone, so the first line names the one
+# over it, or both, and the second gives the need that fits.
+proc stages::over_unit_lines {w_reach w_heavy cap} {
+    set side [dict get $cap side_max]
+    set unit "one $side x $side um unit gives [format %.3f [expr {1e12 * [dict get $cap c_unit]}]] pF\
+        at [dict get $cap least_corner]"
+    set reach "[format %.3f [expr {1e12 * [lindex $w_reach 1]}]] pF at [lindex $w_reach 0]"
+    set heavy "[format %.3f [expr {1e12 * [lindex $w_heavy 1]}]] pF at [lindex $w_heavy 0]"
+    set rows "45 uA rows (load45_min, load45_max)"
+    switch -- [over_unit [lindex $w_reach 1] [lindex $w_heavy 1] [dict get $cap c_unit]] {
+        reach {
+            return [list "  the binding reach cannot be met with one unit a stage: it needs $reach, $unit" \
+                "  unit $side x $side um (the 45 uA rows need $heavy)"]
+        }
+        heavy {
+            return [list "  $rows cannot be met with one unit a stage: they need $heavy, $unit" \
+                "  unit $side x $side um (the reach needs $reach)"]
+        }
+        "reach heavy" {
+            return [list "  the binding reach and the $rows cannot be met with one unit a stage: they\
+                need $reach and $heavy, $unit" "  unit $side x $side um"]
+        }
+    }
+    return {}
 }
 
 # Estimate the charge a stage returns
@@ -160,9 +195,9 @@ proc stages::capacitance {ctx out cap} {
     }]
     set w_reach [corners::worst max $reach]
     set w_heavy [corners::worst max $heavy]
-    lassign [pick_capacitance [lindex $w_reach 1] [lindex $w_heavy 1] [dict get $cap c_unit]] c heavy_met
+    lassign [pick_capacitance [lindex $w_reach 1] [lindex $w_heavy 1] [dict get $cap c_unit]] c fits
     set side_max [dict get $cap side_max]
-    if {$heavy_met} {
+    if {$fits} {
         set side [grid_up [capacitors::square_side $c [dict get $cap least]] [dict get $ctx grid]]
     } else {
         set side $side_max
@@ -191,22 +226,17 @@ proc stages::capacitance {ctx out cap} {
         V_out = V_oc - ($n I + [dict get $ctx stages] f q_rev) / (f C)" \
         "  (a) binding reach: V_out(iload) >= V_trip + [format %g $margin] V; (b) load45_*:\
         V_out([format %g [expr {1e6 * $i_heavy}]] uA) >= [format %g $v_min] V" {*}[columns $rows]]
-    if {$heavy_met} {
+    if {$fits} {
         set by [expr {[lindex $w_heavy 1] > [lindex $w_reach 1] ?
             "45 uA at [lindex $w_heavy 0]" : "reach at [lindex $w_reach 0]"}]
         lappend lines "  C = [format %.3f [expr {1e12 * $c}]] pF ($by): side $side um at\
             [dict get $cap least_corner]'s density"
     } else {
-        lappend lines "  45 uA rows (load45_min, load45_max) cannot be met with one unit a stage: they need\
-            [format %.3f [expr {1e12 * [lindex $w_heavy 1]}]] pF at [lindex $w_heavy 0], one\
-            $side_max x $side_max um unit gives [format %.3f [expr {1e12 * [dict get $cap c_unit]}]] pF at\
-            [dict get $cap least_corner]" \
-            "  unit $side x $side um (the reach needs\
-            [format %.3f [expr {1e12 * [lindex $w_reach 1]}]] pF at [lindex $w_reach 0])"
+        lappend lines {*}[over_unit_lines $w_reach $w_heavy $cap]
     }
     return [dict create side $side c $c c_at $c_at v_oc $v_oc q_rev $q_rev v_rev $v_rev \
         reach $reach heavy $heavy \
-        w_reach $w_reach w_heavy $w_heavy heavy_met $heavy_met vo_load $vo_load vo_heavy $vo_heavy \
+        w_reach $w_reach w_heavy $w_heavy fits $fits vo_load $vo_load vo_heavy $vo_heavy \
         lines $lines]
 }
 
