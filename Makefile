@@ -13,7 +13,7 @@ LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
 # without a netlist otherwise.
 XSCHEM   := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all spec tables size report-schematic schematics netlists layout bench-params bench-stage predict check-design check-repeat signoff test test-own test-tool clean
+.PHONY: all spec tables size report-schematic schematics netlists layout bench-params bench-stage predict check-design repeat signoff test test-own test-tool clean
 LIMITS   := $(wildcard signoff/*.limits.toml)
 SPECS    := $(LIMITS:signoff/%.limits.toml=build/spec/%.json)
 all: spec tables netlists layout bench-stage predict report-schematic
@@ -45,8 +45,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "netlists: xschem wrote no $@" >&2; exit 1; }
 
-# Size again into build/repeat and compare
-# REPEAT_SIZE can be replaced by any command that writes $(REPEAT)/vpp_pump.params.
+# Size again into build/repeat
+# signoff's rebuilt check compares the rerun with the committed sizes. REPEAT_SIZE can be replaced
+# by any command that writes $(REPEAT)/vpp_pump.params.
 REPEAT      := build/repeat
 REPEAT_SIZE ?= tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables --out $(REPEAT)/vpp_pump.params
 # Size the pump and write both views' sizes
@@ -60,22 +61,10 @@ report-schematic: spec tables netlists layout bench-params
 	tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out build/report/schematic.csv --runs build/report/runs
 	set -o pipefail; tclsh tool/pumpsize.tcl report --spec signoff/vpp_pump.toml --simulated build/report/schematic.csv --pending signoff/pending | tee build/report/schematic.md
 
-check-repeat:
+repeat:
 	@rm -rf $(REPEAT) && mkdir -p $(REPEAT)
 	$(REPEAT_SIZE)
 	tclsh tool/write_schematics.tcl $(REPEAT)/vpp_pump.params $(REPEAT)/xschem
-	@status=0; \
-	for f in design/vpp_pump.params xschem/*.sch; do \
-	    r=$(REPEAT)/$${f#design/}; \
-	    if [ ! -e "$$r" ]; then \
-	        echo "check-repeat: $$f: the rerun wrote no $$r (no entry in xschem_writer's map?)" >&2; status=1; \
-	    elif ! cmp -s "$$f" "$$r"; then \
-	        echo "check-repeat: $$f differs from the rerun's $$r:" >&2; \
-	        diff -u "$$f" "$$r" | head -n 20 >&2; status=1; \
-	    fi; \
-	done; \
-	if [ $$status -eq 0 ]; then echo "check-repeat: design/vpp_pump.params and xschem/*.sch as the rerun writes them"; fi; \
-	exit $$status
 
 layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params
@@ -91,7 +80,7 @@ bench-params:
 bench-stage: netlists layout bench-params
 	signoff sim signoff/vpp_pump.toml stage --schematic --corner tt_27
 
-signoff: netlists layout bench-params
+signoff: repeat netlists layout bench-params
 	signoff run signoff/vpp_pump.toml
 
 # Run the project's own tests
@@ -107,7 +96,7 @@ test-tool: spec
 
 # Run every stage and print its time
 test:
-	@set -e; for t in spec tables check-repeat netlists layout test-own check-design report-schematic signoff; do \
+	@set -e; for t in spec tables repeat netlists layout test-own check-design report-schematic signoff; do \
 	    TIMEFORMAT="stage $$t: %R s wall, %U s user + %S s sys CPU"; \
 	    time $(MAKE) --no-print-directory $$t; done
 

@@ -12,9 +12,9 @@ corner, chosen by ``corners::worst``. You run it with ``make size``, which write
        --out design/vpp_pump.params
 
 The figures on this page come from ``make test`` at commit 3d49805 on a clean clone under
-``.ci/run``: the sizing printed by ``make check-repeat`` and the table of
-``make report-schematic``, at the three CI corners tt_27, ss_120 and ff_m40, with the tables of
-``make tables`` from the same run.
+``.ci/run``: the sizing printed by the rerun of the sizes (``make check-repeat`` at that commit,
+now ``make repeat``) and the table of ``make report-schematic``, at the three CI corners tt_27,
+ss_120 and ff_m40, with the tables of ``make tables`` from the same run.
 
 Devices
 -------

@@ -72,8 +72,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 run at once.
 
 `make size` sizes the pump and writes `design/vpp_pump.params` and the sizes in `xschem/*.sch`.
-`make check-repeat`, which CI runs, sizes again into `build/repeat` and fails on any difference,
-so the committed sizes are the ones that the recorded inputs give. Your choices and estimates go
+`make repeat`, which CI runs, sizes again into `build/repeat`, and signoff's `rebuilt` check
+fails on any difference between the rerun and `design/vpp_pump.params` or `xschem/*.sch` (the
+`[[rebuilt]]` entries of `signoff/vpp_pump.toml`). The committed sizes are therefore the ones that
+the recorded inputs give. `make signoff` makes the rerun first. Your choices and estimates go
 into `design/vpp_pump.tcl`, each with its reason, and the kit's figures are in
 `tool/kits/sky130.tcl`. An override of a computed size also goes into `design/vpp_pump.tcl`, with
 its reason, and the tool prints it.
