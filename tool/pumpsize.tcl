@@ -59,7 +59,7 @@ proc load_all {path} {
 
 # Size the design and write the parameters
 # The header names the inputs relative to the root and leaves out the output path. A rerun into
-# another file must give the same bytes (make check-repeat).
+# another file must give the same bytes (make repeat and signoff's rebuilt check).
 proc size_command {spec_path tables out} {
     global root design_name
     set spec [spec::load $spec_path $root]
