@@ -9,6 +9,24 @@ lassign $argv corner variants iload ramp out edge_div gap_div periods
 if {$edge_div eq ""} { set edge_div 50 }
 if {$gap_div eq ""} { set gap_div 50 }
 if {$periods eq ""} { set periods 700 }
+
+# Check the arguments
+foreach {label value} [list RAMP_CYCLES $ramp PERIODS $periods EDGE_DIV $edge_div GAP_DIV $gap_div] {
+    if {![string is integer -strict $value] || $value < 0} {
+        puts stderr "chain_study: $label must be a whole number, got '$value'"
+        exit 1
+    }
+}
+
+# Set the enable window in periods
+# The window ends 50 periods after the ramp, and never before benches/chain.spice's own window
+# (2 + 200 + 50 periods), so that a run without a ramp is judged over as long a start as the bench.
+set start 2
+set enable_end [expr {max($start + $ramp + 50, 252)}]
+if {$enable_end > $periods} {
+    puts stderr "chain_study: the enable window ends at period $enable_end, after the run's $periods periods"
+    exit 1
+}
 array set C {
     tt_27 {tt 27 nom nom}
     ss_120 {ss 120 high high}
@@ -41,7 +59,7 @@ lappend lines [ngspice::header [dict create name $corner process $proc temp $tem
 lappend lines ".include [file join $root benches junctions.spice]"
 lappend lines ".include [file join $here candidates.spice]"
 lappend lines ".param vdd=$vdd per=10n tedge={per/$edge_div} tgap={per/$gap_div} twide={per/2-2*tedge-tgap} tramp={max($ramp,1)*per}"
-lappend lines ".param tstart={2*per}"
+lappend lines ".param tstart={$start*per}"
 lappend lines "vdd vdd 0 {vdd}"
 lappend lines "vss vss 0 0"
 # Write both phases as PWL with a ramped amplitude
@@ -50,7 +68,7 @@ set te [expr {$per/$edge_div}]; set tg [expr {$per/$gap_div}]
 set tw [expr {$per/2 - 2*$te - $tg}]
 foreach ph {1 2} {
     set pts {0 0}
-    set t0 [expr {2*$per + ($ph == 2 ? $per/2 : 0) + $tg}]
+    set t0 [expr {$start*$per + ($ph == 2 ? $per/2 : 0) + $tg}]
     for {set c 0} {$c < $periods} {incr c} {
         set a [expr {$ramp > 0 ? min(1.0, ($c + 1.0)/$ramp) : 1.0}]
         set a [expr {$vdd*$a}]
@@ -108,7 +126,7 @@ foreach kind {pw nw dnw sub native} {
     lappend lines "let f_$kind = [lindex $es 0]"
     foreach e [lrange $es 1 end] { lappend lines "let f_$kind = max(f_$kind, $e)" }
     lappend lines "meas tran ${kind}_all max f_$kind from=0 to=[expr {$periods*10}]n"
-    lappend lines "meas tran ${kind}_enable max f_$kind from=0 to=1020n"
+    lappend lines "meas tran ${kind}_enable max f_$kind from=0 to=[expr {$enable_end*10}]n"
     lappend lines "meas tran ${kind}_steady max f_$kind from=[expr {($periods-100)*10}]n to=[expr {$periods*10}]n"
 }
 lappend lines "meas tran vout avg v(vpp) from=[expr {($periods-100)*10}]n to=[expr {$periods*10}]n"
