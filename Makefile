@@ -42,7 +42,7 @@ schematics:
 netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist
-	$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o build/netlist -N $*.spice $<
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "netlists: xschem wrote no $@" >&2; exit 1; }
 
 # Size again into build/repeat and compare
@@ -78,7 +78,7 @@ check-repeat:
 	exit $$status
 
 layout: $(LAYOUTS)
-build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params
+build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl
 	layout/run_magic.sh $< $*
 
 # Write the device ratings and pump_core's output capacitor for the benches
@@ -95,8 +95,9 @@ signoff: netlists layout bench-params
 	signoff run signoff/vpp_pump.toml
 
 # Run the project's own tests
-test-own: netlists test-tool
+test-own: netlists layout test-tool
 	tests/run_magic.test.sh
+	tests/junction_area.test.sh
 	tests/junctions.test.sh
 	tests/stage_bench.test.sh
 	tests/chain_bench.test.sh

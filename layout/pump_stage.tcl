@@ -2,6 +2,7 @@
 
 namespace eval pump_stage {
     variable cell pump_stage
+    variable extent
     variable keys {cap_w cap_l cap_units ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l sel_w sel_l}
 
     # Layout rules in um, named as in the sky130 rule manual or Magic's deck
@@ -53,6 +54,28 @@ proc pump_stage::params_file {} {
         if {[file readable $path]} { return [file normalize $path] }
     }
     error "no readable design/vpp_pump.params beside [info script] or under [pwd]"
+}
+
+proc pump_stage::read_extent {} {
+    # Read the source and drain extent that the schematic writer also uses
+    set path [file normalize [file join [file dirname [info script]] .. tool kits sky130.tcl]]
+    if {![file readable $path]} { error "no readable kit file $path" }
+    set i [interp create -safe]
+    interp expose $i source
+    try {
+        $i eval [list source $path]
+        set found [$i eval {info exists kit::sd_extent_um}]
+        set extent [expr {$found ? [$i eval {set kit::sd_extent_um}] : ""}]
+    } on error {message} {
+        error "$path: $message"
+    } finally {
+        interp delete $i
+    }
+    if {!$found} { error "$path gives no sd_extent_um" }
+    if {![string is double -strict $extent] || $extent <= 0} {
+        error "$path gives sd_extent_um as '$extent', no positive number"
+    }
+    return $extent
 }
 
 proc pump_stage::read_sizes {} {
@@ -205,6 +228,22 @@ proc pump_stage::mos {top gencell gate_layer diff_layer contact_layer args} {
     # position above assumes that pitch.
     if {abs(($gx2 - $gx1) - (($nf - 1) * $pitch + $l)) > 0.006} { error "$gencell: fingers are not where expected" }
 
+    # Check the diffusion against the schematic's junctions
+    # The schematic writer takes every source and drain region as sd_extent_um wide, outside the
+    # outer gates and between two fingers alike. Drawn figures sit on the 5 nm grid, so 0.1 nm
+    # only absorbs the rounding of Magic's units.
+    variable extent
+    lassign $active ax1 ay1 ax2 ay2
+    set drawn [list [expr {$gx1 - $ax1}] [expr {$ax2 - $gx2}]]
+    if {$nf > 1} { lappend drawn [expr {$pitch - $l}] }
+    foreach d $drawn {
+        if {abs($d - $extent) > 1e-4} {
+            error "$gencell: source/drain diffusion drawn [join [lmap v $drawn { format %.3f $v }] {, }] um\
+                past the gate, not the sd_extent_um = $extent of tool/kits/sky130.tcl that the schematic\
+                gives its junctions"
+        }
+    }
+
     # Measure the column and pad metal
     set s0 [lindex $strips 0]
     set sy [select_bbox $c m1 [expr {$s0 - 0.01}] $by1 [expr {$s0 + 0.01}] $by2]
@@ -301,6 +340,9 @@ proc pump_stage::draw {sizes} {
 
     # Check the sizes
     if {![string is integer -strict $ms_nf] || $ms_nf < 1} { error "ms_nf = $ms_nf is no finger count" }
+    # Refuse an even finger count, because MS's columns put PREV (the schematic's drain) on both
+    # outer regions, where the kit's formulas that the schematic writer uses give the drain nf/2.
+    if {$ms_nf % 2 == 0} { error "ms_nf = $ms_nf: an even MS would put nf/2 + 1 regions on PREV, where the schematic's ad counts nf/2" }
     # The generator takes the width of one finger, which must stay on the grid.
     set ms_fw [grid [expr {double($ms_w) / $ms_nf}]]
     if {abs($ms_fw * $ms_nf - $ms_w) > 1e-6} { error "ms_w / ms_nf = [expr {double($ms_w) / $ms_nf}] is off the 5 nm grid" }
@@ -571,7 +613,9 @@ proc pump_stage::draw {sizes} {
 
 proc pump_stage::main {} {
     variable cell
+    variable extent
     set sizes [read_sizes]
+    set extent [read_extent]
     set out [file join build layout]
     file mkdir $out
 

@@ -28,8 +28,9 @@ check "missing generator fails"             1 '^run_magic: no generator' layout/
 
 # Run pump_stage.tcl without its parameter file
 tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
-mkdir -p "$tmp/layout" "$tmp/design"
+mkdir -p "$tmp/layout" "$tmp/design" "$tmp/tool/kits"
 cp layout/run_magic.sh layout/pump_stage.tcl "$tmp/layout/"
+cp tool/kits/sky130.tcl "$tmp/tool/kits/"
 check "pump_stage without params fails" 1 'no readable design/vpp_pump.params' sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
 # Run the generator without the wrapper
 rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
@@ -45,6 +46,36 @@ grep -v 'sel_w' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
 check "pump_stage with sel_w missing fails" 1 'pump_stage has no sel_w' sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
 sed 's/^\( *cap_units *\)2$/\13/' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
 check "pump_stage with three capacitor units fails" 1 'cap_units = 3: the stage draws one or two capacitor units' sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
+
+# Run pump_stage.tcl on bad kit files
+# The generator reads the source and drain extent from the kit file beside it, as the schematic
+# writer does, and stops if the kit's generator draws another.
+stage() { sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage && grep '^pump_stage: width_um' build/layout/pump_stage.magic.log"; }
+kits=tests/cases/kit
+cp design/vpp_pump.params "$tmp/design/"
+rm "$tmp/tool/kits/sky130.tcl"
+check "pump_stage without the kit file fails" 1 'no readable kit file .*/tool/kits/sky130\.tcl' stage
+cp $kits/no_extent.tcl "$tmp/tool/kits/sky130.tcl"
+check "pump_stage with no sd_extent_um fails" 1 'sky130\.tcl gives no sd_extent_um' stage
+cp $kits/garbled_extent.tcl "$tmp/tool/kits/sky130.tcl"
+check "pump_stage with a garbled sd_extent_um fails" 1 "gives sd_extent_um as '0\.29um', no positive number" stage
+cp $kits/just_past_extent.tcl "$tmp/tool/kits/sky130.tcl"
+check "pump_stage with sd_extent_um 0.2 nm off the drawn 0.29 fails" 1 \
+    'nfet_g5v0d10v5: source/drain diffusion drawn 0\.290, 0\.290 um past the gate, not the sd_extent_um = 0\.2902' stage
+cp $kits/within_extent.tcl "$tmp/tool/kits/sky130.tcl"
+check "pump_stage with sd_extent_um 0.05 nm off the drawn 0.29 passes" 0 '^pump_stage: width_um' stage
+cp tool/kits/sky130.tcl "$tmp/tool/kits/"
+
+# Draw MS with three fingers, whose inner regions are checked too, and refuse two
+# Three fingers of 2.705 um fit under the PREV jumper, where 4.055 / 3 would not.
+sed -e 's/^\( *ms_w *\).*$/\18.115/' -e 's/^\( *ms_nf *\).*$/\13/' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_stage with MS of three fingers passes" 0 '^pump_stage: width_um' stage
+cp $kits/just_past_extent.tcl "$tmp/tool/kits/sky130.tcl"
+check "pump_stage with MS of three fingers at 0.2 nm off fails on all three regions" 1 \
+    'drawn 0\.290, 0\.290, 0\.290 um past the gate, not the sd_extent_um = 0\.2902' stage
+cp tool/kits/sky130.tcl "$tmp/tool/kits/"
+sed -e 's/^\( *ms_w *\).*$/\18.110/' -e 's/^\( *ms_nf *\).*$/\12/' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_stage with MS of two fingers fails" 1 'ms_nf = 2: an even MS would put nf/2 \+ 1 regions on PREV' stage
 
 # Draw one capacitor unit
 # One unit is half the width of two (the second unit's met3 abuts the first's), and the wells

@@ -55,12 +55,25 @@ proc holds {text inst prop value} {
 }
 
 # List each value's instance by hand, not from the writer's map
+# The junctions take the kit's extent of 0.29 um. With one finger, ad = as = 0.29 W and
+# pd = ps = 2 (W + 0.29): MN 8.225 gives 2.38525 and 17.03, MP 2.335 gives 0.67715 and 5.25,
+# MD 4.445 gives 1.28905 and 9.47, a selector 1.115 gives 0.32335 and 2.81, pump_out's MD 18.555
+# gives 5.38095 and 37.69 and MO 19.665 gives 5.70285 and 39.91. MS has three fingers of
+# 4.115 / 3 = 1.371667 um, the drain two regions and the source two: ad = as = 2 x 1.371667 x 0.29
+# = 0.795567 and pd = ps = 4 x (1.371667 + 0.29) = 6.646667.
 set expected {
-    pump_stage {MS {W 4.115 L 0.505 nf 3} MN {W 8.225 L 0.515} MP {W 2.335 L 0.525}
-                MD {W 4.445 L 1.005} MWA {W 1.115 L 0.535} MWB {W 1.115 L 0.535}
-                MWC {W 1.115 L 0.535} MWD {W 1.115 L 0.535} C1 {W 31.005 L 32.010}
-                C2 {W 31.005 L 32.010}}
-    pump_out   {C {W 33.015 L 34.020} MD {W 18.555 L 1.015} MO {W 19.665 L 1.025}}
+    pump_stage {MS {W 4.115 L 0.505 nf 3 ad 0.795567 as 0.795567 pd 6.64667 ps 6.64667}
+                MN {W 8.225 L 0.515 ad 2.38525 as 2.38525 pd 17.03 ps 17.03}
+                MP {W 2.335 L 0.525 ad 0.67715 as 0.67715 pd 5.25 ps 5.25}
+                MD {W 4.445 L 1.005 ad 1.28905 as 1.28905 pd 9.47 ps 9.47}
+                MWA {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81}
+                MWB {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81}
+                MWC {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81}
+                MWD {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81}
+                C1 {W 31.005 L 32.010} C2 {W 31.005 L 32.010}}
+    pump_out   {C {W 33.015 L 34.020}
+                MD {W 18.555 L 1.015 ad 5.38095 as 5.38095 pd 37.69 ps 37.69}
+                MO {W 19.665 L 1.025 ad 5.70285 as 5.70285 pd 39.91 ps 39.91}}
 }
 test each_value_lands_on_its_instance {every size, as written in the params file} -body {
     set out [file join $work once]
@@ -84,6 +97,13 @@ test every_mapped_size_of_pump_stage_and_pump_out {} -body {
     }
     list [xschem_writer::cells] $n
 } -result {{pump_stage pump_out} 27}
+test every_mos_gets_its_junctions {ten devices, four properties each} -body {
+    set n 0
+    foreach e [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29] {
+        if {[lindex $e 2] in {ad as pd ps}} { incr n }
+    }
+    set n
+} -result 40
 test writing_changes_nothing_but_the_sizes {the copy differs from its input only on size lines} -body {
     set changed {}
     foreach cell [xschem_writer::cells] {
@@ -91,7 +111,7 @@ test writing_changes_nothing_but_the_sizes {the copy differs from its input only
         set b [split [slurp [file join $work once $cell.sch]] \n]
         if {[llength $a] != [llength $b]} { lappend changed "$cell: line count" }
         foreach x $a y $b {
-            if {$x ne $y && ![regexp {^(W|L|nf)=} $y]} { lappend changed "$cell: $x -> $y" }
+            if {$x ne $y && ![regexp {^(W|L|nf|ad|as|pd|ps)=} $y]} { lappend changed "$cell: $x -> $y" }
         }
     }
     set changed
@@ -183,10 +203,10 @@ test read_back_names_a_value_the_saved_file_lacks {xschem's status is not truste
     puts -nonewline $f [string map {W=19.665 W=19.660} $text]
     close $f
 } -body {
-    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good] $dir
+    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29] $dir
 } -returnCodes error -match glob -result {*pump_out.sch: MO has W=19.660, not W=19.665*}
 test read_back_names_a_file_not_written {} -body {
-    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good] \
+    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29] \
         [file join $work nowhere]
 } -returnCodes error -match glob -result {*nowhere/pump_stage.sch was not written*nowhere/pump_out.sch was not written*}
 test no_stale_copy_passes_for_a_new_one {a failed run leaves no old copy behind to pass the read-back} -setup {
@@ -201,10 +221,58 @@ test no_stale_copy_passes_for_a_new_one {a failed run leaves no old copy behind 
     set ::env(PATH) $xschem_path
 } -result {1 0}
 
+# Compute the junctions by their formulas
+# Two fingers of 2 um at 0.29 um: the drain has the inner region, 2 x 0.29 = 0.58 um2 and
+# 2 x (2 + 0.29) = 4.58 um, and the source both outer regions, 1.16 um2 and 9.16 um.
+test junctions_of_one_finger {W 4.055 at 0.29: 1.17595 um2, 2 x 4.345 um} -body {
+    xschem_writer::junction 4.055 1 0.29
+} -result {1.17595 1.17595 8.69 8.69}
+test junctions_of_two_fingers_differ_for_drain_and_source {} -body {
+    xschem_writer::junction 4.0 2 0.29
+} -result {0.58 1.16 4.58 9.16}
+test junctions_of_a_garbled_finger_count_fail {} -body {
+    xschem_writer::junction 4.0 2.5 0.29
+} -returnCodes error -result {xschem_writer: nf = '2.5' is no finger count}
+
+# Read the extent from the kit
+set kits [file join $root tests cases kit]
+test kit_extent_is_read_from_the_kit_file {} -body {
+    xschem_writer::read_extent [file join $root tool kits sky130.tcl]
+} -result 0.29
+test kit_file_without_extent_fails {} -body {
+    xschem_writer::read_extent [file join $kits no_extent.tcl]
+} -returnCodes error -match glob -result {xschem_writer: the kit file */no_extent.tcl gives no sd_extent_um}
+test kit_file_with_garbled_extent_fails {} -body {
+    xschem_writer::read_extent [file join $kits garbled_extent.tcl]
+} -returnCodes error -match glob -result {xschem_writer: the kit file */garbled_extent.tcl gives sd_extent_um as '0.29um', no positive number}
+test kit_file_with_zero_extent_fails {} -body {
+    xschem_writer::read_extent [file join $kits zero_extent.tcl]
+} -returnCodes error -match glob -result {*zero_extent.tcl gives sd_extent_um as '0', no positive number}
+test kit_file_with_a_tcl_error_fails {} -body {
+    xschem_writer::read_extent [file join $kits broken.tcl]
+} -returnCodes error -match glob -result {xschem_writer: the kit file */broken.tcl: *}
+test kit_file_absent_fails {} -body {
+    xschem_writer::read_extent [file join $kits absent.tcl]
+} -returnCodes error -match glob -result {xschem_writer: cannot read the kit file */absent.tcl}
+test writing_without_an_extent_writes_nothing {} -body {
+    set out [file join $work no_extent]
+    catch {xschem_writer::write $root $good [file join $work in] $out [file join $kits no_extent.tcl]} message
+    list $message [file exists [file join $out pump_stage.sch]]
+} -match glob -result {{xschem_writer: the kit file */no_extent.tcl gives no sd_extent_um} 0}
+
+# Write with another extent
+# At 0.31 um MN's 8.225 um gives 8.225 x 0.31 = 2.54975 um2 and 2 x 8.535 = 17.07 um.
+test another_extent_reaches_the_schematic {the extent is read, not built in} -body {
+    set out [file join $work wide]
+    xschem_writer::write $root $good [file join $work in] $out [file join $kits wide_extent.tcl]
+    set text [slurp [file join $out pump_stage.sch]]
+    lmap {prop value} {ad 2.54975 as 2.54975 pd 17.07 ps 17.07} { holds $text MN $prop $value }
+} -result {1 1 1 1}
+
 # Netlist a schematic as make netlists does
 proc netlist {dir {cell pump_out}} {
     exec xschem -n -s -q -x --rcfile [file join $::root xschem xschemrc] --tcl {set undo_type memory} \
-        --tcl {set lvs_netlist 1; set top_subckt 1} -o $dir -N $cell.spice \
+        --tcl {set top_is_subckt 1} -o $dir -N $cell.spice \
         [file join $dir $cell.sch] < /dev/null 2>@1
     return [slurp [file join $dir $cell.spice]]
 }
@@ -215,9 +283,9 @@ test written_pump_out_netlists_with_its_sizes_and_ports {} -setup {
 } -body {
     set n [netlist $dir]
     list [regexp -line {^\.subckt pump_out PREV NODE CLK VPP VSS$} $n] \
-        [regexp -line {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.015 W=18\.555 } $n] \
-        [regexp -line {^XMO NODE NODE VPP VSS sky130_fd_pr__nfet_05v0_nvt L=1\.025 W=19\.665 } $n] \
-        [regexp -line {^XC NODE CLK sky130_fd_pr__cap_mim_m3_1 W=33\.015 L=34\.020 } $n] \
+        [regexp -line {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.015 W=18\.555 nf=1 ad=5\.38095 as=5\.38095 pd=37\.69 ps=37\.69 } $n] \
+        [regexp -line {^XMO NODE NODE VPP VSS sky130_fd_pr__nfet_05v0_nvt L=1\.025 W=19\.665 nf=1 ad=5\.70285 as=5\.70285 pd=39\.91 ps=39\.91 } $n] \
+        [regexp -line {^XC NODE CLK sky130_fd_pr__cap_mim_m3_1 W=33\.015 L=34\.020 MF=1 m=1$} $n] \
         [llength [regexp -all -inline -line {^X\S+} $n]]
 } -result {1 1 1 1 3}
 test pump_out_schematic_pins_alone_give_the_same_order {without its symbol, xschem takes the pins' order} -setup {
@@ -237,16 +305,16 @@ test written_pump_stage_netlists_with_its_wells_and_units {} -setup {
     set n [netlist $dir pump_stage]
     set want {
         {^\.subckt pump_stage PREV NODE NEXT CLK VSS$}
-        {^XMS PREV GATE NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.505 W=4\.115 nf=3 }
-        {^XMN GATE NODE PREV PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.515 W=8\.225 }
-        {^XMP GATE NODE NEXT NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.525 W=2\.335 }
-        {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.005 W=4\.445 }
-        {^XMWA PREV NODE PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 }
-        {^XMWB NODE PREV PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 }
-        {^XMWC NEXT NODE NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 }
-        {^XMWD NODE NEXT NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 }
-        {^XC1 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=31\.005 L=32\.010 }
-        {^XC2 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=31\.005 L=32\.010 }
+        {^XMS PREV GATE NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.505 W=4\.115 nf=3 ad=0\.795567 as=0\.795567 pd=6\.64667 ps=6\.64667 }
+        {^XMN GATE NODE PREV PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.515 W=8\.225 nf=1 ad=2\.38525 as=2\.38525 pd=17\.03 ps=17\.03 }
+        {^XMP GATE NODE NEXT NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.525 W=2\.335 nf=1 ad=0\.67715 as=0\.67715 pd=5\.25 ps=5\.25 }
+        {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.005 W=4\.445 nf=1 ad=1\.28905 as=1\.28905 pd=9\.47 ps=9\.47 }
+        {^XMWA PREV NODE PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81 }
+        {^XMWB NODE PREV PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81 }
+        {^XMWC NEXT NODE NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81 }
+        {^XMWD NODE NEXT NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81 }
+        {^XC1 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=31\.005 L=32\.010 MF=1 m=1$}
+        {^XC2 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=31\.005 L=32\.010 MF=1 m=1$}
     }
     set missing {}
     foreach pattern $want {

@@ -55,7 +55,14 @@ namespace eval kit {
         sky130_fd_pr__res_xhigh_po_0p35 {v {0 5.0}}
     }
 
+    # Give the source and drain diffusion of the kit's MOS generator, from the gate edge to the
+    # diffusion's edge, in um. Magic's sky130 generator (magic::gencell_makecell) draws every
+    # 5 V device at this extent, and each diffusion between two fingers exactly this wide. The
+    # schematic writer turns it into ad, as, pd and ps, and layout/pump_stage.tcl stops if the
+    # drawn extent differs, so the two views keep the same junctions.
+    variable sd_extent_um 0.29
+
     # Collect what pumpsize reads into one dict
     variable data [dict create name $name grid_um $grid_um devices $devices models $models mim $mim \
-        ratings $ratings]
+        ratings $ratings sd_extent_um $sd_extent_um]
 }

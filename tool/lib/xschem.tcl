@@ -30,6 +30,13 @@ namespace eval xschem_writer {
     variable units {
         pump_stage {cap_units {C1 C2}}
     }
+
+    # List the MOS instances of each cell, which get ad, as, pd and ps from their W and nf and the
+    # kit's source and drain extent
+    variable junctions {
+        pump_stage {MS MN MP MD MWA MWB MWC MWD}
+        pump_out {MD MO}
+    }
 }
 
 # List the mapped cells in order
@@ -52,11 +59,56 @@ proc xschem_writer::read_params {path} {
     return $body
 }
 
+# Read the source and drain extent from the kit file
+# The file is sourced in a safe interpreter, as pumpsize reads it, to keep its namespace apart.
+proc xschem_writer::read_extent {kit_file} {
+    if {![file readable $kit_file]} {
+        return -code error "xschem_writer: cannot read the kit file $kit_file"
+    }
+    set i [interp create -safe]
+    interp expose $i source
+    try {
+        $i eval [list source $kit_file]
+        set found [$i eval {info exists kit::sd_extent_um}]
+        set extent [expr {$found ? [$i eval {set kit::sd_extent_um}] : ""}]
+    } on error {message} {
+        return -code error "xschem_writer: the kit file $kit_file: $message"
+    } finally {
+        interp delete $i
+    }
+    if {!$found} {
+        return -code error "xschem_writer: the kit file $kit_file gives no sd_extent_um"
+    }
+    if {![string is double -strict $extent] || $extent <= 0} {
+        return -code error "xschem_writer: the kit file $kit_file gives sd_extent_um as '$extent',\
+            no positive number"
+    }
+    return $extent
+}
+
+# Give one MOS instance's junctions as {ad as pd ps}, in um2 and um
+# Every diffusion region of the kit's generator is EXTENT wide and W/nf long, the drain takes
+# int((nf+1)/2) of them and the source int((nf+2)/2), as in the kit's symbols. Each perimeter
+# includes the gate edge, as Magic extracts it and as the models' permod 1 expects.
+proc xschem_writer::junction {w nf extent} {
+    if {![string is integer -strict $nf] || $nf < 1} {
+        return -code error "xschem_writer: nf = '$nf' is no finger count"
+    }
+    set finger [expr {double($w) / $nf}]
+    set drains [expr {($nf + 1) / 2}]
+    set sources [expr {($nf + 2) / 2}]
+    return [lmap v [list [expr {$drains * $finger * $extent}] [expr {$sources * $finger * $extent}] \
+        [expr {2 * $drains * ($finger + $extent)}] [expr {2 * $sources * ($finger + $extent)}]] {
+        format %.6g $v
+    }]
+}
+
 # List the sizes to write as {cell instance property value}. A missing cell or key is an error,
 # not a default.
-proc xschem_writer::edits {sizes params_path} {
+proc xschem_writer::edits {sizes params_path extent} {
     variable map
     variable units
+    variable junctions
     set out {}
     dict for {cell instances} $map {
         if {![dict exists $sizes $cell] || [catch {dict size [dict get $sizes $cell]}]} {
@@ -77,6 +129,25 @@ proc xschem_writer::edits {sizes params_path} {
             }
         }
     }
+
+    # Add the junctions of each MOS from its W and nf as written
+    dict for {cell instances} $junctions {
+        foreach inst $instances {
+            set props [dict get $map $cell $inst]
+            set w [dict get $sizes $cell [dict get $props W]]
+            set nf 1
+            if {[dict exists $props nf]} {
+                set nf [dict get $sizes $cell [dict get $props nf]]
+            }
+            if {[catch {junction $w $nf $extent} areas]} {
+                return -code error "$areas ($cell $inst)"
+            }
+            foreach prop {ad as pd ps} value $areas {
+                lappend out [list $cell $inst $prop $value]
+            }
+        }
+    }
+
     dict for {cell counts} $units {
         dict for {key instances} $counts {
             if {![dict exists $sizes $cell $key]} {
@@ -210,11 +281,14 @@ proc xschem_writer::verify {edits sch_out_dir} {
 }
 
 # Write the sizes into a copy of each mapped schematic (the same folder writes in place)
-proc xschem_writer::write {root params_file sch_in_dir sch_out_dir} {
+proc xschem_writer::write {root params_file sch_in_dir sch_out_dir {kit_file ""}} {
     variable map
+    if {$kit_file eq ""} {
+        set kit_file [file join $root tool kits sky130.tcl]
+    }
     set sch_in_dir [file normalize $sch_in_dir]
     set sch_out_dir [file normalize $sch_out_dir]
-    set edits [edits [read_params $params_file] $params_file]
+    set edits [edits [read_params $params_file] $params_file [read_extent $kit_file]]
 
     # Check the inputs first, because xschem loads a missing file as an empty sheet and refuses a
     # missing instance without a word.
