@@ -110,6 +110,17 @@ source, body.
      - NODE CLK
      - 30 x 30 um each (1.82 pF at tt)
 
+Each MOS also carries its source and drain junctions (``ad``, ``as``, ``pd``, ``ps``), which the
+schematic writer computes from W, the finger count and the kit's source and drain extent
+``sd_extent_um`` of 0.29 um in ``tool/kits/sky130.tcl``. That extent is the diffusion that the
+kit's Magic generator draws past each gate, and every region between two fingers is as wide.
+With nf fingers of W/nf, the drain takes int((nf + 1)/2) regions and the source int((nf + 2)/2),
+each W/nf x 0.29 um2 with a perimeter of 2 (W/nf + 0.29) um that includes the gate edge, as Magic
+extracts it. MS (4.055 um, one finger) has ad = as = 1.17595 um2 and pd = ps = 8.69 um, and the
+extracted netlist gives 1.1774 um2 and 8.7 um for the width rounded to 4.06 um. The layout
+generator reads the same extent and stops if the drawn diffusion differs from it, or if MS has
+an even number of fingers, which would put PREV on both outer regions.
+
 The capacitor units are separate instances, never one instance with a multiplier. The sizing
 tool chooses their number (``cap_units``) and prints which rule decided it. With today's tables
 one unit would meet the reach target on prediction alone, and the design's ``cap_units_min`` of
@@ -237,8 +248,10 @@ Five stages from enable
 ``benches/chain.spice`` starts five extracted stages and the output stage (its schematic) from
 enable, with the clock swing ramped over 200 periods, runs 1500 periods at 10 uA, and prints the
 worst forward bias of each kind of junction from enable to 50 periods after the ramp and in the
-last 100 periods, the output, and each device kind's margin to its ratings. Figures from the same
-run (``build/signoff/vpp_pump/spec/chain/*/run.log``):
+last 100 periods, the output, and each device kind's margin to its ratings. The figures are from
+``signoff run -j 3 signoff/vpp_pump.toml --only spec`` on branch i19-junction at commit f8b15e5
+(``build/signoff/vpp_pump/spec/chain/*/run.log``), whose output stage carries its junctions. The
+stage figures above are the same in that run.
 
 .. list-table::
    :header-rows: 1
@@ -250,39 +263,39 @@ run (``build/signoff/vpp_pump/spec/chain/*/run.log``):
      - ff_m40
    * - ``start_fwd_mv``, from enable (mV)
      - at most 300 (stretch)
-     - 647.2
-     - 538.0
-     - 693.0
+     - 645.3
+     - 538.1
+     - 692.5
    * - ``body_fwd_mv``, in steady state (mV)
      - at most 300 (stretch)
      - 364.7
-     - 365.3
-     - 383.1
+     - 365.2
+     - 382.9
    * - ``fwd_pw_mv``, n+ against the p-well, steady (mV)
      -
-     - 284.8
-     - 275.1
-     - 295.3
+     - 284.7
+     - 274.9
+     - 294.5
    * - ``fwd_nw_mv``, p+ against the n-well, steady (mV)
      -
      - 364.7
-     - 365.3
-     - 383.1
+     - 365.2
+     - 382.9
    * - ``vout_open``, open-loop output at 10 uA (V)
      - at least 5.53 (stretch)
-     - 5.384
-     - 5.418
-     - 5.347
+     - 5.373
+     - 5.407
+     - 5.338
    * - ``mim_margin_v``, pumping capacitors to 5.0 V (V)
      - at least 0 (stretch)
-     - -0.218
-     - -0.226
-     - -0.199
+     - -0.211
+     - -0.219
+     - -0.194
    * - ``nvt_margin_v``, native diodes to their VDS and VBS ranges (V)
      - at least 0
-     - 0.114
-     - 0.076
-     - 0.152
+     - 0.124
+     - 0.086
+     - 0.161
    * - ``hvn_margin_v``, MS and MN to their VDS and VGS ranges (V)
      - at least 0
      - 3.20

@@ -11,10 +11,10 @@ corner, chosen by ``corners::worst``. You run it with ``make size``, which write
    tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables \
        --out design/vpp_pump.params
 
-The figures on this page come from ``make test`` at commit 3d49805 on a clean clone under
-``.ci/run``: the sizing printed by ``make check-repeat`` and the table of
-``make report-schematic``, at the three CI corners tt_27, ss_120 and ff_m40, with the tables of
-``make tables`` from the same run.
+The sizing figures on this page come from ``make test`` at commit 3d49805 on a clean clone under
+``.ci/run``, as printed by ``make check-repeat``, at the three CI corners tt_27, ss_120 and
+ff_m40, with the tables of ``make tables`` from the same run. The prediction table at the end
+has a run of its own.
 
 Devices
 -------
@@ -102,7 +102,10 @@ Prediction beside simulation
 ----------------------------
 
 ``make report-schematic`` runs the stage and chain benches on the schematic netlists and writes
-each prediction beside its simulated figure into ``build/report/schematic.md``.
+each prediction beside its simulated figure into ``build/report/schematic.md``. Every MOS of the
+schematic carries the junction areas and perimeters of its drawn source and drain (see
+``doc/pump_stage.rst``). The figures below are from ``make report-schematic`` on branch
+i19-junction at commit f8b15e5.
 
 .. list-table::
    :header-rows: 1
@@ -114,51 +117,54 @@ each prediction beside its simulated figure into ``build/report/schematic.md``.
      - error (%)
    * - stage_drop (mV), 45 uA
      - tt_27
-     - 42.77
-     - 37.47
-     - +14.1
+     - 57.5
+     - 59.49
+     - -3.4
    * - v_out_load (V), 10 uA, loop open
      - tt_27
-     - 5.819
-     - 5.440
-     - +7.0
+     - 5.748
+     - 5.634
+     - +2.0
    * - ripple_open (mV)
      - tt_27
-     - 1.987
-     - 2.550
-     - -22.1
+     - 1.081
+     - 1.298
+     - -16.7
    * - stage_drop (mV)
      - ss_120
-     - 76.49
-     - 66.20
-     - +15.5
+     - 87.54
+     - 98.49
+     - -11.1
    * - v_out_load (V)
      - ss_120
-     - 5.915
-     - 5.594
-     - +5.7
+     - 5.863
+     - 5.671
+     - +3.4
    * - ripple_open (mV)
      - ss_120
-     - 1.842
-     - 3.208
-     - -42.6
+     - 0.9839
+     - 1.567
+     - -37.2
    * - stage_drop (mV)
      - ff_m40
-     - 26.67
-     - 24.23
-     - +10.1
+     - 36.35
+     - 37.1
+     - -2.0
    * - v_out_load (V)
      - ff_m40
-     - 5.749
-     - 5.266
-     - +9.2
+     - 5.631
+     - 5.576
+     - +1.0
    * - ripple_open (mV)
      - ff_m40
-     - 2.147
-     - 2.483
-     - -13.5
+     - 1.192
+     - 1.313
+     - -9.2
 
-The open-loop ripple misses by more than 20 % at tt_27 and ss_120. The open-loop output at
-ff_m40 falls 14 mV under the 5.28 V trip, although the tool predicts 0.47 V to spare. Both are
-``miss:`` rows in ``signoff/pending``. The output model leaves out the charge that each stage
-returns backwards in the non-overlap gaps (the stage bench's ``q_rev_fc``).
+The open-loop ripple at ss_120 misses by more than 20 %, and it is a ``miss:`` row in
+``signoff/pending``. The model drains C_L + C_out for half a period, a gap and two edges, and
+leaves out the output diode's own drop while it conducts. The open-loop output follows the
+schematic within 3.4 % at the three corners. Before the junctions were written (commit e17d4e2),
+the schematic chain gave 5.686, 5.738 and 5.624 V, so the drawn junctions take 48 to 67 mV of the
+output. The extracted chain gives less again (``signoff/pending``), so the rest of that gap lies
+in what extraction adds besides the junctions.
