@@ -139,4 +139,20 @@ MWB nfet_g5v0d10v5 NODE PREV PW PW
 MWC pfet_g5v0d10v5 NEXT NODE NW NW
 MWD pfet_g5v0d10v5 NODE NEXT NW NW
 EOF_DEVICES
+
+# Compare the source and drain squares
+# Magic writes no nrd or nrs, so the models' default 0.14 / W applies in the extracted view, and
+# the schematic must carry the same: MS 0.14 / 4.055 = 0.0345253. The symbols' own 0.29 / W,
+# 0.0715166, would differ.
+echo "compare MS's squares"
+squares() {
+    awk '/^\+/ { line = line " " substr($0, 2); next } { if (line ~ /^XMS /) print line; line = $0 }
+        END { if (line ~ /^XMS /) print line }' "$1" | grep -o "nr[ds]=[^ ]*" | tr '\n' ' ' | sed 's/ $//'
+}
+got=$(squares "$net")
+[ "$got" = "nrd=0.0345253 nrs=0.0345253" ] && ok "schematic MS: $got, the models' 0.14 / W" ||
+    bad "schematic MS: '$got', not nrd=nrs=0.0345253"
+got=$(grep -ci "nr[ds]=" "$ext")
+[ "$got" -eq 0 ] && ok "extracted netlist: no nrd or nrs, so the models' default applies" ||
+    bad "extracted netlist: $got lines give nrd or nrs"
 finish

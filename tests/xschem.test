@@ -61,19 +61,21 @@ proc holds {text inst prop value} {
 # gives 5.38095 and 37.69 and MO 19.665 gives 5.70285 and 39.91. MS has three fingers of
 # 4.115 / 3 = 1.371667 um, the drain two regions and the source two: ad = as = 2 x 1.371667 x 0.29
 # = 0.795567 and pd = ps = 4 x (1.371667 + 0.29) = 6.646667.
+# nrd = nrs = 0.14 / W, the models' default: MS 0.14 / 4.115 = 0.0340219, MN 0.0170213,
+# MP 0.0599572, MD 0.0314961, a selector 0.125561, pump_out's MD 0.00754514 and MO 0.00711925.
 set expected {
-    pump_stage {MS {W 4.115 L 0.505 nf 3 ad 0.795567 as 0.795567 pd 6.64667 ps 6.64667}
-                MN {W 8.225 L 0.515 ad 2.38525 as 2.38525 pd 17.03 ps 17.03}
-                MP {W 2.335 L 0.525 ad 0.67715 as 0.67715 pd 5.25 ps 5.25}
-                MD {W 4.445 L 1.005 ad 1.28905 as 1.28905 pd 9.47 ps 9.47}
-                MWA {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81}
-                MWB {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81}
-                MWC {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81}
-                MWD {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81}
+    pump_stage {MS {W 4.115 L 0.505 nf 3 ad 0.795567 as 0.795567 pd 6.64667 ps 6.64667 nrd 0.0340219 nrs 0.0340219}
+                MN {W 8.225 L 0.515 ad 2.38525 as 2.38525 pd 17.03 ps 17.03 nrd 0.0170213 nrs 0.0170213}
+                MP {W 2.335 L 0.525 ad 0.67715 as 0.67715 pd 5.25 ps 5.25 nrd 0.0599572 nrs 0.0599572}
+                MD {W 4.445 L 1.005 ad 1.28905 as 1.28905 pd 9.47 ps 9.47 nrd 0.0314961 nrs 0.0314961}
+                MWA {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81 nrd 0.125561 nrs 0.125561}
+                MWB {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81 nrd 0.125561 nrs 0.125561}
+                MWC {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81 nrd 0.125561 nrs 0.125561}
+                MWD {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81 nrd 0.125561 nrs 0.125561}
                 C1 {W 31.005 L 32.010} C2 {W 31.005 L 32.010}}
     pump_out   {C {W 33.015 L 34.020}
-                MD {W 18.555 L 1.015 ad 5.38095 as 5.38095 pd 37.69 ps 37.69}
-                MO {W 19.665 L 1.025 ad 5.70285 as 5.70285 pd 39.91 ps 39.91}}
+                MD {W 18.555 L 1.015 ad 5.38095 as 5.38095 pd 37.69 ps 37.69 nrd 0.00754514 nrs 0.00754514}
+                MO {W 19.665 L 1.025 ad 5.70285 as 5.70285 pd 39.91 ps 39.91 nrd 0.00711925 nrs 0.00711925}}
 }
 test each_value_lands_on_its_instance {every size, as written in the params file} -body {
     set out [file join $work once]
@@ -99,7 +101,7 @@ test every_mapped_size_of_pump_stage_and_pump_out {} -body {
 } -result {{pump_stage pump_out} 27}
 test every_mos_gets_its_junctions {ten devices, four properties each} -body {
     set n 0
-    foreach e [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29] {
+    foreach e [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29 0.14] {
         if {[lindex $e 2] in {ad as pd ps}} { incr n }
     }
     set n
@@ -111,7 +113,7 @@ test writing_changes_nothing_but_the_sizes {the copy differs from its input only
         set b [split [slurp [file join $work once $cell.sch]] \n]
         if {[llength $a] != [llength $b]} { lappend changed "$cell: line count" }
         foreach x $a y $b {
-            if {$x ne $y && ![regexp {^(W|L|nf|ad|as|pd|ps)=} $y]} { lappend changed "$cell: $x -> $y" }
+            if {$x ne $y && ![regexp {^(W|L|nf|ad|as|pd|ps|nrd|nrs)=} $y]} { lappend changed "$cell: $x -> $y" }
         }
     }
     set changed
@@ -203,10 +205,10 @@ test read_back_names_a_value_the_saved_file_lacks {xschem's status is not truste
     puts -nonewline $f [string map {W=19.665 W=19.660} $text]
     close $f
 } -body {
-    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29] $dir
+    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29 0.14] $dir
 } -returnCodes error -match glob -result {*pump_out.sch: MO has W=19.660, not W=19.665*}
 test read_back_names_a_file_not_written {} -body {
-    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29] \
+    xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29 0.14] \
         [file join $work nowhere]
 } -returnCodes error -match glob -result {*nowhere/pump_stage.sch was not written*nowhere/pump_out.sch was not written*}
 test no_stale_copy_passes_for_a_new_one {a failed run leaves no old copy behind to pass the read-back} -setup {
@@ -254,6 +256,17 @@ test kit_file_with_a_tcl_error_fails {} -body {
 test kit_file_absent_fails {} -body {
     xschem_writer::read_extent [file join $kits absent.tcl]
 } -returnCodes error -match glob -result {xschem_writer: cannot read the kit file */absent.tcl}
+test kit_squares_are_read_from_the_kit_file {} -body {
+    xschem_writer::read_squares [file join $root tool kits sky130.tcl]
+} -result 0.14
+test kit_file_without_squares_fails {} -body {
+    xschem_writer::read_squares [file join $kits no_squares.tcl]
+} -returnCodes error -match glob -result {xschem_writer: the kit file */no_squares.tcl gives no sd_squares_um}
+test writing_without_squares_writes_nothing {} -body {
+    set out [file join $work no_squares]
+    catch {xschem_writer::write $root $good [file join $work in] $out [file join $kits no_squares.tcl]} message
+    list $message [file exists $out]
+} -match glob -result {{xschem_writer: the kit file */no_squares.tcl gives no sd_squares_um} 0}
 test writing_without_an_extent_writes_nothing {} -body {
     set out [file join $work no_extent]
     catch {xschem_writer::write $root $good [file join $work in] $out [file join $kits no_extent.tcl]} message
@@ -283,8 +296,8 @@ test written_pump_out_netlists_with_its_sizes_and_ports {} -setup {
 } -body {
     set n [netlist $dir]
     list [regexp -line {^\.subckt pump_out PREV NODE CLK VPP VSS$} $n] \
-        [regexp -line {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.015 W=18\.555 nf=1 ad=5\.38095 as=5\.38095 pd=37\.69 ps=37\.69 } $n] \
-        [regexp -line {^XMO NODE NODE VPP VSS sky130_fd_pr__nfet_05v0_nvt L=1\.025 W=19\.665 nf=1 ad=5\.70285 as=5\.70285 pd=39\.91 ps=39\.91 } $n] \
+        [regexp -line {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.015 W=18\.555 nf=1 ad=5\.38095 as=5\.38095 pd=37\.69 ps=37\.69(?: |$)} $n] \
+        [regexp -line {^XMO NODE NODE VPP VSS sky130_fd_pr__nfet_05v0_nvt L=1\.025 W=19\.665 nf=1 ad=5\.70285 as=5\.70285 pd=39\.91 ps=39\.91(?: |$)} $n] \
         [regexp -line {^XC NODE CLK sky130_fd_pr__cap_mim_m3_1 W=33\.015 L=34\.020 MF=1 m=1$} $n] \
         [llength [regexp -all -inline -line {^X\S+} $n]]
 } -result {1 1 1 1 3}
@@ -305,14 +318,14 @@ test written_pump_stage_netlists_with_its_wells_and_units {} -setup {
     set n [netlist $dir pump_stage]
     set want {
         {^\.subckt pump_stage PREV NODE NEXT CLK VSS$}
-        {^XMS PREV GATE NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.505 W=4\.115 nf=3 ad=0\.795567 as=0\.795567 pd=6\.64667 ps=6\.64667 }
-        {^XMN GATE NODE PREV PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.515 W=8\.225 nf=1 ad=2\.38525 as=2\.38525 pd=17\.03 ps=17\.03 }
-        {^XMP GATE NODE NEXT NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.525 W=2\.335 nf=1 ad=0\.67715 as=0\.67715 pd=5\.25 ps=5\.25 }
-        {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.005 W=4\.445 nf=1 ad=1\.28905 as=1\.28905 pd=9\.47 ps=9\.47 }
-        {^XMWA PREV NODE PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81 }
-        {^XMWB NODE PREV PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81 }
-        {^XMWC NEXT NODE NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81 }
-        {^XMWD NODE NEXT NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81 }
+        {^XMS PREV GATE NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.505 W=4\.115 nf=3 ad=0\.795567 as=0\.795567 pd=6\.64667 ps=6\.64667(?: |$)}
+        {^XMN GATE NODE PREV PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.515 W=8\.225 nf=1 ad=2\.38525 as=2\.38525 pd=17\.03 ps=17\.03(?: |$)}
+        {^XMP GATE NODE NEXT NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.525 W=2\.335 nf=1 ad=0\.67715 as=0\.67715 pd=5\.25 ps=5\.25(?: |$)}
+        {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.005 W=4\.445 nf=1 ad=1\.28905 as=1\.28905 pd=9\.47 ps=9\.47(?: |$)}
+        {^XMWA PREV NODE PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81(?: |$)}
+        {^XMWB NODE PREV PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81(?: |$)}
+        {^XMWC NEXT NODE NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81(?: |$)}
+        {^XMWD NODE NEXT NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.535 W=1\.115 nf=1 ad=0\.32335 as=0\.32335 pd=2\.81 ps=2\.81(?: |$)}
         {^XC1 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=31\.005 L=32\.010 MF=1 m=1$}
         {^XC2 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=31\.005 L=32\.010 MF=1 m=1$}
     }

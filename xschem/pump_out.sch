@@ -20,7 +20,9 @@ spiceprefix=X
 ad=5.22
 as=5.22
 pd=36.58
-ps=36.58}
+ps=36.58
+nrd=0.00777778
+nrs=0.00777778}
 C {lab_pin.sym} 120 -180 0 1 {name=l1 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 80 -150 0 0 {name=l2 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 120 -120 0 1 {name=l3 sig_type=std_logic lab=NODE}
@@ -35,7 +37,9 @@ spiceprefix=X
 ad=5.22
 as=5.22
 pd=36.58
-ps=36.58}
+ps=36.58
+nrd=0.00777778
+nrs=0.00777778}
 C {lab_pin.sym} 320 -180 0 1 {name=l5 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 280 -150 0 0 {name=l6 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 320 -120 0 1 {name=l7 sig_type=std_logic lab=VPP}

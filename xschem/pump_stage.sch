@@ -21,7 +21,9 @@ spiceprefix=X
 ad=1.17595
 as=1.17595
 pd=8.69
-ps=8.69}
+ps=8.69
+nrd=0.0345253
+nrs=0.0345253}
 C {lab_pin.sym} 120 -180 0 1 {name=l1 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 80 -150 0 0 {name=l2 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 120 -120 0 1 {name=l3 sig_type=std_logic lab=NODE}
@@ -36,7 +38,9 @@ spiceprefix=X
 ad=2.3519
 as=2.3519
 pd=16.8
-ps=16.8}
+ps=16.8
+nrd=0.0172626
+nrs=0.0172626}
 C {lab_pin.sym} 320 -180 0 1 {name=l5 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 280 -150 0 0 {name=l6 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 320 -120 0 1 {name=l7 sig_type=std_logic lab=PREV}
@@ -51,7 +55,9 @@ spiceprefix=X
 ad=2.3519
 as=2.3519
 pd=16.8
-ps=16.8}
+ps=16.8
+nrd=0.0172626
+nrs=0.0172626}
 C {lab_pin.sym} 520 -180 0 1 {name=l9 sig_type=std_logic lab=NEXT}
 C {lab_pin.sym} 480 -150 0 0 {name=l10 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 520 -120 0 1 {name=l11 sig_type=std_logic lab=GATE}
@@ -66,7 +72,9 @@ spiceprefix=X
 ad=1.17595
 as=1.17595
 pd=8.69
-ps=8.69}
+ps=8.69
+nrd=0.0345253
+nrs=0.0345253}
 C {lab_pin.sym} 720 -180 0 1 {name=l13 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 680 -150 0 0 {name=l14 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 720 -120 0 1 {name=l15 sig_type=std_logic lab=NODE}
@@ -99,7 +107,9 @@ spiceprefix=X
 ad=0.29
 as=0.29
 pd=2.58
-ps=2.58}
+ps=2.58
+nrd=0.14
+nrs=0.14}
 C {lab_pin.sym} 1220 -180 0 1 {name=l21 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 1180 -150 0 0 {name=l22 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 1220 -120 0 1 {name=l23 sig_type=std_logic lab=PW}
@@ -114,7 +124,9 @@ spiceprefix=X
 ad=0.29
 as=0.29
 pd=2.58
-ps=2.58}
+ps=2.58
+nrd=0.14
+nrs=0.14}
 C {lab_pin.sym} 1420 -180 0 1 {name=l25 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 1380 -150 0 0 {name=l26 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 1420 -120 0 1 {name=l27 sig_type=std_logic lab=PW}
@@ -129,7 +141,9 @@ spiceprefix=X
 ad=0.29
 as=0.29
 pd=2.58
-ps=2.58}
+ps=2.58
+nrd=0.14
+nrs=0.14}
 C {lab_pin.sym} 1620 -180 0 1 {name=l29 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1580 -150 0 0 {name=l30 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 1620 -120 0 1 {name=l31 sig_type=std_logic lab=NEXT}
@@ -144,7 +158,9 @@ spiceprefix=X
 ad=0.29
 as=0.29
 pd=2.58
-ps=2.58}
+ps=2.58
+nrd=0.14
+nrs=0.14}
 C {lab_pin.sym} 1820 -180 0 1 {name=l33 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1780 -150 0 0 {name=l34 sig_type=std_logic lab=NEXT}
 C {lab_pin.sym} 1820 -120 0 1 {name=l35 sig_type=std_logic lab=NODE}

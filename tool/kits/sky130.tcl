@@ -71,7 +71,13 @@ namespace eval kit {
     # drawn extent differs, so the two views keep the same junctions.
     variable sd_extent_um 0.29
 
+    # Give the source and drain squares as nrd x W, in um. It is the models' own default,
+    # nrd = nrs = 0.14/w in every MOS subcircuit of continuous/models_fet.spice, which the
+    # extracted netlist leaves in force because Magic writes no nrd or nrs. The kit's symbols
+    # would write 0.29/W instead, so the writer sets this.
+    variable sd_squares_um 0.14
+
     # Collect what pumpsize reads into one dict
     variable data [dict create name $name grid_um $grid_um devices $devices models $models mim $mim \
-        ratings $ratings sd_extent_um $sd_extent_um]
+        ratings $ratings sd_extent_um $sd_extent_um sd_squares_um $sd_squares_um]
 }

@@ -59,9 +59,9 @@ proc xschem_writer::read_params {path} {
     return $body
 }
 
-# Read the source and drain extent from the kit file
+# Read a positive number from the kit file
 # The file is sourced in a safe interpreter, as pumpsize reads it, to keep its namespace apart.
-proc xschem_writer::read_extent {kit_file} {
+proc xschem_writer::read_kit_number {kit_file name} {
     if {![file readable $kit_file]} {
         return -code error "xschem_writer: cannot read the kit file $kit_file"
     }
@@ -69,21 +69,29 @@ proc xschem_writer::read_extent {kit_file} {
     interp expose $i source
     try {
         $i eval [list source $kit_file]
-        set found [$i eval {info exists kit::sd_extent_um}]
-        set extent [expr {$found ? [$i eval {set kit::sd_extent_um}] : ""}]
+        set found [$i eval [list info exists kit::$name]]
+        set value [expr {$found ? [$i eval [list set kit::$name]] : ""}]
     } on error {message} {
         return -code error "xschem_writer: the kit file $kit_file: $message"
     } finally {
         interp delete $i
     }
     if {!$found} {
-        return -code error "xschem_writer: the kit file $kit_file gives no sd_extent_um"
+        return -code error "xschem_writer: the kit file $kit_file gives no $name"
     }
-    if {![string is double -strict $extent] || $extent <= 0} {
-        return -code error "xschem_writer: the kit file $kit_file gives sd_extent_um as '$extent',\
+    if {![string is double -strict $value] || $value <= 0} {
+        return -code error "xschem_writer: the kit file $kit_file gives $name as '$value',\
             no positive number"
     }
-    return $extent
+    return $value
+}
+
+# Read the source and drain extent and squares from the kit file
+proc xschem_writer::read_extent {kit_file} {
+    return [read_kit_number $kit_file sd_extent_um]
+}
+proc xschem_writer::read_squares {kit_file} {
+    return [read_kit_number $kit_file sd_squares_um]
 }
 
 # Give one MOS instance's junctions as {ad as pd ps}, in um2 and um
@@ -105,7 +113,7 @@ proc xschem_writer::junction {w nf extent} {
 
 # List the sizes to write as {cell instance property value}. A missing cell or key is an error,
 # not a default.
-proc xschem_writer::edits {sizes params_path extent} {
+proc xschem_writer::edits {sizes params_path extent squares} {
     variable map
     variable units
     variable junctions
@@ -145,6 +153,8 @@ proc xschem_writer::edits {sizes params_path extent} {
             foreach prop {ad as pd ps} value $areas {
                 lappend out [list $cell $inst $prop $value]
             }
+            set rs [format %.6g [expr {$squares / double($w)}]]
+            lappend out [list $cell $inst nrd $rs] [list $cell $inst nrs $rs]
         }
     }
 
@@ -288,7 +298,8 @@ proc xschem_writer::write {root params_file sch_in_dir sch_out_dir {kit_file ""}
     }
     set sch_in_dir [file normalize $sch_in_dir]
     set sch_out_dir [file normalize $sch_out_dir]
-    set edits [edits [read_params $params_file] $params_file [read_extent $kit_file]]
+    set edits [edits [read_params $params_file] $params_file [read_extent $kit_file] \
+        [read_squares $kit_file]]
 
     # Check the inputs first, because xschem loads a missing file as an empty sheet and refuses a
     # missing instance without a word.
