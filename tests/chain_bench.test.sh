@@ -17,7 +17,6 @@ run_chain() {
     local -A p
     for kv in $defaults "$@"; do p[${kv%%=*}]=${kv#*=}; done
     for k in "${!p[@]}"; do line+=" $k=${p[$k]}"; done
-    echo "run $name"
     run_deck "$name" benches/chain.spice \
         ".param iload=10e-6 cload=10e-12 fclk=100e6 vref=0.6" "$line" \
         ${cell:+".include $cell"}
@@ -212,10 +211,13 @@ use_output "$cases/study_out.spice"
 cell=$cases/study_stage.spice
 run_chain study
 says_not study "$well_line"
-if need study $figs; then
-    ok "study: printed every figure"
-    for f in $figs; do echo "     $f = $(figure study $f)"; done
-else bad "study: printed every figure"; fi
+study_figures() {
+    if need study $figs; then
+        ok "study: printed every figure"
+        for f in $figs; do note "     $f = $(figure study $f)"; done
+    else bad "study: printed every figure"; fi
+}
+later study_figures
 cell=$tmp/cell_study_misnamed.spice
 sed -e '/^X/s/ PW / PWELL /g' -e '/^X/s/ PW / PWELL /g' "$cases/study_stage.spice" > "$cell"
 if grep -q "^XMS PREV GATE NODE PWELL " "$cell" && ! grep -q " PW " "$cell"; then

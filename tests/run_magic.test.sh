@@ -4,12 +4,16 @@ set -u
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
 pass=0 failed=0
+tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
+. tests/slots.sh
+slots_in "$tmp/slots"
+
 # Run one case
 # A failing case must also print PATTERN, so that a missing tool or file fails for its own reason
 # and not for the one under test.
 check() {  # check NAME EXPECT(0|1) PATTERN COMMAND...
     local name=$1 want=$2 pattern=$3; shift 3
-    local out; out=$("$@" 2>&1); local got=$?
+    local out; out=$(slot "$@" 2>&1); local got=$?
     [ "$got" -ne 0 ] && got=1
     if [ "$got" -ne "$want" ]; then
         failed=$((failed+1)); echo "FAIL $name (exit $got, wanted $( [ "$want" -eq 0 ] && echo 0 || echo non-zero))"
@@ -27,7 +31,6 @@ check "success line of another cell fails"  1 'did not finish \(exit 0\); last l
 check "missing generator fails"             1 '^run_magic: no generator' layout/run_magic.sh $c/absent.tcl absent
 
 # Run pump_stage.tcl without its parameter file
-tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
 mkdir -p "$tmp/layout" "$tmp/design"
 cp layout/run_magic.sh layout/pump_stage.tcl "$tmp/layout/"
 check "pump_stage without params fails" 1 'no readable design/vpp_pump.params' sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
@@ -76,5 +79,7 @@ check "pump_stage without the n-well band fails its wells check" 1 'is not close
     sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage || { test ! -e build/layout/pump_stage.wells.spice && exit 1; echo 'a stale wells file is left'; }"
 cp layout/pump_stage.tcl "$tmp/layout/"
 
+# Fail a run in which nothing passed
 echo "$pass passed, $failed failed"
-[ "$failed" -eq 0 ]
+[ "$pass" -gt 0 ] || echo "FAIL no check passed"
+[ "$failed" -eq 0 ] && [ "$pass" -gt 0 ]

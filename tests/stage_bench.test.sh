@@ -12,7 +12,6 @@ net=$PWD/build/netlist/pump_stage.spice
 run_bench() {
     local name=$1 cell=$2 iload=$3 params
     params=$(echo ${4:-})
-    echo "run $name"
     run_deck "$name" benches/stage.spice \
         ".param vdd=${vdd:-1.2} iload=$iload cload=10e-12 fclk=100e6 vref=0.6" \
         ${params:+".param $params"} ${cell:+".include $cell"}
@@ -25,31 +24,41 @@ figs="vms_drop_mv q_rev_fc q_gap_fc q_gate_fc q_prev_fc body_fwd_mv vgs_on_v vgs
 # The charge drawn from PREV and NEXT in one cycle must equal iload / fclk, which is 450 fC at
 # 45 uA. A swapped sign or a missed cycle shows here.
 run_bench nominal "$net" 45e-6
-if need nominal $figs; then
-    sum=$(awk -v a="$(figure nominal q_prev_fc)" -v b="$(figure nominal q_gate_fc)" 'BEGIN { print a + b }')
-    awk -v s="$sum" 'BEGIN { exit !(s > 441 && s < 459) }' \
-        && ok "q_prev_fc + q_gate_fc = $sum fC, iload/fclk = 450 fC within 2 %" \
-        || bad "q_prev_fc + q_gate_fc = $sum fC, not 450 fC within 2 %"
-else bad "nominal run printed every figure"; fi
+charge_sum() {
+    if need nominal $figs; then
+        local sum; sum=$(awk -v a="$(figure nominal q_prev_fc)" -v b="$(figure nominal q_gate_fc)" 'BEGIN { print a + b }')
+        awk -v s="$sum" 'BEGIN { exit !(s > 441 && s < 459) }' \
+            && ok "q_prev_fc + q_gate_fc = $sum fC, iload/fclk = 450 fC within 2 %" \
+            || bad "q_prev_fc + q_gate_fc = $sum fC, not 450 fC within 2 %"
+    else bad "nominal run printed every figure"; fi
+}
+later charge_sum
 
 # Check body_fwd_mv against the junction maxima
-if need nominal body_fwd_mv m_fwd_pw m_fwd_nw m_fwd_dnwell; then
-    want=$(for f in m_fwd_pw m_fwd_nw m_fwd_dnwell; do figure nominal $f; done \
-        | awk 'NR == 1 || $1 + 0 > m { m = $1 + 0 } END { print 1000 * m }')
-    got=$(figure nominal body_fwd_mv)
-    awk -v a="$got" -v b="$want" 'BEGIN { d = a - b; exit !(d < 0.01 && d > -0.01) }' \
-        && ok "body_fwd_mv = $got mV, the greatest junction maximum" \
-        || bad "body_fwd_mv = $got mV, but the greatest junction maximum is $want mV"
-else bad "nominal run printed the junction maxima"; fi
+body_greatest() {
+    if need nominal body_fwd_mv m_fwd_pw m_fwd_nw m_fwd_dnwell; then
+        local want got
+        want=$(for f in m_fwd_pw m_fwd_nw m_fwd_dnwell; do figure nominal $f; done \
+            | awk 'NR == 1 || $1 + 0 > m { m = $1 + 0 } END { print 1000 * m }')
+        got=$(figure nominal body_fwd_mv)
+        awk -v a="$got" -v b="$want" 'BEGIN { d = a - b; exit !(d < 0.01 && d > -0.01) }' \
+            && ok "body_fwd_mv = $got mV, the greatest junction maximum" \
+            || bad "body_fwd_mv = $got mV, but the greatest junction maximum is $want mV"
+    else bad "nominal run printed the junction maxima"; fi
+}
+later body_greatest
 
 # Run a stage with MS's gate tied to GATE
 # FIG must come out above FLOOR, or else the measurement has the wrong sense or window.
 held() {
-    local name=$1 gate=$2 fig=$3 floor=$4 why=$5 cell=$tmp/cell_$1.spice
+    local name=$1 gate=$2 cell=$tmp/cell_$1.spice
     sed "s/^XMS PREV GATE NODE /XMS PREV $gate NODE /" "$net" > "$cell"
     grep -q "^XMS PREV $gate NODE " "$cell" || { bad "$name: stage could not be made"; return; }
     run_bench "$name" "$cell" 45e-6
-    local v; v=$(figure "$name" "$fig")
+    later held_above "$@"
+}
+held_above() {
+    local name=$1 fig=$3 floor=$4 why=$5 v; v=$(figure "$name" "$fig")
     awk -v v="$v" -v f="$floor" 'BEGIN { exit !(v + 0 > f) }' && ok "$name: $fig = $v > $floor ($why)" \
         || bad "$name: $fig = '$v', wanted > $floor ($why)"
 }

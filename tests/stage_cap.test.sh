@@ -57,14 +57,17 @@ near schematic c_pf "$want" "$(awk -v w="$want" 'BEGIN { print 0.01 * w }')"
 # The same cell with one instance of MF=2 in place of two must not pass as two units.
 sed -e '/^XC2 /d' -e 's/^\(XC1 .*\)$/\1 MF=2/' "$net" > "$tmp/mf_cell.spice"
 measure mf "$tmp/mf_cell.spice"
-v=$(figure mf c_pf)
-if [ "$units" -eq 2 ] && is_number "$v" && awk -v v="$v" -v w="$want" 'BEGIN { exit !(v < 0.6 * w) }'; then
-    ok "one instance with MF=2 gives $v pF, not the $want pF of two units"
-elif [ "$units" -eq 1 ]; then
-    ok "one unit a stage, no second instance to replace"
-else
-    bad "one instance with MF=2 gives '$v' pF against $want pF of two units"
-fi
+mf_short() {
+    local v; v=$(figure mf c_pf)
+    if [ "$units" -eq 2 ] && is_number "$v" && awk -v v="$v" -v w="$want" 'BEGIN { exit !(v < 0.6 * w) }'; then
+        ok "one instance with MF=2 gives $v pF, not the $want pF of two units"
+    elif [ "$units" -eq 1 ]; then
+        ok "one unit a stage, no second instance to replace"
+    else
+        bad "one instance with MF=2 gives '$v' pF against $want pF of two units"
+    fi
+}
+later mf_short
 
 # Run without the cell
 measure nocell /dev/null
