@@ -94,13 +94,22 @@ bench-stage: netlists layout bench-params
 signoff: netlists layout bench-params
 	signoff run signoff/vpp_pump.toml
 
-# Run the project's own tests
-test-own: netlists test-tool
-	tests/run_magic.test.sh
-	tests/junctions.test.sh
-	tests/stage_bench.test.sh
-	tests/chain_bench.test.sh
-	tests/stage_cap.test.sh
+# Run the project's own tests side by side
+# JOBS slots (the core count unless set) are shared by every simulator and tool run of the
+# scripts (tests/run_scripts.sh). A script is added with one line.
+JOBS ?= $(shell nproc)
+export JOBS
+OWN_TESTS := tests/all.tcl
+OWN_TESTS += tests/chain_bench.test.sh
+OWN_TESTS += tests/stage_bench.test.sh
+OWN_TESTS += tests/planted.test.sh
+OWN_TESTS += tests/chain_phase.test.sh
+OWN_TESTS += tests/stage_cap.test.sh
+OWN_TESTS += tests/junctions.test.sh
+OWN_TESTS += tests/run_magic.test.sh
+OWN_TESTS += tests/bench_lib.test.sh
+test-own: spec netlists
+	tests/run_scripts.sh $(OWN_TESTS)
 test-tool: spec
 	tclsh tests/all.tcl
 

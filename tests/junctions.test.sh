@@ -9,7 +9,6 @@ cd "$(dirname "$0")/.."
 # Every diode has area 100 um2 (100e-12 m2) and perimeter 40 um at 30 C, the models' tnom. The
 # forward ones sit at 0.5 V from anode to cathode, the reverse one at -0.5 V, and each AC one at
 # 0 V with 1 V of AC at 1 MHz.
-echo "run models"
 run_deck models benches/junctions.spice \
     ".temp 30" \
     "vf_pw fpw 0 0.5" "df_pw fpw 0 pw2dn_plain area=100e-12 pj=40e-6" \
@@ -54,14 +53,40 @@ near models i_pw2dn_reverse 0 1e-12
 
 # Compare each zero-bias capacitance with cjo A + cjsw P
 # At tt the kit's sw_pw_dnw_cj = 3.824e-4, sw_dnw_sub_cj = 7.743e-5 and sw_nw_pw_cj = 9e-5 F/m2,
-# and every sw_func_*_cj is 1.
-#   pw2dn  3.824e-4 x 100e-12 + 3.743e-10 x 40e-6 = 3.824e-14 + 1.4972e-14 = 5.3212e-14 F
-#   ps2dn  7.743e-5 x 100e-12 + 8.1664e-10 x 40e-6 = 7.743e-15 + 3.26656e-14 = 4.04086e-14 F
-#   pd2nw  9e-5 x 100e-12 + 5.822e-10 x 40e-6 = 9e-15 + 2.3288e-14 = 3.2288e-14 F
-# The smaller term is 19 % of its sum or more, and the tolerance is 2 %.
-near models c_pw2dn 5.3212e-14 1.1e-15
-near models c_ps2dn 4.04086e-14 8e-16
-near models c_pd2nw 3.2288e-14 6.5e-16
+# and every sw_func_*_cj is 1. With tlevc=1, ngspice 45 scales cjo by 1 + cta (T - 27 C) and cjsw
+# by 1 + ctp (T - 27 C), from its own reference temperature and not from tnom, so at 30 C the
+# area term grows by 3 cta and the perimeter term by 3 x 0.0008 = 0.0024:
+#   pw2dn  3.824e-14 x 1.0048471 + 1.4972e-14 x 1.0024 = 3.842535e-14 + 1.500793e-14 = 5.343328e-14 F
+#   ps2dn  7.743e-15 x 1.0048471 + 3.26656e-14 x 1.0024 = 7.780531e-15 + 3.274400e-14 = 4.052453e-14 F
+#   pd2nw  9e-15 x 1.00495 + 2.3288e-14 x 1.0024 = 9.04455e-15 + 2.334389e-14 = 3.238844e-14 F
+# The smaller term is 19 % of its sum or more, and the tolerance is 0.1 %.
+near models c_pw2dn 5.343328e-14 5.3e-17
+near models c_ps2dn 4.052453e-14 4e-17
+near models c_pd2nw 3.238844e-14 3.2e-17
+
+# Compare the capacitances at 120 C
+# The area term grows by 93 cta and the perimeter term by 93 ctp = 93 x 0.0008 = 0.0744:
+#   pw2dn  cta 0.0016157: 3.824e-14 x 1.1502601 + 1.4972e-14 x 1.0744
+#          = 4.398595e-14 + 1.608592e-14 = 6.007187e-14 F
+#   ps2dn  cta 0.0016157: 7.743e-15 x 1.1502601 + 3.26656e-14 x 1.0744
+#          = 8.906464e-15 + 3.509592e-14 = 4.400238e-14 F
+#   pd2nw  cta 0.00165: 9e-15 x 1.15345 + 2.3288e-14 x 1.0744
+#          = 1.038105e-14 + 2.502063e-14 = 3.540168e-14 F
+# With cta and ctp swapped ps2dn would give 8.319079e-15 + 3.757394e-14 = 4.589302e-14 F (4.3 %
+# more), and pd2nw with cta negative 7.61895e-15 + 2.502063e-14 = 3.263958e-14 F (7.8 % less).
+# The tolerance is 0.1 %.
+run_deck models_120 benches/junctions.spice \
+    ".temp 120" \
+    "vc_pw cpw 0 dc 0 ac 1" "dc_pw cpw 0 pw2dn_plain area=100e-12 pj=40e-6" \
+    "vc_ps cps 0 dc 0 ac 1" "dc_ps cps 0 ps2dn_plain area=100e-12 pj=40e-6" \
+    "vc_pd cpd 0 dc 0 ac 1" "dc_pd cpd 0 pd2nw_plain area=100e-12 pj=40e-6" \
+    ".control" "set num_threads=1" "ac lin 1 1e6 1e6" \
+    "let c_pw2dn = imag(-i(vc_pw))/(2*pi*1e6)" "let c_ps2dn = imag(-i(vc_ps))/(2*pi*1e6)" \
+    "let c_pd2nw = imag(-i(vc_pd))/(2*pi*1e6)" \
+    "print c_pw2dn c_ps2dn c_pd2nw" ".endc"
+near models_120 c_pw2dn 6.007187e-14 6e-17
+near models_120 c_ps2dn 4.400238e-14 4.4e-17
+near models_120 c_pd2nw 3.540168e-14 3.5e-17
 
 # Record the kit's own p-well diode at the same point
 # sky130_fd_pr__model__parasitic__diode_pw2dn has the same is and jsw per um2 and um, but in
@@ -76,17 +101,20 @@ kit_off() {
         && ok "models: kit pw2dn at 0.5 V, $units: $fig = $v A, over ten times off 8.912e-8 A" \
         || bad "models: kit pw2dn at 0.5 V, $units: $fig = $v A, within ten times of 8.912e-8 A"
 }
-kit_off i_kit_um "area in um2"
-kit_off i_kit_m "area in m2"
+later kit_off i_kit_um "area in um2"
+later kit_off i_kit_m "area in m2"
 
 # Check the kit diode's polarity where it conducts
 # At 0.8 V, far above its 1.52588e-5 A steps, the current must flow into the anode (the first
 # terminal), and at -0.8 V stay below one step. The steps make 0.5 V and 0.6 V useless here: at
 # 0.6 V a DC sweep gives one step and an operating point with these other diodes none.
-v=$(figure models i_kit_forward)
-echo "     kit pw2dn at 0.8 V: i_kit_forward = $v A"
-is_number "$v" && awk -v v="$v" 'BEGIN { exit !(v > 1e-4) }' \
-    && ok "models: kit pw2dn at 0.8 V passes $v A into its anode" \
-    || bad "models: kit pw2dn at 0.8 V passes '$v' A, not over 1e-4 A into its anode"
+kit_forward() {
+    local v; v=$(figure models i_kit_forward)
+    note "     kit pw2dn at 0.8 V: i_kit_forward = $v A"
+    is_number "$v" && awk -v v="$v" 'BEGIN { exit !(v > 1e-4) }' \
+        && ok "models: kit pw2dn at 0.8 V passes $v A into its anode" \
+        || bad "models: kit pw2dn at 0.8 V passes '$v' A, not over 1e-4 A into its anode"
+}
+later kit_forward
 near models i_kit_reverse 0 1.5e-5
 finish
