@@ -32,6 +32,35 @@ start_and_steady() {
     for kind in pw nw dnw sub native; do near "$name" fwd_${kind}_mv "$1" 1; shift; done
     near "$name" body_fwd_mv "$1" 1
 }
+
+# Run the study stage and output stage at tt
+# tests/cases/bench/study_stage.spice passes the well check and prints every figure. Its copy
+# with the p-well net named PWELL must not. These two start first, because they are the longest
+# runs (about a minute each against 12 s for a stand-in).
+well_line="carries only the bench's diodes"
+figs="vout_open ripple_open_mv start_fwd_pw_mv start_fwd_nw_mv start_fwd_dnw_mv start_fwd_sub_mv
+    start_fwd_native_mv start_fwd_mv fwd_pw_mv fwd_nw_mv fwd_dnw_mv fwd_sub_mv fwd_native_mv
+    body_fwd_mv mim_margin_v nvt_margin_v hvn_margin_v hvp_margin_v"
+use_output "$cases/study_out.spice"
+cell=$cases/study_stage.spice
+run_chain study
+says_not study "$well_line"
+study_figures() {
+    if need study $figs; then
+        ok "study: printed every figure"
+        for f in $figs; do note "     $f = $(figure study $f)"; done
+    else bad "study: printed every figure"; fi
+}
+later study_figures
+cell=$tmp/cell_study_misnamed.spice
+sed -e '/^X/s/ PW / PWELL /g' -e '/^X/s/ PW / PWELL /g' "$cases/study_stage.spice" > "$cell"
+if grep -q "^XMS PREV GATE NODE PWELL " "$cell" && ! grep -q " PW " "$cell"; then
+    run_chain study_misnamed
+    says study_misnamed "$well_line"
+    none study_misnamed body_fwd_mv "study stage with its p-well named PWELL"
+else bad "study_misnamed: stage could not be made"; fi
+
+# Return to the stand-ins
 use_output "$cases/chain_out.spice"
 cell=$stand_in
 
@@ -188,7 +217,6 @@ near vds_worst hvp_margin_v 5.3 0.001
 # Misname a well net of the stand-in
 # The bench's diode then makes its own net, which follows its neighbour through the diode, so
 # NW - PW stays far below vdd/2 = 0.6 V and no figure may be printed.
-well_line="carries only the bench's diodes"
 says_not enable "$well_line"
 for well in PW NW; do
     cell=$tmp/cell_${well,,}_misnamed.spice
@@ -200,31 +228,6 @@ for well in PW NW; do
         none ${well,,}_misnamed body_fwd_mv "stand-in without $well"
     else bad "${well,,}_misnamed: stand-in could not be made"; fi
 done
-
-# Run the study stage and output stage at tt
-# tests/cases/bench/study_stage.spice passes the well check and prints every figure. Its copy
-# with the p-well net named PWELL must not.
-figs="vout_open ripple_open_mv start_fwd_pw_mv start_fwd_nw_mv start_fwd_dnw_mv start_fwd_sub_mv
-    start_fwd_native_mv start_fwd_mv fwd_pw_mv fwd_nw_mv fwd_dnw_mv fwd_sub_mv fwd_native_mv
-    body_fwd_mv mim_margin_v nvt_margin_v hvn_margin_v hvp_margin_v"
-use_output "$cases/study_out.spice"
-cell=$cases/study_stage.spice
-run_chain study
-says_not study "$well_line"
-study_figures() {
-    if need study $figs; then
-        ok "study: printed every figure"
-        for f in $figs; do note "     $f = $(figure study $f)"; done
-    else bad "study: printed every figure"; fi
-}
-later study_figures
-cell=$tmp/cell_study_misnamed.spice
-sed -e '/^X/s/ PW / PWELL /g' -e '/^X/s/ PW / PWELL /g' "$cases/study_stage.spice" > "$cell"
-if grep -q "^XMS PREV GATE NODE PWELL " "$cell" && ! grep -q " PW " "$cell"; then
-    run_chain study_misnamed
-    says study_misnamed "$well_line"
-    none study_misnamed body_fwd_mv "study stage with its p-well named PWELL"
-else bad "study_misnamed: stage could not be made"; fi
 
 # Run the bench without its cells
 use_output ""
