@@ -42,6 +42,23 @@ test each_run_has_its_folder_and_one_thread {} -body {
     close $f
     list [file exists [file join $work div div.spiceinit]] [string trim $init]
 } -result {0 {set num_threads=1}}
+# Lower the worker count with JOBS
+# Four workers stay unless JOBS is a smaller whole number: 2 gives 2, 9 and 'x' give 4.
+# The environment is the process's own, so JOBS is put back after each reading.
+proc workers_with {jobs} {
+    set had [info exists ::env(JOBS)]
+    if {$had} { set saved $::env(JOBS) }
+    set ::env(JOBS) $jobs
+    set i [interp create]
+    $i eval [list source [file join $::root tool lib ngspice.tcl]]
+    set n [$i eval {set ngspice::workers}]
+    interp delete $i
+    if {$had} { set ::env(JOBS) $saved } else { unset ::env(JOBS) }
+    return $n
+}
+test jobs_lowers_the_workers {} -body {
+    list [workers_with 2] [workers_with 9] [workers_with x] [workers_with 0]
+} -result {2 4 4 4}
 test more_jobs_than_workers_all_run {} -body {
     set jobs {}
     foreach i {1 2 3 4 5 6 7} {

@@ -1,7 +1,11 @@
 # ngspice runner and readers
 namespace eval ngspice {
     # Keep the worker count fixed, not chosen by the machine's load
+    # JOBS (make test-own's slot count) may only lower it, for a shared machine.
     variable workers 4
+    if {[info exists ::env(JOBS)] && [string is integer -strict $::env(JOBS)] && $::env(JOBS) >= 1} {
+        set workers [expr {min($workers, $::env(JOBS))}]
+    }
     variable running 0
     variable results
 }

@@ -33,6 +33,11 @@ Built so far:
 `.ci/run` checks the tools, installs what the project imports, runs `make test` and prints
 `signoff/pending`. It passes with an empty HOME.
 
+`make test-own` runs the project's own test scripts side by side (`tests/run_scripts.sh`) and
+prints each one whole when it ends. Every ngspice and Magic run of the scripts holds one of
+`JOBS` slots, the core count unless you set it, so on a shared machine you can run
+`JOBS=3 make test`. You add a script with one `OWN_TESTS +=` line in the Makefile.
+
 ## Tools the project needs
 
 You need these on PATH. The project does not install them, because Debian's packages are other
@@ -79,6 +84,16 @@ the recorded inputs give. `make signoff` makes the rerun first. Your choices and
 into `design/vpp_pump.tcl`, each with its reason, and the kit's figures are in
 `tool/kits/sky130.tcl`. An override of a computed size also goes into `design/vpp_pump.tcl`, with
 its reason, and the tool prints it.
+
+The schematic writer gives every MOS its source and drain junctions as extraction finds them:
+`ad`, `as`, `pd` and `ps` from the kit generator's diffusion extent past the gate
+(`sd_extent_um` in `tool/kits/sky130.tcl`, 0.29 um), which the layout generator checks on the
+drawn devices, and `nrd` and `nrs` at the models' own 0.14/W (`sd_squares_um`). The schematic and
+the extracted netlist therefore differ only by wiring and well geometry.
+
+A device's rating is judged in the model's own frame: the source of an NMOS is the lower of its
+two channel terminals and that of a PMOS the higher, whichever way the device conducts, and VGS
+and VBS are taken against it (`tool/kits/sky130.tcl`, with the kit pages it follows).
 
 The benches include files by `$ROOT/...`, which signoff and `pumpsize simulate` replace with the
 project's root: the well junction models (`benches/junctions.spice`), the stage's well areas that
