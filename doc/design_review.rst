@@ -7,7 +7,11 @@ takes (or the reason for none), and the test or run that covers it. The findings
 come from the review of the plan, DR-15 to DR-19 from the review of the stage redesign, J-01
 from the second review of the plan (issue 7, case 1), and S-01 to S-05 from the review of the
 chosen stage (selected wells and a ramped clock swing, ``doc/stage_study.rst``), held on the
-requirements and the change alone before its layout was drawn (issue 11).
+requirements and the change alone before its layout was drawn (issue 11). R-01 to R-09 come
+from the review of issues 9 to 11 and are repaired in issue 19.
+
+Where a row quotes the chain bench after extraction, only its five stages are extracted: the
+output stage is pump_out's schematic netlist until pump_out is drawn (issue 12).
 
 The last column starts with one of these words:
 
@@ -78,7 +82,8 @@ except where a row says otherwise.
      - medium
      - ``.ci/run`` checks ngspice 45, xschem 3.4, Magic 8.3 and netgen on PATH, fails with a
        clear message and installs none of them. Every dimension is rounded to the 5 nm grid.
-     - covered: ``.ci/run`` on a clean clone; ``make check-repeat``; ``tests/size.test``
+     - covered: ``.ci/run`` on a clean clone; ``make repeat`` and signoff's ``rebuilt``
+       check (R-07); ``tests/size.test``
        (``grid_rounds_up``, ``every_length_on_the_grid``, ``command_twice_is_byte_identical``).
    * - DR-06
      - The divider fault as first planned could not be judged, and a fault entry that lands
@@ -188,10 +193,10 @@ except where a row says otherwise.
      - partly covered: the ratings are in ``tool/kits/sky130.tcl`` with their pages, and
        ``tests/ratings.test`` checks a case just past each. ``pumpsize size`` prints the parts
        that the ratings force stage by stage (series pairs for stage 5 and the output stage; no
-       diode within its ratings for stages 4, 5 and the output stage,
+       diode within its ratings for stage 5 and the output stage under the rule of R-01,
        ``miss:test:ratings:sized_stages_within_ratings``). The chain bench prints each device
        kind's margin: rows ``chain_native_rating`` and ``chain_switch_rating`` (binding) are met
-       extracted, ``chain_mim_rating`` is not (``unmet:chain_mim_rating``). The series pairs and
+       with five extracted stages, ``chain_mim_rating`` is not (``unmet:chain_mim_rating``). The series pairs and
        the output stage are not drawn yet (issue 12), and the ``soa`` row waits for ``reg``.
    * - DR-18
      - A diode that a bench adds on an internal net connects to nothing when the net's name
@@ -224,7 +229,7 @@ except where a row says otherwise.
      - The stage was redesigned (``doc/stage_study.rst``): the p-well is selected from PREV and
        NODE, the deep n-well and MP's n-well from NODE and NEXT, and the clock swing ramps over
        200 periods at enable. That cuts the enable figure from 1.5 V to 0.54 to 0.69 V and the
-       steady one to 0.36 to 0.38 V (extracted), but does not meet 300 mV (S-01, S-02).
+       steady one to 0.36 to 0.38 V (five extracted stages), but does not meet 300 mV (S-01, S-02).
      - partly covered, measured and not met: signoff's ``chain`` bench (every junction kind of
        five stages and the output stage, well junctions as diodes from the layout's well areas)
        and ``stage`` bench on the extracted stage at the three CI corners (rows
@@ -241,7 +246,7 @@ except where a row says otherwise.
        stage 3); 0.37 to 0.48 V pumping and up to 0.72 V in the first regulation cycles.
      - high
      - Not fixed. The study measured 357 to 386 mV on the schematic chain and 365 to 383 mV
-       extracted. The reviewer's proposal, a deep n-well held at its peak level on a local hold
+       with five extracted stages. The reviewer's proposal, a deep n-well held at its peak level on a local hold
        capacitor or biased from a higher node, with selectors for the p-well only, is the next
        candidate; wider selectors and coupling capacitors did not help (study variants G, H, I,
        N).
@@ -252,8 +257,10 @@ except where a row says otherwise.
        0.63 to 0.74 V, and a restart after a 1 us stop with both phases low reaches 0.67 V
        (p-well) and 0.80 V (n-well), with nothing ramping on a restart.
      - high
-     - Not fixed. A slower ramp lowers the enable figure but breaks the settle row (study). The
-       well bias of S-01 is the fix that would also cover restarts.
+     - Not fixed. A slower ramp lowers the enable figure only a little (1,000 cycles: 460 to
+       694 mV on the schematic, against 559 to 709 mV with 200, in the study's window of R-03)
+       and breaks the settle row. The well bias of S-01 is the fix that would also cover
+       restarts.
      - partly covered: the chain bench's enable window (``unmet:start_body_fwd``). Bursts and
        restarts wait for the ``reg`` bench (issue 12 onward).
    * - S-03
@@ -275,7 +282,7 @@ except where a row says otherwise.
      - As DR-17: series pairs for stage 5 and the output stage (printed by ``pumpsize size``),
        not drawn yet.
      - partly covered: the chain bench's margins (``unmet:chain_mim_rating``; the native margin
-       is met extracted, 0.08 V at ss_120, because the extracted output stays lower).
+       is met with five extracted stages, 0.086 V at ss_120, because that output stays lower).
    * - S-05
      - A ramp counted in cycles of a clock that starts at a quarter rate takes up to
        200 x 40 ns = 8 us, longer than the 6 us settle row; with the reviewer's rate schedule
@@ -284,3 +291,123 @@ except where a row says otherwise.
      - clkgen must ramp the driver supply over a fixed time from the full-rate timebase
        (1 to 2 us). The chain bench ramps over 200 periods of the full-rate clock.
      - not built yet: clkgen (``unbuilt:cell:clkgen``) and the ``reg`` bench's settle row.
+   * - R-01
+     - The tool and the chain bench held a symmetric device to its ratings in two ways. ``pumpsize
+       size`` and ``tests/ratings.test`` took a native diode's VBS against both terminals and
+       refused stage 4's native (VBS -5.86 V against -5.5 V), a point the kit's table accepts,
+       while ``benches/chain.spice`` took the lower terminal of the top three natives only.
+     - medium
+     - One rule in ``tool/kits/sky130.tcl``, beside the ratings (``source lower`` for an NMOS,
+       ``source higher`` for a PMOS), citing the SKY130 device pages, section "Operating Voltages
+       where SPICE models are valid" ("5.0V native NMOS FET": VDS 0 to 5.5 V, VBS +0.3 to
+       -5.5 V). The pages name no source and give no VBD. The table is in the model's own frame,
+       because BSIM4 swaps source and drain so that an NMOS's VDS never runs below 0, so the body
+       against the far terminal is bounded through VBS - VDS alone. ``ratings::diode_stress`` and
+       the chain bench (all seven natives) use it. Stage 5 and the output stage still have no
+       diode within ratings on the tool's open-circuit levels, so ``unbuilt:cell:pump_stage_top``
+       and its miss stay. The schematic chain misses ``chain_native_rating`` (-0.180 to -0.070 V,
+       VPP's peak of 5.57 to 5.68 V on MO's lower terminal; ``signoff sim --schematic`` at
+       commit 4be3d3c), which five extracted stages meet (0.086 V at ss_120), so a pump that
+       reaches further must replace MO (issue 12).
+     - covered: ``tests/ratings.test`` (``native_source_lower_just_past``,
+       ``native_source_lower_swapped``, ``native_source_lower_just_inside``,
+       ``native_far_terminal_bounded_through_vds``, the missing or garbled rule cases) and
+       ``tests/native_rating.test.sh`` (the chain bench on stand-ins, a source just past in both
+       orders with equal ``nvt_margin_v``, just inside, stage 2's native leading). Still failing,
+       listed: ``miss:test:ratings:sized_stages_within_ratings``.
+   * - R-02
+     - The schematic netlists carried no source and drain junctions (the symbols' LVS format
+       drops ``ad``, ``as``, ``pd`` and ``ps``), so the schematic chain reached 5.624 to 5.738 V
+       where five extracted stages gave 5.347 to 5.418 V, and the model was judged against the
+       optimistic view.
+     - medium
+     - ``sd_extent_um`` (0.29 um) in ``tool/kits/sky130.tcl``. The schematic writer gives every
+       MOS ``ad``, ``as``, ``pd`` and ``ps`` from it, and ``nrd`` and ``nrs`` at the models' own
+       0.14/W (``sd_squares_um``), which the extracted netlist leaves in force. The netlists use
+       the symbols' full format, and ``layout/pump_stage.tcl`` stops if the drawn diffusion past
+       a gate differs from the extent. The schematic chain now gives 5.638 / 5.676 / 5.571 V at
+       tt_27 / ss_120 / ff_m40 (``make report-schematic`` in ``.ci/run`` at commit 4be3d3c),
+       still 0.23 to 0.27 V above the extracted stages, whose gate wiring it lacks.
+     - covered: ``tests/junction_area.test.sh`` (MS by hand, 1.17595 um2 and 8.69 um, against the
+       extracted 1.1774 um2 and 8.7 um at W rounded to 4.06 um; every stage MOS between the views;
+       nrd in the schematic and none in the extraction), ``tests/xschem.test`` (each value by
+       hand, a missing, garbled or zero extent, no squares), ``tests/run_magic.test.sh`` (an
+       extent 0.2 nm off fails, 0.05 nm passes, three fingers, two refused). LVS still passes.
+   * - R-03
+     - The stage study measured "enable" to 1.02 us, while the swing ramps until 2.02 us and the
+       chain bench's window runs to 2.52 us, so later peaks were missed: J at ff, -40 C 709 mV
+       (657 quoted, peak at 1.23 us), D 694 mV (658), E and F at ss, 120 C 639 and 634 mV (580,
+       581), wells tied two nodes away 1040 mV (706), and the 1,000-cycle ramp 460 to 694 mV
+       where 259 to 397 mV was quoted over a tenth of its ramp.
+     - medium
+     - ``benches/study/chain_study.tcl`` ends the window 50 periods after the ramp and never
+       before the chain bench's 252 periods, and ``run.sh`` prints each kind's peak time. The
+       table in ``doc/stage_study.rst`` is rerun at the three CI corners with the changed
+       figures marked. J stays the choice, the lowest enable figure among the candidates that
+       keep the reach. Steady and output figures did not move.
+     - partly covered: ``tests/study.test`` (window ends around the ramp and at the run's end,
+       bad arguments, the log reader on stopped, garbled and missing logs, the worst kind in
+       both orders). The study's runs are named in ``doc/stage_study.rst`` and are not run in CI.
+   * - R-04
+     - The figures quoted as the extracted chain hold pump_out's schematic, because pump_out is
+       not drawn yet, so they overstate what is extracted.
+     - low
+     - Every row, document and pending reason that quotes the chain after extraction says that
+       its five stages are extracted and its output stage is the schematic netlist.
+     - not built yet: pump_out's layout (issue 12) removes the case.
+   * - R-05
+     - Eight of 30 planted bugs lived through the bench tests: in ``benches/chain.spice`` a high
+       phase one edge too wide, node 4's capacitor against the wrong phase, node 5's against
+       node 4, the native VDS maximum taken as a minimum; in ``benches/junctions.spice`` ``cta``
+       and ``ctp`` of ``ps2dn_plain`` swapped and the sign of ``cta`` of ``pd2nw_plain`` flipped;
+       in ``tests/bench_lib.sh`` a pass count going down ("-91 passed" and a pass) and ``need``
+       dropping its first name.
+     - medium
+     - Stand-ins whose nodes ride their phases, with stage 4, then stage 5 leading the MIM
+       margin and the first diode leading the native VDS, both phases read in each gap (0 V);
+       the junction capacitances at 120 C against hand values (ngspice 45 scales ``cjo`` and
+       ``cjsw`` from 27 C, not from ``tnom``); a suite in which nothing passed fails. The eight
+       bugs are kept as patches in ``tests/faults/``.
+     - covered: ``tests/chain_phase.test.sh``, ``tests/junctions.test.sh`` (the 120 C run),
+       ``tests/bench_lib.test.sh``, and ``tests/planted.test.sh``, which applies each patch to a
+       copy and checks that its case fails there and passes on the clean copy.
+   * - R-06
+     - ``tool/lib/size.tcl`` had grown to 910 lines in one namespace, and the comparator's,
+       clock generator's and divider's sizing would have landed in it.
+     - low
+     - The sizing is split by what it sizes: ``size`` (driver, context, choices, grid, tables
+       of figures), ``stages`` (switch and diode choice, stage capacitance and units, line step),
+       ``output_stage`` and ``capacitors`` (MIM unit, output capacitor). No size and no printed
+       line changed, but for R-09.
+     - covered: ``tests/size.test`` under the new names, the rerun of the sizes and signoff's
+       ``rebuilt`` check.
+   * - R-07
+     - ``make check-repeat`` compared the rerun of the sizes with ``design/vpp_pump.params`` and
+       ``xschem/*.sch`` by its own loop of ``cmp``, which is signoff's ``rebuilt`` check written
+       again.
+     - low
+     - ``make repeat`` writes the rerun into ``build/repeat/`` only, and two ``[[rebuilt]]``
+       entries of ``signoff/vpp_pump.toml`` compare it with the committed files.
+     - covered: signoff's ``rebuilt`` in ``make test``. A one-byte change to a copy's params, a
+       changed schematic, an extra committed schematic and a missing rerun each failed it.
+   * - R-08
+     - ``make test-own`` ran its scripts and their ngspice runs one at a time: 334 s wall with
+       318 s of CPU of the 618 s of ``make test`` on a clean clone of e17d4e2, so seven of eight
+       cores sat idle.
+     - low
+     - ``tests/run_scripts.sh`` runs the scripts side by side and prints each one whole as it
+       ends. The bench scripts start their runs at once and read their checks in order. Every
+       ngspice and Magic run of the scripts holds one of ``JOBS`` lock-file slots (the core
+       count unless set), and the tool's ngspice workers take ``JOBS`` as a ceiling.
+     - covered: ``tests/bench_lib.test.sh`` (slots and runner), ``tests/ngspice.test``
+       (``jobs_lowers_the_workers``). ``make test-own`` took 93 s wall and 594 s of CPU in
+       ``.ci/run`` on a clean clone at commit 4be3d3c.
+   * - R-09
+     - ``stage_cap`` printed that the 45 uA rows cannot be met with one unit a stage whenever one
+       unit was short, also when only the reach needed more than one unit.
+     - low
+     - ``stages::over_unit`` names the needs over one unit, the choice follows from it, and the
+       message names the reach, the 45 uA rows or both.
+     - covered: ``tests/size.test`` (``over_unit_*`` just past the unit,
+       ``message_names_the_reach_alone``, ``message_names_the_45_uA_rows_alone``, and both, with
+       either need the greater).

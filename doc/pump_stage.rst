@@ -249,8 +249,10 @@ Five stages from enable
 enable, with the clock swing ramped over 200 periods, runs 1500 periods at 10 uA, and prints the
 worst forward bias of each kind of junction from enable to 50 periods after the ramp and in the
 last 100 periods, the output, and each device kind's margin to its ratings. The figures are from
-``signoff run -j 3 signoff/vpp_pump.toml --only spec`` on branch i19-junction at commit f8b15e5
-(``build/signoff/vpp_pump/spec/chain/*/run.log``), whose output stage carries its junctions. The
+``signoff run signoff/vpp_pump.toml`` in ``.ci/run`` on a clean clone at commit 4be3d3c
+(``build/signoff/vpp_pump/spec/chain/*/run.log``). The output stage is pump_out's schematic
+netlist in this run, because pump_out is not drawn yet, so the chain is extracted only in its
+five stages; the schematic carries the drawn junction areas. The
 stage figures above are the same in that run.
 
 .. list-table::
@@ -265,7 +267,7 @@ stage figures above are the same in that run.
      - at most 300 (stretch)
      - 645.3
      - 538.1
-     - 692.5
+     - 692.4
    * - ``body_fwd_mv``, in steady state (mV)
      - at most 300 (stretch)
      - 364.7
@@ -284,8 +286,8 @@ stage figures above are the same in that run.
    * - ``vout_open``, open-loop output at 10 uA (V)
      - at least 5.53 (stretch)
      - 5.373
-     - 5.407
-     - 5.338
+     - 5.408
+     - 5.339
    * - ``mim_margin_v``, pumping capacitors to 5.0 V (V)
      - at least 0 (stretch)
      - -0.211
@@ -295,12 +297,12 @@ stage figures above are the same in that run.
      - at least 0
      - 0.124
      - 0.086
-     - 0.161
+     - 0.160
    * - ``hvn_margin_v``, MS and MN to their VDS and VGS ranges (V)
      - at least 0
      - 3.20
      - 3.18
-     - 3.25
+     - 3.24
    * - ``hvp_margin_v``, MP to its VDS and VGS ranges (V)
      - at least 0
      - 3.31

@@ -104,8 +104,8 @@ Prediction beside simulation
 ``make report-schematic`` runs the stage and chain benches on the schematic netlists and writes
 each prediction beside its simulated figure into ``build/report/schematic.md``. Every MOS of the
 schematic carries the junction areas and perimeters of its drawn source and drain (see
-``doc/pump_stage.rst``). The figures below are from ``make report-schematic`` on branch
-i19-junction at commit f8b15e5.
+``doc/pump_stage.rst``). The figures below are from ``make report-schematic`` in ``.ci/run``
+on a clean clone at commit 4be3d3c.
 
 .. list-table::
    :header-rows: 1
@@ -118,53 +118,54 @@ i19-junction at commit f8b15e5.
    * - stage_drop (mV), 45 uA
      - tt_27
      - 57.5
-     - 59.49
-     - -3.4
+     - 55.66
+     - +3.3
    * - v_out_load (V), 10 uA, loop open
      - tt_27
      - 5.748
-     - 5.634
+     - 5.638
      - +2.0
    * - ripple_open (mV)
      - tt_27
      - 1.081
-     - 1.298
-     - -16.7
+     - 1.291
+     - -16.3
    * - stage_drop (mV)
      - ss_120
      - 87.54
-     - 98.49
-     - -11.1
+     - 94.38
+     - -7.2
    * - v_out_load (V)
      - ss_120
      - 5.863
-     - 5.671
-     - +3.4
+     - 5.676
+     - +3.3
    * - ripple_open (mV)
      - ss_120
      - 0.9839
-     - 1.567
-     - -37.2
+     - 1.609
+     - -38.9
    * - stage_drop (mV)
      - ff_m40
      - 36.35
-     - 37.1
-     - -2.0
+     - 33.7
+     - +7.9
    * - v_out_load (V)
      - ff_m40
      - 5.631
-     - 5.576
-     - +1.0
+     - 5.571
+     - +1.1
    * - ripple_open (mV)
      - ff_m40
      - 1.192
-     - 1.313
-     - -9.2
+     - 1.295
+     - -8.0
 
 The open-loop ripple at ss_120 misses by more than 20 %, and it is a ``miss:`` row in
 ``signoff/pending``. The model drains C_L + C_out for half a period, a gap and two edges, and
 leaves out the output diode's own drop while it conducts. The open-loop output follows the
-schematic within 3.4 % at the three corners. Before the junctions were written (commit e17d4e2),
-the schematic chain gave 5.686, 5.738 and 5.624 V, so the drawn junctions take 48 to 67 mV of the
-output. The extracted chain gives less again (``signoff/pending``), so the rest of that gap lies
+schematic within 3.3 % at the three corners. Before the junctions were written (commit e17d4e2),
+the schematic chain gave 5.686, 5.738 and 5.624 V, so the drawn junctions take 48 to 62 mV of the
+output. The chain with extracted stages gives less again (``signoff/pending``; its output stage is
+still pump_out's schematic, because pump_out is not drawn yet), so the rest of that gap lies
 in what extraction adds besides the junctions.
