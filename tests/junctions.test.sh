@@ -5,6 +5,19 @@ cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
 . tests/bench_lib.sh
 
+# List the capacitance diodes and their AC run, used at 30 C and at 120 C
+cap_devices=(
+    "vc_pw cpw 0 dc 0 ac 1" "dc_pw cpw 0 pw2dn_plain area=100e-12 pj=40e-6"
+    "vc_ps cps 0 dc 0 ac 1" "dc_ps cps 0 ps2dn_plain area=100e-12 pj=40e-6"
+    "vc_pd cpd 0 dc 0 ac 1" "dc_pd cpd 0 pd2nw_plain area=100e-12 pj=40e-6"
+)
+cap_run=(
+    "ac lin 1 1e6 1e6"
+    "let c_pw2dn = imag(-i(vc_pw))/(2*pi*1e6)" "let c_ps2dn = imag(-i(vc_ps))/(2*pi*1e6)"
+    "let c_pd2nw = imag(-i(vc_pd))/(2*pi*1e6)"
+    "print c_pw2dn c_ps2dn c_pd2nw" ".endc"
+)
+
 # Bias each plain model and the kit's p-well diode
 # Every diode has area 100 um2 (100e-12 m2) and perimeter 40 um at 30 C, the models' tnom. The
 # forward ones sit at 0.5 V from anode to cathode, the reverse one at -0.5 V, and each AC one at
@@ -15,9 +28,7 @@ run_deck models benches/junctions.spice \
     "vf_ps fps 0 0.5" "df_ps fps 0 ps2dn_plain area=100e-12 pj=40e-6" \
     "vf_pd fpd 0 0.5" "df_pd fpd 0 pd2nw_plain area=100e-12 pj=40e-6" \
     "vr_pw rpw 0 -0.5" "dr_pw rpw 0 pw2dn_plain area=100e-12 pj=40e-6" \
-    "vc_pw cpw 0 dc 0 ac 1" "dc_pw cpw 0 pw2dn_plain area=100e-12 pj=40e-6" \
-    "vc_ps cps 0 dc 0 ac 1" "dc_ps cps 0 ps2dn_plain area=100e-12 pj=40e-6" \
-    "vc_pd cpd 0 dc 0 ac 1" "dc_pd cpd 0 pd2nw_plain area=100e-12 pj=40e-6" \
+    "${cap_devices[@]}" \
     "vk_um kum 0 0.5" "xk_um kum 0 sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40" \
     "vk_m km 0 0.5" "xk_m km 0 sky130_fd_pr__model__parasitic__diode_pw2dn area=100e-12 perim=40e-6" \
     "vk_fwd kfwd 0 0.8" "xk_fwd kfwd 0 sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40" \
@@ -27,10 +38,7 @@ run_deck models benches/junctions.spice \
     "let i_pw2dn_reverse = -i(vr_pw)" "let i_kit_um = -i(vk_um)" "let i_kit_m = -i(vk_m)" \
     "let i_kit_forward = -i(vk_fwd)" "let i_kit_reverse = -i(vk_rev)" \
     "print i_pw2dn i_ps2dn i_pd2nw i_pw2dn_reverse i_kit_um i_kit_m i_kit_forward i_kit_reverse" \
-    "ac lin 1 1e6 1e6" \
-    "let c_pw2dn = imag(-i(vc_pw))/(2*pi*1e6)" "let c_ps2dn = imag(-i(vc_ps))/(2*pi*1e6)" \
-    "let c_pd2nw = imag(-i(vc_pd))/(2*pi*1e6)" \
-    "print c_pw2dn c_ps2dn c_pd2nw" ".endc"
+    "${cap_run[@]}"
 
 # Compare each current with I = (is A + jsw P)(exp(V / (n Vt)) - 1)
 # At 303.15 K, Vt = 1.380649e-23 x 303.15 / 1.602177e-19 = 26.1234 mV and n Vt = 1.0791 x 26.1234
@@ -77,13 +85,8 @@ near models c_pd2nw 3.238844e-14 3.2e-17
 # The tolerance is 0.1 %.
 run_deck models_120 benches/junctions.spice \
     ".temp 120" \
-    "vc_pw cpw 0 dc 0 ac 1" "dc_pw cpw 0 pw2dn_plain area=100e-12 pj=40e-6" \
-    "vc_ps cps 0 dc 0 ac 1" "dc_ps cps 0 ps2dn_plain area=100e-12 pj=40e-6" \
-    "vc_pd cpd 0 dc 0 ac 1" "dc_pd cpd 0 pd2nw_plain area=100e-12 pj=40e-6" \
-    ".control" "set num_threads=1" "ac lin 1 1e6 1e6" \
-    "let c_pw2dn = imag(-i(vc_pw))/(2*pi*1e6)" "let c_ps2dn = imag(-i(vc_ps))/(2*pi*1e6)" \
-    "let c_pd2nw = imag(-i(vc_pd))/(2*pi*1e6)" \
-    "print c_pw2dn c_ps2dn c_pd2nw" ".endc"
+    "${cap_devices[@]}" \
+    ".control" "set num_threads=1" "${cap_run[@]}"
 near models_120 c_pw2dn 6.007187e-14 6e-17
 near models_120 c_ps2dn 4.400238e-14 4.4e-17
 near models_120 c_pd2nw 3.540168e-14 3.5e-17
