@@ -65,17 +65,37 @@ namespace eval design {
     # least V_trip + 0.25 V. The tool takes the fewest units whose predicted output meets it.
     dict set choice unit_reach_margin_v 0.25
 
-    # Draw at least two units a stage, because the prediction is optimistic here. The chain bench
-    # on the schematic with the junctions modelled gave 5.27 to 5.59 V with one unit and 5.71 to
-    # 5.87 V with two, at the three CI corners, against a target of 5.53 V.
+    # Draw at least two units a stage. With the switched output stage the chain has a second,
+    # low operating state, and with one unit a stage it settles there from enable: 4.49 / 4.85 /
+    # 4.53 V open loop with one 26.4 um unit (5.21 V with one 30 um unit at tt_27) against 7.03 /
+    # 6.98 / 7.05 V with two 26.4 um units (schematic chain, 10 uA, tt_27 / ss_120 / ff_m40).
     dict set choice cap_units_min 2
 
-    # MO and MD6 of the output stage each conduct on one phase of two, so at 45 uA each peaks at
-    # 90 uA. A peak of 5 uA per um of width keeps the native device in moderate inversion, where
-    # its drop still grows slowly with current. Beyond that it grows by about 0.1 V a doubling
-    # (0.80 V at 0.1 uA/um, 0.89 V at 1, 1.01 V at 5, 1.11 V at 10 and 1.30 V at 20, at tt_27 and
-    # 5 V body bias, in build/tables/tt_27/native_drop.tsv of `make tables`).
+    # Print the stages' native diodes at 5 uA per um of width, where the native device is still in
+    # moderate inversion and its drop grows slowly with current. Beyond that it grows by about 0.1 V
+    # a doubling (0.80 V at 0.1 uA/um, 0.89 V at 1, 1.01 V at 5, 1.11 V at 10 and 1.30 V at 20, at
+    # tt_27 and 5 V body bias, in build/tables/tt_27/native_drop.tsv of `make tables`).
     dict set choice native_j_max_a_per_um 5e-6
+
+    # Make both transfers of the output stage switches gated by GA, MS6 (nfet_g5v0d10v5) onto node 6
+    # and MO (pfet_g5v0d10v5) onto VPP. GA is tied to node 5 (MS6 off, MO on) or to the boost node
+    # X (MS6 on, MO off) by the pair MN6 and MP6, as MS's gate in a stage. X and Y are boosted on
+    # the two phases through CX (from node 5) and CY (from node 6) and held at VPP when low by the
+    # cross-coupled pair MXA and MXB, so X sits one boost above VPP. Their plates then see about two
+    # boosts, not VPP, which keeps them inside the MIM's rating. The native diodes of the first
+    # output stage dropped 0.8 to 0.9 V each at the top of the pump (VSB near 5 V).
+    #
+    # The start-up diodes MD6 and MDO are isolated nfet_g5v0d10v5 in the selected p-well. They set
+    # node 6 and VPP before the switches have drive, and they must be wide: the switches' drive
+    # depends on the output stage's own levels, and with 1 um diodes the chain stayed in a low state
+    # (4.20 V open loop at tt_27 against 7.27 V with 8 um, schematic chain, 10 uA).
+    dict set choice out_start_ratio 2.0
+    dict set choice boost_pair_w_um 2.0
+
+    # Make each boost capacitor eight times the gate capacitance on GA (MS6 and MO), so that GA
+    # follows X within about a tenth of a boost, and at least 10 um square.
+    dict set choice boost_cap_ratio 8.0
+    dict set choice boost_cap_min_um 10.0
 
     # Require the predicted output at the corner's 10 uA load to clear the trip point by 0.2 V.
     # This covers what the equations leave out, with room. The switches' forward drop is at most
@@ -137,10 +157,12 @@ namespace eval design {
     # capacitance is left out. It sets the gate charge of MS that each stage returns to PREV.
     dict set estimate gate_cap_f_per_um2 2.977e-15
 
-    # A decision acts on the next rising edge at the earliest and never gates the other phase of
-    # the same cycle, so n_burst = 2. The loop responds in two periods, from the transfer to the
-    # gated clock.
-    dict set estimate decision_gates_same_cycle 0
+    # A decision taken after a transfer gates the other phase of the same cycle, so a burst is one
+    # transfer (n_burst = 1), and clkgen must build it so. With the switched output stage V_oc is
+    # about 8 V, and at n_burst = 2 the ripple row would need 49 units of C_out, more than the
+    # block holds; at n_burst = 1 it needs 23. The loop responds in two periods, from the transfer
+    # to the gated clock.
+    dict set estimate decision_gates_same_cycle 1
     dict set estimate loop_delay_periods 2
 
     # Divider FB = VPP / 8.8 against VREF, 20 MOhm in all

@@ -80,8 +80,8 @@ C {lab_pin.sym} 680 -150 0 0 {name=l14 sig_type=std_logic lab=PREV}
 C {lab_pin.sym} 720 -120 0 1 {name=l15 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 720 -150 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C1
-W=30.000
-L=30.000
+W=26.395
+L=26.395
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -89,8 +89,8 @@ spiceprefix=X
 C {lab_pin.sym} 900 -180 0 1 {name=l17 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 900 -120 0 1 {name=l18 sig_type=std_logic lab=CLK}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -150 0 0 {name=C2
-W=30.000
-L=30.000
+W=26.395
+L=26.395
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X

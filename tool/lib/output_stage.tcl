@@ -3,35 +3,74 @@
 namespace eval output_stage {
     # Take the common helpers (choice, each, columns and the others) from size
     namespace path ::size
-
-    # Set the diode conduction share
-    # Each output diode conducts on one phase of two, so its peak is the load over this share.
-    variable conduction_share 0.5
 }
 
-# Size MO and MD6 (step 2)
-# The drops are taken with the trip point as body bias, because the output and node 6 sit near
-# VPP over the substrate. The current per width is the average load, as predict takes it.
-proc output_stage::diodes {ctx} {
-    variable conduction_share
-    set l [length_choice $ctx native_l_um]
-    set j_max [choice $ctx native_j_max_a_per_um]
-    set i_heavy [dict get $ctx i_heavy]
-    set w [grid_up [expr {$i_heavy / ($conduction_share * $j_max)}] [dict get $ctx grid]]
-    set drop [each $ctx corner {
-        devices::native_drop [table $ctx $corner native_drop] $l [v_trip $ctx $corner] \
-            [expr {[at $ctx $corner iload] / $w}]
+# Size the output stage (step 2)
+# MS6 carries node 5's charge onto node 6 and MO node 6's onto VPP, each while its node is high.
+# Both gates are GA, which the pair MN6 and MP6 ties to node 5 (MS6 off, MO on) or to the boost
+# node X (MS6 on, MO off). X sits one boost above VPP, so both switches see about 2 alpha VDD of
+# drive, as MS does in a stage. MS6 takes the stage's MS size, and MO the width that gives the
+# PMOS the same R_on at the worst corner. The drops are 2 I R_on, as for MS.
+proc output_stage::switches {ctx} {
+    set grid [dict get $ctx grid]
+    set l [length_choice $ctx hv_l_um]
+    set dev [stages::choose_switch $ctx]
+    set ms [dict get [stages::switches $ctx $dev] sizes]
+    set ms_w [dict get $ms ms_w]
+    set device_n [dict get $dev device]
+    set device_p [string map {nfet pfet} $device_n]
+
+    # Scale MO to the PMOS's R*W
+    set rw_n [each $ctx corner {
+        devices::ron [table $ctx $corner switch_ron] $device_n $l 0.0 [lindex [stages::gate_drive $ctx $corner] 1]
     }]
-    set worst [corners::worst max $drop]
+    set rw_p [each $ctx corner {
+        devices::ron [table $ctx $corner switch_ron] $device_p $l 0.0 [lindex [stages::gate_drive $ctx $corner] 1]
+    }]
+    set worst_n [corners::worst max $rw_n]
+    set worst_p [corners::worst max $rw_p]
+    set mo_w [grid_up [expr {$ms_w * [lindex $worst_p 1] / [lindex $worst_n 1]}] $grid]
+
+    # Take the drops at each corner's load
+    set drop [each $ctx corner { expr {2.0 * [at $ctx $corner iload] * [dict get $rw_n $corner] / $ms_w} }]
+    set v_last [each $ctx corner { expr {2.0 * [at $ctx $corner iload] * [dict get $rw_p $corner] / $mo_w} }]
+
+    # Size the pair, the start-up diodes, the boost pair and the boost capacitors
+    set sizes [dict create ms_w $ms_w ms_l $l]
+    foreach {key ratio} {mn mn_ratio mp mp_ratio md out_start_ratio} {
+        dict set sizes ${key}_w [grid_up [expr {[choice $ctx $ratio] * $ms_w}] $grid]
+        dict set sizes ${key}_l $l
+    }
+    dict set sizes mo_w $mo_w
+    dict set sizes mo_l $l
+    dict set sizes mx_w [length_choice $ctx boost_pair_w_um]
+    dict set sizes mx_l $l
+    dict set sizes sel_w [length_choice $ctx selector_w_um]
+    dict set sizes sel_l $l
+    set c_gate [expr {[estimate $ctx gate_cap_f_per_um2] * ($ms_w * $l + $mo_w * $l)}]
+    set ratio [choice $ctx boost_cap_ratio]
+    set least [dict get [capacitors::choose $ctx] least]
+    set side [grid_up [capacitors::square_side [expr {$ratio * $c_gate}] $least] $grid]
+    set side [expr {max($side, [length_choice $ctx boost_cap_min_um])}]
+    dict set sizes boost_w $side
+    dict set sizes boost_l $side
+
     set rows [list [corner_header $ctx figure] \
-        [list "VSB = V_trip (V)" {*}[plain [each $ctx corner {v_trip $ctx $corner}] %.3f]] \
-        [list "I/W at iload (uA/um)" {*}[plain [each $ctx corner {
-            expr {1e6 * [at $ctx $corner iload] / $w}}] %.3f]] \
-        [list "V_last = V_d6 (V)" {*}[cells $drop %.3f $worst]]]
-    set lines [list "2 output stage: MO and MD6, each conducting on one phase of two" \
-        "  W = I_heavy / ([format %g $conduction_share] j_max) = [format %g [expr {$i_heavy * 1e6}]] uA\
-        / ([format %g $conduction_share] x [format %g $j_max] A/um) -> $w um (load45_min's iload),\
-        L $l um" {*}[columns $rows] \
-        "  worst: [lindex $worst 0], V_d6 + V_last = [format %.3f [expr {2 * [lindex $worst 1]}]] V"]
-    return [dict create w $w l $l drop $drop worst $worst lines $lines]
+        [figure_row "R*W of [short $device_n] (Ohm um)" $rw_n %.0f max] \
+        [figure_row "R*W of [short $device_p] (Ohm um)" $rw_p %.0f max] \
+        [figure_row "V_d6 = 2 I R_on of MS6 (mV)" $drop %.1f max 1e3] \
+        [figure_row "V_last = 2 I R_on of MO (mV)" $v_last %.1f max 1e3]]
+    set lines [list "2 output stage: MS6 onto node 6 and MO onto VPP, both gated by GA at 2 alpha VDD" \
+        {*}[columns $rows] \
+        "  MS6 $ms_w/$l um (MS's size); MO $mo_w/$l um = MS6 x [format %.0f [lindex $worst_p 1]] /\
+        [format %.0f [lindex $worst_n 1]] Ohm um (worst R*W of each)" \
+        "  MN6 [dict get $sizes mn_w], MP6 [dict get $sizes mp_w], start-up diodes MD6 and MDO\
+        [dict get $sizes md_w] (x[format %g [choice $ctx out_start_ratio]] MS6), boost pair MXA and MXB\
+        [dict get $sizes mx_w], selectors [dict get $sizes sel_w] um, all at L $l um" \
+        "  boost capacitors CX and CY $side x $side um: at least [format %g $ratio] x the gate\
+        capacitance on GA ([format %.1f [expr {1e15 * $c_gate}]] fF, MS6 and MO)"]
+    return [dict create sizes $sizes drop $drop v_last $v_last w $ms_w l $l mo_w $mo_w \
+        c_gate $c_gate worst [corners::worst max [each $ctx corner {
+            expr {[dict get $drop $corner] + [dict get $v_last $corner]}
+        }]] lines $lines]
 }

@@ -65,19 +65,15 @@ proc predict::reverse_charge {table device_n device_p sizes alpha vdd fclk edge 
 }
 
 # Solve the output stage drops
-# MO is biased at VPP over the substrate and MD6 at the low level of node 6. Because V_out and
-# both drops depend on each other, three fixed passes are run from the trip point. The returned
-# charge and the transfer window lower V_out in each pass.
-proc predict::output_stage {native out n_caps vdd alpha i f c v_start v_rev r_on t_x} {
-    set v $v_start
+# MS6 and MO are switches gated by GA at 2 alpha VDD with their bodies near their sources, so each
+# drops 2 I R_on, as MS does. The returned charge and the transfer window lower V_out.
+proc predict::output_stage {table device_n device_p out n_caps vdd alpha i f c v_rev r_on t_x} {
+    set vgs [expr {2.0 * $alpha * $vdd}]
+    set v_d6 [expr {2.0 * $i * [devices::ron $table $device_n [dict get $out ms_l] 0 $vgs] / [dict get $out ms_w]}]
+    set v_last [expr {2.0 * $i * [devices::ron $table $device_p [dict get $out mo_l] 0 $vgs] / [dict get $out mo_w]}]
     set window [dickson::v_window $n_caps $i $f $c $r_on $t_x]
-    foreach pass {1 2 3} {
-        set v_last [devices::native_drop $native [dict get $out mo_l] $v [expr {$i / [dict get $out mo_w]}]]
-        set vsb_d6 [expr {$v + $v_last - $alpha * $vdd}]
-        set v_d6 [devices::native_drop $native [dict get $out md_l] $vsb_d6 [expr {$i / [dict get $out md_w]}]]
-        set v_oc [dickson::v_oc $n_caps $vdd $alpha [expr {$v_d6 + $v_last}]]
-        set v [expr {[dickson::v_out $v_oc $n_caps $i $f $c] - $v_rev - $window}]
-    }
+    set v_oc [dickson::v_oc $n_caps $vdd $alpha [expr {$v_d6 + $v_last}]]
+    set v [expr {[dickson::v_out $v_oc $n_caps $i $f $c] - $v_rev - $window}]
     return [list $v_d6 $v_last $v_oc $v $window]
 }
 
@@ -113,7 +109,6 @@ proc predict::figures {spec corner_name inputs tables} {
     set out [inputs::get $inputs params pump_out]
     set core [inputs::get $inputs params pump_core]
     set mim [devices::mim [devices::load $tables $corner_name mim]]
-    set native [devices::load $tables $corner_name native_drop]
     set c [expr {[dict get $sizes cap_units] * [mim_f $mim [dict get $sizes cap_w] [dict get $sizes cap_l]]}]
     set c_out [expr {[dict get $core cout_units] * [mim_f $mim [dict get $core cout_w] [dict get $core cout_l]]}]
     set alpha [inputs::number $inputs estimate alpha]
@@ -149,14 +144,14 @@ proc predict::figures {spec corner_name inputs tables} {
     dict set f q_gap [list [expr {1e15 * [dict get $rev q_gap]}] fC "MS back in the gap until MN turns it off"]
     dict set f q_rev [list [expr {1e15 * $q_rev}] fC "returned a stage and cycle"]
     dict set f v_rev [list $v_rev V "N q_rev / C"]
-    lassign [output_stage $native $out $n_caps $vdd $alpha $iload $fclk $c $v_trip $v_rev $ron $t_x] \
+    lassign [output_stage $switch_ron $device_n $device_p $out $n_caps $vdd $alpha $iload $fclk $c $v_rev $ron $t_x] \
         v_d6 v_last v_oc v_out window
-    dict set f v_d6 [list $v_d6 V "MD6's drop at the load"]
+    dict set f v_d6 [list $v_d6 V "MS6's drop at the load"]
     dict set f v_last [list $v_last V "MO's drop at the load"]
     dict set f v_oc [list $v_oc V "VDD + 6 alpha VDD - V_d6 - V_last"]
     dict set f v_window [list [expr {1e3 * $window}] mV "transfers cut short by the gap and edges"]
     dict set f v_out_load [list $v_out V "open loop at the corner's iload"]
-    lassign [output_stage $native $out $n_caps $vdd $alpha $i_heavy $fclk $c $v_trip $v_rev $ron $t_x] \
+    lassign [output_stage $switch_ron $device_n $device_p $out $n_caps $vdd $alpha $i_heavy $fclk $c $v_rev $ron $t_x] \
         - - v_oc_heavy v_out_heavy
     dict set f v_out_heavy [list $v_out_heavy V "open loop at load45_min's iload"]
     # Count the returned charge as load
@@ -177,7 +172,7 @@ proc predict::figures {spec corner_name inputs tables} {
     set k [inputs::number $inputs estimate trip_sigmas]
     dict set f v_trip [list $v_trip V "VREF x divider gain"]
     dict set f n_burst [list $n_burst "" "transfers a burst, from the phase plan"]
-    # Scale the open-loop ripple by t_off, because the output diode conducts only while node 6 is
+    # Scale the open-loop ripple by t_off, because MO conducts only while node 6 is
     # high and the load drains C_L + C_out for the rest of the period. Over a whole period,
     # I/(f C_L) read 45 to 65 % high against the chain bench at the CI corners.
     set t_off [expr {0.5 + [inputs::number $inputs choice clock_gap_fraction] \

@@ -358,7 +358,7 @@ proc ratings::stage_parts {table parts stages at guard} {
 }
 
 # Choose the parts from the sizing
-# The output stage's drops are the sizing's, V_d6 = V_last at each corner.
+# The output stage's drops are the sizing's, V_d6 and V_last at each corner.
 proc ratings::size_parts {ctx steps} {
     variable guard_v
     set design [dict get $ctx design]
@@ -368,9 +368,8 @@ proc ratings::size_parts {ctx steps} {
     set alpha [size::estimate $ctx alpha]
     set at [dict create]
     foreach corner [dict get $ctx corners] {
-        set drop [dict get $steps out drop $corner]
         dict set at $corner [dict create vdd [size::at $ctx $corner vdd] alpha $alpha \
-            v_d6 $drop v_last $drop]
+            v_d6 [dict get $steps out drop $corner] v_last [dict get $steps out v_last $corner]]
     }
     return [stage_parts $table $parts [dict get $ctx stages] $at $guard_v]
 }

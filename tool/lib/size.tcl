@@ -10,7 +10,8 @@ namespace eval size {
     # The layout generator reads the keys of pump_stage by these names.
     variable layout {
         pump_stage {cap_w cap_l cap_units ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l sel_w sel_l}
-        pump_out   {cap_w cap_l md_w md_l mo_w mo_l}
+        pump_out   {cap_w cap_l cap_units ms_w ms_l mn_w mn_l mp_w mp_l mo_w mo_l md_w md_l mx_w mx_l
+            sel_w sel_l boost_w boost_l}
         pump_core  {cout_units cout_w cout_l}
     }
     # List the whole-number keys
@@ -303,7 +304,7 @@ proc size::run {spec tables design} {
     dict set steps dev [stages::choose_switch $ctx]
     dict set steps native [stages::choose_native $ctx]
     dict set steps cap [capacitors::choose $ctx]
-    dict set steps out [output_stage::diodes $ctx]
+    dict set steps out [output_stage::switches $ctx]
     dict set steps stage [stages::capacitance $ctx [dict get $steps out] [dict get $steps cap]]
     dict set steps units [stages::units $ctx [dict get $steps stage] [dict get $steps cap]]
 
@@ -320,8 +321,8 @@ proc size::run {spec tables design} {
     set sizes [dict create \
         pump_stage [dict merge [dict create cap_w $side cap_l $side \
             cap_units [dict get $steps units units]] $ms] \
-        pump_out [dict create cap_w $side cap_l $side md_w [dict get $out w] md_l [dict get $out l] \
-            mo_w [dict get $out w] mo_l [dict get $out l]] \
+        pump_out [dict merge [dict create cap_w $side cap_l $side \
+            cap_units [dict get $steps units units]] [dict get $out sizes]] \
         pump_core [dict create cout_units [dict get $steps cout units] \
             cout_w [dict get $steps cout side] cout_l [dict get $steps cout side]]]
     lassign [apply_overrides $sizes [dict get $design override] [dict get $ctx grid]] sizes applied
@@ -345,7 +346,7 @@ proc size::run {spec tables design} {
 # Format the choices
 proc size::choice_lines {ctx} {
     set keys {stages switch diode capacitor hv_l_um native_l_um cap_unit_max_um
-        native_j_max_a_per_um reach_margin_v line_step_v ripple_fraction drop_fraction
+        out_start_ratio boost_pair_w_um boost_cap_ratio boost_cap_min_um reach_margin_v line_step_v ripple_fraction drop_fraction
         ms_finger_max_um mn_ratio mp_ratio md_ratio selector_w_um unit_reach_margin_v cap_units_min}
     set words {}
     foreach key $keys {
@@ -410,8 +411,10 @@ proc size::summary_lines {ctx steps sizes} {
         MS [dict get $st ms_w]/[dict get $st ms_l] nf [dict get $st ms_nf],\
         MN [dict get $st mn_w]/[dict get $st mn_l], MP [dict get $st mp_w]/[dict get $st mp_l],\
         MD [dict get $st md_w]/[dict get $st md_l], MWA to MWD [dict get $st sel_w]/[dict get $st sel_l]" \
-        "  pump_out    C [dict get $po cap_w] x [dict get $po cap_l] um,\
-        MD6 [dict get $po md_w]/[dict get $po md_l], MO [dict get $po mo_w]/[dict get $po mo_l]" \
+        "  pump_out    C [dict get $po cap_units] x [dict get $po cap_w] x [dict get $po cap_l] um,\
+        MS6 [dict get $po ms_w]/[dict get $po ms_l], MO [dict get $po mo_w]/[dict get $po mo_l],\
+        MN6 [dict get $po mn_w], MP6 [dict get $po mp_w], MD6 and MDO [dict get $po md_w],\
+        MXA and MXB [dict get $po mx_w], CX and CY [dict get $po boost_w] x [dict get $po boost_l] um" \
         "  pump_core   C_out [dict get $pc cout_units] x [dict get $pc cout_w] x [dict get $pc cout_l] um" \
         {*}[columns $rows 2]]
     return $lines

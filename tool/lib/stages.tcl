@@ -154,8 +154,8 @@ proc stages::q_rev {ctx corner ms} {
 
 # Compute V_oc at a supply
 proc stages::v_oc {ctx corner out vdd} {
-    set drop [dict get $out drop $corner]
-    return [dickson::v_oc [dict get $ctx n_caps] $vdd [estimate $ctx alpha] [expr {2 * $drop}]]
+    set drops [expr {[dict get $out drop $corner] + [dict get $out v_last $corner]}]
+    return [dickson::v_oc [dict get $ctx n_caps] $vdd [estimate $ctx alpha] $drops]
 }
 
 # Size the stage capacitor

@@ -18,24 +18,38 @@ namespace eval xschem_writer {
             C2 {W cap_w L cap_l}
         }
         pump_out {
-            C  {W cap_w L cap_l}
-            MD {W md_w L md_l}
-            MO {W mo_w L mo_l}
+            MS  {W ms_w L ms_l}
+            MN  {W mn_w L mn_l}
+            MP  {W mp_w L mp_l}
+            MO  {W mo_w L mo_l}
+            MD  {W md_w L md_l}
+            MDO {W md_w L md_l}
+            MXA {W mx_w L mx_l}
+            MXB {W mx_w L mx_l}
+            MWA {W sel_w L sel_l}
+            MWB {W sel_w L sel_l}
+            MWC {W sel_w L sel_l}
+            MWD {W sel_w L sel_l}
+            C1  {W cap_w L cap_l}
+            C2  {W cap_w L cap_l}
+            CX  {W boost_w L boost_l}
+            CY  {W boost_w L boost_l}
         }
     }
 
     # Map cell -> count key -> the instances that the schematic draws for it
-    # The schematic always holds both capacitor units, so a parameter file with another count is
+    # Each schematic always holds both capacitor units, so a parameter file with another count is
     # refused here, to avoid a schematic that no longer matches the layout.
     variable units {
         pump_stage {cap_units {C1 C2}}
+        pump_out {cap_units {C1 C2}}
     }
 
     # List the MOS instances of each cell, which get ad, as, pd and ps from their W and nf and the
     # kit's source and drain extent
     variable junctions {
         pump_stage {MS MN MP MD MWA MWB MWC MWD}
-        pump_out {MD MO}
+        pump_out {MS MN MP MO MD MDO MXA MXB MWA MWB MWC MWD}
     }
 }
 
