@@ -159,6 +159,11 @@ namespace eval design {
     # Bottom plate to VSS of one stage capacitor, 21.5 fF from signoff pex of pump_stage
     dict set estimate c_bottom_plate_f 21.5e-15
 
+    # The pump's own capacitance at VPP, MO's source junction and overlaps while it blocks: 9.4 fF
+    # by design/vpp_own_cap.spice at tt_27. The divider is not sized yet and is left out. The
+    # output capacitor's plate choice takes it against C_out and C_L for the line step's coupling.
+    dict set estimate c_vpp_own_f 9.4e-15
+
     # Soft start runs CLK/4, CLK/2, then CLK, each for 16 cycles of its own clock. The count is set
     # by the clkgen counter, which is not sized yet.
     dict set estimate soft_start_divisors {4 2 1}

@@ -543,7 +543,7 @@ test every_length_on_the_grid {} -body {
     set bad {}
     dict for {cell kv} $sizes {
         dict for {key v} $kv {
-            if {$key in {ms_nf cap_units cout_units}} { continue }
+            if {$key in {ms_nf cap_units cout_units cout_plate}} { continue }
             if {!([size::on_grid $v 0.005] && [regexp {^\d+\.\d{3}$} $v])} { lappend bad $cell.$key=$v }
         }
     }
@@ -645,7 +645,7 @@ test params_file_reads_as_the_layout_reads_it {} -body {
         lappend out [string is double -strict [dict get $body pump_stage $key]]
     }
     list [dict keys $body] [lsort -unique $out] [dict keys [dict get $body pump_core]]
-} -result {{pump_stage pump_out pump_core} 1 {cout_units cout_w cout_l}}
+} -result {{pump_stage pump_out pump_core} 1 {cout_units cout_w cout_l cout_plate}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

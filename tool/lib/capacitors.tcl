@@ -85,3 +85,103 @@ proc capacitors::c_out {ctx out stage cap} {
     return [dict create units $units side $side total $total c_out $c_out worst $worst \
         ripple $ripple lines $lines]
 }
+
+# Get the MIM's rating across a unit
+proc capacitors::rating {ctx device} {
+    if {[catch {ratings::range [ratings::of_kit [dict get $ctx design kit]] $device v} range]} {
+        return -code error "size: the output capacitor's plate needs the kit's rating of $device\
+            across a unit: $range"
+    }
+    return [lindex $range 1]
+}
+
+# Find the least supply the design must see
+# A line step lowers the corner's supply by line_step_v, so the least is the least corner's VDD
+# less the step.
+proc capacitors::least_vdd {ctx} {
+    set vdd [each $ctx corner { at $ctx $corner vdd }]
+    lassign [corners::worst min $vdd] corner v
+    return [list $corner $v [expr {$v - [choice $ctx line_step_v]}]]
+}
+
+# List the plate candidates of C_out
+# Bottom plates on VDD (vdd) keep the units' count, and each unit sees VPP over the least supply.
+# Series pairs from VPP to VSS (pair) see half of VPP each, but take four units for one unit's
+# capacitance.
+proc capacitors::candidates {v_max vdd_least units side} {
+    set area [expr {$side * $side}]
+    return [list \
+        [dict create plate vdd v_unit [expr {$v_max - $vdd_least}] units $units \
+            area [expr {$units * $area}]] \
+        [dict create plate pair v_unit [expr {$v_max / 2.0}] units [expr {4 * $units}] \
+            area [expr {4 * $units * $area}]]]
+}
+
+# Pick the candidate of least area within the rating
+# On equal areas the first candidate is kept.
+proc capacitors::pick_plate {candidates rating} {
+    set pick {}
+    foreach c $candidates {
+        if {[dict get $c v_unit] > $rating} {
+            continue
+        }
+        if {$pick eq "" || [dict get $c area] < [dict get $pick area]} {
+            set pick $c
+        }
+    }
+    if {$pick eq ""} {
+        set seen [lmap c $candidates { format "%s %.3f V" [dict get $c plate] [dict get $c v_unit] }]
+        return -code error "size: no plate of C_out keeps a unit within its [format %g $rating] V\
+            ([join $seen {, }] across a unit)"
+    }
+    return $pick
+}
+
+# Compute how much of a supply step reaches VPP through C_out
+proc capacitors::coupling {c_out c_load c_own} {
+    return [expr {$c_out / ($c_out + $c_load + $c_own)}]
+}
+
+# Choose the bottom plate of C_out (step 4, continued)
+proc capacitors::plate {ctx cout cap} {
+    set device [dict get $cap device]
+    set rating [rating $ctx $device]
+    set v_max [dict get $ctx v_max]
+    lassign [least_vdd $ctx] vdd_corner vdd_low vdd_least
+    set step [choice $ctx line_step_v]
+    set units [dict get $cout units]
+    set side [dict get $cout side]
+    set c_own [estimate $ctx c_vpp_own_f]
+
+    # Couple the line step through the units at each corner's density
+    set coupling [each $ctx corner {
+        coupling [expr {$units * [mim_c [dict get $cap mims $corner] $side $side]}] \
+            [at $ctx $corner cload] $c_own
+    }]
+    set worst [corners::worst max $coupling]
+
+    set candidates [candidates $v_max $vdd_least $units $side]
+    set pick [pick_plate $candidates $rating]
+    set rows [list [list plate "worst across a unit (V)" "margin (V)" units "area (um2)" \
+        "coupling ([format %g $step] V step)"]]
+    foreach c $candidates {
+        set v [dict get $c v_unit]
+        set shown [expr {[dict get $c plate] eq "vdd" ?
+            [format "%.3f (%.0f mV)" [lindex $worst 1] [expr {1e3 * $step * [lindex $worst 1]}]] : "none"}]
+        lappend rows [list [dict get $c plate] [format %.3f $v] [format %+.3f [expr {$rating - $v}]] \
+            [dict get $c units] [format %.0f [dict get $c area]] $shown]
+    }
+    set lines [list "  plate: C_out against the [format %g $rating] V of [short $device] across a unit\
+        (tool/kits/sky130.tcl), VPP up to [format %g $v_max] V (row vout_max)" \
+        "  vdd: bottom plates on VDD, least VDD [format %.3f $vdd_least] V ($vdd_corner's\
+        [format %g $vdd_low] V less line_step_v [format %g $step] V); a step couples C_out / (C_out + C_L +\
+        [format %g [expr {1e15 * $c_own}]] fF of the pump's own), worst at [lindex $worst 0]" \
+        "  pair: series pairs from VPP to VSS, four units for one; the middle net must be held at half\
+        of VPP ([format %.3f [expr {$v_max / 2.0}]] V at vout_max), or the units' leakage and mismatch\
+        move it" {*}[columns $rows] \
+        "  chosen: [dict get $pick plate], the least area within the rating\
+        ([dict get $pick units] units, [format %.0f [dict get $pick area]] um2)"]
+    return [dict create plate [dict get $pick plate] units [dict get $pick units] \
+        v_unit [dict get $pick v_unit] rating $rating candidates $candidates coupling $coupling \
+        worst_coupling $worst vdd_least $vdd_least lines $lines]
+}

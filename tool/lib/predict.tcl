@@ -8,6 +8,24 @@ proc predict::mim_f {mim w_um l_um} {
     return [expr {$ca * $w_um * $l_um + $cp * 2.0 * ($w_um + $l_um)}]
 }
 
+# Compute pump_core's output capacitance
+# Series pairs give half a unit each, so a quarter of the units' sum.
+proc predict::c_out_f {core mim} {
+    foreach key {cout_units cout_w cout_l cout_plate} {
+        if {![dict exists $core $key]} {
+            return -code error "predict: pump_core has no $key"
+        }
+    }
+    set c [expr {[dict get $core cout_units] * [mim_f $mim [dict get $core cout_w] [dict get $core cout_l]]}]
+    switch -- [dict get $core cout_plate] {
+        vdd { return $c }
+        pair { return [expr {$c / 4.0}] }
+        default {
+            return -code error "predict: pump_core's cout_plate '[dict get $core cout_plate]' is neither vdd nor pair"
+        }
+    }
+}
+
 # Find a threshold from the switch table
 # The triode conductance at 50 mV is extrapolated to zero from its steepest step along VGS at
 # VSB 0, which is the usual linear extrapolation at the peak transconductance.
@@ -115,7 +133,7 @@ proc predict::figures {spec corner_name inputs tables} {
     set mim [devices::mim [devices::load $tables $corner_name mim]]
     set native [devices::load $tables $corner_name native_drop]
     set c [expr {[dict get $sizes cap_units] * [mim_f $mim [dict get $sizes cap_w] [dict get $sizes cap_l]]}]
-    set c_out [expr {[dict get $core cout_units] * [mim_f $mim [dict get $core cout_w] [dict get $core cout_l]]}]
+    set c_out [c_out_f $core $mim]
     set alpha [inputs::number $inputs estimate alpha]
     set c_total [expr {$cload + $c_out}]
     set v_min [bound $spec vout_min min]

@@ -11,11 +11,12 @@ namespace eval size {
     variable layout {
         pump_stage {cap_w cap_l cap_units ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l sel_w sel_l}
         pump_out   {cap_w cap_l md_w md_l mo_w mo_l}
-        pump_core  {cout_units cout_w cout_l}
+        pump_core  {cout_units cout_w cout_l cout_plate}
     }
-    # List the whole-number keys
+    # List the whole-number keys and the keys that name a choice
     # Every other key is a length in um.
     variable counts {ms_nf 1 cap_units 1 cout_units 0}
+    variable words {cout_plate {vdd pair}}
     # List the tables read at each corner
     variable kinds {switch_ron native_drop mim}
 }
@@ -70,6 +71,7 @@ proc size::context {spec tables design} {
         parts [devices::parts_of $spec] grid $grid decimals [decimals $grid] \
         n_caps [expr {$stages + 1}] stages $stages \
         v_min [bound $spec vout_min min] \
+        v_max [bound $spec vout_max max] \
         ripple_max [bound $spec ripple max] \
         i_heavy [at_iload $spec load45_min] \
         drop_max [bound $spec stage_drop max] \
@@ -251,6 +253,7 @@ proc size::short {device} {
 proc size::apply_overrides {sizes overrides grid} {
     variable layout
     variable counts
+    variable words
     if {[catch {dict size $overrides}]} {
         return -code error "size: overrides are no dict of PARAM {value reason}"
     }
@@ -265,7 +268,12 @@ proc size::apply_overrides {sizes overrides grid} {
             return -code error "size: override $param: wants {value reason}, a reason that says why"
         }
         lassign $entry value reason
-        if {[dict exists $counts $key]} {
+        if {[dict exists $words $key]} {
+            if {$value ni [dict get $words $key]} {
+                return -code error "size: override $param: '$value' is none of\
+                    [join [dict get $words $key] {, }]"
+            }
+        } elseif {[dict exists $counts $key]} {
             if {![string is integer -strict $value] || $value < [dict get $counts $key]} {
                 return -code error "size: override $param: '$value' is no whole number from\
                     [dict get $counts $key]"
@@ -284,6 +292,12 @@ proc size::apply_overrides {sizes overrides grid} {
     if {$units > $stages::units_max} {
         return -code error "size: pump_stage cap_units $units: the layout draws at most\
             $stages::units_max units a stage"
+    }
+
+    # Check that series pairs come whole
+    set units [dict get $sizes pump_core cout_units]
+    if {[dict get $sizes pump_core cout_plate] eq "pair" && $units % 2} {
+        return -code error "size: pump_core cout_units $units: series pairs take an even count"
     }
 
     # Check the fingers against the grid
@@ -311,6 +325,7 @@ proc size::run {spec tables design} {
     set chosen [dict merge [dict get $steps stage] [dict filter [dict get $steps units] key c_at v_rev]]
     dict set steps line [stages::line_step $ctx [dict get $steps out] $chosen]
     dict set steps cout [capacitors::c_out $ctx [dict get $steps out] $chosen [dict get $steps cap]]
+    dict set steps plate [capacitors::plate $ctx [dict get $steps cout] [dict get $steps cap]]
     dict set steps ms [stages::switches $ctx [dict get $steps dev]]
 
     # Collect the sizes
@@ -322,8 +337,9 @@ proc size::run {spec tables design} {
             cap_units [dict get $steps units units]] $ms] \
         pump_out [dict create cap_w $side cap_l $side md_w [dict get $out w] md_l [dict get $out l] \
             mo_w [dict get $out w] mo_l [dict get $out l]] \
-        pump_core [dict create cout_units [dict get $steps cout units] \
-            cout_w [dict get $steps cout side] cout_l [dict get $steps cout side]]]
+        pump_core [dict create cout_units [dict get $steps plate units] \
+            cout_w [dict get $steps cout side] cout_l [dict get $steps cout side] \
+            cout_plate [dict get $steps plate plate]]]
     lassign [apply_overrides $sizes [dict get $design override] [dict get $ctx grid]] sizes applied
     dict set steps overrides $applied
 
@@ -335,7 +351,7 @@ proc size::run {spec tables design} {
     foreach step {dev native cap} { lappend lines {*}[dict get $steps $step lines] }
     foreach step {out stage units} { lappend lines {*}[dict get $steps $step lines] }
     lappend lines {*}[dict get $steps line lines]
-    foreach step {cout ms} { lappend lines {*}[dict get $steps $step lines] }
+    foreach step {cout plate ms} { lappend lines {*}[dict get $steps $step lines] }
     lappend lines {*}[override_lines $applied] {*}[summary_lines $ctx $steps $sizes]
     dict set steps parts [ratings::size_parts $ctx $steps]
     lappend lines {*}[dict get $steps parts lines]
@@ -412,7 +428,8 @@ proc size::summary_lines {ctx steps sizes} {
         MD [dict get $st md_w]/[dict get $st md_l], MWA to MWD [dict get $st sel_w]/[dict get $st sel_l]" \
         "  pump_out    C [dict get $po cap_w] x [dict get $po cap_l] um,\
         MD6 [dict get $po md_w]/[dict get $po md_l], MO [dict get $po mo_w]/[dict get $po mo_l]" \
-        "  pump_core   C_out [dict get $pc cout_units] x [dict get $pc cout_w] x [dict get $pc cout_l] um" \
+        "  pump_core   C_out [dict get $pc cout_units] x [dict get $pc cout_w] x [dict get $pc cout_l] um,\
+        [expr {[dict get $pc cout_plate] eq "vdd" ? "bottom plates on VDD" : "series pairs from VPP to VSS"}]" \
         {*}[columns $rows 2]]
     return $lines
 }
