@@ -5,7 +5,7 @@ export PDK ?= sky130A
 SHELL := /bin/bash
 
 # List the cells of each view
-NETLIST_CELLS := pump_stage pump_out
+NETLIST_CELLS := pump_stage pump_out pump_core
 LAYOUT_CELLS  := pump_stage
 NETLISTS := $(NETLIST_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -44,6 +44,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "netlists: xschem wrote no $@" >&2; exit 1; }
+# pump_core's netlist holds the subcircuits of the cells it instantiates
+build/netlist/pump_core.spice: xschem/pump_stage.sch xschem/pump_stage.sym xschem/pump_out.sch xschem/pump_out.sym
 
 # Size again into build/repeat
 # signoff's rebuilt check compares the rerun with the committed sizes. REPEAT_SIZE can be replaced

@@ -23,7 +23,7 @@ pump_out {
     cap_w 33.015 cap_l 34.020 md_w 18.555 md_l 1.015 mo_w 19.665 mo_l 1.025
 }
 pump_core {
-    cout_units 4 cout_w 30.0 cout_l 30.0
+    cout_units 4 cout_w 29.005 cout_l 28.010 cout_plate vdd
 }
 }
 
@@ -98,7 +98,7 @@ test every_mapped_size_of_pump_stage_and_pump_out {} -body {
         dict for {inst props} $instances { incr n [dict size $props] }
     }
     list [xschem_writer::cells] $n
-} -result {{pump_stage pump_out} 27}
+} -result {{pump_stage pump_out pump_core} 27}
 test every_mos_gets_its_junctions {ten devices, four properties each} -body {
     set n 0
     foreach e [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29 0.14] {
@@ -108,7 +108,7 @@ test every_mos_gets_its_junctions {ten devices, four properties each} -body {
 } -result 40
 test writing_changes_nothing_but_the_sizes {the copy differs from its input only on size lines} -body {
     set changed {}
-    foreach cell [xschem_writer::cells] {
+    foreach cell [dict keys $xschem_writer::map] {
         set a [split [slurp [file join $work in $cell.sch]] \n]
         set b [split [slurp [file join $work once $cell.sch]] \n]
         if {[llength $a] != [llength $b]} { lappend changed "$cell: line count" }
@@ -135,14 +135,14 @@ test writing_twice_gives_the_same_bytes {into two folders, and in place twice} -
             [expr {[slurp [file join $here $c.sch]] eq [slurp [file join $a $c.sch]]}]
     }
     set same
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 test committed_schematics_are_as_the_writer_writes_them {} -body {
     set out [file join $work committed]
     xschem_writer::write $root [file join $root design vpp_pump.params] [file join $root xschem] $out
     lmap c [xschem_writer::cells] {
         expr {[slurp [file join $out $c.sch]] eq [slurp [file join $root xschem $c.sch]]}
     }
-} -result {1 1}
+} -result {1 1 1}
 
 # Refuse bad inputs
 # The schematic draws both capacitor units, C1 and C2, so a count other than 2 is refused.
@@ -210,7 +210,7 @@ test read_back_names_a_value_the_saved_file_lacks {xschem's status is not truste
 test read_back_names_a_file_not_written {} -body {
     xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29 0.14] \
         [file join $work nowhere]
-} -returnCodes error -match glob -result {*nowhere/pump_stage.sch was not written*nowhere/pump_out.sch was not written*}
+} -returnCodes error -match glob -result {*nowhere/pump_stage.sch was not written*nowhere/pump_out.sch was not written*nowhere/pump_core.sch was not written*}
 test no_stale_copy_passes_for_a_new_one {a failed run leaves no old copy behind to pass the read-back} -setup {
     set dir [file join $work stale]
     file copy [file join $work once] $dir
@@ -335,6 +335,150 @@ test written_pump_stage_netlists_with_its_wells_and_units {} -setup {
     }
     list $missing [llength [regexp -all -inline -line {^X\S+} $n]] [regexp -line {MF=[02-9]| m=[02-9]} $n]
 } -result {{} 10 0}
+
+# ---- pump_core's output capacitor, drawn from the unit count
+
+# List the drawn units of a written pump_core as name W L top bottom, and the other records
+proc drawn_units {dir} {
+    set have [xschem_writer::instances [file join $dir pump_core.sch]]
+    set out {}
+    dict for {name props} $have {
+        if {![regexp {^CO} $name]} { continue }
+        set label l[string tolower $name]
+        lappend out [list $name [xschem_writer::prop $props W] [xschem_writer::prop $props L] \
+            [xschem_writer::prop $props MF] [xschem_writer::prop [dict get $have ${label}t] lab] \
+            [xschem_writer::prop [dict get $have ${label}b] lab]]
+    }
+    return $out
+}
+
+# Write pump_core with other C_out sizes from a given input folder
+proc write_core {name core {in ""}} {
+    if {$in eq ""} { set in [file join $::work in] }
+    set d $::distinct
+    dict set d pump_core $core
+    set out [file join $::work $name]
+    xschem_writer::write $::root [params_file $name $d] $in $out
+    return $out
+}
+
+test four_units_on_vdd_are_drawn {each its own instance, top on VPP and bottom on VDD} -body {
+    drawn_units [file join $work once]
+} -result {{CO1 29.005 28.010 1 VPP VDD} {CO2 29.005 28.010 1 VPP VDD} {CO3 29.005 28.010 1 VPP VDD} {CO4 29.005 28.010 1 VPP VDD}}
+
+# Grow to six units from the written four, then shrink to two from the six: the units that go
+# leave no instance or label behind.
+test unit_count_grows_and_shrinks {} -body {
+    set six [write_core six {cout_units 6 cout_w 29.005 cout_l 28.010 cout_plate vdd} [file join $work once]]
+    set two [write_core two {cout_units 2 cout_w 29.005 cout_l 28.010 cout_plate vdd} $six]
+    set have [xschem_writer::instances [file join $two pump_core.sch]]
+    list [llength [drawn_units $six]] [lmap u [drawn_units $two] { lindex $u 0 }] \
+        [lsort [lsearch -all -inline -regexp [dict keys $have] {^(CO|lco)}]]
+} -result {6 {CO1 CO2} {CO1 CO2 lco1b lco1t lco2b lco2t}}
+test series_pairs_are_drawn_through_cmid {} -body {
+    drawn_units [write_core pairs {cout_units 4 cout_w 29.005 cout_l 28.010 cout_plate pair}]
+} -result {{CO1A 29.005 28.010 1 VPP CMID} {CO1B 29.005 28.010 1 CMID VSS} {CO2A 29.005 28.010 1 VPP CMID} {CO2B 29.005 28.010 1 CMID VSS}}
+test pairs_back_to_vdd_leave_no_pair {} -body {
+    set back [write_core back {cout_units 3 cout_w 29.005 cout_l 28.010 cout_plate vdd} [file join $work pairs]]
+    lmap u [drawn_units $back] { lindex $u 0 }
+} -result {CO1 CO2 CO3}
+test drawing_twice_gives_the_same_bytes {} -body {
+    set a [write_core again_a {cout_units 5 cout_w 29.005 cout_l 28.010 cout_plate vdd}]
+    set b [write_core again_b {cout_units 5 cout_w 29.005 cout_l 28.010 cout_plate vdd} $a]
+    expr {[slurp [file join $a pump_core.sch]] eq [slurp [file join $b pump_core.sch]]}
+} -result 1
+test drawing_keeps_the_rest_of_pump_core {} -body {
+    set a [split [slurp [file join $work in pump_core.sch]] \n]
+    set b [split [slurp [file join $work once pump_core.sch]] \n]
+    set first [lsearch -regexp $a {name=CO1$}]
+    expr {[lrange $a 0 $first-1] eq [lrange $b 0 $first-1]}
+} -result 1
+
+# Refuse a count that cannot be drawn, and missing or unknown keys
+proc refused {stem core} {
+    set code [catch {write_core refused_$stem $core} message]
+    list [expr {$code == 1 && ![file exists [file join $::work refused_$stem]]}] $message
+}
+foreach {stem core message} {
+    pair_odd {cout_units 3 cout_w 29.005 cout_l 28.010 cout_plate pair}
+        {*gives pump_core cout_units as '3', which the schematic cannot draw in series pairs (an odd count)}
+    fraction {cout_units 2.5 cout_w 29.005 cout_l 28.010 cout_plate vdd}
+        {*gives pump_core cout_units as '2.5', which the schematic cannot draw (no whole number of units)}
+    negative {cout_units -1 cout_w 29.005 cout_l 28.010 cout_plate vdd}
+        {*gives pump_core cout_units as '-1', which the schematic cannot draw*}
+    garbled {cout_units many cout_w 29.005 cout_l 28.010 cout_plate vdd}
+        {*gives pump_core cout_units as 'many', which the schematic cannot draw*}
+    plate_unknown {cout_units 4 cout_w 29.005 cout_l 28.010 cout_plate vss}
+        {*gives pump_core cout_plate as 'vss', neither vdd nor pair}
+    no_plate {cout_units 4 cout_w 29.005 cout_l 28.010}
+        {*no_plate.params has no cout_plate for cell pump_core}
+    no_units {cout_w 29.005 cout_l 28.010 cout_plate vdd}
+        {*no_units.params has no cout_units for cell pump_core}
+    no_width {cout_units 4 cout_l 28.010 cout_plate vdd}
+        {*no_width.params has no cout_w for cell pump_core}
+    width_garbled {cout_units 4 cout_w 29.0x cout_l 28.010 cout_plate vdd}
+        {*gives pump_core cout_w as '29.0x', no positive number}
+} {
+    test core_refused_$stem {it fails and writes nothing} -body [list refused $stem $core] \
+        -match glob -result [list 1 $message]
+}
+test core_without_the_cell_fails {} -body {
+    set d $distinct
+    dict unset d pump_core
+    xschem_writer::write $root [params_file no_core $d] [file join $work in] [file join $work no_core]
+} -returnCodes error -match glob -result {*no_core.params has no cell pump_core}
+
+# Name a unit that the saved file lacks or one past the count
+test read_back_names_a_missing_unit {} -setup {
+    set dir [file join $work lost_unit]
+    file copy [file join $work once] $dir
+    set f [open [file join $dir pump_core.sch]]
+    set text [read $f]
+    close $f
+    set f [open [file join $dir pump_core.sch] w]
+    puts -nonewline $f [string map {name=CO4 name=CO9} $text]
+    close $f
+} -body {
+    set drawing [xschem_writer::drawn_units [xschem_writer::read_params $good] $good pump_core]
+    xschem_writer::verify {} $dir [dict create pump_core $drawing]
+} -returnCodes error -match glob -result {*pump_core.sch has no unit CO4*pump_core.sch holds CO9, past the 4 units drawn*}
+
+# Netlist the written pump_core as make netlists does
+test written_pump_core_netlists_the_stages_and_its_units {} -setup {
+    set dir [file join $work net_core]
+    file mkdir $dir
+    file copy [file join $work once pump_core.sch] [file join $root xschem pump_core.sym] $dir
+} -body {
+    set n [netlist $dir pump_core]
+    set top [lindex [regexp -inline {\.subckt pump_core .*?\.ends} $n] 0]
+    set want {
+        {^\.subckt pump_core VDD PHI1 PHI2 VPP VSS$}
+        {^x1 VDD n1 n2 PHI1 VSS pump_stage$}
+        {^x2 n1 n2 n3 PHI2 VSS pump_stage$}
+        {^x3 n2 n3 n4 PHI1 VSS pump_stage$}
+        {^x4 n3 n4 n5 PHI2 VSS pump_stage$}
+        {^x5 n4 n5 n6 PHI1 VSS pump_stage$}
+        {^x6 n5 n6 PHI2 VPP VSS pump_out$}
+        {^XCO1 VPP VDD sky130_fd_pr__cap_mim_m3_1 W=29\.005 L=28\.010 MF=1 m=1$}
+        {^XCO4 VPP VDD sky130_fd_pr__cap_mim_m3_1 W=29\.005 L=28\.010 MF=1 m=1$}
+    }
+    set missing {}
+    foreach pattern $want {
+        if {![regexp -line $pattern $top]} { lappend missing $pattern }
+    }
+    list $missing [llength [regexp -all -inline -line {^[xX]\S+} $top]] \
+        [regexp -line {MF=[02-9]| m=[02-9]} $top] [regexp -line {^\.subckt pump_stage PREV NODE NEXT CLK VSS$} $n] \
+        [regexp -line {^\.subckt pump_out PREV NODE CLK VPP VSS$} $n]
+} -result {{} 10 0 1 1}
+test written_pairs_netlist_through_cmid {} -setup {
+    set dir [file join $work net_pairs]
+    file mkdir $dir
+    file copy [file join $work pairs pump_core.sch] [file join $root xschem pump_core.sym] $dir
+} -body {
+    set n [netlist $dir pump_core]
+    list [regexp -all -line {^XCO[12]A VPP CMID sky130_fd_pr__cap_mim_m3_1 W=29\.005 L=28\.010 MF=1 m=1$} $n] \
+        [regexp -all -line {^XCO[12]B CMID VSS sky130_fd_pr__cap_mim_m3_1 W=29\.005 L=28\.010 MF=1 m=1$} $n]
+} -result {2 2}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -37,12 +37,27 @@ namespace eval xschem_writer {
         pump_stage {MS MN MP MD MWA MWB MWC MWD}
         pump_out {MD MO}
     }
+
+    # Map cell -> the parameter keys of the units that the writer draws itself
+    # pump_core's output capacitor is one instance a MIM unit, never m= or MF, so its instances and
+    # their labels are drawn anew from the unit count. They are named CO1, CO2 and so on (CO1A and
+    # CO1B for a series pair) and their labels lco1t and lco1b, and nothing else in the schematic
+    # may take these names.
+    variable drawn {
+        pump_core {units cout_units w cout_w l cout_l plate cout_plate}
+    }
+
+    # Place the drawn units in rows below the rest of the schematic
+    variable unit_origin {100 100}
+    variable unit_pitch {100 150}
+    variable units_a_row 12
 }
 
-# List the mapped cells in order
+# List the written cells in order
 proc xschem_writer::cells {} {
     variable map
-    return [dict keys $map]
+    variable drawn
+    return [concat [dict keys $map] [dict keys $drawn]]
 }
 
 # Read the parameter file as a dict, dropping its '#' lines, which a Tcl dict does not allow
@@ -175,6 +190,112 @@ proc xschem_writer::edits {sizes params_path extent squares} {
     return $out
 }
 
+# List the units of one drawn cell as {name top bottom}, with their W and L
+# VDD gives every unit its top plate on VPP and its bottom plate on VDD. PAIR joins two units in
+# series from VPP through CMID to VSS, so the count must be even.
+proc xschem_writer::drawn_units {sizes params_path cell} {
+    variable drawn
+    if {![dict exists $sizes $cell] || [catch {dict size [dict get $sizes $cell]}]} {
+        return -code error "xschem_writer: the parameter file $params_path has no cell $cell"
+    }
+    set v [dict create]
+    dict for {role key} [dict get $drawn $cell] {
+        if {![dict exists $sizes $cell $key]} {
+            return -code error "xschem_writer: the parameter file $params_path has no $key for\
+                cell $cell"
+        }
+        dict set v $role [dict get $sizes $cell $key]
+    }
+    foreach role {w l} {
+        if {![string is double -strict [dict get $v $role]] || [dict get $v $role] <= 0} {
+            return -code error "xschem_writer: the parameter file $params_path gives $cell\
+                [dict get $drawn $cell $role] as '[dict get $v $role]', no positive number"
+        }
+    }
+    set count [dict get $v units]
+    set shown "$cell [dict get $drawn $cell units] as '$count'"
+    if {![string is integer -strict $count] || $count < 0} {
+        return -code error "xschem_writer: the parameter file $params_path gives $shown, which the\
+            schematic cannot draw (no whole number of units)"
+    }
+    set units {}
+    switch -- [dict get $v plate] {
+        vdd {
+            for {set k 1} {$k <= $count} {incr k} {
+                lappend units [list CO$k VPP VDD]
+            }
+        }
+        pair {
+            if {$count % 2} {
+                return -code error "xschem_writer: the parameter file $params_path gives $shown,\
+                    which the schematic cannot draw in series pairs (an odd count)"
+            }
+            for {set k 1} {$k <= $count / 2} {incr k} {
+                lappend units [list CO${k}A VPP CMID] [list CO${k}B CMID VSS]
+            }
+        }
+        default {
+            return -code error "xschem_writer: the parameter file $params_path gives $cell\
+                [dict get $drawn $cell plate] as '[dict get $v plate]', neither vdd nor pair"
+        }
+    }
+    return [dict create units $units w [dict get $v w] l [dict get $v l]]
+}
+
+# Test whether a record is one that the writer draws
+proc xschem_writer::is_drawn {record} {
+    if {![string match "C \{*" $record] || [catch {llength $record} n] || $n != 7} {
+        return 0
+    }
+    return [regexp {^(CO[0-9]+[AB]?|lco[0-9]+[ab]?[tb])$} [prop [lindex $record 6] name]]
+}
+
+# Split a schematic into its records, each a line or several whose braces close
+proc xschem_writer::records {text} {
+    set out {}
+    set record ""
+    foreach line [split $text \n] {
+        append record $line \n
+        if {[info complete $record]} {
+            lappend out $record
+            set record ""
+        }
+    }
+    if {[string trim $record] ne ""} {
+        lappend out $record
+    }
+    return $out
+}
+
+# Draw the units into a schematic's text in place of the ones it holds
+proc xschem_writer::redraw {text drawing} {
+    variable unit_origin
+    variable unit_pitch
+    variable units_a_row
+    set kept {}
+    foreach record [records [string trimright $text \n]] {
+        if {![is_drawn $record]} {
+            append kept $record
+        }
+    }
+    lassign $unit_origin x0 y0
+    lassign $unit_pitch dx dy
+    set i 0
+    foreach unit [dict get $drawing units] {
+        lassign $unit name top bottom
+        set x [expr {$x0 + $dx * ($i % $units_a_row)}]
+        set y [expr {$y0 + $dy * ($i / $units_a_row)}]
+        set label l[string tolower $name]
+        set props [list name=$name W=[dict get $drawing w] L=[dict get $drawing l] MF=1 \
+            model=cap_mim_m3_1 spiceprefix=X]
+        append kept "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {[join $props \n]\n}\n"
+        append kept "C {lab_pin.sym} $x [expr {$y - 30}] 0 1 {name=${label}t sig_type=std_logic lab=$top}\n"
+        append kept "C {lab_pin.sym} $x [expr {$y + 30}] 0 1 {name=${label}b sig_type=std_logic lab=$bottom}\n"
+        incr i
+    }
+    return $kept
+}
+
 # Read a schematic's instances as name -> property string. A .sch record starts at a line's start
 # and ends where its braces close, and a component record is
 # C {symbol} x y rotation flip {properties}.
@@ -212,11 +333,12 @@ proc xschem_writer::prop {props key} {
 }
 
 # Write xschem's script (load, setprop and saveas per cell). Errors inside xschem reach neither
-# its exit status nor its output, so the script reports into LOG and exits 1 itself.
-proc xschem_writer::script {edits sch_in_dir sch_out_dir log} {
+# its exit status nor its output, so the script reports into LOG and exits 1 itself. SOURCES maps
+# each cell to the schematic that it is loaded from.
+proc xschem_writer::script {edits sources sch_out_dir log} {
     set body {}
     foreach cell [cells] {
-        lappend body [list xschem load [file join $sch_in_dir $cell.sch]]
+        lappend body [list xschem load [dict get $sources $cell]]
         foreach e $edits {
             lassign $e c inst prop value
             if {$c eq $cell} {
@@ -238,14 +360,14 @@ proc xschem_writer::script {edits sch_in_dir sch_out_dir log} {
 }
 
 # Run xschem without X and require 'done' in its log
-proc xschem_writer::run {root edits sch_in_dir sch_out_dir} {
+proc xschem_writer::run {root edits sources sch_out_dir} {
     # Create HOME/.xschem, because xschem runs side by side need it to exist
     file mkdir [file join $::env(HOME) .xschem]
     close [file tempfile script_path xschem_writer.tcl]
     close [file tempfile log_path xschem_writer.log]
     try {
         set fd [open $script_path w]
-        puts -nonewline $fd [script $edits $sch_in_dir $sch_out_dir $log_path]
+        puts -nonewline $fd [script $edits $sources $sch_out_dir $log_path]
         close $fd
         set status [catch {exec xschem --no_x -q --rcfile [file join $root xschem xschemrc] \
             --tcl {set undo_type memory} --script $script_path < /dev/null 2>@1} output]
@@ -262,7 +384,9 @@ proc xschem_writer::run {root edits sch_in_dir sch_out_dir} {
 }
 
 # Read every written schematic back, because a failed save in xschem is silent
-proc xschem_writer::verify {edits sch_out_dir} {
+# DRAWINGS maps each drawn cell to its units, which must be there with their sizes and labels
+# and with no other drawn record beside them.
+proc xschem_writer::verify {edits sch_out_dir {drawings {}}} {
     set errors {}
     foreach cell [cells] {
         set path [file join $sch_out_dir $cell.sch]
@@ -284,22 +408,61 @@ proc xschem_writer::verify {edits sch_out_dir} {
                 lappend errors "$path: $inst has $prop=$got, not $prop=$value"
             }
         }
+        if {[dict exists $drawings $cell]} {
+            lappend errors {*}[verify_units $path $have [dict get $drawings $cell]]
+        }
     }
     if {[llength $errors]} {
         return -code error "xschem_writer: [join $errors "\nxschem_writer: "]"
     }
 }
 
+# Check the drawn units of one schematic
+proc xschem_writer::verify_units {path have drawing} {
+    set errors {}
+    set want {}
+    foreach unit [dict get $drawing units] {
+        lassign $unit name top bottom
+        set label l[string tolower $name]
+        lappend want $name ${label}t ${label}b
+        if {![dict exists $have $name]} {
+            lappend errors "$path has no unit $name"
+            continue
+        }
+        foreach {prop value} [list W [dict get $drawing w] L [dict get $drawing l] MF 1] {
+            if {[set got [prop [dict get $have $name] $prop]] ne $value} {
+                lappend errors "$path: $name has $prop=$got, not $prop=$value"
+            }
+        }
+        foreach {end net} [list t $top b $bottom] {
+            if {![dict exists $have $label$end] || [prop [dict get $have $label$end] lab] ne $net} {
+                lappend errors "$path: $name's label $label$end is not on $net"
+            }
+        }
+    }
+    foreach name [dict keys $have] {
+        if {[regexp {^(CO[0-9]+[AB]?|lco[0-9]+[ab]?[tb])$} $name] && $name ni $want} {
+            lappend errors "$path holds $name, past the [llength [dict get $drawing units]] units drawn"
+        }
+    }
+    return $errors
+}
+
 # Write the sizes into a copy of each mapped schematic (the same folder writes in place)
 proc xschem_writer::write {root params_file sch_in_dir sch_out_dir {kit_file ""}} {
     variable map
+    variable drawn
     if {$kit_file eq ""} {
         set kit_file [file join $root tool kits sky130.tcl]
     }
     set sch_in_dir [file normalize $sch_in_dir]
     set sch_out_dir [file normalize $sch_out_dir]
-    set edits [edits [read_params $params_file] $params_file [read_extent $kit_file] \
-        [read_squares $kit_file]]
+    set sizes [read_params $params_file]
+    set edits [edits $sizes $params_file [read_extent $kit_file] [read_squares $kit_file]]
+    set drawings [dict create]
+    foreach cell [dict keys $drawn] {
+        dict set drawings $cell [drawn_units $sizes $params_file $cell]
+    }
 
     # Check the inputs first, because xschem loads a missing file as an empty sheet and refuses a
     # missing instance without a word.
@@ -307,6 +470,9 @@ proc xschem_writer::write {root params_file sch_in_dir sch_out_dir {kit_file ""}
         set in [file join $sch_in_dir $cell.sch]
         if {![file isfile $in]} {
             return -code error "xschem_writer: no schematic $in for cell $cell"
+        }
+        if {![dict exists $map $cell]} {
+            continue
         }
         set have [instances $in]
         foreach inst [dict keys [dict get $map $cell]] {
@@ -317,20 +483,44 @@ proc xschem_writer::write {root params_file sch_in_dir sch_out_dir {kit_file ""}
         }
     }
 
-    # List the files to write
-    file mkdir $sch_out_dir
-    set out {}
+    # Draw the units into a copy of each drawn cell's schematic
+    # xschem then loads the copy and saves it in its own form.
+    close [file tempfile scratch xschem_writer]
+    file delete $scratch
+    file mkdir $scratch
+    set sources [dict create]
     foreach cell [cells] {
-        lappend out [file join $sch_out_dir $cell.sch]
+        dict set sources $cell [file join $sch_in_dir $cell.sch]
     }
+    try {
+        dict for {cell drawing} $drawings {
+            set f [open [dict get $sources $cell]]
+            set text [read $f]
+            close $f
+            set copy [file join $scratch $cell.sch]
+            set f [open $copy w]
+            puts -nonewline $f [redraw $text $drawing]
+            close $f
+            dict set sources $cell $copy
+        }
 
-    # Delete old copies so that none passes for this run's
-    if {$sch_out_dir ne $sch_in_dir} {
-        file delete {*}$out
+        # List the files to write
+        file mkdir $sch_out_dir
+        set out {}
+        foreach cell [cells] {
+            lappend out [file join $sch_out_dir $cell.sch]
+        }
+
+        # Delete old copies so that none passes for this run's
+        if {$sch_out_dir ne $sch_in_dir} {
+            file delete {*}$out
+        }
+
+        # Run xschem and read the files back
+        run $root $edits $sources $sch_out_dir
+    } finally {
+        file delete -force $scratch
     }
-
-    # Run xschem and read the files back
-    run $root $edits $sch_in_dir $sch_out_dir
-    verify $edits $sch_out_dir
+    verify $edits $sch_out_dir $drawings
     return $out
 }
