@@ -13,7 +13,7 @@ LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
 # without a netlist otherwise.
 XSCHEM   := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all spec tables size report-schematic schematics netlists layout bench-params bench-stage predict check-design repeat signoff test test-own test-tool clean
+.PHONY: all spec tables size open-predictions report-schematic report-extracted schematics netlists layout bench-params bench-stage predict check-design repeat signoff test test-own test-tool clean
 LIMITS   := $(wildcard signoff/*.limits.toml)
 SPECS    := $(LIMITS:signoff/%.limits.toml=build/spec/%.json)
 all: spec tables netlists layout bench-stage predict report-schematic
@@ -52,10 +52,16 @@ build/netlist/pump_core.spice: xschem/pump_stage.sch xschem/pump_stage.sym xsche
 # by any command that writes $(REPEAT)/vpp_pump.params.
 REPEAT      := build/repeat
 REPEAT_SIZE ?= tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables --out $(REPEAT)/vpp_pump.params
-# Size the pump and write both views' sizes
+# Size the pump and write both views' sizes and the open bench's predictions
+OPEN_PREDICTIONS := tclsh tool/pumpsize.tcl open-predictions --spec signoff/vpp_pump.toml --tables build/tables
 size: spec tables
 	tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables --out design/vpp_pump.params
 	tclsh tool/write_schematics.tcl design/vpp_pump.params xschem
+	$(OPEN_PREDICTIONS) --out benches/open.predictions
+
+# Write the open bench's predictions from the committed sizes
+open-predictions: spec tables
+	$(OPEN_PREDICTIONS) --out benches/open.predictions
 
 # Report predictions beside the schematic benches
 report-schematic: spec tables netlists layout bench-params
@@ -67,6 +73,7 @@ repeat:
 	@rm -rf $(REPEAT) && mkdir -p $(REPEAT)
 	$(REPEAT_SIZE)
 	tclsh tool/write_schematics.tcl $(REPEAT)/vpp_pump.params $(REPEAT)/xschem
+	$(OPEN_PREDICTIONS) --out $(REPEAT)/open.predictions
 
 layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl

@@ -404,8 +404,8 @@ test native_drop_length_not_in_table_fails {L 1.5 um: no neighbour's value} -bod
     devices::native_drop [table tt_27 native_drop] 1.5 5 1.25e-6
 } -returnCodes error -match glob -result {*L 1.5 um is not in the native_drop table*}
 test switch_ron_vgs_below_table_fails {} -body {
-    devices::ron [table tt_27 switch_ron] sky130_fd_pr__nfet_g5v0d10v5 0.5 0 0.999
-} -returnCodes error -match glob -result {*VGS 0.999 V is outside the table's range 1 to 3 V*}
+    devices::ron [table tt_27 switch_ron] sky130_fd_pr__nfet_g5v0d10v5 0.5 0 0.899
+} -returnCodes error -match glob -result {*VGS 0.899 V is outside the table's range 0.9 to 3 V*}
 test switch_ron_vgs_above_table_fails {} -body {
     devices::ron [table tt_27 switch_ron] sky130_fd_pr__nfet_g5v0d10v5 0.5 0 3.001
 } -returnCodes error -match glob -result {*VGS 3.001 V is outside*}

@@ -44,8 +44,10 @@ namespace eval devices {
     variable switch_w_um 4
     variable switch_l_um {0.5 1}
     # Bias in deep triode (50 mV)
+    # VGS starts at 0.9 V, because the auxiliary pair sees alpha VDD = 0.95 V at the least supply
+    # of 1.0 V (the open bench's predictions).
     variable switch_vds 0.05
-    variable switch_vgs {1.0 3.0 0.1}
+    variable switch_vgs {0.9 3.0 0.1}
     variable switch_vsb {0 6 1}
 
     # Mix squares and one oblong to separate area from perimeter (30 um is the kit's largest unit)

@@ -118,9 +118,19 @@ proc predict::at_iload {spec row} {
 }
 
 # Predict every figure at one corner
-proc predict::figures {spec corner_name inputs tables} {
+# SUPPLY, when given, replaces the corner's VDD, and the corner's tables are kept. The figures
+# that the pump cannot reach at such a supply (the current at vout_min, regulation and settling)
+# are then left out. At the corner's own supply they stay errors, because every one must hold there.
+proc predict::figures {spec corner_name inputs tables {supply ""}} {
     set corner [spec::corner $spec $corner_name]
-    set vdd [dict get $corner vdd]
+    set own_supply [expr {$supply eq ""}]
+    if {$own_supply} {
+        set vdd [dict get $corner vdd]
+    } elseif {[ngspice::not_a_number $supply] ne "" || !($supply > 0)} {
+        return -code error "predict: a supply of '$supply' V is no positive number"
+    } else {
+        set vdd $supply
+    }
     foreach p {iload cload fclk vref} { set $p [dict get $corner params $p] }
 
     # Gather the sizes and bounds
@@ -180,17 +190,22 @@ proc predict::figures {spec corner_name inputs tables} {
     # Count the returned charge as load
     # Each of the N switched transfers carries q_rev besides the n_caps transfers' I/f.
     set i_back [expr {$N * $fclk * $q_rev / $n_caps}]
-    set i_min [expr {[dickson::i_at_v $v_oc_heavy $v_min $n_caps $fclk $c] - $i_back}]
-    dict set f i_at_vout_min [list [expr {1e6 * $i_min}] uA "deliverable at vout_min"]
-    dict set f c_for_heavy [list [expr {1e12 * [dickson::c_for_i $v_oc_heavy $v_min $n_caps [expr {$i_heavy + $i_back}] $fclk]}] pF "stage capacitance for load45_min's iload at vout_min"]
+    if {$own_supply || $v_oc_heavy > $v_min} {
+        set i_min [expr {[dickson::i_at_v $v_oc_heavy $v_min $n_caps $fclk $c] - $i_back}]
+        dict set f i_at_vout_min [list [expr {1e6 * $i_min}] uA "deliverable at vout_min"]
+        dict set f c_for_heavy [list [expr {1e12 * [dickson::c_for_i $v_oc_heavy $v_min $n_caps [expr {$i_heavy + $i_back}] $fclk]}] pF "stage capacitance for load45_min's iload at vout_min"]
+    }
     # Predict the switch drop
     dict set f stage_drop [list [expr {1e3 * [dickson::switch_drop_v $i_heavy $ron $c $fclk $t_x]}] mV "MS at load45_min's iload, end of transfer"]
 
     # Predict the regulation figures
     set n_burst [dickson::n_burst_from_pipeline [inputs::get $inputs estimate decision_gates_same_cycle]]
     set t_delay [expr {[inputs::number $inputs estimate loop_delay_periods] / $fclk}]
-    set ripple [dickson::ripple_reg_v $n_burst $v_oc $v_trip $c $n_caps $cload $c_out $iload $t_delay]
-    set late [expr {[dickson::q_transfer_c $v_oc $v_trip $c $n_caps] / $c_total}]
+    set regulates [expr {$own_supply || $v_oc > $v_trip}]
+    if {$regulates} {
+        set ripple [dickson::ripple_reg_v $n_burst $v_oc $v_trip $c $n_caps $cload $c_out $iload $t_delay]
+        set late [expr {[dickson::q_transfer_c $v_oc $v_trip $c $n_caps] / $c_total}]
+    }
     set sigma [expr {$gain * [inputs::number $inputs estimate comparator_sigma_v]}]
     set k [inputs::number $inputs estimate trip_sigmas]
     dict set f v_trip [list $v_trip V "VREF x divider gain"]
@@ -201,10 +216,17 @@ proc predict::figures {spec corner_name inputs tables} {
     set t_off [expr {0.5 + [inputs::number $inputs choice clock_gap_fraction] \
         + 2.0 * [inputs::number $inputs choice clock_edge_fraction]}]
     dict set f ripple_open [list [expr {1e3 * $t_off * [dickson::ripple_open_v $iload $fclk $c_total]}] mV "I t_off/(C_L + C_out)"]
-    dict set f ripple_reg [list [expr {1e3 * $ripple}] mV "n_burst transfers and the loop delay's droop"]
+    if {$regulates} {
+        dict set f ripple_reg [list [expr {1e3 * $ripple}] mV "n_burst transfers and the loop delay's droop"]
+    }
     dict set f trip_sigma [list [expr {1e3 * $sigma}] mV "divider gain x comparator offset sigma"]
-    dict set f trip_budget [list [expr {1e3 * ($k * $sigma + $ripple + $late)}] mV "k sigma + ripple + one late transfer"]
+    if {$regulates} {
+        dict set f trip_budget [list [expr {1e3 * ($k * $sigma + $ripple + $late)}] mV "k sigma + ripple + one late transfer"]
+    }
     dict set f trip_room [list [expr {1e3 * min($v_max - $v_trip, $v_trip - $v_min)}] mV "trip to the nearer edge of the band"]
+    if {!$regulates} {
+        return $f
+    }
 
     # Predict the efficiency and losses
     # Scale the clock and bottom-plate losses by the duty, because in regulation the pump runs
@@ -231,7 +253,9 @@ proc predict::figures {spec corner_name inputs tables} {
         lappend n_list [inputs::get $inputs estimate soft_start_cycles]
     }
     lset n_list end inf
-    dict set f t_settle [list [expr {1e6 * [dickson::settle_s $v_oc $vdd $v_min $n_caps $c $c_total $f_list $n_list]}] us "from VDD to vout_min"]
+    if {$own_supply || $v_oc > $v_min} {
+        dict set f t_settle [list [expr {1e6 * [dickson::settle_s $v_oc $vdd $v_min $n_caps $c $c_total $f_list $n_list]}] us "from VDD to vout_min"]
+    }
     set step 0
     foreach pair [dickson::surge_steps $v_oc $vdd $n_caps $c $c_total $f_list $n_list] {
         incr step
