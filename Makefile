@@ -44,6 +44,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "netlists: xschem wrote no $@" >&2; exit 1; }
+
 # pump_core's netlist holds the subcircuits of the cells it instantiates
 build/netlist/pump_core.spice: xschem/pump_stage.sch xschem/pump_stage.sym xschem/pump_out.sch xschem/pump_out.sym
 
@@ -52,8 +53,9 @@ build/netlist/pump_core.spice: xschem/pump_stage.sch xschem/pump_stage.sym xsche
 # by any command that writes $(REPEAT)/vpp_pump.params.
 REPEAT      := build/repeat
 REPEAT_SIZE ?= tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables --out $(REPEAT)/vpp_pump.params
-# Size the pump and write both views' sizes and the open bench's predictions
 OPEN_PREDICTIONS := tclsh tool/pumpsize.tcl open-predictions --spec signoff/vpp_pump.toml --tables build/tables
+
+# Size the pump and write both views' sizes and the open bench's predictions
 size: spec tables
 	tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables --out design/vpp_pump.params
 	tclsh tool/write_schematics.tcl design/vpp_pump.params xschem
@@ -68,6 +70,14 @@ report-schematic: spec tables netlists layout bench-params
 	@mkdir -p build/report
 	tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out build/report/schematic.csv --runs build/report/runs
 	set -o pipefail; tclsh tool/pumpsize.tcl report --spec signoff/vpp_pump.toml --simulated build/report/schematic.csv --pending signoff/pending | tee build/report/schematic.md
+
+# Report predictions beside the extracted benches of signoff's run
+# signoff run must have run the open bench first. Its figures are read from its run logs.
+SIGNOFF_RUNS := build/signoff/vpp_pump/spec
+report-extracted: spec tables
+	@mkdir -p build/report
+	tclsh tool/pumpsize.tcl extracted --spec signoff/vpp_pump.toml --runs $(SIGNOFF_RUNS) --out build/report/extracted.csv
+	set -o pipefail; tclsh tool/pumpsize.tcl report --spec signoff/vpp_pump.toml --simulated build/report/extracted.csv --pending signoff/pending | tee build/report/extracted.md
 
 repeat:
 	@rm -rf $(REPEAT) && mkdir -p $(REPEAT)
@@ -115,7 +125,7 @@ test-tool: spec
 
 # Run every stage and print its time
 test:
-	@set -e; for t in spec tables repeat netlists layout test-own check-design report-schematic signoff; do \
+	@set -e; for t in spec tables repeat netlists layout test-own check-design report-schematic signoff report-extracted; do \
 	    TIMEFORMAT="stage $$t: %R s wall, %U s user + %S s sys CPU"; \
 	    time $(MAKE) --no-print-directory $$t; done
 

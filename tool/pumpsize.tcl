@@ -3,7 +3,7 @@
 
 # Load the libraries
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach lib {spec corners dickson ngspice lookup inputs devices predict report check size simulate ratings openloop} {
+foreach lib {spec corners dickson ngspice lookup inputs devices predict report check size simulate ratings runlog openloop} {
     source [file join $root tool lib $lib.tcl]
 }
 set design_name vpp_pump
@@ -18,6 +18,7 @@ proc usage {} {
         "       tclsh tool/pumpsize.tcl ratings  --spec FILE --out FILE.spice"
         "       tclsh tool/pumpsize.tcl core     --params FILE --out FILE.spice"
         "       tclsh tool/pumpsize.tcl open-predictions --spec FILE --out FILE ?--tables DIR?"
+        "       tclsh tool/pumpsize.tcl extracted --spec FILE --runs DIR --out CSV"
         "FILE is a limits file, signoff/vpp_pump.toml or its JSON; DIR defaults to build/tables."
     } \n]
 }
@@ -225,6 +226,14 @@ proc main {argv} {
             puts -nonewline $f [simulate::csv $rows]
             close $f
             puts "simulate: [llength $rows] figures in [dict get $o out]"
+        }
+        extracted {
+            global root
+            set o [options $argv {spec runs out}]
+            set spec [spec::load [dict get $o spec] $root]
+            set rows [simulate::collect $spec [dict get $o runs]]
+            size::write [dict get $o out] [simulate::csv $rows]
+            puts "extracted: [llength $rows] figures of [spec::shown [dict get $o runs] $root] in [dict get $o out]"
         }
         ratings {
             set o [options $argv {spec out}]

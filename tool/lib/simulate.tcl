@@ -7,6 +7,11 @@ namespace eval simulate {
         stage {iload_row load45_min figures {vms_drop_mv stage_drop}}
         chain {iload_row "" figures {vout_open v_out_load ripple_open_mv ripple_open}}
     }
+
+    # List the benches of signoff's extracted runs and their figures, mapped as above
+    variable extracted {
+        open {vout_open v_out_load ripple_open_mv ripple_open}
+    }
 }
 
 # Build the deck of one bench
@@ -68,4 +73,34 @@ proc simulate::csv {rows} {
         lappend lines [join [list [dict get $r name] [dict get $r corner] [dict get $r view] [dict get $r value]] ,]
     }
     return [join $lines \n]\n
+}
+
+# Collect the figures of signoff's extracted runs
+# RUNS holds a folder for each bench and in it one for each corner. A row with `at` adds folders
+# named CORNER_KEY_VALUE, which are passed over, so each corner's plain folder is read.
+proc simulate::collect {spec runs} {
+    variable extracted
+    set rows {}
+    dict for {bench figures} $extracted {
+        set dir [file join $runs $bench]
+        if {![file isdirectory $dir]} {
+            return -code error "simulate: no folder $dir of the $bench bench (signoff run writes it\
+                when the bench is in the configuration)"
+        }
+        foreach corner [spec::corner_names $spec] {
+            set log [file join $dir $corner run.log]
+            if {![file isdirectory [file join $dir $corner]]} {
+                set held [lsort [lmap d [glob -nocomplain -types d -directory $dir *] { file tail $d }]]
+                return -code error "simulate: no folder [file join $dir $corner] of the $bench bench at\
+                    $corner (the bench's folder holds: [expr {[llength $held] ? [join $held {, }] : "nothing"}])"
+            }
+            dict for {printed predicted} $figures {
+                if {[catch {runlog::figure $log $printed} value]} {
+                    return -code error "simulate: the $bench bench at $corner: $value"
+                }
+                lappend rows [dict create name $predicted corner $corner view extracted value $value]
+            }
+        }
+    }
+    return $rows
 }
