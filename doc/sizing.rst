@@ -93,6 +93,17 @@ Sizes
      - C_out 23 units of 30 x 30 um
      - The ripple must stay within 0.7 of the 50 mV row with two transfers a burst of the
        two-unit stages, which asks for C_L + C_out of 46.23 pF (ss_120).
+   * - pump_core
+     - C_out's bottom plates on VDD (``cout_plate vdd``)
+     - A unit from VPP to VSS would see up to 5.6 V (row ``vout_max``) against the 5.0 V of
+       cap_mim_m3_1. On VDD it sees at most 4.6 V, because the least supply is 1.0 V (1.2 V less
+       the line step), and takes 20700 um2. Series pairs from VPP to VSS see 2.8 V a unit but
+       take 92 units (82800 um2), so the tool takes VDD as the least area within the rating.
+
+A step of the supply reaches VPP through C_out by C_out / (C_out + C_L + 9.4 fF), at most 0.824
+(ss_120), so the 0.2 V line step moves VPP by 165 mV before the loop responds. The 9.4 fF is MO's
+own capacitance at VPP (``design/vpp_own_cap.spice``). These figures are printed by
+``tclsh tool/pumpsize.tcl size`` at commit f508744.
 
 The line step (VDD 1.0 V) leaves the open-loop output under the trip point at every CI corner
 (4.35 V at 10 uA, ff_m40), so the stretch row ``line`` cannot be met with five stages as they
@@ -169,3 +180,11 @@ the schematic chain gave 5.686, 5.738 and 5.624 V, so the drawn junctions take 4
 output. The chain with extracted stages gives less again (``signoff/pending``; its output stage is
 still pump_out's schematic, because pump_out is not drawn yet), so the rest of that gap lies
 in what extraction adds besides the junctions.
+
+``make report-extracted`` makes the same table for the extracted view after ``signoff run``. It
+reads ``vout_open`` and ``ripple_open_mv`` of the ``open`` bench from signoff's run logs at the
+three CI corners, and a miss of more than 20 % needs a ``miss:report:FIGURE_CORNER_extracted``
+row. The open bench's own row ``predict_vout`` is judged by ``benches/open_post.tcl``, which
+compares each run with ``benches/open.predictions``. That file holds the predicted output and
+ripple at each CI corner's own supply and at 1.0 V, and ``make size`` and ``make
+open-predictions`` write it.

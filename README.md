@@ -18,7 +18,9 @@ Built so far:
 |---|---|
 | `pump_stage` | one charge-transfer stage with selected wells and two MIM units, from schematic to layout to sign-off after extraction (`doc/pump_stage.rst`, chosen by the study in `doc/stage_study.rst`) |
 | `pump_out` | the output stage, schematic only |
+| `pump_core` | five stages, the output stage and the output capacitor C_out, schematic only; C_out is drawn unit by unit from the parameter file |
 | `benches/stage.spice` | the stage in steady state, run by signoff |
+| `benches/open.predictions` | the tool's predicted open-loop output and ripple at each CI corner's own supply and at 1.0 V, which `benches/open_post.tcl` compares with each run of the open bench |
 | `benches/chain.spice` | five stages and the output stage from enable, loop open, with the well junctions as diodes (`benches/junctions.spice`): the worst forward bias of each kind of junction and the margin of each device kind to its ratings, run by signoff and by `pumpsize simulate` |
 | device tables | gm/ID of nfet_01v8_lvt and pfet_01v8_lvt, the native diode's drop, the switches' on-resistance, the MIM's density, mismatch of the comparator pair and the divider's resistors |
 | `pumpsize` | specification reader, worst corner, pump equations with the charge each stage returns, predictions, design check, sizing of the pump (`doc/sizing.rst`), the kit's device ratings and the parts they force stage by stage, prediction beside simulation |
@@ -71,19 +73,29 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
     tclsh tool/pumpsize.tcl report   --spec signoff/vpp_pump.limits.toml --simulated FILE.csv [--pending signoff/pending]
     tclsh tool/pumpsize.tcl ratings  --spec signoff/vpp_pump.toml --out FILE.spice
     tclsh tool/pumpsize.tcl core     --params design/vpp_pump.params --out FILE.spice
+    tclsh tool/pumpsize.tcl open-predictions --spec signoff/vpp_pump.toml --out FILE
+    tclsh tool/pumpsize.tcl extracted --spec signoff/vpp_pump.toml --runs build/signoff/vpp_pump/spec --out FILE.csv
 
 `make tables` sweeps the device tables at the three CI corners into `build/tables/CORNER/`, and
 `make tables PVT=1` at all fifteen. Each ngspice run has one thread and its own folder, and four
 run at once.
 
-`make size` sizes the pump and writes `design/vpp_pump.params` and the sizes in `xschem/*.sch`.
-`make repeat`, which CI runs, sizes again into `build/repeat`, and signoff's `rebuilt` check
-fails on any difference between the rerun and `design/vpp_pump.params` or `xschem/*.sch` (the
-`[[rebuilt]]` entries of `signoff/vpp_pump.toml`). The committed sizes are therefore the ones that
+`make size` sizes the pump and writes `design/vpp_pump.params`, the sizes in `xschem/*.sch` and
+`benches/open.predictions`. `make repeat`, which CI runs, sizes again into `build/repeat`, and
+signoff's `rebuilt` check fails on any difference between the rerun and
+`design/vpp_pump.params`, `xschem/*.sch` or `benches/open.predictions` (the `[[rebuilt]]`
+entries of `signoff/vpp_pump.toml`). The committed sizes are therefore the ones that
 the recorded inputs give. `make signoff` makes the rerun first. Your choices and estimates go
 into `design/vpp_pump.tcl`, each with its reason, and the kit's figures are in
 `tool/kits/sky130.tcl`. An override of a computed size also goes into `design/vpp_pump.tcl`, with
 its reason, and the tool prints it.
+
+The output capacitor's bottom plates go to VDD or the units form series pairs from VPP to VSS
+(`cout_plate` of pump_core), whichever keeps a unit within the MIM's rating of
+`tool/kits/sky130.tcl` in the least area, and `pumpsize size` prints the figures behind the
+choice. The schematic writer draws pump_core's C_out as one cap_mim_m3_1 instance a unit (CO1,
+CO2 and so on), never with `m=` or `MF`, so the count follows `cout_units`, and it refuses a count
+that it cannot draw.
 
 The schematic writer gives every MOS its source and drain junctions as extraction finds them:
 `ad`, `as`, `pd` and `ps` from the kit generator's diffusion extent past the gate
@@ -108,6 +120,12 @@ Each error is judged against a row of the specification: `predict_ripple` (20 %)
 and `predict_vout` (20 %) for the output and for the stage drop, which is a term of it. A miss must have a `miss:report:FIGURE_CORNER` row in the pending list (the extracted view
 adds `_extracted`), and `report` exits 1 on a miss without a row and on a row whose miss has gone
 or whose figure and corner the table does not hold.
+
+`make report-extracted`, which `make test` runs after signoff, does the same for the extracted
+view. It reads the open bench's `vout_open` and `ripple_open_mv` from signoff's run logs
+(`build/signoff/vpp_pump/spec/open/CORNER/run.log`) at the three CI corners, writes them into
+`build/report/extracted.csv` and reports them into `build/report/extracted.md`. A missing folder,
+log or figure fails.
 
 ## Where things are
 
