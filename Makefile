@@ -5,7 +5,7 @@ export PDK ?= sky130A
 SHELL := /bin/bash
 
 # List the cells of each view
-NETLIST_CELLS := pump_stage pump_out
+NETLIST_CELLS := pump_stage pump_out pump_core
 LAYOUT_CELLS  := pump_stage
 NETLISTS := $(NETLIST_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -13,7 +13,7 @@ LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
 # without a netlist otherwise.
 XSCHEM   := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all spec tables size report-schematic schematics netlists layout bench-params bench-stage predict check-design repeat signoff test test-own test-tool clean
+.PHONY: all spec tables size open-predictions report-schematic report-extracted schematics netlists layout bench-params bench-stage predict check-design repeat signoff test test-own test-tool clean
 LIMITS   := $(wildcard signoff/*.limits.toml)
 SPECS    := $(LIMITS:signoff/%.limits.toml=build/spec/%.json)
 all: spec tables netlists layout bench-stage predict report-schematic
@@ -45,15 +45,25 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "netlists: xschem wrote no $@" >&2; exit 1; }
 
+# pump_core's netlist holds the subcircuits of the cells it instantiates
+build/netlist/pump_core.spice: xschem/pump_stage.sch xschem/pump_stage.sym xschem/pump_out.sch xschem/pump_out.sym
+
 # Size again into build/repeat
 # signoff's rebuilt check compares the rerun with the committed sizes. REPEAT_SIZE can be replaced
 # by any command that writes $(REPEAT)/vpp_pump.params.
 REPEAT      := build/repeat
 REPEAT_SIZE ?= tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables --out $(REPEAT)/vpp_pump.params
-# Size the pump and write both views' sizes
+OPEN_PREDICTIONS := tclsh tool/pumpsize.tcl open-predictions --spec signoff/vpp_pump.toml --tables build/tables
+
+# Size the pump and write both views' sizes and the open bench's predictions
 size: spec tables
 	tclsh tool/pumpsize.tcl size --spec signoff/vpp_pump.toml --tables build/tables --out design/vpp_pump.params
 	tclsh tool/write_schematics.tcl design/vpp_pump.params xschem
+	$(OPEN_PREDICTIONS) --out benches/open.predictions
+
+# Write the open bench's predictions from the committed sizes
+open-predictions: spec tables
+	$(OPEN_PREDICTIONS) --out benches/open.predictions
 
 # Report predictions beside the schematic benches
 report-schematic: spec tables netlists layout bench-params
@@ -61,10 +71,19 @@ report-schematic: spec tables netlists layout bench-params
 	tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out build/report/schematic.csv --runs build/report/runs
 	set -o pipefail; tclsh tool/pumpsize.tcl report --spec signoff/vpp_pump.toml --simulated build/report/schematic.csv --pending signoff/pending | tee build/report/schematic.md
 
+# Report predictions beside the extracted benches of signoff's run
+# signoff run must have run the open bench first. Its figures are read from its run logs.
+SIGNOFF_RUNS := build/signoff/vpp_pump/spec
+report-extracted: spec tables
+	@mkdir -p build/report
+	tclsh tool/pumpsize.tcl extracted --spec signoff/vpp_pump.toml --runs $(SIGNOFF_RUNS) --out build/report/extracted.csv
+	set -o pipefail; tclsh tool/pumpsize.tcl report --spec signoff/vpp_pump.toml --simulated build/report/extracted.csv --pending signoff/pending | tee build/report/extracted.md
+
 repeat:
 	@rm -rf $(REPEAT) && mkdir -p $(REPEAT)
 	$(REPEAT_SIZE)
 	tclsh tool/write_schematics.tcl $(REPEAT)/vpp_pump.params $(REPEAT)/xschem
+	$(OPEN_PREDICTIONS) --out $(REPEAT)/open.predictions
 
 layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl
@@ -106,7 +125,7 @@ test-tool: spec
 
 # Run every stage and print its time
 test:
-	@set -e; for t in spec tables repeat netlists layout test-own check-design report-schematic signoff; do \
+	@set -e; for t in spec tables repeat netlists layout test-own check-design report-schematic signoff report-extracted; do \
 	    TIMEFORMAT="stage $$t: %R s wall, %U s user + %S s sys CPU"; \
 	    time $(MAKE) --no-print-directory $$t; done
 
