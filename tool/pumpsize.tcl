@@ -222,7 +222,7 @@ proc main {argv} {
                 set mim [devices::mim [devices::load [dict get $o tables] $c mim]]
                 dict set couts $c [predict::c_out_f $core $mim]
             }
-            set netlists [list [file join $root build netlist pump_stage.spice]]
+            set netlists [list [file join $root build netlist pump_core.spice]]
             set rows [simulate::run $root $spec $netlists $couts [dict get $o runs]]
             set f [open [dict get $o out] w]
             puts -nonewline $f [simulate::csv $rows]

@@ -5,7 +5,7 @@ namespace eval simulate {
     # row's `at` load. Each printed figure maps to the prediction it is compared with.
     variable benches {
         stage {iload_row load45_min figures {vms_drop_mv stage_drop}}
-        chain {iload_row "" figures {vout_open v_out_load ripple_open_mv ripple_open}}
+        open {iload_row "" figures {vout_open v_out_load ripple_open_mv ripple_open}}
     }
 
     # List the benches of signoff's extracted runs and their figures, mapped as above
