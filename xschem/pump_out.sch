@@ -234,8 +234,8 @@ spiceprefix=X
 C {lab_pin.sym} 2600 -180 0 1 {name=l51 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 2600 -120 0 1 {name=l52 sig_type=std_logic lab=CLK}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -150 0 0 {name=CX
-W=10.54
-L=10.54
+W=10.540
+L=10.540
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -243,8 +243,8 @@ spiceprefix=X
 C {lab_pin.sym} 2700 -180 0 1 {name=l53 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2700 -120 0 1 {name=l54 sig_type=std_logic lab=PREV}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -150 0 0 {name=CY
-W=10.54
-L=10.54
+W=10.540
+L=10.540
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X

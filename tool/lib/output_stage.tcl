@@ -51,7 +51,7 @@ proc output_stage::switches {ctx} {
     set ratio [choice $ctx boost_cap_ratio]
     set least [dict get [capacitors::choose $ctx] least]
     set side [grid_up [capacitors::square_side [expr {$ratio * $c_gate}] $least] $grid]
-    set side [expr {max($side, [length_choice $ctx boost_cap_min_um])}]
+    set side [grid_text $ctx [expr {max($side, [length_choice $ctx boost_cap_min_um])}]]
     dict set sizes boost_w $side
     dict set sizes boost_l $side
 
