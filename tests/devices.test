@@ -157,22 +157,22 @@ test switch_ron_pfet_above_nfet_at_same_drive {the design's choice: the NMOS is 
 
 # ---- MIM
 
-# Compute the stage capacitor from the kit's formula C = ca (W + dw) (L + dw)
-# At nom, the 30 x 30 um capacitor gives 2.00 fF/um2 x 30.15^2 = 1.818045 pF.
+# Compute the kit's largest MIM unit from the kit's formula C = ca (W + dw) (L + dw)
+# The unit is the design's cap_unit_max_um of 30 x 30 um, as C_out's units are drawn, and not the
+# sized stage capacitor, so that the check does not move with the sizing. At nom it gives
+# 2.00 fF/um2 x 30.15^2 = 1.818045 pF.
+set unit_um [inputs::number $inputs choice cap_unit_max_um]
 proc kit_mim {cap} {
     set m [inputs::get $::inputs kit mim $cap]
-    set w [inputs::number $::inputs params pump_stage cap_w]
-    set l [inputs::number $::inputs params pump_stage cap_l]
     set dw [dict get $m dw_um]
-    return [expr {[dict get $m ca_f_per_um2] * ($w + $dw) * ($l + $dw)}]
+    return [expr {[dict get $m ca_f_per_um2] * ($::unit_um + $dw) * ($::unit_um + $dw)}]
 }
 
-# Compute the stage capacitor from the table's fit C = ca A + cp P
+# Compute the same unit from the table's fit C = ca A + cp P
 proc table_mim {corner} {
     set m [devices::mim [table $corner mim]]
-    set w [inputs::number $::inputs params pump_stage cap_w]
-    set l [inputs::number $::inputs params pump_stage cap_l]
-    return [expr {[dict get $m ca_f_per_um2] * $w * $l + [dict get $m cp_f_per_um] * 2 * ($w + $l)}]
+    set side $::unit_um
+    return [expr {[dict get $m ca_f_per_um2] * $side * $side + [dict get $m cp_f_per_um] * 4 * $side}]
 }
 test mim_nom_density_gives_the_kits_30x30_within_1pct {
     ca A + cp P of the table at tt_27 (cap nom) against the kit's formula: 1.818045 pF by hand.

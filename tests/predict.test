@@ -14,7 +14,7 @@ proc value {figs name} { lindex [dict get $figs $name] 0 }
 proc near {a b {rel 1e-6}} { expr {abs($a - $b) <= $rel * abs($b)} }
 
 # Match a hand value within 1e-4 relative
-# The smallest term of any figure below is V_window's 13.08 mV of the 5.75 V of V_out (2.3e-3 of
+# The smallest term of any figure below is V_window's 6.386 mV of the 7.482 V of V_out (8.5e-4 of
 # it), so a dropped term or a factor of 2 in any one term fails. The hand values carry six
 # or seven digits, as the table rows do.
 proc hand_value {expected actual} {
@@ -43,8 +43,8 @@ test every_figure_is_a_number {} -body {
 # The hand values below take these inputs. The tt_27 corner gives VDD 1.2 V, iload 10 uA, cload
 # 10 pF, fclk 100 MHz and vref 0.6 V. The spec rows give vout_min 5.0 V, vout_max 5.6 V and 45 uA
 # for load45_min. design/vpp_pump.tcl gives 5 stages, so 6 pumping capacitors with the output
-# stage's own, and alpha 0.95. design/vpp_pump.params gives the stage 2 units (cap_units) and
-# pump_core 23 (cout_units), all 30 x 30 um.
+# stage's own, and alpha 0.95. design/vpp_pump.params gives the stage 2 units (cap_units) of
+# 26.395 x 26.395 um and pump_core 23 (cout_units) of 30 x 30 um.
 #
 # Rows of build/tables/tt_27/mim.tsv (W x L in um, C in pF), with area A and perimeter P:
 #   10 x 10  0.206045  A 100  P 40
@@ -58,19 +58,21 @@ test every_figure_is_a_number {} -body {
 #   det = 1070000 x 28800 - 168000^2 = 2.592e9
 #   ca = (2165.281 x 28800 - 340.335 x 168000) / det = 5183812.8 / 2.592e9 = 1.999928e-3 pF/um2
 #   cp = (340.335 x 1070000 - 2165.281 x 168000) / det = 391242 / 2.592e9 = 1.509421e-4 pF/um
-# A 30 x 30 um unit is 900 ca + 120 cp = 1.799935 + 0.018113 = 1.818048 pF, and its perimeter
-# is 1.0 % of it. The stage has 2 units, so C = 2 x 1.818048 = 3.636096 pF.
+# A 26.395 x 26.395 um unit has A = 696.696025 um2 and P = 105.58 um, so it is 696.696025 ca +
+# 105.58 cp = 1.393342 + 0.015936 = 1.409278 pF, and its perimeter is 1.1 % of it. The stage has
+# 2 units, so C = 2 x 1.409278 = 2.818556 pF.
 test stage_capacitance_by_hand {} -body {
     value $tt c_stage
-} -match hand -result 3.636096
-test stage_capacitance_near_the_kit_formula {2 x 2.00 fF/um2 x 30.15^2 = 3.636090 pF within 0.1 %} -body {
-    near [value $tt c_stage] 3.636090 1e-3
+} -match hand -result 2.818556
+test stage_capacitance_near_the_kit_formula {2 x 2.00 fF/um2 x 26.545^2 = 2.818548 pF within 0.1 %} -body {
+    near [value $tt c_stage] 2.818548 1e-3
 } -result 1
-test stage_capacitance_follows_cap_corner {ss_120 has cap high: 2 x 2.23 x 30.245^2 = 4.0798 pF} -body {
-    near [value [predict::figures $spec ss_120 $inputs $tables] c_stage] 4.0798298 1e-3
+test stage_capacitance_follows_cap_corner {ss_120 has cap high: 2 x 2.23 x 26.64^2 = 3.165216 pF} -body {
+    near [value [predict::figures $spec ss_120 $inputs $tables] c_stage] 3.165216 1e-3
 } -result 1
 
-# pump_core has 23 units, so C_out = 23 x 1.818048 = 41.81510 pF.
+# A 30 x 30 um unit is 900 ca + 120 cp = 1.799935 + 0.018113 = 1.818048 pF, and pump_core has 23
+# units, so C_out = 23 x 1.818048 = 41.81510 pF.
 test output_capacitance_by_hand {} -body {
     value $tt c_out
 } -match hand -result 41.81510
@@ -115,99 +117,109 @@ test q_rev_by_hand {} -body {
     value $tt q_rev
 } -match hand -result 173.0082
 
-# The five switched stages lose 5 x 173.0082 fC / 3.636096 pF = 865.041 / 3636.096 = 0.2379038 V.
+# The five switched stages lose 5 x 173.0082 fC / 2.818556 pF = 865.041 / 2818.556 = 0.3069092 V.
 test v_rev_by_hand {} -body {
     value $tt v_rev
-} -match hand -result 0.2379038
+} -match hand -result 0.3069092
 
-# R_on = 3003.908 / 4.055 = 740.7911 Ohm, R_on C = 740.7911 x 3.636096 pF = 2.693588 ns and
-# t_x = 4.4 ns, so 2 t_x / (R_on C) = 3.267018 and exp(3.267018) - 1 = 25.23300. The window loses
-# 6 x 2 x 10 uA / (100 MHz x 3.636096 pF) / 25.23300 = 0.3300243 V / 25.23300 = 13.07907 mV.
+# R_on = 3003.908 / 4.055 = 740.7911 Ohm, R_on C = 740.7911 x 2.818556 pF = 2.087962 ns and
+# t_x = 4.4 ns, so 2 t_x / (R_on C) = 4.214637 and exp(4.214637) - 1 = 66.66960. The window loses
+# 6 x 2 x 10 uA / (100 MHz x 2.818556 pF) / 66.66960 = 0.4257499 V / 66.66960 = 6.385967 mV.
 test v_window_by_hand {} -body {
     value $tt v_window
-} -match hand -result 13.07907
+} -match hand -result 6.385967
 
 # Solve the output stage by hand at 10 uA
-# MO and MD6 are 18/1 um, so each carries 10 / 18 = 0.555556 uA/um. Rows of
-# build/tables/tt_27/native_drop.tsv at L 1 um (V), at 0.5 and 0.63 uA/um:
-#   VSB 5.0  0.862374  0.871926
-#   VSB 5.5  0.919905  0.929429
-#   VSB 6.0  0.976541  0.986037
-# The current is read on a log scale, t = ln(0.555556 / 0.5) / ln(0.63 / 0.5) = 0.105361 /
-# 0.231112 = 0.455886, which gives 0.866729 at VSB 5.0, 0.924247 at 5.5 and 0.980870 at 6.0,
-# 0.057518 and 0.056623 apart. VSB is read linearly between these.
-#
-# Each of three passes starts from V (the trip point 5.28 V in the first) and takes V_last at VSB
-# V, V_d6 at VSB V + V_last - alpha VDD = V + V_last - 1.14, V_oc = VDD + 6 alpha VDD - V_d6 -
-# V_last = 8.04 - V_d6 - V_last and V = V_oc - 6 x 10 uA / (100 MHz x 3.636096 pF) - V_rev -
-# V_window = V_oc - 0.165012 - 0.237904 - 0.013079 = V_oc - 0.415995.
-#   pass 1, V 5.28:
-#     V_last = 0.866729 + 0.56 x 0.057518 = 0.898939, at VSB 5.038939
-#     V_d6 = 0.866729 + 0.077878 x 0.057518 = 0.871208
-#     V_oc = 6.269853, V = 5.853858
-#   pass 2, V 5.853858:
-#     V_last = 0.924247 + 0.707716 x 0.056623 = 0.964320, at VSB 5.678178
-#     V_d6 = 0.924247 + 0.356356 x 0.056623 = 0.944425
-#     V_oc = 6.131255, V = 5.715260
-#   pass 3, V 5.715260:
-#     V_last = 0.924247 + 0.430520 x 0.056623 = 0.948624, at VSB 5.523884
-#     V_d6 = 0.924247 + 0.047768 x 0.056623 = 0.926952
-#     V_oc = 6.164424, V = 5.748429
-test v_last_by_hand {pass 3} -body {
-    value $tt v_last
-} -match hand -result 0.948624
-test v_d6_by_hand {pass 3} -body {
+# MS6 is nfet_g5v0d10v5 and MO pfet_g5v0d10v5, 4.055/0.5 and 12.715/0.5 um in
+# design/vpp_pump.params, both at VSB 0 and VGS 2 alpha VDD = 2.28 V. Rows of
+# build/tables/tt_27/switch_ron.tsv at L 0.5 um and VSB 0 (Ohm um):
+#   VGS        2.2      2.3
+#   nfet   3121.26  2974.57
+#   pfet   11014.3  10391.7
+#   MS6: R*W = 3121.26 - 0.8 x 146.69 = 3003.908, R_on = 3003.908 / 4.055 = 740.7911 Ohm
+#   MO:  R*W = 11014.3 - 0.8 x 622.6 = 10516.22, R_on = 10516.22 / 12.715 = 827.0720 Ohm
+# Each drops 2 I R_on, as MS does:
+#   V_d6 = 2 x 10 uA x 740.7911 Ohm = 14.81582 mV
+#   V_last = 2 x 10 uA x 827.0720 Ohm = 16.54144 mV
+test v_d6_by_hand {MS6} -body {
     value $tt v_d6
-} -match hand -result 0.926952
+} -match hand -result 0.01481582
+test v_last_by_hand {MO} -body {
+    value $tt v_last
+} -match hand -result 0.01654144
 
-# V_oc = 8.04 - 0.926952 - 0.948624 = 6.164424 V.
+# V_oc = VDD + 6 alpha VDD - V_d6 - V_last = 8.04 - 0.01481582 - 0.01654144 = 8.008643 V.
 test v_oc_by_hand {} -body {
     value $tt v_oc
-} -match hand -result 6.164424
+} -match hand -result 8.008643
 
-# V_out = 6.164424 - 0.415995 = 5.748429 V. The returned charge is 57 % of the loss.
+# V_out = V_oc - 6 x 10 uA / (100 MHz x 2.818556 pF) - V_rev - V_window = 8.008643 - 0.2128749 -
+# 0.3069092 - 0.006385967 = 8.008643 - 0.5261701 = 7.482473 V. The returned charge is 58 % of the
+# loss.
 test v_out_load_by_hand {} -body {
     value $tt v_out_load
-} -match hand -result 5.748429
+} -match hand -result 7.482473
 
 # Solve the output stage by hand at 45 uA
-# Each device carries 45 / 18 = 2.5 uA/um, a row of the table, so only VSB is interpolated. Rows
-# at L 1 um and 2.5 uA/um (V):
-#   VSB 3.5  0.76704
-#   VSB 4.0  0.827737
-#   VSB 4.5  0.887137
-#   VSB 5.0  0.94541
-#   VSB 5.5  1.00269
-# The passes run as at 10 uA, with V = V_oc - 6 x 45 uA / (100 MHz x 3.636096 pF) - V_rev -
-# 4.5 V_window = V_oc - 0.742555 - 0.237904 - 0.058856 = V_oc - 1.039314.
-#   pass 1, V 5.28:
-#     V_last = 0.94541 + 0.56 x 0.05728 = 0.977487, at VSB 5.117487
-#     V_d6 = 0.94541 + 0.234974 x 0.05728 = 0.958869
-#     V_oc = 6.103644, V = 5.064330
-#   pass 2, V 5.064330:
-#     V_last = 0.94541 + 0.128660 x 0.05728 = 0.952780, at VSB 4.877110
-#     V_d6 = 0.887137 + 0.754220 x 0.058273 = 0.931088
-#     V_oc = 6.156132, V = 5.116818
-#   pass 3, V 5.116818:
-#     V_last = 0.94541 + 0.233636 x 0.05728 = 0.9587927, at VSB 4.935611
-#     V_d6 = 0.887137 + 0.871222 x 0.058273 = 0.9379057
-#     V_oc = 6.1433016, V = 5.103987
-test v_out_heavy_by_hand {pass 3} -body {
+# The drops scale with the current: V_d6 = 2 x 45 uA x 740.7911 = 66.67120 mV and V_last =
+# 2 x 45 uA x 827.0720 = 74.43648 mV, so V_oc = 8.04 - 0.1411077 = 7.898892 V. The droop is
+# 6 x 45 uA / (100 MHz x 2.818556 pF) = 0.9579372 V and the window 4.5 x 6.385967 = 28.73685 mV, so
+# V = 7.898892 - 0.9579372 - 0.3069092 - 0.02873685 = 7.898892 - 1.293583 = 6.605309 V.
+test v_out_heavy_by_hand {} -body {
     value $tt v_out_heavy
-} -match hand -result 5.103987
+} -match hand -result 6.605309
+
+# Solve predict::output_stage alone at ss_120
+# The sizes are the test's own, MS6 4.0/0.5 um and MO 12.0/0.5 um, at 45 uA, 100 MHz, C 3 pF,
+# V_rev 0.2 V, R_on 1 kOhm and t_x 4.4 ns. Rows of build/tables/ss_120/switch_ron.tsv at L 0.5 um
+# and VSB 0 (Ohm um):
+#   VGS        2.2      2.3
+#   nfet   4470.37  4253.24
+#   pfet   14072.7  13331.5
+# At VGS 2.28 V the nfet gives 4470.37 - 0.8 x 217.13 = 4296.666 and the pfet 14072.7 - 0.8 x
+# 741.2 = 13479.74 Ohm um.
+#   V_d6 = 2 x 45 uA x 4296.666 / 4.0 = 90 uA x 1074.167 Ohm = 96.67499 mV
+#   V_last = 2 x 45 uA x 13479.74 / 12.0 = 90 uA x 1123.312 Ohm = 101.0980 mV
+#   V_oc = 8.04 - 0.09667499 - 0.1010980 = 7.842227 V
+#   droop 6 x 45 uA / (100 MHz x 3 pF) = 0.9 V, window 1.8 V / (exp(8.8 / 3) - 1) = 1.8 / 17.79016
+#   = 101.1795 mV, so V = 7.842227 - 0.9 - 0.2 - 0.1011795 = 6.641047 V
+# With the widths swapped each drop follows its own device and width: V_d6 = 90 uA x 4296.666 /
+# 12.0 = 32.22500 mV and V_last = 90 uA x 13479.74 / 4.0 = 303.2942 mV.
+set ss_ron [devices::load $tables ss_120 switch_ron]
+proc output_stage_at_ss_120 {ms_w mo_w} {
+    predict::output_stage $::ss_ron sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 \
+        [dict create ms_w $ms_w ms_l 0.5 mo_w $mo_w mo_l 0.5] 6 1.2 0.95 45e-6 100e6 3e-12 0.2 1000.0 4.4e-9
+}
+proc all_by_hand {actual expected} {
+    lmap a $actual e $expected { hand_value $e $a }
+}
+test output_stage_drops_at_ss_120_by_hand {V_d6, V_last, V_oc, V_out and the window} -body {
+    all_by_hand [output_stage_at_ss_120 4.0 12.0] {0.09667499 0.1010980 7.842227 6.641047 0.1011795}
+} -result {1 1 1 1 1}
+test output_stage_drops_follow_each_device_swapped {MS6 12.0 um, MO 4.0 um} -body {
+    all_by_hand [lrange [output_stage_at_ss_120 12.0 4.0] 0 1] {0.03222500 0.3032942}
+} -result {1 1}
+test output_stage_without_mo_width_fails {} -body {
+    predict::output_stage $ss_ron sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 \
+        {ms_w 4.0 ms_l 0.5 mo_l 0.5} 6 1.2 0.95 45e-6 100e6 3e-12 0.2 1000.0 4.4e-9
+} -returnCodes error -match glob -result {*mo_w*}
+test output_stage_with_garbled_ms_length_fails {L 0.55 um is no row of the table} -body {
+    predict::output_stage $ss_ron sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 \
+        {ms_w 4.0 ms_l 0.55 mo_w 12.0 mo_l 0.5} 6 1.2 0.95 45e-6 100e6 3e-12 0.2 1000.0 4.4e-9
+} -returnCodes error -match glob -result {*L 0.55 um is not in the switch_ron table*}
 
 # The returned charge counts as 5 x 100 MHz x 173.0082 fC / 6 = 14.41735 uA of load, so
-# I = (6.1433016 - 5.0) x 100 MHz x 3.636096 pF / 6 - 14.41735 = 1.1433016 x 60.60160 - 14.41735
-# = 69.28590 - 14.41735 = 54.86855 uA.
+# I = (7.898892 - 5.0) x 100 MHz x 2.818556 pF / 6 - 14.41735 = 2.898892 x 46.97594 - 14.41735
+# = 136.1782 - 14.41735 = 121.7608 uA.
 test i_at_vout_min_by_hand {} -body {
     value $tt i_at_vout_min
-} -match hand -result 54.86855
+} -match hand -result 121.7608
 
-# C = (6 x 45 uA + 5 x 100 MHz x 173.0082 fC) / (100 MHz x (6.1433016 - 5.0)) = (270 + 86.50409)
-# uA / 114.33016 MV/s = 3.118198 pF.
+# C = (6 x 45 uA + 5 x 100 MHz x 173.0082 fC) / (100 MHz x (7.898892 - 5.0)) = (270 + 86.50410)
+# uA / 289.8892 MV/s = 1.229794 pF.
 test c_for_heavy_by_hand {} -body {
     value $tt c_for_heavy
-} -match hand -result 3.118198
+} -match hand -result 1.229794
 
 # Compute the switch drop by hand
 # MS is nfet_g5v0d10v5 at L 0.5 um, VSB 0 and VGS 2 alpha VDD = 2.28 V. Rows of
@@ -217,13 +229,13 @@ test c_for_heavy_by_hand {} -body {
 # R_on W = 3121.26 - 0.8 x 146.69 = 3003.908 Ohm um, and MS is 4.055 um wide, so R_on = 740.7911
 # Ohm. The transfer lasts t_x = (0.5 - 0.02 - 2 x 0.02) / 100 MHz = 4.4 ns. At 45 uA:
 #   I R_on = 45 uA x 740.7911 Ohm = 33.33560 mV
-#   I / (f C) = 45 uA / (100 MHz x 3.636096 pF) = 123.7591 mV
-#   R_on C = 740.7911 x 3.636096 pF = 2.693588 ns, exp(-4.4 / 2.693588) = 0.1952432
-#   123.7591 mV x 0.1952432 = 24.16313 mV, for a total of 57.49873 mV
-# The decaying term is 42 % of the total.
+#   I / (f C) = 45 uA / (100 MHz x 2.818556 pF) = 159.6562 mV
+#   R_on C = 740.7911 x 2.818556 pF = 2.087962 ns, exp(-4.4 / 2.087962) = 0.1215635
+#   159.6562 mV x 0.1215635 = 19.40837 mV, for a total of 52.74397 mV
+# The decaying term is 37 % of the total.
 test stage_drop_by_hand {} -body {
     value $tt stage_drop
-} -match hand -result 57.49873
+} -match hand -result 52.74397
 
 # Compute the regulation figures by hand
 # trip = 0.6 x 8.8 = 5.28 V.
@@ -231,10 +243,10 @@ test trip_by_hand {} -body {
     value $tt v_trip
 } -match hand -result 5.28
 
-# decision_gates_same_cycle is 0, so a burst is 2 transfers.
+# decision_gates_same_cycle is 1, so a burst is 1 transfer.
 test n_burst_by_hand {} -body {
     value $tt n_burst
-} -result 2
+} -result 1
 
 # The load drains C_L + C_out = 10 + 41.81510 = 51.81510 pF for 0.5 + 0.02 + 2 x 0.02 = 0.56 of a
 # period, so 0.56 x 10 uA / (100 MHz x 51.81510 pF) = 0.56 x 1.929939 mV = 1.080766 mV.
@@ -242,26 +254,26 @@ test ripple_open_by_hand {} -body {
     value $tt ripple_open
 } -match hand -result 1.080766
 
-# One transfer carries q = (6.164424 - 5.28) x 3.636096 pF / 6 = 0.884424 x 0.606016 pF =
-# 0.5359751 pC. The loop delay is 2 periods, 20 ns.
-#   2 q = 1.0719502 pC, I t_delay = 10 uA x 20 ns = 0.2 pC
-#   (1.0719502 + 0.2) pC / 51.81510 pF = 24.54787 mV
-# The load's share is 16 % of the ripple, and C_out 81 % of the capacitance.
+# One transfer carries q = (8.008643 - 5.28) x 2.818556 pF / 6 = 2.728643 x 0.4697594 pF =
+# 1.281806 pC. The loop delay is 2 periods, 20 ns.
+#   1 q = 1.281806 pC, I t_delay = 10 uA x 20 ns = 0.2 pC
+#   (1.281806 + 0.2) pC / 51.81510 pF = 28.59795 mV
+# The load's share is 13 % of the ripple, and C_out 81 % of the capacitance.
 test ripple_reg_by_hand {} -body {
     value $tt ripple_reg
-} -match hand -result 24.54787
+} -match hand -result 28.59795
 
 # sigma = 8.8 x 5 mV = 44 mV.
 test trip_sigma_by_hand {} -body {
     value $tt trip_sigma
 } -match hand -result 44.0
 
-# The late transfer is q / C_total = 0.5359751 pC / 51.81510 pF = 10.34399 mV, so the budget
-# is 2.2 x 44 + 24.54787 + 10.34399 = 96.8 + 34.89186 = 131.69186 mV. The late transfer is
-# 7.9 % of it.
+# The late transfer is q / C_total = 1.281806 pC / 51.81510 pF = 24.73807 mV, so the budget
+# is 2.2 x 44 + 28.59795 + 24.73807 = 96.8 + 53.33602 = 150.1360 mV. The late transfer is
+# 16 % of it.
 test trip_budget_by_hand {} -body {
     value $tt trip_budget
-} -match hand -result 131.69186
+} -match hand -result 150.1360
 
 # room = min(5.6 - 5.28, 5.28 - 5.0) = 0.28 V.
 test trip_room_by_hand {} -body {
@@ -269,11 +281,11 @@ test trip_room_by_hand {} -body {
 } -match hand -result 280.0
 
 # Compute the efficiency by hand
-# At the trip the pump gives (6.164424 - 5.28) x 100 MHz x 3.636096 pF / 6 = 0.884424 x 60.60160
-# uA = 53.59751 uA, so it runs 10 / 53.59751 = 18.65758 % of the cycles.
+# At the trip the pump gives (8.008643 - 5.28) x 100 MHz x 2.818556 pF / 6 = 2.728643 x 46.97594
+# uA = 128.1806 uA, so it runs 10 / 128.1806 = 7.801495 % of the cycles.
 test duty_by_hand {} -body {
     value $tt duty
-} -match hand -result 18.65758
+} -match hand -result 7.801495
 
 # With six pumping capacitors, ceiling = 5.28 / (7 x 1.2) = 62.857143 %.
 test ceiling_by_hand {} -body {
@@ -290,52 +302,52 @@ test p_comparator_by_hand {} -body {
     value $tt p_comparator
 } -match hand -result 16.5
 
-# P = 0.1865758 x 1.5 pF x 1.2^2 x 100 MHz = 0.1865758 x 216 uW = 40.30038 uW.
+# P = 0.07801495 x 1.5 pF x 1.2^2 x 100 MHz = 0.07801495 x 216 uW = 16.85123 uW.
 test p_clock_by_hand {} -body {
     value $tt p_clock
-} -match hand -result 40.30038
+} -match hand -result 16.85123
 
-# P = 0.1865758 x 6 x 21.5 fF x 1.2^2 x 100 MHz = 0.1865758 x 18.576 uW = 3.465832 uW.
+# P = 0.07801495 x 6 x 21.5 fF x 1.2^2 x 100 MHz = 0.07801495 x 18.576 uW = 1.449206 uW.
 test p_bottom_plate_by_hand {} -body {
     value $tt p_bottom_plate
-} -match hand -result 3.465832
+} -match hand -result 1.449206
 
 # P_out = 5.28 V x 10 uA = 52.8 uW, and the ideal pump draws 52.8 / 0.6285714 = 84 uW. With the
-# losses it draws 84 + 1.39392 + 16.5 + 40.30038 + 3.465832 = 145.6601 uW, so the efficiency is
-# 52.8 / 145.6601 = 36.24877 %.
+# losses it draws 84 + 1.39392 + 16.5 + 16.85123 + 1.449206 = 120.1944 uW, so the efficiency is
+# 52.8 / 120.1944 = 43.92885 %.
 test efficiency_by_hand {} -body {
     value $tt efficiency
-} -match hand -result 36.24877
+} -match hand -result 43.92885
 
 # Compute the soft start by hand
-# The output charges C_total from V_oc = 6.164424 V through 6 / (f C), so tau = 6 x 51.81510 /
-# (3.636096 f) = 85.50121 / f. The clock runs CLK/4 and CLK/2 for 16 cycles each, then CLK.
-#   step 1, 25 MHz: tau = 3.420049 us for 0.64 us, and exp(-0.64 / 3.420049) = 0.8293344; 5.0 V
-#     would take 3.420049 x ln(4.964424 / 1.164424) = 4.96 us, so the output ends at
-#     6.164424 - 4.964424 x 0.8293344 = 6.164424 - 4.117168 = 2.047256 V
-#   step 2, 50 MHz: tau = 1.710024 us for 0.32 us; 5.0 V would take
-#     1.710024 x ln(4.117168 / 1.164424) = 2.16 us, so the output ends at
-#     6.164424 - 4.117168 x 0.8293344 = 6.164424 - 3.414509 = 2.749915 V
-#   step 3, 100 MHz: tau = 0.8550121 us, and 5.0 V takes
-#     0.8550121 x ln(3.414509 / 1.164424) = 0.8550121 x 1.075807 = 0.919828 us
-# t = 0.64 + 0.32 + 0.919828 = 1.879828 us.
+# The output charges C_total from V_oc = 8.008643 V through 6 / (f C), so tau = 6 x 51.81510 /
+# (2.818556 f) = 110.3014 / f. The clock runs CLK/4 and CLK/2 for 16 cycles each, then CLK.
+#   step 1, 25 MHz: tau = 4.412054 us for 0.64 us, and exp(-0.64 / 4.412054) = 0.8649729; 5.0 V
+#     would take 4.412054 x ln(6.808643 / 3.008643) = 3.60 us, so the output ends at
+#     8.008643 - 6.808643 x 0.8649729 = 8.008643 - 5.889291 = 2.119352 V
+#   step 2, 50 MHz: tau = 2.206027 us for 0.32 us; 5.0 V would take
+#     2.206027 x ln(5.889291 / 3.008643) = 1.48 us, so the output ends at
+#     8.008643 - 5.889291 x 0.8649729 = 8.008643 - 5.094077 = 2.914566 V
+#   step 3, 100 MHz: tau = 1.103014 us, and 5.0 V takes
+#     1.103014 x ln(5.094077 / 3.008643) = 1.103014 x 0.5265894 = 0.5808353 us
+# t = 0.64 + 0.32 + 0.5808353 = 1.540835 us.
 test t_settle_by_hand {} -body {
     value $tt t_settle
-} -match hand -result 1.879828
+} -match hand -result 1.540835
 
 # Each step's supply peak is 7 (V_oc - V_start) f C / 6, from its starting output above.
-#   step 1: 7 x 4.964424 V x 25 MHz x 3.636096 pF / 6 = 7 x 4.964424 x 15.15040 uA = 0.5264911 mA
-#   step 2: 7 x 4.117168 V x 30.30080 uA = 0.8732743 mA
-#   step 3: 7 x 3.414509 V x 60.60160 uA = 1.448473 mA
+#   step 1: 7 x 6.808643 V x 25 MHz x 2.818556 pF / 6 = 7 x 6.808643 x 11.74399 uA = 0.5597242 mA
+#   step 2: 7 x 5.889291 V x 23.48797 uA = 0.9682925 mA
+#   step 3: 7 x 5.094077 V x 46.97594 uA = 1.675093 mA
 test surge_step1_by_hand {} -body {
     value $tt i_surge_step1
-} -match hand -result 0.5264911
+} -match hand -result 0.5597242
 test surge_step2_by_hand {} -body {
     value $tt i_surge_step2
-} -match hand -result 0.8732743
+} -match hand -result 0.9682925
 test surge_step3_by_hand {} -body {
     value $tt i_surge_step3
-} -match hand -result 1.448473
+} -match hand -result 1.675093
 
 # Refuse bad inputs
 # A corner without tables must fail instead of taking a neighbouring corner's values.

@@ -376,8 +376,8 @@ set spec [spec::load [file join $root signoff vpp_pump.toml] $root]
 set design [size::design $root vpp_pump [dict get $spec kit]]
 set sized [dict get [size::run $spec $tables $design] steps parts]
 
-# The sizing takes V_d6 = V_last = its output-stage drop and a 0.1 V guard, so nodes 1 to 5 are
-# low at 1.2 + (k - 1) x 1.14 + 0.1 V at every corner (1.30, 2.44, 3.58, 4.72, 5.86 V).
+# The sizing takes V_d6 and V_last, its drops of MS6 and MO, and a 0.1 V guard, so nodes 1 to 5
+# are low at 1.2 + (k - 1) x 1.14 + 0.1 V at every corner (1.30, 2.44, 3.58, 4.72, 5.86 V).
 test sized_node_levels {} -body {
     lmap name {stage1 stage2 stage3 stage4 stage5} { dict get $sized stages $name low }
 } -result {1.300 2.440 3.580 4.720 5.860}

@@ -162,8 +162,9 @@ test pending_row_given_twice_fails {} -body {
 } -returnCodes error -match glob -result {*lists miss:report:ripple_open_ss_120 twice (line 3)*}
 
 # Run pumpsize report on the tables of make tables
-# cli.csv gives 5.8 V and 100 mV at tt_27, so the predicted ripple near 2 mV is about -98 % off
-# and the predicted 5.82 V about +0.3 %.
+# cli.csv gives 7.5 V and 100 mV at tt_27, so the predicted ripple of 1.081 mV is -98.9 % off and
+# the predicted 7.482 V -0.2 % (tests/predict.test works both out by hand). The 7.5 V stays within
+# 20 % for any prediction from 6.25 to 9.375 V.
 proc pumpsize_report {args} {
     set cmd [list [info nameofexecutable] [file join $::root tool pumpsize.tcl] report \
         --spec [file join $::root signoff vpp_pump.toml] --simulated [file join $::cases cli.csv] {*}$args]

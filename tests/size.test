@@ -69,8 +69,7 @@ test ms_width_at_ss_120_is_4p055 {} -body {
 
 # MS wider than 10 um is split into fingers of at most 10 um, each on the grid. With drop_fraction
 # 0.15, R_on <= 0.15 x 189 mV / 90 uA = 315 Ohm and 4253 / 315 = 13.50 um, which takes 2 fingers.
-# The switch step is run alone, because a 13.5 um MS returns so much charge that even two
-# capacitor units miss the reach target and the whole run stops there.
+# The switch step is run alone, so that the check does not hang on the later steps.
 test ms_wider_than_a_finger_is_split {} -body {
     set d $design
     dict set d choice drop_fraction 0.15
@@ -100,49 +99,145 @@ test selectors_as_chosen {} -body {
     list [dict get $sizes pump_stage sel_w] [dict get $sizes pump_stage sel_l]
 } -result {1.000 0.500}
 
-# MO and MD6 each conduct for half the period, so 2 x 45 uA / 5 uA/um = 18 um. The quotient is
-# 18.000000000000004 in binary and must still round to 18.000.
-test output_diodes_by_hand {} -body {
-    set po [dict get $sizes pump_out]
-    list [dict get $po mo_w] [dict get $po md_w] [dict get $po mo_l] [dict get $po md_l] \
-        [expr {[dict get $po cap_w] eq [dict get $sizes pump_stage cap_w]}]
-} -result {18.000 18.000 1.000 1.000 1}
+# ---- the output stage
 
-# V_oc = 1.2 + 6 x 0.95 x 1.2 - 2 V_last = 8.04 - 2 V_last at every corner (VDD 1.2 V).
-test v_oc_by_hand {six pumping capacitors, both output diodes' drops} -body {
+# Read the pfet's R*W at one corner as the output stage does
+proc rw_p_at {corner} {
+    devices::ron [devices::load $::tables $corner switch_ron] sky130_fd_pr__pfet_g5v0d10v5 0.5 0 2.3
+}
+
+# MS6 takes MS's 4.055/0.5 um. MO is MS6 scaled by the pfet's worst R*W over the nfet's, both at
+# ss_120 in build/tables/ss_120/switch_ron.tsv (L 0.5 um, VSB 0, VGS 2.3 V, the table's step
+# nearest 2 alpha VDD = 2.28 V): 4.055 x 13331.5 / 4253.24 = 4.055 x 3.134434 = 12.71013 um, and
+# 12.715 um on the grid. MN6 and MP6 are twice MS6 (mn_ratio, mp_ratio), the start-up diodes MD6
+# and MDO twice MS6 (out_start_ratio), the boost pair 2.0 um (boost_pair_w_um) and the selectors
+# 1.0 um (selector_w_um), all at L 0.5 um. The pumping capacitor is the stage's.
+test output_switches_by_hand {} -body {
+    set po [dict get $sizes pump_out]
+    list {*}[lmap key {ms_w mo_w mn_w mp_w md_w mx_w sel_w} { dict get $po $key }] \
+        [lsort -unique [lmap key {ms_l mo_l mn_l mp_l md_l mx_l sel_l} { dict get $po $key }]] \
+        [expr {[dict get $po cap_w] eq [dict get $sizes pump_stage cap_w]}] [dict get $po cap_units]
+} -result {4.055 12.715 8.110 8.110 8.110 2.000 1.000 0.500 1 2}
+
+# MO's worst R_on, 13331.5 / 12.715 = 1048.486 Ohm, is within MS6's 4253.24 / 4.055 = 1048.888
+# Ohm, and one grid step less (13331.5 / 12.710 = 1048.899 Ohm) is not.
+test mo_width_just_past {} -body {
+    set po [dict get $sizes pump_out]
+    set rn [greatest {rw_at $corner}]
+    set rp [greatest {rw_p_at $corner}]
+    list [expr {$rp / [dict get $po mo_w] <= $rn / [dict get $po ms_w]}] \
+        [expr {$rp / ([dict get $po mo_w] - 0.005) > $rn / [dict get $po ms_w]}]
+} -result {1 1}
+
+# Size the output stage with one corner's R*W of one device scaled
+proc out_with_scaled {corner device k} {
+    set ctx [size::context $::spec $::tables $::design]
+    set table [dict get $ctx at $corner tables switch_ron]
+    set index [lsearch -exact [dict get $table device] $device]
+    set cells [dict get $table cells]
+    dict for {key v} $cells {
+        if {[lindex $key 0] == $index} { dict set cells $key [expr {$k * $v}] }
+    }
+    dict set table cells $cells
+    dict set ctx at $corner tables switch_ron $table
+    set out [output_stage::switches $ctx]
+    return [list [dict get $out sizes ms_w] [dict get $out mo_w]]
+}
+
+# MO takes the worst of each device, wherever it is. Doubling ff_m40's pfet makes it the worst
+# pfet (2 x 8085.98 = 16171.96 Ohm um) while the worst nfet stays ss_120's: MO = 4.055 x
+# 16171.96 / 4253.24 = 15.41820 um, 15.420 um on the grid. Taking tt_27's nfet 1.5 times makes it
+# the worst nfet (1.5 x 2974.57 = 4461.855 Ohm um), so MS, and with it MS6, becomes 4461.855 / 1050
+# = 4.249386 um, 4.250 um on the grid, while the worst pfet stays ss_120's: MO = 4.250 x 13331.5 /
+# 4461.855 = 12.69850 um, 12.700 um on the grid.
+test mo_width_takes_the_worst_pfet_at_ff_m40 {} -body {
+    out_with_scaled ff_m40 sky130_fd_pr__pfet_g5v0d10v5 2.0
+} -result {4.055 15.420}
+test mo_width_takes_the_worst_nfet_at_tt_27 {} -body {
+    out_with_scaled tt_27 sky130_fd_pr__nfet_g5v0d10v5 1.5
+} -result {4.250 12.700}
+
+# Each switch drops 2 I R_on at the corner's 10 uA, with R*W at VGS 2.3 V (Ohm um):
+#   tt_27:  MS6 2974.57 / 4.055 = 733.5561 Ohm, V_d6 = 20 uA x 733.5561 = 14.67112 mV
+#           MO 10391.7 / 12.715 = 817.2788 Ohm, V_last = 16.34558 mV
+#   ss_120: MS6 4253.24 / 4.055 = 1048.888 Ohm, V_d6 = 20.97776 mV
+#           MO 13331.5 / 12.715 = 1048.486 Ohm, V_last = 20.96972 mV
+#   ff_m40: MS6 2209.38 / 4.055 = 544.8533 Ohm, V_d6 = 10.89707 mV
+#           MO 8085.98 / 12.715 = 635.9402 Ohm, V_last = 12.71880 mV
+# The sum is greatest at ss_120 (41.95 mV).
+test output_switch_drops_by_hand {V_d6 and V_last in mV} -body {
+    list {*}[lmap corner {tt_27 ss_120 ff_m40} {
+        list [format %.5f [expr {1e3 * [dict get $steps out drop $corner]}]] \
+            [format %.5f [expr {1e3 * [dict get $steps out v_last $corner]}]]
+    }] [lindex [dict get $steps out worst] 0]
+} -result {{14.67112 16.34558} {20.97776 20.96972} {10.89707 12.71880} ss_120}
+
+# V_oc = 1.2 + 6 x 0.95 x 1.2 - V_d6 - V_last = 8.04 - V_d6 - V_last at every corner (VDD 1.2 V).
+test v_oc_by_hand {six pumping capacitors, both output switches' drops} -body {
     set bad {}
     dict for {corner v} [dict get $steps stage v_oc] {
-        set drop [dict get $steps out drop $corner]
-        if {![near $v [expr {1.2 + 6 * 0.95 * 1.2 - 2 * $drop}]]} { lappend bad $corner }
+        set drops [expr {[dict get $steps out drop $corner] + [dict get $steps out v_last $corner]}]
+        if {![near $v [expr {1.2 + 6 * 0.95 * 1.2 - $drops}]]} { lappend bad $corner }
     }
     set bad
 } -result {}
 
-# MO and MD6 at tt_27 take VSB = V_trip = 0.6 x 8.8 = 5.28 V and I/W = 10 uA / 18 um
-# = 0.55556 uA/um at L 1 um. The rows of build/tables/tt_27/native_drop.tsv around them are VSB
-# 5.0 and 5.5 V (t = 0.28 / 0.5 = 0.56) and I/W 0.5 and 0.63 uA/um, taken on a log scale
-# (t = ln(0.55556 / 0.5) / ln(0.63 / 0.5) = 0.105361 / 0.231112 = 0.455886):
-#   VSB 5.0: 0.862374 + 0.455886 x (0.871926 - 0.862374) = 0.866729 V
-#   VSB 5.5: 0.919905 + 0.455886 x (0.929429 - 0.919905) = 0.924247 V
-#   drop: 0.866729 + 0.56 x (0.924247 - 0.866729) = 0.898939 V
-# V_oc = 1.2 + 6 x 0.95 x 1.2 - 2 x 0.898939 = 8.04 - 1.797878 = 6.242122 V.
-test output_diode_drops_at_tt_27_by_hand {MD6 and MO at the trip point as body bias} -body {
-    set drop [dict get $steps out drop tt_27]
-    set v_oc [dict get $steps stage v_oc tt_27]
-    list [expr {abs($drop - 0.898939) <= 5e-6}] [expr {abs($v_oc - 6.242122) <= 1e-5}] \
-        [format %.4f $drop] [format %.4f $v_oc]
-} -result {1 1 0.8989 6.2421}
+# From the drops above:
+#   tt_27:  V_oc = 8.04 - 0.01467112 - 0.01634558 = 8.04 - 0.03101670 = 8.008983 V
+#   ss_120: V_oc = 8.04 - 0.02097776 - 0.02096972 = 8.04 - 0.04194748 = 7.998053 V
+#   ff_m40: V_oc = 8.04 - 0.01089707 - 0.01271880 = 8.04 - 0.02361587 = 8.016384 V
+test v_oc_at_each_corner_by_hand {} -body {
+    lmap corner {tt_27 ss_120 ff_m40} { format %.6f [dict get $steps stage v_oc $corner] }
+} -result {8.008983 7.998053 8.016384}
 
-# The other corners read the same rows of their own tables (V):
-#   ss_120: VSB 5.0  0.819855  0.832235, VSB 5.5  0.879113  0.891460
-#     0.819855 + 0.455886 x 0.012380 = 0.825499, 0.879113 + 0.455886 x 0.012347 = 0.884742
-#     drop 0.825499 + 0.56 x 0.059243 = 0.858675, V_oc = 8.04 - 1.717350 = 6.322650 V
-#   ff_m40: VSB 5.0  0.884452  0.891941, VSB 5.5  0.940775  0.948239
-#     0.884452 + 0.455886 x 0.007489 = 0.887866, 0.940775 + 0.455886 x 0.007464 = 0.944178
-#     drop 0.887866 + 0.56 x 0.056312 = 0.9194007, V_oc = 8.04 - 1.8388014 = 6.2011986 V
-test v_oc_at_ss_120_and_ff_m40_by_hand {} -body {
-    lmap corner {ss_120 ff_m40} { format %.6f [dict get $steps stage v_oc $corner] }
-} -result {6.322650 6.201199}
+# The gate capacitance on GA is 2.977 fF/um2 x 0.5 um x (4.055 + 12.715) um = 2.977 x 8.385 =
+# 24.96215 fF (MS6 and MO), and boost_cap_ratio 8 asks 199.6972 fF of each boost capacitor. At
+# ff_m40's density, the least (ca 1.779993 fF/um2, cp 0.049051 fF/um, fitted as in
+# tests/predict.test), a square of side s holds ca s^2 + 4 cp s, so
+#   s = (-2 cp + sqrt(4 cp^2 + ca C)) / ca = (-0.098102 + sqrt(0.009624 + 355.4595)) / 1.779993
+#     = (18.85389 - 0.098102) / 1.779993 = 10.53700 um
+# and 10.540 um on the grid, above boost_cap_min_um's 10.0 um. 10.540 um holds 199.8102 fF and one
+# grid step less 199.6217 fF, under the 199.6972 fF asked.
+test boost_capacitors_by_hand {} -body {
+    set po [dict get $sizes pump_out]
+    set least [dict get $steps cap least]
+    list [expr {abs([dict get $steps out c_gate] - 24.962145e-15) <= 1e-21}] \
+        [dict get $po boost_w] [dict get $po boost_l] \
+        [expr {[capacitors::mim_c $least 10.540 10.540] >= 8 * 24.962145e-15}] \
+        [expr {[capacitors::mim_c $least 10.535 10.535] < 8 * 24.962145e-15}]
+} -result {1 10.540 10.540 1 1}
+
+# Size the output stage with one choice replaced
+proc out_with_choice {key value} {
+    set d $::design
+    dict set d choice $key $value
+    return [output_stage::switches [size::context $::spec $::tables $d]]
+}
+
+# A floor of 10.545 um, just above the 10.540 um that the ratio asks, sets the side, and one of
+# 10.535 um, just below, leaves it.
+test boost_floor_just_above_the_ratio_sets_the_side {} -body {
+    dict get [out_with_choice boost_cap_min_um 10.545] sizes boost_w
+} -result 10.545
+test boost_floor_just_below_the_ratio_leaves_it {} -body {
+    dict get [out_with_choice boost_cap_min_um 10.535] sizes boost_w
+} -result 10.540
+test boost_floor_off_the_grid_fails {} -body {
+    out_with_choice boost_cap_min_um 10.537
+} -returnCodes error -match glob -result {*choice boost_cap_min_um 10.537 um is off the kit's 0.005 um grid*}
+test boost_ratio_garbled_fails {} -body {
+    out_with_choice boost_cap_ratio eight
+} -returnCodes error -match glob -result {*choice boost_cap_ratio is 'eight', not a positive number*}
+test boost_ratio_missing_fails {} -body {
+    set d $design
+    dict unset d choice boost_cap_ratio
+    output_stage::switches [size::context $spec $tables $d]
+} -returnCodes error -match glob -result {*design/vpp_pump.tcl has no choice boost_cap_ratio*}
+test start_diode_ratio_missing_fails {} -body {
+    set d $design
+    dict unset d choice out_start_ratio
+    output_stage::switches [size::context $spec $tables $d]
+} -returnCodes error -match glob -result {*design/vpp_pump.tcl has no choice out_start_ratio*}
 
 # ---- the charge each stage returns
 
@@ -197,11 +292,11 @@ test q_rev_at_each_corner_by_hand {} -body {
 
 # ---- worst corner of the stage capacitance, either order
 
-# Size the stage capacitance from given output-stage drops
-proc stage_cap_with_drops {drops} {
+# Size the stage capacitance from given output-stage drops, V_d6 and V_last
+proc stage_cap_with_drops {d6 last} {
     set ctx [size::context $::spec $::tables $::design]
     set cap [capacitors::choose $ctx]
-    set stage [stages::capacitance $ctx [dict create drop $drops] $cap]
+    set stage [stages::capacitance $ctx [dict create drop $d6 v_last $last] $cap]
     set out {}
     foreach key {w_reach w_heavy} {
         lassign [dict get $stage $key] corner c
@@ -210,23 +305,24 @@ proc stage_cap_with_drops {drops} {
     return $out
 }
 
-# V_oc = 8.04 - 2 V_last, so drops of 0.95, 0.90 and 0.85 V give 6.14, 6.24 and 6.34 V. The five
-# switched stages return 5 f q_rev = 5 x 100 MHz x q_rev, which is 86.5041 uA at tt_27, 68.2678
+# V_oc = 8.04 - V_d6 - V_last, so drops of 1.90, 1.80 and 1.70 V in all give 6.14, 6.24 and 6.34 V.
+# Each sum is split unequally, so that a sizing that took one drop twice would see other needs. The
+# five switched stages return 5 f q_rev = 5 x 100 MHz x q_rev, which is 86.5041 uA at tt_27, 68.2678
 # uA at ss_120 and 105.5997 uA at ff_m40 (q_rev above). The reach to 5.28 + 0.2 = 5.48 V at 10 uA
 # needs (6 x 10 uA + 5 f q_rev) / (f (V_oc - 5.48)), and 45 uA at 5.0 V needs (6 x 45 uA + 5 f
 # q_rev) / (f (V_oc - 5.0)), in pF:
-#   drops tt_27 0.95, ss_120 0.85, ff_m40 0.90:
+#   drops tt_27 1.00 + 0.90, ss_120 0.80 + 0.90, ff_m40 0.95 + 0.85:
 #     reach: 146.5041 / 66 = 2.2198, 128.2678 / 86 = 1.4915, 165.5997 / 76 = 2.1789
 #     45 uA: 356.5041 / 114 = 3.1272, 338.2678 / 134 = 2.5244, 375.5997 / 124 = 3.0290
-#   drops tt_27 0.90, ss_120 0.85, ff_m40 0.95:
+#   drops tt_27 0.95 + 0.85, ss_120 0.80 + 0.90, ff_m40 1.00 + 0.90:
 #     reach: 146.5041 / 76 = 1.9277, 1.4915, 165.5997 / 66 = 2.5091
 #     45 uA: 356.5041 / 124 = 2.8750, 2.5244, 375.5997 / 114 = 3.2947
 # The greatest of each is worst, at tt_27 in the first order and at ff_m40 in the second.
 test stage_worst_corner_is_the_greatest_need {} -body {
-    stage_cap_with_drops {tt_27 0.95 ss_120 0.85 ff_m40 0.90}
+    stage_cap_with_drops {tt_27 1.00 ss_120 0.80 ff_m40 0.95} {tt_27 0.90 ss_120 0.90 ff_m40 0.85}
 } -result {tt_27 2.2198 tt_27 3.1272}
 test stage_worst_corner_is_the_greatest_need_swapped {} -body {
-    stage_cap_with_drops {tt_27 0.90 ss_120 0.85 ff_m40 0.95}
+    stage_cap_with_drops {tt_27 0.95 ss_120 0.80 ff_m40 1.00} {tt_27 0.85 ss_120 0.90 ff_m40 0.90}
 } -result {ff_m40 2.5091 ff_m40 3.2947}
 
 # ---- just past each bound
@@ -285,36 +381,36 @@ test over_unit_both_at_the_unit {} -body {
 } -result {}
 
 # Read the lines after the table for given drops and a given unit capacitance
-proc over_unit_message {drops c_unit} {
+proc over_unit_message {d6 last c_unit} {
     set ctx [size::context $::spec $::tables $::design]
     set cap [capacitors::choose $ctx]
     dict set cap c_unit $c_unit
-    set lines [dict get [stages::capacitance $ctx [dict create drop $drops] $cap] lines]
+    set lines [dict get [stages::capacitance $ctx [dict create drop $d6 v_last $last] $cap] lines]
     return [lrange $lines end-1 end]
 }
 
-# The message names what exceeds one unit. With the drops above (tt_27 0.95, ss_120 0.85, ff_m40
-# 0.90 V) the reach needs 2.2198 pF and 45 uA 3.1272 pF, both at tt_27. With drops of 1.22 V,
-# V_oc = 8.04 - 2.44 = 5.6 V at every corner, and ff_m40 is worst for both: the reach needs
-# 165.5997 / 12 = 13.7998 pF and 45 uA needs 375.5997 / 60 = 6.2600 pF, so the reach is the
-# greater. A unit between the needs leaves one of them over it, and one under both leaves both.
+# The message names what exceeds one unit. With the first drops above (tt_27 1.90, ss_120 1.70,
+# ff_m40 1.80 V in all) the reach needs 2.2198 pF and 45 uA 3.1272 pF, both at tt_27. With V_d6 1.30
+# V and V_last 1.14 V, V_oc = 8.04 - 2.44 = 5.6 V at every corner, and ff_m40 is worst for both: the
+# reach needs 165.5997 / 12 = 13.7998 pF and 45 uA needs 375.5997 / 60 = 6.2600 pF, so the reach is
+# the greater. A unit between the needs leaves one of them over it, and one under both leaves both.
 test message_names_the_45_uA_rows_alone {} -body {
-    over_unit_message {tt_27 0.95 ss_120 0.85 ff_m40 0.90} 2.5e-12
+    over_unit_message {tt_27 1.00 ss_120 0.80 ff_m40 0.95} {tt_27 0.90 ss_120 0.90 ff_m40 0.85} 2.5e-12
 } -result [list "  45 uA rows (load45_min, load45_max) cannot be met with one unit a stage: they\
     need 3.127 pF at tt_27, one 30.000 x 30.000 um unit gives 2.500 pF at ff_m40" \
     "  unit 30.000 x 30.000 um (the reach needs 2.220 pF at tt_27)"]
 test message_names_the_reach_alone {} -body {
-    over_unit_message {tt_27 1.22 ss_120 1.22 ff_m40 1.22} 10e-12
+    over_unit_message {tt_27 1.30 ss_120 1.30 ff_m40 1.30} {tt_27 1.14 ss_120 1.14 ff_m40 1.14} 10e-12
 } -result [list "  the binding reach cannot be met with one unit a stage: it needs 13.800 pF at\
     ff_m40, one 30.000 x 30.000 um unit gives 10.000 pF at ff_m40" \
     "  unit 30.000 x 30.000 um (the 45 uA rows need 6.260 pF at ff_m40)"]
 test message_names_both_with_the_45_uA_need_greater {} -body {
-    over_unit_message {tt_27 0.95 ss_120 0.85 ff_m40 0.90} 2.0e-12
+    over_unit_message {tt_27 1.00 ss_120 0.80 ff_m40 0.95} {tt_27 0.90 ss_120 0.90 ff_m40 0.85} 2.0e-12
 } -result [list "  the binding reach and the 45 uA rows (load45_min, load45_max) cannot be met with\
     one unit a stage: they need 2.220 pF at tt_27 and 3.127 pF at tt_27, one 30.000 x 30.000 um\
     unit gives 2.000 pF at ff_m40" "  unit 30.000 x 30.000 um"]
 test message_names_both_with_the_reach_need_greater {} -body {
-    over_unit_message {tt_27 1.22 ss_120 1.22 ff_m40 1.22} 5e-12
+    over_unit_message {tt_27 1.30 ss_120 1.30 ff_m40 1.30} {tt_27 1.14 ss_120 1.14 ff_m40 1.14} 5e-12
 } -result [list "  the binding reach and the 45 uA rows (load45_min, load45_max) cannot be met with\
     one unit a stage: they need 13.800 pF at ff_m40 and 6.260 pF at ff_m40, one 30.000 x 30.000 um\
     unit gives 5.000 pF at ff_m40" "  unit 30.000 x 30.000 um"]
@@ -327,42 +423,58 @@ test stage_capacitor_units_within_the_layout {} -body {
 
 # ---- the stage's capacitor units
 
-# One 30 x 30 um unit is 900 ca + 120 cp, with ca and cp fitted to each corner's mim.tsv as in
-# tests/predict.test (sum A^2 1070000, sum A P 168000, sum P^2 28800, det 2.592e9):
-#   tt_27: 900 x 1.999928 + 120 x 0.150942 = 1799.935 + 18.113 = 1818.048 fF
+# ca and cp are fitted to each corner's mim.tsv as in tests/predict.test (sum A^2 1070000, sum A P
+# 168000, sum P^2 28800, det 2.592e9):
+#   tt_27: ca = 1.999928 fF/um2, cp = 0.150942 fF/um
 #   ss_120: sum A C 2432.2167, sum P C 382.54972, ca = 5779488 / 2.592e9 = 2.229741 fF/um2,
-#     cp = 715794.8 / 2.592e9 = 0.276155 fF/um, 2006.767 + 33.139 = 2039.905 fF
+#     cp = 715794.8 / 2.592e9 = 0.276155 fF/um
 #   ff_m40: sum A C 1912.833, sum P C 300.45148, ca = 4613741.8 / 2.592e9 = 1.779993 fF/um2,
-#     cp = 127139.6 / 2.592e9 = 0.049051 fF/um, 1601.994 + 5.886 = 1607.880 fF
+#     cp = 127139.6 / 2.592e9 = 0.049051 fF/um
+# The five switched stages return 5 f q_rev, 86.5041 uA at tt_27, 68.2678 uA at ss_120 and
+# 105.5997 uA at ff_m40 (q_rev above). The 45 uA rows need (6 x 45 uA + 5 f q_rev) / (f (V_oc -
+# 5.0)), the greatest at ff_m40: 375.5997 uA / (100 MHz x 3.016384 V) = 1.245199 pF (tt_27
+# 356.5041 / 300.8983 = 1.184799, ss_120 338.2678 / 299.8053 = 1.128292 pF). The reach to 5.48 V
+# needs at most 165.5997 / 253.6384 = 0.652897 pF (ff_m40), so 45 uA sets C, which one unit holds.
+# At ff_m40's density, the least, the side is
+#   s = (-2 cp + sqrt(4 cp^2 + ca C)) / ca = (-0.098102 + sqrt(0.009624 + 2216.4446)) / 1.779993
+#     = (47.07923 - 0.098102) / 1.779993 = 26.39400 um, and 26.395 um on the grid.
+# A 26.395 um unit has A = 696.696025 um2 and P = 105.58 um:
+#   tt_27:  696.696025 x 1.999928 + 105.58 x 0.150942 = 1393.342 + 15.936 = 1409.278 fF
+#   ss_120: 696.696025 x 2.229741 + 105.58 x 0.276155 = 1553.452 + 29.156 = 1582.608 fF
+#   ff_m40: 696.696025 x 1.779993 + 105.58 x 0.049051 = 1240.114 + 5.179 = 1245.293 fF
 # At 10 uA and 100 MHz the six capacitors droop by 6 x 10e-6 / (100e6 x C), and the five switched
 # stages return 5 q_rev / C. With one unit and with two (V):
-#   tt_27: droop 0.330024, 0.165012; returned 865.041 / 1818.048 = 0.475808, 0.237904
-#     V_out = 6.242122 - 0.805832 = 5.436290, 6.242122 - 0.402916 = 5.839206
-#   ss_120: droop 0.294131, 0.147066; returned 682.6775 / 2039.905 = 0.334661, 0.167331
-#     V_out = 6.322650 - 0.628792 = 5.693858, 6.322650 - 0.314397 = 6.008253
-#   ff_m40: droop 0.373162, 0.186581; returned 1055.997 / 1607.880 = 0.656764, 0.328382
-#     V_out = 6.201199 - 1.029926 = 5.171273, 6.201199 - 0.514963 = 5.686236
+#   tt_27: droop 0.425750, 0.212875; returned 865.041 / 1409.278 = 0.613818, 0.306909
+#     V_out = 8.008983 - 1.039568 = 6.969415, 8.008983 - 0.519784 = 7.489199
+#   ss_120: droop 0.379121, 0.189561; returned 682.6775 / 1582.608 = 0.431362, 0.215681
+#     V_out = 7.998053 - 0.810483 = 7.187570, 7.998053 - 0.405242 = 7.592811
+#   ff_m40: droop 0.481814, 0.240907; returned 1055.997 / 1245.293 = 0.847991, 0.423995
+#     V_out = 8.016384 - 1.329805 = 6.686579, 8.016384 - 0.664903 = 7.351481
 # The target is 0.6 x 8.8 + 0.25 = 5.53 V. ff_m40 is the least for one unit and for two, with
-# slacks of -0.358727 and 0.156236 V, so the reach alone takes two units, as many as
-# cap_units_min.
+# slacks of 1.156579 and 1.821481 V, so the reach alone takes one unit and cap_units_min takes two.
+test stage_side_by_hand {} -body {
+    list [format %.6f [expr {1e12 * [lindex [dict get $steps stage w_heavy] 1]}]] \
+        [lindex [dict get $steps stage w_heavy] 0] [dict get $steps stage fits] \
+        [dict get $sizes pump_stage cap_w] [dict get $sizes pump_stage cap_l]
+} -result {1.245199 ff_m40 1 26.395 26.395}
 test stage_units_by_hand {ff_m40, the worst corner for one and for two units} -body {
     set u [dict get $steps units]
-    list [expr {abs([dict get $u c_at ff_m40] - 2 * 1.607880e-12) <= 2e-18}] \
+    list [expr {abs([dict get $u c_at ff_m40] - 2 * 1.245293e-12) <= 2e-18}] \
         [format %.6f [dict get $u outputs 1 ff_m40]] [format %.6f [dict get $u outputs 2 ff_m40]] \
         [lmap slack [dict get $u slacks] { format %.6f $slack }] [dict get $u fewest] \
         [dict get $u units] [dict get $u rule]
-} -result {1 5.171273 5.686236 {-0.358727 0.156236} 2 2 reach}
+} -result {1 6.686579 7.351481 {1.156579 1.821481} 1 2 cap_units_min}
 test stage_units_rule_is_printed {} -body {
     llength [lsearch -all -glob [dict get $result lines] \
-        "*cap_units 2, decided by the reach target (2 units reach it; cap_units_min 2)"]
+        "*cap_units 2, decided by cap_units_min 2 (design/vpp_pump.tcl; the reach target alone takes 1)"]
 } -result 1
 
-# The line step and C_out take the chosen two units. At ff_m40 the line's V_oc is 6.201199 - 1.34 =
-# 4.861199 V (VDD 200 mV lower, 1 + 6 x 0.95 = 6.7 times 0.2 V) and the output at 10 uA
-# 4.861199 - 0.514963 = 4.346236 V; with one unit it would be 4.861199 - 1.029926 = 3.831273 V.
+# The line step and C_out take the chosen two units. At ff_m40 the line's V_oc is 8.016384 - 1.34 =
+# 6.676384 V (VDD 200 mV lower, 1 + 6 x 0.95 = 6.7 times 0.2 V) and the output at 10 uA
+# 6.676384 - 0.664903 = 6.011481 V; with one unit it would be 6.676384 - 1.329805 = 5.346579 V.
 test line_step_takes_the_chosen_units {} -body {
     list [format %.6f [dict get $steps line v_oc ff_m40]] [format %.6f [dict get $steps line v_out ff_m40]]
-} -result {4.861199 4.346236}
+} -result {6.676384 6.011481}
 
 # Size with another reach margin and cap_units_min 1
 proc units_with_margin {margin} {
@@ -373,7 +485,17 @@ proc units_with_margin {margin} {
 }
 
 # Choose the units for given open-circuit outputs
-# The stage takes the design's returned charge at each corner, and the target stays 5.53 V.
+# The stage takes 30 x 30 um units and the design's returned charge at each corner, and the target
+# stays 5.53 V. A 30 x 30 um unit is 900 ca + 120 cp with ca and cp above:
+#   tt_27: 1799.935 + 18.113 = 1818.048 fF, ss_120: 2006.767 + 33.139 = 2039.905 fF,
+#   ff_m40: 1601.994 + 5.886 = 1607.880 fF
+# With one unit and with two the droop and the returned charge take (V):
+#   tt_27: droop 0.330024, 0.165012; returned 865.041 / 1818.048 = 0.475808, 0.237904;
+#     in all 0.805832, 0.402916
+#   ss_120: droop 0.294131, 0.147066; returned 682.6775 / 2039.905 = 0.334661, 0.167331;
+#     in all 0.628792, 0.314397
+#   ff_m40: droop 0.373162, 0.186581; returned 1055.997 / 1607.880 = 0.656764, 0.328382;
+#     in all 1.029926, 0.514963
 proc units_for {v_oc min} {
     set d $::design
     dict set d choice cap_units_min $min
@@ -401,9 +523,16 @@ test reach_target_just_missed_by_one_unit {} -body {
     set u [units_for [list tt_27 6.6 ss_120 6.6 ff_m40 [expr {[ff_m40_one_unit_v_oc] - 1e-6}]] 1]
     list [dict get $u units] [dict get $u rule]
 } -result {2 reach}
+# With the design's own V_oc two units give 7.351481 V at ff_m40, the least (stage_units_by_hand).
+# A margin of 2.071 V asks 5.28 + 2.071 = 7.351 V, which two units meet, and one of 2.072 V asks
+# 7.352 V, which they miss by 0.000519 V.
+test reach_target_just_met_by_two_units {} -body {
+    set u [units_with_margin 2.071]
+    list [dict get $u units] [dict get $u rule] [dict get $u fewest]
+} -result {2 reach 2}
 test reach_target_missed_by_two_units_fails {} -body {
-    units_with_margin 1.0
-} -returnCodes error -match glob -result {*even 2 capacitor units a stage miss the reach target*}
+    units_with_margin 2.072
+} -returnCodes error -match glob -result {*even 2 capacitor units a stage miss the reach target (worst slack -0.001 V)}
 
 # V_oc 6.0 V at ff_m40 gives 6.0 - 0.514963 = 5.485037 V with two units, 0.044963 V under the
 # target.
@@ -412,8 +541,9 @@ test two_units_short_of_the_target_fail {} -body {
 } -returnCodes error -match glob -result {*even 2 capacitor units a stage miss the reach target (worst slack -0.045 V)}
 
 # cap_units_min above the reach's count decides, and at or below it the reach does. With V_oc 6.6
-# V everywhere one unit reaches (5.570074 V at ff_m40, 6.6 - 1.029926); at the design's own V_oc
-# it takes two.
+# V everywhere one unit reaches (5.570074 V at ff_m40, 6.6 - 1.029926). With 6.3 V at ff_m40 one
+# unit gives 6.3 - 1.029926 = 5.270074 V there and two 6.3 - 0.514963 = 5.785037 V, so the reach
+# takes two.
 test cap_units_min_above_the_reach_takes_it {} -body {
     set u [units_for {tt_27 6.6 ss_120 6.6 ff_m40 6.6} 2]
     list [dict get $u units] [dict get $u rule] [dict get $u fewest] \
@@ -425,15 +555,15 @@ test cap_units_min_at_the_reach_count {} -body {
     list [dict get $u units] [dict get $u rule] [dict get $u fewest]
 } -result {1 reach 1}
 test cap_units_min_below_the_reach_count {} -body {
-    set u [units_for [dict get $steps stage v_oc] 1]
+    set u [units_for {tt_27 6.6 ss_120 6.6 ff_m40 6.3} 1]
     list [dict get $u units] [dict get $u rule] [dict get $u fewest]
 } -result {2 reach 2}
 
-# The slack is taken where it is least, in either order. One unit loses 0.805832 V at tt_27,
-# 0.628792 V at ss_120 and 1.029926 V at ff_m40 (droop and returned charge above). V_oc of 6.1 V
-# at ff_m40 and 6.4 V elsewhere gives 5.070074 V there, under tt_27's 5.594168 V. V_oc of 6.1 V at
-# tt_27 gives 5.294168 V there, under ff_m40's 5.370074 V. ss_120 at 6.4 V gives 5.771208 V, higher
-# than either. Two units reach 5.53 V in both (6.1 - 0.514963 = 5.585037 V at ff_m40).
+# The slack is taken where it is least, in either order. One 30 x 30 um unit loses 0.805832 V at
+# tt_27, 0.628792 V at ss_120 and 1.029926 V at ff_m40 (droop and returned charge above). V_oc of
+# 6.1 V at ff_m40 and 6.4 V elsewhere gives 5.070074 V there, under tt_27's 5.594168 V. V_oc of 6.1
+# V at tt_27 gives 5.294168 V there, under ff_m40's 5.370074 V. ss_120 at 6.4 V gives 5.771208 V,
+# higher than either. Two units reach 5.53 V in both (6.1 - 0.514963 = 5.585037 V at ff_m40).
 proc units_with_v_oc {v_oc} {
     set u [units_for $v_oc 2]
     return [list [lindex [corners::worst min [dict get $u outputs 1]] 0] \

@@ -20,7 +20,9 @@ pump_stage {
     mp_w 2.335 mp_l 0.525 md_w 4.445 md_l 1.005 sel_w 1.115 sel_l 0.535
 }
 pump_out {
-    cap_w 33.015 cap_l 34.020 md_w 18.555 md_l 1.015 mo_w 19.665 mo_l 1.025
+    cap_w 33.015 cap_l 34.020 cap_units 2 ms_w 4.225 ms_l 0.545 mn_w 8.335 mn_l 0.555 mp_w 8.445
+    mp_l 0.565 mo_w 19.665 mo_l 0.575 md_w 18.555 md_l 0.585 mx_w 2.115 mx_l 0.595 sel_w 1.225
+    sel_l 0.605 boost_w 11.005 boost_l 12.010
 }
 pump_core {
     cout_units 4 cout_w 30.0 cout_l 30.0
@@ -57,12 +59,16 @@ proc holds {text inst prop value} {
 # List each value's instance by hand, not from the writer's map
 # The junctions take the kit's extent of 0.29 um. With one finger, ad = as = 0.29 W and
 # pd = ps = 2 (W + 0.29): MN 8.225 gives 2.38525 and 17.03, MP 2.335 gives 0.67715 and 5.25,
-# MD 4.445 gives 1.28905 and 9.47, a selector 1.115 gives 0.32335 and 2.81, pump_out's MD 18.555
-# gives 5.38095 and 37.69 and MO 19.665 gives 5.70285 and 39.91. MS has three fingers of
-# 4.115 / 3 = 1.371667 um, the drain two regions and the source two: ad = as = 2 x 1.371667 x 0.29
-# = 0.795567 and pd = ps = 4 x (1.371667 + 0.29) = 6.646667.
+# MD 4.445 gives 1.28905 and 9.47 and a selector 1.115 gives 0.32335 and 2.81. MS has three
+# fingers of 4.115 / 3 = 1.371667 um, the drain two regions and the source two: ad = as =
+# 2 x 1.371667 x 0.29 = 0.795567 and pd = ps = 4 x (1.371667 + 0.29) = 6.646667. In pump_out, MS
+# 4.225 gives 1.22525 and 9.03, MN 8.335 gives 2.41715 and 17.25, MP 8.445 gives 2.44905 and 17.47,
+# MO 19.665 gives 5.70285 and 39.91, MD and MDO 18.555 give 5.38095 and 37.69, MXA and MXB 2.115
+# give 0.61335 and 4.81 and a selector 1.225 gives 0.35525 and 3.03, all with one finger.
 # nrd = nrs = 0.14 / W, the models' default: MS 0.14 / 4.115 = 0.0340219, MN 0.0170213,
-# MP 0.0599572, MD 0.0314961, a selector 0.125561, pump_out's MD 0.00754514 and MO 0.00711925.
+# MP 0.0599572, MD 0.0314961, a selector 0.125561, and in pump_out MS 0.0331361, MN 0.0167966,
+# MP 0.0165779, MO 0.00711925, MD and MDO 0.00754514, MXA and MXB 0.0661939 and a selector
+# 0.114286.
 set expected {
     pump_stage {MS {W 4.115 L 0.505 nf 3 ad 0.795567 as 0.795567 pd 6.64667 ps 6.64667 nrd 0.0340219 nrs 0.0340219}
                 MN {W 8.225 L 0.515 ad 2.38525 as 2.38525 pd 17.03 ps 17.03 nrd 0.0170213 nrs 0.0170213}
@@ -73,9 +79,20 @@ set expected {
                 MWC {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81 nrd 0.125561 nrs 0.125561}
                 MWD {W 1.115 L 0.535 ad 0.32335 as 0.32335 pd 2.81 ps 2.81 nrd 0.125561 nrs 0.125561}
                 C1 {W 31.005 L 32.010} C2 {W 31.005 L 32.010}}
-    pump_out   {C {W 33.015 L 34.020}
-                MD {W 18.555 L 1.015 ad 5.38095 as 5.38095 pd 37.69 ps 37.69 nrd 0.00754514 nrs 0.00754514}
-                MO {W 19.665 L 1.025 ad 5.70285 as 5.70285 pd 39.91 ps 39.91 nrd 0.00711925 nrs 0.00711925}}
+    pump_out   {MS {W 4.225 L 0.545 ad 1.22525 as 1.22525 pd 9.03 ps 9.03 nrd 0.0331361 nrs 0.0331361}
+                MN {W 8.335 L 0.555 ad 2.41715 as 2.41715 pd 17.25 ps 17.25 nrd 0.0167966 nrs 0.0167966}
+                MP {W 8.445 L 0.565 ad 2.44905 as 2.44905 pd 17.47 ps 17.47 nrd 0.0165779 nrs 0.0165779}
+                MO {W 19.665 L 0.575 ad 5.70285 as 5.70285 pd 39.91 ps 39.91 nrd 0.00711925 nrs 0.00711925}
+                MD {W 18.555 L 0.585 ad 5.38095 as 5.38095 pd 37.69 ps 37.69 nrd 0.00754514 nrs 0.00754514}
+                MDO {W 18.555 L 0.585 ad 5.38095 as 5.38095 pd 37.69 ps 37.69 nrd 0.00754514 nrs 0.00754514}
+                MXA {W 2.115 L 0.595 ad 0.61335 as 0.61335 pd 4.81 ps 4.81 nrd 0.0661939 nrs 0.0661939}
+                MXB {W 2.115 L 0.595 ad 0.61335 as 0.61335 pd 4.81 ps 4.81 nrd 0.0661939 nrs 0.0661939}
+                MWA {W 1.225 L 0.605 ad 0.35525 as 0.35525 pd 3.03 ps 3.03 nrd 0.114286 nrs 0.114286}
+                MWB {W 1.225 L 0.605 ad 0.35525 as 0.35525 pd 3.03 ps 3.03 nrd 0.114286 nrs 0.114286}
+                MWC {W 1.225 L 0.605 ad 0.35525 as 0.35525 pd 3.03 ps 3.03 nrd 0.114286 nrs 0.114286}
+                MWD {W 1.225 L 0.605 ad 0.35525 as 0.35525 pd 3.03 ps 3.03 nrd 0.114286 nrs 0.114286}
+                C1 {W 33.015 L 34.020} C2 {W 33.015 L 34.020}
+                CX {W 11.005 L 12.010} CY {W 11.005 L 12.010}}
 }
 test each_value_lands_on_its_instance {every size, as written in the params file} -body {
     set out [file join $work once]
@@ -98,14 +115,14 @@ test every_mapped_size_of_pump_stage_and_pump_out {} -body {
         dict for {inst props} $instances { incr n [dict size $props] }
     }
     list [xschem_writer::cells] $n
-} -result {{pump_stage pump_out} 27}
-test every_mos_gets_its_junctions {ten devices, four properties each} -body {
+} -result {{pump_stage pump_out} 53}
+test every_mos_gets_its_junctions {twenty devices, four properties each} -body {
     set n 0
     foreach e [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29 0.14] {
         if {[lindex $e 2] in {ad as pd ps}} { incr n }
     }
     set n
-} -result 40
+} -result 80
 test writing_changes_nothing_but_the_sizes {the copy differs from its input only on size lines} -body {
     set changed {}
     foreach cell [xschem_writer::cells] {
@@ -145,7 +162,8 @@ test committed_schematics_are_as_the_writer_writes_them {} -body {
 } -result {1 1}
 
 # Refuse bad inputs
-# The schematic draws both capacitor units, C1 and C2, so a count other than 2 is refused.
+# Each schematic draws both capacitor units, C1 and C2, so a count other than 2 is refused. The
+# replacements below change both cells, and pump_stage is read first.
 test params_with_one_capacitor_unit_fails {} -body {
     set text [string map {{cap_units 2} {cap_units 1}} $distinct]
     xschem_writer::write $root [params_file one_unit $text] [file join $work in] [file join $work one_unit]
@@ -162,6 +180,16 @@ test params_without_capacitor_units_fails {} -body {
     set text [string map {{cap_units 2} {}} $distinct]
     xschem_writer::write $root [params_file no_units $text] [file join $work in] [file join $work no_units]
 } -returnCodes error -match glob -result {*no_units.params has no cap_units for cell pump_stage*}
+test params_with_one_output_capacitor_unit_fails {pump_stage keeps its 2} -body {
+    set d $distinct
+    dict set d pump_out cap_units 1
+    xschem_writer::write $root [params_file out_one_unit $d] [file join $work in] [file join $work out_one_unit]
+} -returnCodes error -match glob -result {*out_one_unit.params gives pump_out cap_units as '1', but the schematic draws exactly 2 (C1, C2)*}
+test params_without_output_capacitor_units_fails {pump_stage keeps its 2} -body {
+    set d $distinct
+    dict unset d pump_out cap_units
+    xschem_writer::write $root [params_file out_no_units $d] [file join $work in] [file join $work out_no_units]
+} -returnCodes error -match glob -result {*out_no_units.params has no cap_units for cell pump_out*}
 test params_missing_a_key_fails_naming_it {} -body {
     set text [string map {{ ms_nf 3} {}} $distinct]
     xschem_writer::write $root [params_file no_nf $text] [file join $work in] [file join $work no_nf]
@@ -289,18 +317,42 @@ proc netlist {dir {cell pump_out}} {
         [file join $dir $cell.sch] < /dev/null 2>@1
     return [slurp [file join $dir $cell.spice]]
 }
+# Check every device line of pump_out against its drain, gate, source and body, written out by hand
+# MS6 (MS) carries PREV (node 5) onto NODE and MO NODE onto VPP, both gated by GA. MN ties GA to
+# PREV and MP to X, both switched by NODE. MD and MDO are the start-up diodes PREV to NODE and NODE
+# to VPP. MXA and MXB hold X and Y at VPP, in a p-well at VPP. MWA and MWB select PW, MWC and MWD
+# select NW. CX boosts X from PREV and CY boosts Y from NODE.
 test written_pump_out_netlists_with_its_sizes_and_ports {} -setup {
     set dir [file join $work net]
     file mkdir $dir
     file copy [file join $work once pump_out.sch] [file join $root xschem pump_out.sym] $dir
 } -body {
     set n [netlist $dir]
-    list [regexp -line {^\.subckt pump_out PREV NODE CLK VPP VSS$} $n] \
-        [regexp -line {^XMD PREV PREV NODE VSS sky130_fd_pr__nfet_05v0_nvt L=1\.015 W=18\.555 nf=1 ad=5\.38095 as=5\.38095 pd=37\.69 ps=37\.69(?: |$)} $n] \
-        [regexp -line {^XMO NODE NODE VPP VSS sky130_fd_pr__nfet_05v0_nvt L=1\.025 W=19\.665 nf=1 ad=5\.70285 as=5\.70285 pd=39\.91 ps=39\.91(?: |$)} $n] \
-        [regexp -line {^XC NODE CLK sky130_fd_pr__cap_mim_m3_1 W=33\.015 L=34\.020 MF=1 m=1$} $n] \
-        [llength [regexp -all -inline -line {^X\S+} $n]]
-} -result {1 1 1 1 3}
+    set want {
+        {^\.subckt pump_out PREV NODE CLK VPP VSS$}
+        {^XMS PREV GA NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.545 W=4\.225 nf=1 ad=1\.22525 as=1\.22525 pd=9\.03 ps=9\.03(?: |$)}
+        {^XMN GA NODE PREV PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.555 W=8\.335 nf=1 ad=2\.41715 as=2\.41715 pd=17\.25 ps=17\.25(?: |$)}
+        {^XMP GA NODE X NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.565 W=8\.445 nf=1 ad=2\.44905 as=2\.44905 pd=17\.47 ps=17\.47(?: |$)}
+        {^XMO NODE GA VPP NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.575 W=19\.665 nf=1 ad=5\.70285 as=5\.70285 pd=39\.91 ps=39\.91(?: |$)}
+        {^XMD PREV PREV NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.585 W=18\.555 nf=1 ad=5\.38095 as=5\.38095 pd=37\.69 ps=37\.69(?: |$)}
+        {^XMDO NODE NODE VPP PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.585 W=18\.555 nf=1 ad=5\.38095 as=5\.38095 pd=37\.69 ps=37\.69(?: |$)}
+        {^XMXA VPP Y X VPP sky130_fd_pr__nfet_g5v0d10v5 L=0\.595 W=2\.115 nf=1 ad=0\.61335 as=0\.61335 pd=4\.81 ps=4\.81(?: |$)}
+        {^XMXB VPP X Y VPP sky130_fd_pr__nfet_g5v0d10v5 L=0\.595 W=2\.115 nf=1 ad=0\.61335 as=0\.61335 pd=4\.81 ps=4\.81(?: |$)}
+        {^XMWA PREV NODE PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.605 W=1\.225 nf=1 ad=0\.35525 as=0\.35525 pd=3\.03 ps=3\.03(?: |$)}
+        {^XMWB NODE PREV PW PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.605 W=1\.225 nf=1 ad=0\.35525 as=0\.35525 pd=3\.03 ps=3\.03(?: |$)}
+        {^XMWC X Y NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.605 W=1\.225 nf=1 ad=0\.35525 as=0\.35525 pd=3\.03 ps=3\.03(?: |$)}
+        {^XMWD Y X NW NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.605 W=1\.225 nf=1 ad=0\.35525 as=0\.35525 pd=3\.03 ps=3\.03(?: |$)}
+        {^XC1 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=33\.015 L=34\.020 MF=1 m=1$}
+        {^XC2 NODE CLK sky130_fd_pr__cap_mim_m3_1 W=33\.015 L=34\.020 MF=1 m=1$}
+        {^XCX X PREV sky130_fd_pr__cap_mim_m3_1 W=11\.005 L=12\.010 MF=1 m=1$}
+        {^XCY Y NODE sky130_fd_pr__cap_mim_m3_1 W=11\.005 L=12\.010 MF=1 m=1$}
+    }
+    set missing {}
+    foreach pattern $want {
+        if {![regexp -line $pattern $n]} { lappend missing $pattern }
+    }
+    list $missing [llength [regexp -all -inline -line {^X\S+} $n]] [regexp -line {MF=[02-9]| m=[02-9]} $n]
+} -result {{} 16 0}
 test pump_out_schematic_pins_alone_give_the_same_order {without its symbol, xschem takes the pins' order} -setup {
     set dir [file join $work net_pins]
     file mkdir $dir
