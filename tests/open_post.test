@@ -152,7 +152,9 @@ test rows_follow_predict {} -body {
     set bad
 } -result {}
 
-# A lower supply lowers the prediction, and the corner's own supply gives predict's own figures
+# A lower supply lowers the prediction, and the corner's own supply gives predict's own figures.
+# The switched output stage still reaches the trip point at 1.0 V (6.12 V predicted at tt_27), so
+# the regulation figures stay.
 test least_supply_predicts_less {} -body {
     set own [predict::figures $spec tt_27 $inputs $tables]
     set same [predict::figures $spec tt_27 $inputs $tables 1.2]
@@ -160,7 +162,7 @@ test least_supply_predicts_less {} -body {
     list [expr {[lindex [dict get $own v_out_load] 0] == [lindex [dict get $same v_out_load] 0]}] \
         [expr {[lindex [dict get $low v_out_load] 0] < [lindex [dict get $own v_out_load] 0]}] \
         [dict exists $low ripple_reg] [dict exists $own ripple_reg]
-} -result {1 1 0 1}
+} -result {1 1 1 1}
 test garbled_supply_fails {} -body {
     predict::figures $spec tt_27 $inputs $tables 1.0V
 } -returnCodes error -result {predict: a supply of '1.0V' V is no positive number}

@@ -63,18 +63,18 @@ C {lab_pin.sym} 480 -150 0 0 {name=l10 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 520 -120 0 1 {name=l11 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 520 -150 0 1 {name=l12 sig_type=std_logic lab=NW}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -150 0 0 {name=MO
-W=12.715
+W=12.720
 L=0.500
-nf=1
+nf=2
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
-ad=3.68735
-as=3.68735
-pd=26.01
-ps=26.01
-nrd=0.0110106
-nrs=0.0110106}
+ad=1.8444
+as=3.6888
+pd=13.3
+ps=26.6
+nrd=0.0110063
+nrs=0.0110063}
 C {lab_pin.sym} 720 -180 0 1 {name=l13 sig_type=std_logic lab=VPP}
 C {lab_pin.sym} 680 -150 0 0 {name=l14 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 720 -120 0 1 {name=l15 sig_type=std_logic lab=NODE}

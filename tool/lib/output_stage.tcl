@@ -29,7 +29,10 @@ proc output_stage::switches {ctx} {
     }]
     set worst_n [corners::worst max $rw_n]
     set worst_p [corners::worst max $rw_p]
-    set mo_w [grid_up [expr {$ms_w * [lindex $worst_p 1] / [lindex $worst_n 1]}] $grid]
+    set mo_want [expr {$ms_w * [lindex $worst_p 1] / [lindex $worst_n 1]}]
+    set finger [choice $ctx ms_finger_max_um]
+    set mo_nf [expr {$mo_want > $finger ? int(ceil($mo_want / $finger)) : 1}]
+    set mo_w [grid_text $ctx [expr {$mo_nf * [grid_up [expr {$mo_want / $mo_nf}] $grid]}]]
 
     # Take the drops at each corner's load
     set drop [each $ctx corner { expr {2.0 * [at $ctx $corner iload] * [dict get $rw_n $corner] / $ms_w} }]
@@ -43,6 +46,7 @@ proc output_stage::switches {ctx} {
     }
     dict set sizes mo_w $mo_w
     dict set sizes mo_l $l
+    dict set sizes mo_nf $mo_nf
     dict set sizes mx_w [length_choice $ctx boost_pair_w_um]
     dict set sizes mx_l $l
     dict set sizes sel_w [length_choice $ctx selector_w_um]
@@ -62,8 +66,9 @@ proc output_stage::switches {ctx} {
         [figure_row "V_last = 2 I R_on of MO (mV)" $v_last %.1f max 1e3]]
     set lines [list "2 output stage: MS6 onto node 6 and MO onto VPP, both gated by GA at 2 alpha VDD" \
         {*}[columns $rows] \
-        "  MS6 $ms_w/$l um (MS's size); MO $mo_w/$l um = MS6 x [format %.0f [lindex $worst_p 1]] /\
-        [format %.0f [lindex $worst_n 1]] Ohm um (worst R*W of each)" \
+        "  MS6 $ms_w/$l um (MS's size); MO = MS6 x [format %.0f [lindex $worst_p 1]] /\
+        [format %.0f [lindex $worst_n 1]] Ohm um (worst R*W of each) = [format %.4f $mo_want] um\
+        -> $mo_w/$l um, nf $mo_nf (fingers at most [format %g $finger] um)" \
         "  MN6 [dict get $sizes mn_w], MP6 [dict get $sizes mp_w], start-up diodes MD6 and MDO\
         [dict get $sizes md_w] (x[format %g [choice $ctx out_start_ratio]] MS6), boost pair MXA and MXB\
         [dict get $sizes mx_w], selectors [dict get $sizes sel_w] um, all at L $l um" \

@@ -10,13 +10,13 @@ namespace eval size {
     # The layout generator reads the keys of pump_stage by these names.
     variable layout {
         pump_stage {cap_w cap_l cap_units ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l sel_w sel_l}
-        pump_out   {cap_w cap_l cap_units ms_w ms_l mn_w mn_l mp_w mp_l mo_w mo_l md_w md_l mx_w mx_l
+        pump_out   {cap_w cap_l cap_units ms_w ms_l mn_w mn_l mp_w mp_l mo_w mo_l mo_nf md_w md_l mx_w mx_l
             sel_w sel_l boost_w boost_l}
         pump_core  {cout_units cout_w cout_l cout_plate}
     }
     # List the whole-number keys and the keys that name a choice
     # Every other key is a length in um.
-    variable counts {ms_nf 1 cap_units 1 cout_units 0}
+    variable counts {ms_nf 1 mo_nf 1 cap_units 1 cout_units 0}
     variable words {cout_plate {vdd pair}}
     # List the tables read at each corner
     variable kinds {switch_ron native_drop mim}

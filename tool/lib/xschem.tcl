@@ -21,7 +21,7 @@ namespace eval xschem_writer {
             MS  {W ms_w L ms_l}
             MN  {W mn_w L mn_l}
             MP  {W mp_w L mp_l}
-            MO  {W mo_w L mo_l}
+            MO  {W mo_w L mo_l nf mo_nf}
             MD  {W md_w L md_l}
             MDO {W md_w L md_l}
             MXA {W mx_w L mx_l}
