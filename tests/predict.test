@@ -130,44 +130,44 @@ test v_window_by_hand {} -body {
 } -match hand -result 6.385967
 
 # Solve the output stage by hand at 10 uA
-# MS6 is nfet_g5v0d10v5 and MO pfet_g5v0d10v5, 4.055/0.5 and 12.715/0.5 um in
+# MS6 is nfet_g5v0d10v5 and MO pfet_g5v0d10v5, 4.055/0.5 um and 12.720/0.5 um in 2 fingers in
 # design/vpp_pump.params, both at VSB 0 and VGS 2 alpha VDD = 2.28 V. Rows of
 # build/tables/tt_27/switch_ron.tsv at L 0.5 um and VSB 0 (Ohm um):
 #   VGS        2.2      2.3
 #   nfet   3121.26  2974.57
 #   pfet   11014.3  10391.7
 #   MS6: R*W = 3121.26 - 0.8 x 146.69 = 3003.908, R_on = 3003.908 / 4.055 = 740.7911 Ohm
-#   MO:  R*W = 11014.3 - 0.8 x 622.6 = 10516.22, R_on = 10516.22 / 12.715 = 827.0720 Ohm
+#   MO:  R*W = 11014.3 - 0.8 x 622.6 = 10516.22, R_on = 10516.22 / 12.720 = 826.7469 Ohm
 # Each drops 2 I R_on, as MS does:
 #   V_d6 = 2 x 10 uA x 740.7911 Ohm = 14.81582 mV
-#   V_last = 2 x 10 uA x 827.0720 Ohm = 16.54144 mV
+#   V_last = 2 x 10 uA x 826.7469 Ohm = 16.53494 mV
 test v_d6_by_hand {MS6} -body {
     value $tt v_d6
 } -match hand -result 0.01481582
 test v_last_by_hand {MO} -body {
     value $tt v_last
-} -match hand -result 0.01654144
+} -match hand -result 0.01653494
 
-# V_oc = VDD + 6 alpha VDD - V_d6 - V_last = 8.04 - 0.01481582 - 0.01654144 = 8.008643 V.
+# V_oc = VDD + 6 alpha VDD - V_d6 - V_last = 8.04 - 0.01481582 - 0.01653494 = 8.008649 V.
 test v_oc_by_hand {} -body {
     value $tt v_oc
-} -match hand -result 8.008643
+} -match hand -result 8.008649
 
-# V_out = V_oc - 6 x 10 uA / (100 MHz x 2.818556 pF) - V_rev - V_window = 8.008643 - 0.2128749 -
-# 0.3069092 - 0.006385967 = 8.008643 - 0.5261701 = 7.482473 V. The returned charge is 58 % of the
+# V_out = V_oc - 6 x 10 uA / (100 MHz x 2.818556 pF) - V_rev - V_window = 8.008649 - 0.2128749 -
+# 0.3069092 - 0.006385967 = 8.008649 - 0.5261701 = 7.482479 V. The returned charge is 58 % of the
 # loss.
 test v_out_load_by_hand {} -body {
     value $tt v_out_load
-} -match hand -result 7.482473
+} -match hand -result 7.482479
 
 # Solve the output stage by hand at 45 uA
 # The drops scale with the current: V_d6 = 2 x 45 uA x 740.7911 = 66.67120 mV and V_last =
-# 2 x 45 uA x 827.0720 = 74.43648 mV, so V_oc = 8.04 - 0.1411077 = 7.898892 V. The droop is
+# 2 x 45 uA x 826.7469 = 74.40722 mV, so V_oc = 8.04 - 0.1410784 = 7.898922 V. The droop is
 # 6 x 45 uA / (100 MHz x 2.818556 pF) = 0.9579372 V and the window 4.5 x 6.385967 = 28.73685 mV, so
-# V = 7.898892 - 0.9579372 - 0.3069092 - 0.02873685 = 7.898892 - 1.293583 = 6.605309 V.
+# V = 7.898922 - 0.9579372 - 0.3069092 - 0.02873685 = 7.898922 - 1.293583 = 6.605339 V.
 test v_out_heavy_by_hand {} -body {
     value $tt v_out_heavy
-} -match hand -result 6.605309
+} -match hand -result 6.605339
 
 # Solve predict::output_stage alone at ss_120
 # The sizes are the test's own, MS6 4.0/0.5 um and MO 12.0/0.5 um, at 45 uA, 100 MHz, C 3 pF,
@@ -209,17 +209,17 @@ test output_stage_with_garbled_ms_length_fails {L 0.55 um is no row of the table
 } -returnCodes error -match glob -result {*L 0.55 um is not in the switch_ron table*}
 
 # The returned charge counts as 5 x 100 MHz x 173.0082 fC / 6 = 14.41735 uA of load, so
-# I = (7.898892 - 5.0) x 100 MHz x 2.818556 pF / 6 - 14.41735 = 2.898892 x 46.97594 - 14.41735
-# = 136.1782 - 14.41735 = 121.7608 uA.
+# I = (7.898922 - 5.0) x 100 MHz x 2.818556 pF / 6 - 14.41735 = 2.898922 x 46.97594 - 14.41735
+# = 136.1796 - 14.41735 = 121.7622 uA.
 test i_at_vout_min_by_hand {} -body {
     value $tt i_at_vout_min
-} -match hand -result 121.7608
+} -match hand -result 121.7622
 
-# C = (6 x 45 uA + 5 x 100 MHz x 173.0082 fC) / (100 MHz x (7.898892 - 5.0)) = (270 + 86.50410)
-# uA / 289.8892 MV/s = 1.229794 pF.
+# C = (6 x 45 uA + 5 x 100 MHz x 173.0082 fC) / (100 MHz x (7.898922 - 5.0)) = (270 + 86.50410)
+# uA / 289.8922 MV/s = 1.229782 pF.
 test c_for_heavy_by_hand {} -body {
     value $tt c_for_heavy
-} -match hand -result 1.229794
+} -match hand -result 1.229782
 
 # Compute the switch drop by hand
 # MS is nfet_g5v0d10v5 at L 0.5 um, VSB 0 and VGS 2 alpha VDD = 2.28 V. Rows of
@@ -254,26 +254,26 @@ test ripple_open_by_hand {} -body {
     value $tt ripple_open
 } -match hand -result 1.080766
 
-# One transfer carries q = (8.008643 - 5.28) x 2.818556 pF / 6 = 2.728643 x 0.4697594 pF =
-# 1.281806 pC. The loop delay is 2 periods, 20 ns.
-#   1 q = 1.281806 pC, I t_delay = 10 uA x 20 ns = 0.2 pC
-#   (1.281806 + 0.2) pC / 51.81510 pF = 28.59795 mV
+# One transfer carries q = (8.008649 - 5.28) x 2.818556 pF / 6 = 2.728649 x 0.4697594 pF =
+# 1.281809 pC. The loop delay is 2 periods, 20 ns.
+#   1 q = 1.281809 pC, I t_delay = 10 uA x 20 ns = 0.2 pC
+#   (1.281809 + 0.2) pC / 51.81510 pF = 28.59801 mV
 # The load's share is 13 % of the ripple, and C_out 81 % of the capacitance.
 test ripple_reg_by_hand {} -body {
     value $tt ripple_reg
-} -match hand -result 28.59795
+} -match hand -result 28.59801
 
 # sigma = 8.8 x 5 mV = 44 mV.
 test trip_sigma_by_hand {} -body {
     value $tt trip_sigma
 } -match hand -result 44.0
 
-# The late transfer is q / C_total = 1.281806 pC / 51.81510 pF = 24.73807 mV, so the budget
-# is 2.2 x 44 + 28.59795 + 24.73807 = 96.8 + 53.33602 = 150.1360 mV. The late transfer is
+# The late transfer is q / C_total = 1.281809 pC / 51.81510 pF = 24.73813 mV, so the budget
+# is 2.2 x 44 + 28.59801 + 24.73813 = 96.8 + 53.33614 = 150.1361 mV. The late transfer is
 # 16 % of it.
 test trip_budget_by_hand {} -body {
     value $tt trip_budget
-} -match hand -result 150.1360
+} -match hand -result 150.1361
 
 # room = min(5.6 - 5.28, 5.28 - 5.0) = 0.28 V.
 test trip_room_by_hand {} -body {
@@ -281,11 +281,11 @@ test trip_room_by_hand {} -body {
 } -match hand -result 280.0
 
 # Compute the efficiency by hand
-# At the trip the pump gives (8.008643 - 5.28) x 100 MHz x 2.818556 pF / 6 = 2.728643 x 46.97594
-# uA = 128.1806 uA, so it runs 10 / 128.1806 = 7.801495 % of the cycles.
+# At the trip the pump gives (8.008649 - 5.28) x 100 MHz x 2.818556 pF / 6 = 2.728649 x 46.97594
+# uA = 128.18085 uA, so it runs 10 / 128.18085 = 7.801477 % of the cycles.
 test duty_by_hand {} -body {
     value $tt duty
-} -match hand -result 7.801495
+} -match hand -result 7.801477
 
 # With six pumping capacitors, ceiling = 5.28 / (7 x 1.2) = 62.857143 %.
 test ceiling_by_hand {} -body {
@@ -302,52 +302,52 @@ test p_comparator_by_hand {} -body {
     value $tt p_comparator
 } -match hand -result 16.5
 
-# P = 0.07801495 x 1.5 pF x 1.2^2 x 100 MHz = 0.07801495 x 216 uW = 16.85123 uW.
+# P = 0.07801477 x 1.5 pF x 1.2^2 x 100 MHz = 0.07801477 x 216 uW = 16.85119 uW.
 test p_clock_by_hand {} -body {
     value $tt p_clock
-} -match hand -result 16.85123
+} -match hand -result 16.85119
 
-# P = 0.07801495 x 6 x 21.5 fF x 1.2^2 x 100 MHz = 0.07801495 x 18.576 uW = 1.449206 uW.
+# P = 0.07801477 x 6 x 21.5 fF x 1.2^2 x 100 MHz = 0.07801477 x 18.576 uW = 1.449202 uW.
 test p_bottom_plate_by_hand {} -body {
     value $tt p_bottom_plate
-} -match hand -result 1.449206
+} -match hand -result 1.449202
 
 # P_out = 5.28 V x 10 uA = 52.8 uW, and the ideal pump draws 52.8 / 0.6285714 = 84 uW. With the
-# losses it draws 84 + 1.39392 + 16.5 + 16.85123 + 1.449206 = 120.1944 uW, so the efficiency is
-# 52.8 / 120.1944 = 43.92885 %.
+# losses it draws 84 + 1.39392 + 16.5 + 16.85119 + 1.449202 = 120.1943 uW, so the efficiency is
+# 52.8 / 120.1943 = 43.92887 %.
 test efficiency_by_hand {} -body {
     value $tt efficiency
-} -match hand -result 43.92885
+} -match hand -result 43.92887
 
 # Compute the soft start by hand
-# The output charges C_total from V_oc = 8.008643 V through 6 / (f C), so tau = 6 x 51.81510 /
+# The output charges C_total from V_oc = 8.008649 V through 6 / (f C), so tau = 6 x 51.81510 /
 # (2.818556 f) = 110.3014 / f. The clock runs CLK/4 and CLK/2 for 16 cycles each, then CLK.
 #   step 1, 25 MHz: tau = 4.412054 us for 0.64 us, and exp(-0.64 / 4.412054) = 0.8649729; 5.0 V
-#     would take 4.412054 x ln(6.808643 / 3.008643) = 3.60 us, so the output ends at
-#     8.008643 - 6.808643 x 0.8649729 = 8.008643 - 5.889291 = 2.119352 V
+#     would take 4.412054 x ln(6.808649 / 3.008649) = 3.60 us, so the output ends at
+#     8.008649 - 6.808649 x 0.8649729 = 8.008649 - 5.889297 = 2.119352 V
 #   step 2, 50 MHz: tau = 2.206027 us for 0.32 us; 5.0 V would take
-#     2.206027 x ln(5.889291 / 3.008643) = 1.48 us, so the output ends at
-#     8.008643 - 5.889291 x 0.8649729 = 8.008643 - 5.094077 = 2.914566 V
+#     2.206027 x ln(5.889297 / 3.008649) = 1.48 us, so the output ends at
+#     8.008649 - 5.889297 x 0.8649729 = 8.008649 - 5.094082 = 2.914567 V
 #   step 3, 100 MHz: tau = 1.103014 us, and 5.0 V takes
-#     1.103014 x ln(5.094077 / 3.008643) = 1.103014 x 0.5265894 = 0.5808353 us
-# t = 0.64 + 0.32 + 0.5808353 = 1.540835 us.
+#     1.103014 x ln(5.094082 / 3.008649) = 1.103014 x 0.5265883 = 0.5808343 us
+# t = 0.64 + 0.32 + 0.5808343 = 1.540834 us.
 test t_settle_by_hand {} -body {
     value $tt t_settle
-} -match hand -result 1.540835
+} -match hand -result 1.540834
 
 # Each step's supply peak is 7 (V_oc - V_start) f C / 6, from its starting output above.
-#   step 1: 7 x 6.808643 V x 25 MHz x 2.818556 pF / 6 = 7 x 6.808643 x 11.74399 uA = 0.5597242 mA
-#   step 2: 7 x 5.889291 V x 23.48797 uA = 0.9682925 mA
-#   step 3: 7 x 5.094077 V x 46.97594 uA = 1.675093 mA
+#   step 1: 7 x 6.808649 V x 25 MHz x 2.818556 pF / 6 = 7 x 6.808649 x 11.74399 uA = 0.5597249 mA
+#   step 2: 7 x 5.889297 V x 23.48797 uA = 0.9682934 mA
+#   step 3: 7 x 5.094082 V x 46.97594 uA = 1.675095 mA
 test surge_step1_by_hand {} -body {
     value $tt i_surge_step1
-} -match hand -result 0.5597242
+} -match hand -result 0.5597249
 test surge_step2_by_hand {} -body {
     value $tt i_surge_step2
-} -match hand -result 0.9682925
+} -match hand -result 0.9682934
 test surge_step3_by_hand {} -body {
     value $tt i_surge_step3
-} -match hand -result 1.675093
+} -match hand -result 1.675095
 
 # Refuse bad inputs
 # A corner without tables must fail instead of taking a neighbouring corner's values.

@@ -108,69 +108,98 @@ proc rw_p_at {corner} {
 
 # MS6 takes MS's 4.055/0.5 um. MO is MS6 scaled by the pfet's worst R*W over the nfet's, both at
 # ss_120 in build/tables/ss_120/switch_ron.tsv (L 0.5 um, VSB 0, VGS 2.3 V, the table's step
-# nearest 2 alpha VDD = 2.28 V): 4.055 x 13331.5 / 4253.24 = 4.055 x 3.134434 = 12.71013 um, and
-# 12.715 um on the grid. MN6 and MP6 are twice MS6 (mn_ratio, mp_ratio), the start-up diodes MD6
-# and MDO twice MS6 (out_start_ratio), the boost pair 2.0 um (boost_pair_w_um) and the selectors
-# 1.0 um (selector_w_um), all at L 0.5 um. The pumping capacitor is the stage's.
+# nearest 2 alpha VDD = 2.28 V): 4.055 x 13331.5 / 4253.24 = 4.055 x 3.134434 = 12.71013 um. That
+# is over ms_finger_max_um's 10 um, so MO takes ceil(12.71013 / 10) = 2 fingers of 12.71013 / 2 =
+# 6.355065 um, 6.360 um on the grid, and 2 x 6.360 = 12.720 um in all. MN6 and MP6 are twice MS6
+# (mn_ratio, mp_ratio), the start-up diodes MD6 and MDO twice MS6 (out_start_ratio), the boost
+# pair 2.0 um (boost_pair_w_um) and the selectors 1.0 um (selector_w_um), all at L 0.5 um. The
+# pumping capacitor is the stage's.
 test output_switches_by_hand {} -body {
     set po [dict get $sizes pump_out]
-    list {*}[lmap key {ms_w mo_w mn_w mp_w md_w mx_w sel_w} { dict get $po $key }] \
+    list {*}[lmap key {ms_w mo_w mo_nf mn_w mp_w md_w mx_w sel_w} { dict get $po $key }] \
         [lsort -unique [lmap key {ms_l mo_l mn_l mp_l md_l mx_l sel_l} { dict get $po $key }]] \
         [expr {[dict get $po cap_w] eq [dict get $sizes pump_stage cap_w]}] [dict get $po cap_units]
-} -result {4.055 12.715 8.110 8.110 8.110 2.000 1.000 0.500 1 2}
+} -result {4.055 12.720 2 8.110 8.110 8.110 2.000 1.000 0.500 1 2}
 
-# MO's worst R_on, 13331.5 / 12.715 = 1048.486 Ohm, is within MS6's 4253.24 / 4.055 = 1048.888
-# Ohm, and one grid step less (13331.5 / 12.710 = 1048.899 Ohm) is not.
+# MO's worst R_on, 13331.5 / 12.720 = 1048.074 Ohm, is within MS6's 4253.24 / 4.055 = 1048.888
+# Ohm, and one grid step less on each finger (2 x 6.355 = 12.710 um, 13331.5 / 12.710 = 1048.899
+# Ohm) is not. Each finger is within 10 um, and one finger fewer, at most 10 um in all, would give
+# at least 13331.5 / 10 = 1333.150 Ohm.
 test mo_width_just_past {} -body {
     set po [dict get $sizes pump_out]
+    set nf [dict get $po mo_nf]
     set rn [greatest {rw_at $corner}]
     set rp [greatest {rw_p_at $corner}]
     list [expr {$rp / [dict get $po mo_w] <= $rn / [dict get $po ms_w]}] \
-        [expr {$rp / ([dict get $po mo_w] - 0.005) > $rn / [dict get $po ms_w]}]
-} -result {1 1}
+        [expr {$rp / ([dict get $po mo_w] - $nf * 0.005) > $rn / [dict get $po ms_w]}] \
+        [expr {[dict get $po mo_w] / $nf <= 10.0}] \
+        [expr {$rp / (($nf - 1) * 10.0) > $rn / [dict get $po ms_w]}]
+} -result {1 1 1 1}
 
-# Size the output stage with one corner's R*W of one device scaled
-proc out_with_scaled {corner device k} {
+# Size the output stage with the R*W of one device scaled at the given corners
+proc out_with_scaled {corners device k} {
     set ctx [size::context $::spec $::tables $::design]
-    set table [dict get $ctx at $corner tables switch_ron]
-    set index [lsearch -exact [dict get $table device] $device]
-    set cells [dict get $table cells]
-    dict for {key v} $cells {
-        if {[lindex $key 0] == $index} { dict set cells $key [expr {$k * $v}] }
+    foreach corner $corners {
+        set table [dict get $ctx at $corner tables switch_ron]
+        set index [lsearch -exact [dict get $table device] $device]
+        set cells [dict get $table cells]
+        dict for {key v} $cells {
+            if {[lindex $key 0] == $index} { dict set cells $key [expr {$k * $v}] }
+        }
+        dict set table cells $cells
+        dict set ctx at $corner tables switch_ron $table
     }
-    dict set table cells $cells
-    dict set ctx at $corner tables switch_ron $table
     set out [output_stage::switches $ctx]
-    return [list [dict get $out sizes ms_w] [dict get $out mo_w]]
+    return [list [dict get $out sizes ms_w] [dict get $out sizes mo_w] [dict get $out sizes mo_nf]]
 }
 
 # MO takes the worst of each device, wherever it is. Doubling ff_m40's pfet makes it the worst
 # pfet (2 x 8085.98 = 16171.96 Ohm um) while the worst nfet stays ss_120's: MO = 4.055 x
-# 16171.96 / 4253.24 = 15.41820 um, 15.420 um on the grid. Taking tt_27's nfet 1.5 times makes it
-# the worst nfet (1.5 x 2974.57 = 4461.855 Ohm um), so MS, and with it MS6, becomes 4461.855 / 1050
-# = 4.249386 um, 4.250 um on the grid, while the worst pfet stays ss_120's: MO = 4.250 x 13331.5 /
-# 4461.855 = 12.69850 um, 12.700 um on the grid.
+# 16171.96 / 4253.24 = 15.41820 um, 2 fingers of 7.709099 um, 7.710 um on the grid, so 15.420 um.
+# Taking tt_27's nfet 1.5 times makes it the worst nfet (1.5 x 2974.57 = 4461.855 Ohm um), so MS,
+# and with it MS6, becomes 4461.855 / 1050 = 4.249386 um, 4.250 um on the grid, while the worst
+# pfet stays ss_120's: MO = 4.250 x 13331.5 / 4461.855 = 12.69850 um, 2 fingers of 6.349251 um,
+# 6.350 um on the grid, so 12.700 um.
 test mo_width_takes_the_worst_pfet_at_ff_m40 {} -body {
     out_with_scaled ff_m40 sky130_fd_pr__pfet_g5v0d10v5 2.0
-} -result {4.055 15.420}
+} -result {4.055 15.420 2}
 test mo_width_takes_the_worst_nfet_at_tt_27 {} -body {
     out_with_scaled tt_27 sky130_fd_pr__nfet_g5v0d10v5 1.5
-} -result {4.250 12.700}
+} -result {4.250 12.700 2}
+
+# Scale the pfet at every corner so that MO asks the finger limit times a factor
+# MO asks 4.055 x 13331.5 / 4253.24 = 12.71013 um, so k = 10 / 12.71013 = 0.7867740 brings it to
+# ms_finger_max_um's 10 um, and ss_120 stays the worst of each device.
+proc out_at_finger_limit {factor} {
+    set rn [greatest {rw_at $corner}]
+    set rp [greatest {rw_p_at $corner}]
+    set k [expr {$factor * 10.0 * $rn / (4.055 * $rp)}]
+    out_with_scaled [spec::corner_names $::spec] sky130_fd_pr__pfet_g5v0d10v5 $k
+}
+
+# 1e-6 under the limit MO asks 9.99999 um, one finger of 10.000 um on the grid. 1e-6 over it asks
+# 10.00001 um, which takes 2 fingers of 5.000005 um, 5.005 um on the grid, so 10.010 um.
+test mo_just_under_the_finger_limit_takes_one_finger {} -body {
+    out_at_finger_limit [expr {1.0 - 1e-6}]
+} -result {4.055 10.000 1}
+test mo_just_over_the_finger_limit_takes_two_fingers {} -body {
+    out_at_finger_limit [expr {1.0 + 1e-6}]
+} -result {4.055 10.010 2}
 
 # Each switch drops 2 I R_on at the corner's 10 uA, with R*W at VGS 2.3 V (Ohm um):
 #   tt_27:  MS6 2974.57 / 4.055 = 733.5561 Ohm, V_d6 = 20 uA x 733.5561 = 14.67112 mV
-#           MO 10391.7 / 12.715 = 817.2788 Ohm, V_last = 16.34558 mV
+#           MO 10391.7 / 12.720 = 816.9575 Ohm, V_last = 16.33915 mV
 #   ss_120: MS6 4253.24 / 4.055 = 1048.888 Ohm, V_d6 = 20.97776 mV
-#           MO 13331.5 / 12.715 = 1048.486 Ohm, V_last = 20.96972 mV
+#           MO 13331.5 / 12.720 = 1048.074 Ohm, V_last = 20.96148 mV
 #   ff_m40: MS6 2209.38 / 4.055 = 544.8533 Ohm, V_d6 = 10.89707 mV
-#           MO 8085.98 / 12.715 = 635.9402 Ohm, V_last = 12.71880 mV
-# The sum is greatest at ss_120 (41.95 mV).
+#           MO 8085.98 / 12.720 = 635.6903 Ohm, V_last = 12.71381 mV
+# The sum is greatest at ss_120 (41.94 mV).
 test output_switch_drops_by_hand {V_d6 and V_last in mV} -body {
     list {*}[lmap corner {tt_27 ss_120 ff_m40} {
         list [format %.5f [expr {1e3 * [dict get $steps out drop $corner]}]] \
             [format %.5f [expr {1e3 * [dict get $steps out v_last $corner]}]]
     }] [lindex [dict get $steps out worst] 0]
-} -result {{14.67112 16.34558} {20.97776 20.96972} {10.89707 12.71880} ss_120}
+} -result {{14.67112 16.33915} {20.97776 20.96148} {10.89707 12.71381} ss_120}
 
 # V_oc = 1.2 + 6 x 0.95 x 1.2 - V_d6 - V_last = 8.04 - V_d6 - V_last at every corner (VDD 1.2 V).
 test v_oc_by_hand {six pumping capacitors, both output switches' drops} -body {
@@ -183,28 +212,28 @@ test v_oc_by_hand {six pumping capacitors, both output switches' drops} -body {
 } -result {}
 
 # From the drops above:
-#   tt_27:  V_oc = 8.04 - 0.01467112 - 0.01634558 = 8.04 - 0.03101670 = 8.008983 V
-#   ss_120: V_oc = 8.04 - 0.02097776 - 0.02096972 = 8.04 - 0.04194748 = 7.998053 V
-#   ff_m40: V_oc = 8.04 - 0.01089707 - 0.01271880 = 8.04 - 0.02361587 = 8.016384 V
+#   tt_27:  V_oc = 8.04 - 0.01467112 - 0.01633915 = 8.04 - 0.03101027 = 8.008990 V
+#   ss_120: V_oc = 8.04 - 0.02097776 - 0.02096148 = 8.04 - 0.04193924 = 7.998061 V
+#   ff_m40: V_oc = 8.04 - 0.01089707 - 0.01271381 = 8.04 - 0.02361088 = 8.016389 V
 test v_oc_at_each_corner_by_hand {} -body {
     lmap corner {tt_27 ss_120 ff_m40} { format %.6f [dict get $steps stage v_oc $corner] }
-} -result {8.008983 7.998053 8.016384}
+} -result {8.008990 7.998061 8.016389}
 
-# The gate capacitance on GA is 2.977 fF/um2 x 0.5 um x (4.055 + 12.715) um = 2.977 x 8.385 =
-# 24.96215 fF (MS6 and MO), and boost_cap_ratio 8 asks 199.6972 fF of each boost capacitor. At
+# The gate capacitance on GA is 2.977 fF/um2 x 0.5 um x (4.055 + 12.720) um = 2.977 x 8.3875 =
+# 24.96959 fF (MS6 and MO), and boost_cap_ratio 8 asks 199.7567 fF of each boost capacitor. At
 # ff_m40's density, the least (ca 1.779993 fF/um2, cp 0.049051 fF/um, fitted as in
 # tests/predict.test), a square of side s holds ca s^2 + 4 cp s, so
-#   s = (-2 cp + sqrt(4 cp^2 + ca C)) / ca = (-0.098102 + sqrt(0.009624 + 355.4595)) / 1.779993
-#     = (18.85389 - 0.098102) / 1.779993 = 10.53700 um
+#   s = (-2 cp + sqrt(4 cp^2 + ca C)) / ca = (-0.098102 + sqrt(0.009624 + 355.5655)) / 1.779993
+#     = (18.85670 - 0.098102) / 1.779993 = 10.53858 um
 # and 10.540 um on the grid, above boost_cap_min_um's 10.0 um. 10.540 um holds 199.8102 fF and one
-# grid step less 199.6217 fF, under the 199.6972 fF asked.
+# grid step less 199.6217 fF, under the 199.7567 fF asked.
 test boost_capacitors_by_hand {} -body {
     set po [dict get $sizes pump_out]
     set least [dict get $steps cap least]
-    list [expr {abs([dict get $steps out c_gate] - 24.962145e-15) <= 1e-21}] \
+    list [expr {abs([dict get $steps out c_gate] - 24.9695875e-15) <= 1e-21}] \
         [dict get $po boost_w] [dict get $po boost_l] \
-        [expr {[capacitors::mim_c $least 10.540 10.540] >= 8 * 24.962145e-15}] \
-        [expr {[capacitors::mim_c $least 10.535 10.535] < 8 * 24.962145e-15}]
+        [expr {[capacitors::mim_c $least 10.540 10.540] >= 8 * 24.9695875e-15}] \
+        [expr {[capacitors::mim_c $least 10.535 10.535] < 8 * 24.9695875e-15}]
 } -result {1 10.540 10.540 1 1}
 
 # Size the output stage with one choice replaced
@@ -432,12 +461,12 @@ test stage_capacitor_units_within_the_layout {} -body {
 #     cp = 127139.6 / 2.592e9 = 0.049051 fF/um
 # The five switched stages return 5 f q_rev, 86.5041 uA at tt_27, 68.2678 uA at ss_120 and
 # 105.5997 uA at ff_m40 (q_rev above). The 45 uA rows need (6 x 45 uA + 5 f q_rev) / (f (V_oc -
-# 5.0)), the greatest at ff_m40: 375.5997 uA / (100 MHz x 3.016384 V) = 1.245199 pF (tt_27
-# 356.5041 / 300.8983 = 1.184799, ss_120 338.2678 / 299.8053 = 1.128292 pF). The reach to 5.48 V
-# needs at most 165.5997 / 253.6384 = 0.652897 pF (ff_m40), so 45 uA sets C, which one unit holds.
+# 5.0)), the greatest at ff_m40: 375.5997 uA / (100 MHz x 3.016389 V) = 1.245196 pF (tt_27
+# 356.5041 / 300.8990 = 1.184797, ss_120 338.2678 / 299.8061 = 1.128289 pF). The reach to 5.48 V
+# needs at most 165.5997 / 253.6389 = 0.652895 pF (ff_m40), so 45 uA sets C, which one unit holds.
 # At ff_m40's density, the least, the side is
-#   s = (-2 cp + sqrt(4 cp^2 + ca C)) / ca = (-0.098102 + sqrt(0.009624 + 2216.4446)) / 1.779993
-#     = (47.07923 - 0.098102) / 1.779993 = 26.39400 um, and 26.395 um on the grid.
+#   s = (-2 cp + sqrt(4 cp^2 + ca C)) / ca = (-0.098102 + sqrt(0.009624 + 2216.4410)) / 1.779993
+#     = (47.07919 - 0.098102) / 1.779993 = 26.39398 um, and 26.395 um on the grid.
 # A 26.395 um unit has A = 696.696025 um2 and P = 105.58 um:
 #   tt_27:  696.696025 x 1.999928 + 105.58 x 0.150942 = 1393.342 + 15.936 = 1409.278 fF
 #   ss_120: 696.696025 x 2.229741 + 105.58 x 0.276155 = 1553.452 + 29.156 = 1582.608 fF
@@ -445,36 +474,36 @@ test stage_capacitor_units_within_the_layout {} -body {
 # At 10 uA and 100 MHz the six capacitors droop by 6 x 10e-6 / (100e6 x C), and the five switched
 # stages return 5 q_rev / C. With one unit and with two (V):
 #   tt_27: droop 0.425750, 0.212875; returned 865.041 / 1409.278 = 0.613818, 0.306909
-#     V_out = 8.008983 - 1.039568 = 6.969415, 8.008983 - 0.519784 = 7.489199
+#     V_out = 8.008990 - 1.039568 = 6.969422, 8.008990 - 0.519784 = 7.489206
 #   ss_120: droop 0.379121, 0.189561; returned 682.6775 / 1582.608 = 0.431362, 0.215681
-#     V_out = 7.998053 - 0.810483 = 7.187570, 7.998053 - 0.405242 = 7.592811
+#     V_out = 7.998061 - 0.810483 = 7.187578, 7.998061 - 0.405242 = 7.592819
 #   ff_m40: droop 0.481814, 0.240907; returned 1055.997 / 1245.293 = 0.847991, 0.423995
-#     V_out = 8.016384 - 1.329805 = 6.686579, 8.016384 - 0.664903 = 7.351481
+#     V_out = 8.016389 - 1.329805 = 6.686584, 8.016389 - 0.664903 = 7.351486
 # The target is 0.6 x 8.8 + 0.25 = 5.53 V. ff_m40 is the least for one unit and for two, with
-# slacks of 1.156579 and 1.821481 V, so the reach alone takes one unit and cap_units_min takes two.
+# slacks of 1.156584 and 1.821486 V, so the reach alone takes one unit and cap_units_min takes two.
 test stage_side_by_hand {} -body {
     list [format %.6f [expr {1e12 * [lindex [dict get $steps stage w_heavy] 1]}]] \
         [lindex [dict get $steps stage w_heavy] 0] [dict get $steps stage fits] \
         [dict get $sizes pump_stage cap_w] [dict get $sizes pump_stage cap_l]
-} -result {1.245199 ff_m40 1 26.395 26.395}
+} -result {1.245196 ff_m40 1 26.395 26.395}
 test stage_units_by_hand {ff_m40, the worst corner for one and for two units} -body {
     set u [dict get $steps units]
     list [expr {abs([dict get $u c_at ff_m40] - 2 * 1.245293e-12) <= 2e-18}] \
         [format %.6f [dict get $u outputs 1 ff_m40]] [format %.6f [dict get $u outputs 2 ff_m40]] \
         [lmap slack [dict get $u slacks] { format %.6f $slack }] [dict get $u fewest] \
         [dict get $u units] [dict get $u rule]
-} -result {1 6.686579 7.351481 {1.156579 1.821481} 1 2 cap_units_min}
+} -result {1 6.686584 7.351486 {1.156584 1.821486} 1 2 cap_units_min}
 test stage_units_rule_is_printed {} -body {
     llength [lsearch -all -glob [dict get $result lines] \
         "*cap_units 2, decided by cap_units_min 2 (design/vpp_pump.tcl; the reach target alone takes 1)"]
 } -result 1
 
-# The line step and C_out take the chosen two units. At ff_m40 the line's V_oc is 8.016384 - 1.34 =
-# 6.676384 V (VDD 200 mV lower, 1 + 6 x 0.95 = 6.7 times 0.2 V) and the output at 10 uA
-# 6.676384 - 0.664903 = 6.011481 V; with one unit it would be 6.676384 - 1.329805 = 5.346579 V.
+# The line step and C_out take the chosen two units. At ff_m40 the line's V_oc is 8.016389 - 1.34 =
+# 6.676389 V (VDD 200 mV lower, 1 + 6 x 0.95 = 6.7 times 0.2 V) and the output at 10 uA
+# 6.676389 - 0.664903 = 6.011486 V; with one unit it would be 6.676389 - 1.329805 = 5.346584 V.
 test line_step_takes_the_chosen_units {} -body {
     list [format %.6f [dict get $steps line v_oc ff_m40]] [format %.6f [dict get $steps line v_out ff_m40]]
-} -result {6.676384 6.011481}
+} -result {6.676389 6.011486}
 
 # Size with another reach margin and cap_units_min 1
 proc units_with_margin {margin} {
@@ -523,9 +552,9 @@ test reach_target_just_missed_by_one_unit {} -body {
     set u [units_for [list tt_27 6.6 ss_120 6.6 ff_m40 [expr {[ff_m40_one_unit_v_oc] - 1e-6}]] 1]
     list [dict get $u units] [dict get $u rule]
 } -result {2 reach}
-# With the design's own V_oc two units give 7.351481 V at ff_m40, the least (stage_units_by_hand).
+# With the design's own V_oc two units give 7.351486 V at ff_m40, the least (stage_units_by_hand).
 # A margin of 2.071 V asks 5.28 + 2.071 = 7.351 V, which two units meet, and one of 2.072 V asks
-# 7.352 V, which they miss by 0.000519 V.
+# 7.352 V, which they miss by 0.000514 V.
 test reach_target_just_met_by_two_units {} -body {
     set u [units_with_margin 2.071]
     list [dict get $u units] [dict get $u rule] [dict get $u fewest]
@@ -673,9 +702,21 @@ test every_length_on_the_grid {} -body {
     set bad {}
     dict for {cell kv} $sizes {
         dict for {key v} $kv {
-            if {$key in {ms_nf cap_units cout_units cout_plate}} { continue }
+            if {$key in {ms_nf mo_nf cap_units cout_units cout_plate}} { continue }
             if {!([size::on_grid $v 0.005] && [regexp {^\d+\.\d{3}$} $v])} { lappend bad $cell.$key=$v }
         }
+    }
+    set bad
+} -result {}
+
+# Check each count for a whole number at or above its least
+test every_count_a_whole_number {} -body {
+    set bad {}
+    foreach {cell key least} {
+        pump_stage ms_nf 1 pump_stage cap_units 1 pump_out mo_nf 1 pump_out cap_units 1 pump_core cout_units 0
+    } {
+        set v [dict get $sizes $cell $key]
+        if {!([string is integer -strict $v] && $v >= $least)} { lappend bad $cell.$key=$v }
     }
     set bad
 } -result {}
@@ -712,6 +753,13 @@ test override_off_the_grid_fails {} -body {
 test override_of_a_count_that_is_no_whole_number_fails {} -body {
     size::apply_overrides $sizes {pump_stage.ms_nf {1.5 "why"}} 0.005
 } -returnCodes error -match glob -result {*ms_nf*whole number*}
+test override_of_no_output_finger_fails {} -body {
+    size::apply_overrides $sizes {pump_out.mo_nf {0 "why"}} 0.005
+} -returnCodes error -match glob -result {*pump_out.mo_nf: '0' is no whole number from 1*}
+test override_of_one_output_finger_holds {} -body {
+    lassign [size::apply_overrides $sizes {pump_out.mo_nf {1 "why"}} 0.005] s
+    dict get $s pump_out mo_nf
+} -result 1
 
 # ---- missing inputs fail
 

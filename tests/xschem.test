@@ -21,8 +21,8 @@ pump_stage {
 }
 pump_out {
     cap_w 33.015 cap_l 34.020 cap_units 2 ms_w 4.225 ms_l 0.545 mn_w 8.335 mn_l 0.555 mp_w 8.445
-    mp_l 0.565 mo_w 19.665 mo_l 0.575 md_w 18.555 md_l 0.585 mx_w 2.115 mx_l 0.595 sel_w 1.225
-    sel_l 0.605 boost_w 11.005 boost_l 12.010
+    mp_l 0.565 mo_w 19.680 mo_l 0.575 mo_nf 4 md_w 18.555 md_l 0.585 mx_w 2.115 mx_l 0.595
+    sel_w 1.225 sel_l 0.605 boost_w 11.005 boost_l 12.010
 }
 pump_core {
     cout_units 4 cout_w 29.005 cout_l 28.010 cout_plate vdd
@@ -61,14 +61,18 @@ proc holds {text inst prop value} {
 # pd = ps = 2 (W + 0.29): MN 8.225 gives 2.38525 and 17.03, MP 2.335 gives 0.67715 and 5.25,
 # MD 4.445 gives 1.28905 and 9.47 and a selector 1.115 gives 0.32335 and 2.81. MS has three
 # fingers of 4.115 / 3 = 1.371667 um, the drain two regions and the source two: ad = as =
-# 2 x 1.371667 x 0.29 = 0.795567 and pd = ps = 4 x (1.371667 + 0.29) = 6.646667. In pump_out, MS
-# 4.225 gives 1.22525 and 9.03, MN 8.335 gives 2.41715 and 17.25, MP 8.445 gives 2.44905 and 17.47,
-# MO 19.665 gives 5.70285 and 39.91, MD and MDO 18.555 give 5.38095 and 37.69, MXA and MXB 2.115
-# give 0.61335 and 4.81 and a selector 1.225 gives 0.35525 and 3.03, all with one finger.
+# 2 x 1.371667 x 0.29 = 0.795567 and pd = ps = 4 x (1.371667 + 0.29) = 6.646667. In pump_out, MO
+# has four fingers of 19.680 / 4 = 4.92 um, the drain two regions and the source three:
+# ad = 2 x 4.92 x 0.29 = 2.8536, as = 3 x 4.92 x 0.29 = 4.2804, pd = 4 x (4.92 + 0.29) = 20.84 and
+# ps = 6 x 5.21 = 31.26. MO's width ends in an even digit, because an odd one puts ad exactly
+# half-way at its sixth digit, where %.6g rounds by the binary value. The rest of pump_out has one
+# finger: MS 4.225 gives 1.22525 and 9.03, MN 8.335 gives 2.41715 and 17.25, MP 8.445 gives
+# 2.44905 and 17.47, MD and MDO 18.555 give 5.38095 and 37.69, MXA and MXB 2.115 give 0.61335 and
+# 4.81 and a selector 1.225 gives 0.35525 and 3.03.
 # nrd = nrs = 0.14 / W, the models' default: MS 0.14 / 4.115 = 0.0340219, MN 0.0170213,
 # MP 0.0599572, MD 0.0314961, a selector 0.125561, and in pump_out MS 0.0331361, MN 0.0167966,
-# MP 0.0165779, MO 0.00711925, MD and MDO 0.00754514, MXA and MXB 0.0661939 and a selector
-# 0.114286.
+# MP 0.0165779, MO 0.14 / 19.680 = 0.00711382, MD and MDO 0.00754514, MXA and MXB 0.0661939 and a
+# selector 0.114286.
 set expected {
     pump_stage {MS {W 4.115 L 0.505 nf 3 ad 0.795567 as 0.795567 pd 6.64667 ps 6.64667 nrd 0.0340219 nrs 0.0340219}
                 MN {W 8.225 L 0.515 ad 2.38525 as 2.38525 pd 17.03 ps 17.03 nrd 0.0170213 nrs 0.0170213}
@@ -82,7 +86,7 @@ set expected {
     pump_out   {MS {W 4.225 L 0.545 ad 1.22525 as 1.22525 pd 9.03 ps 9.03 nrd 0.0331361 nrs 0.0331361}
                 MN {W 8.335 L 0.555 ad 2.41715 as 2.41715 pd 17.25 ps 17.25 nrd 0.0167966 nrs 0.0167966}
                 MP {W 8.445 L 0.565 ad 2.44905 as 2.44905 pd 17.47 ps 17.47 nrd 0.0165779 nrs 0.0165779}
-                MO {W 19.665 L 0.575 ad 5.70285 as 5.70285 pd 39.91 ps 39.91 nrd 0.00711925 nrs 0.00711925}
+                MO {W 19.680 L 0.575 nf 4 ad 2.8536 as 4.2804 pd 20.84 ps 31.26 nrd 0.00711382 nrs 0.00711382}
                 MD {W 18.555 L 0.585 ad 5.38095 as 5.38095 pd 37.69 ps 37.69 nrd 0.00754514 nrs 0.00754514}
                 MDO {W 18.555 L 0.585 ad 5.38095 as 5.38095 pd 37.69 ps 37.69 nrd 0.00754514 nrs 0.00754514}
                 MXA {W 2.115 L 0.595 ad 0.61335 as 0.61335 pd 4.81 ps 4.81 nrd 0.0661939 nrs 0.0661939}
@@ -115,7 +119,7 @@ test every_mapped_size_of_pump_stage_and_pump_out {} -body {
         dict for {inst props} $instances { incr n [dict size $props] }
     }
     list [xschem_writer::cells] $n
-} -result {{pump_stage pump_out pump_core} 53}
+} -result {{pump_stage pump_out pump_core} 54}
 test every_mos_gets_its_junctions {twenty devices, four properties each} -body {
     set n 0
     foreach e [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29 0.14] {
@@ -200,7 +204,7 @@ test params_missing_a_cell_fails_naming_it {} -body {
     xschem_writer::write $root [params_file no_out $d] [file join $work in] [file join $work no_out]
 } -returnCodes error -match glob -result {*no_out.params has no cell pump_out*}
 test params_value_no_number_fails {} -body {
-    set text [string map {{mo_w 19.665} {mo_w 19.6x}} $distinct]
+    set text [string map {{mo_w 19.680} {mo_w 19.6x}} $distinct]
     xschem_writer::write $root [params_file nan $text] [file join $work in] [file join $work nan]
 } -returnCodes error -match glob -result {*gives pump_out mo_w as '19.6x', no number*}
 test params_file_absent_fails {} -body {
@@ -230,11 +234,11 @@ test read_back_names_a_value_the_saved_file_lacks {xschem's status is not truste
     set text [read $f]
     close $f
     set f [open [file join $dir pump_out.sch] w]
-    puts -nonewline $f [string map {W=19.665 W=19.660} $text]
+    puts -nonewline $f [string map {W=19.680 W=19.675} $text]
     close $f
 } -body {
     xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29 0.14] $dir
-} -returnCodes error -match glob -result {*pump_out.sch: MO has W=19.660, not W=19.665*}
+} -returnCodes error -match glob -result {*pump_out.sch: MO has W=19.675, not W=19.680*}
 test read_back_names_a_file_not_written {} -body {
     xschem_writer::verify [xschem_writer::edits [xschem_writer::read_params $good] $good 0.29 0.14] \
         [file join $work nowhere]
@@ -250,6 +254,26 @@ test no_stale_copy_passes_for_a_new_one {a failed run leaves no old copy behind 
 } -cleanup {
     set ::env(PATH) $xschem_path
 } -result {1 0}
+
+# Refuse MO's finger count when it is missing, no number or no whole count from 1, and write nothing
+proc refused_fingers {stem text} {
+    set out [file join $::work fingers_$stem]
+    set params [params_file fingers_$stem $text]
+    set code [catch {xschem_writer::write $::root $params [file join $::work in] $out} message]
+    list [expr {$code == 1 && ![file exists $out]}] $message
+}
+test params_without_output_fingers_fails {} -body {
+    refused_fingers none [string map {{ mo_nf 4} {}} $distinct]
+} -match glob -result {1 {*fingers_none.params has no mo_nf for cell pump_out (instance MO, nf)}}
+test params_with_no_output_finger_fails {} -body {
+    refused_fingers zero [string map {{mo_nf 4} {mo_nf 0}} $distinct]
+} -match glob -result {1 {xschem_writer: nf = '0' is no finger count (pump_out MO)}}
+test params_with_garbled_output_fingers_fails {} -body {
+    refused_fingers garbled [string map {{mo_nf 4} {mo_nf four}} $distinct]
+} -match glob -result {1 {*fingers_garbled.params gives pump_out mo_nf as 'four', no number}}
+test params_with_fractional_output_fingers_fails {} -body {
+    refused_fingers fraction [string map {{mo_nf 4} {mo_nf 1.5}} $distinct]
+} -match glob -result {1 {xschem_writer: nf = '1.5' is no finger count (pump_out MO)}}
 
 # Compute the junctions by their formulas
 # Two fingers of 2 um at 0.29 um: the drain has the inner region, 2 x 0.29 = 0.58 um2 and
@@ -333,7 +357,7 @@ test written_pump_out_netlists_with_its_sizes_and_ports {} -setup {
         {^XMS PREV GA NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.545 W=4\.225 nf=1 ad=1\.22525 as=1\.22525 pd=9\.03 ps=9\.03(?: |$)}
         {^XMN GA NODE PREV PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.555 W=8\.335 nf=1 ad=2\.41715 as=2\.41715 pd=17\.25 ps=17\.25(?: |$)}
         {^XMP GA NODE X NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.565 W=8\.445 nf=1 ad=2\.44905 as=2\.44905 pd=17\.47 ps=17\.47(?: |$)}
-        {^XMO NODE GA VPP NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.575 W=19\.665 nf=1 ad=5\.70285 as=5\.70285 pd=39\.91 ps=39\.91(?: |$)}
+        {^XMO NODE GA VPP NW sky130_fd_pr__pfet_g5v0d10v5 L=0\.575 W=19\.680 nf=4 ad=2\.8536 as=4\.2804 pd=20\.84 ps=31\.26(?: |$)}
         {^XMD PREV PREV NODE PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.585 W=18\.555 nf=1 ad=5\.38095 as=5\.38095 pd=37\.69 ps=37\.69(?: |$)}
         {^XMDO NODE NODE VPP PW sky130_fd_pr__nfet_g5v0d10v5 L=0\.585 W=18\.555 nf=1 ad=5\.38095 as=5\.38095 pd=37\.69 ps=37\.69(?: |$)}
         {^XMXA VPP Y X VPP sky130_fd_pr__nfet_g5v0d10v5 L=0\.595 W=2\.115 nf=1 ad=0\.61335 as=0\.61335 pd=4\.81 ps=4\.81(?: |$)}
