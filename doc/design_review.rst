@@ -8,10 +8,13 @@ come from the review of the plan, DR-15 to DR-19 from the review of the stage re
 from the second review of the plan (issue 7, case 1), and S-01 to S-05 from the review of the
 chosen stage (selected wells and a ramped clock swing, ``doc/stage_study.rst``), held on the
 requirements and the change alone before its layout was drawn (issue 11). R-01 to R-09 come
-from the review of issues 9 to 11 and are repaired in issue 19.
+from the review of issues 9 to 11 and are repaired in issue 19. O-01 to O-04 are the cases
+that drew the switched output stage of pump_core (issue 12), and RV-01 onwards the findings of
+the review of that change, held on the requirements and the change alone.
 
 Where a row quotes the chain bench after extraction, only its five stages are extracted: the
-output stage is pump_out's schematic netlist until pump_out is drawn (issue 12).
+output stage there is the first pump_out's schematic netlist (two native diodes). Since issue
+12 the open and start benches run on pump_core, whose cells are all extracted.
 
 The last column starts with one of these words:
 
@@ -411,3 +414,50 @@ except where a row says otherwise.
      - covered: ``tests/size.test`` (``over_unit_*`` just past the unit,
        ``message_names_the_reach_alone``, ``message_names_the_45_uA_rows_alone``, and both, with
        either need the greater).
+   * - O-01
+     - The output stage's two native diodes dropped 0.8 to 0.9 V each (VSB near 5 V), so the
+       chain of five extracted stages reached only 5.339 to 5.408 V open loop against the reach
+       target of 5.53 V, and at 1.0 V supply about 4.1 V (schematic, tt) against the 5.28 V trip
+       point. Their sources also left the native's VBS range above 5.5 V.
+     - high
+     - Both transfers of pump_out are switches gated by GA: MS6 (``nfet_g5v0d10v5``, selected
+       p-well) onto node 6 and MO (``pfet_g5v0d10v5``) onto VPP. GA is tied to node 5 or to the
+       boost node X, which a cross-coupled pair holds one boost above VPP, so both see about
+       2 alpha VDD of drive and their boost capacitors see about two boosts, not VPP
+       (``design/vpp_pump.tcl``, ``doc/pump_out.rst``). The tool models both drops as 2 I R_on.
+     - covered: rows ``chain_reach`` and ``predict_vout`` on the extracted pump_core (open
+       bench), ``tests/size.test`` and ``tests/predict.test`` (the drops by hand).
+   * - O-02
+     - The switched output stage gives the pump a second, low operating state, in which the top
+       stages and the output stage lack each other's drive. From enable at 1.0 V supply the
+       pump stays there (2.918 V open loop at tt, ``signoff sim signoff/vpp_pump.toml open
+       --schematic --corner tt_27``); with one capacitor unit a stage it stays there at 1.2 V
+       too (4.49 / 4.85 / 4.53 V at tt / ss 120 C / ff -40 C), and with 1 um start-up diodes
+       4.20 V (schematic chain runs of the candidate output stage, not committed). Started at
+       1.2 V and stepped to 1.0 V after 8 us it stays high (5.52 to 5.58 V, tt and ss 120 C).
+     - high
+     - Two capacitor units a stage (``cap_units_min``) and start-up diodes twice MS's width
+       (``out_start_ratio``) reach the high state from enable at 1.2 V at the three CI corners.
+       Enable at 1.0 V is not mended; the own row ``reach_low_supply`` holds it open.
+     - partly covered: ``reach_low_supply`` (open bench at 1.0 V) runs in CI and stands in
+       ``signoff/pending``; the line bench, which starts in regulation, is not built yet.
+   * - O-03
+     - With the switched output stage V_oc rises from about 6.2 to 8.0 V, so each burst of
+       pulse-skipping regulation dumps about three times the charge: at n_burst = 2 the ripple
+       row needs 49 units of C_out, more than the block holds.
+     - high
+     - The phase plan lets a decision gate the other phase of the same cycle (estimate
+       ``decision_gates_same_cycle`` 1, n_burst = 1), which clkgen must build without runt
+       pulses; C_out stays 23 units.
+     - partly covered: the tool's C_out step (``tests/predict.test``, ``ripple_reg_by_hand``);
+       clkgen and the reg bench, which count the pulses a burst, are not built yet.
+   * - O-04
+     - Open loop, VPP climbs to about 7 V, where node 6's capacitor sees up to 6.1 V against the
+       5.0 V of ``cap_mim_m3_1``; the block never runs there, because the regulator stops the
+       clock at the trip point.
+     - medium
+     - The open bench judges the rating rows from enable while VPP is at most vout_max (5.6 V)
+       and prints the whole run's margins beside them (``mim_margin_open_v`` and the others).
+       The ``soa`` row of the reg bench judges regulation and sleep.
+     - partly covered: the open bench's band window (``tests/open_bench.test.sh``); the reg
+       bench is not built yet.
