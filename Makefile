@@ -7,6 +7,7 @@ SHELL := /bin/bash
 # List the cells of each view
 NETLIST_CELLS := pump_stage pump_out
 LAYOUT_CELLS  := pump_stage
+LAYOUT_CELLS  += pump_out
 NETLISTS := $(NETLIST_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
 # Make HOME/.xschem and keep undo in memory, because xschem runs side by side can exit 1
@@ -67,7 +68,7 @@ repeat:
 	tclsh tool/write_schematics.tcl $(REPEAT)/vpp_pump.params $(REPEAT)/xschem
 
 layout: $(LAYOUTS)
-build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl
 	layout/run_magic.sh $< $*
 
 # Write the device ratings and pump_core's output capacitor for the benches

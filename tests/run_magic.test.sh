@@ -32,7 +32,7 @@ check "missing generator fails"             1 '^run_magic: no generator' layout/
 
 # Run pump_stage.tcl without its parameter file
 mkdir -p "$tmp/layout" "$tmp/design" "$tmp/tool/kits"
-cp layout/run_magic.sh layout/pump_stage.tcl "$tmp/layout/"
+cp layout/run_magic.sh layout/draw.tcl layout/pump_stage.tcl "$tmp/layout/"
 cp tool/kits/sky130.tcl "$tmp/tool/kits/"
 check "pump_stage without params fails" 1 'no readable design/vpp_pump.params' sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
 # Run the generator without the wrapper
@@ -111,6 +111,84 @@ sed '/rect nwell \$hole_x2 \$hy1/d' layout/pump_stage.tcl > "$tmp/layout/pump_st
 check "pump_stage without the n-well band fails its wells check" 1 'is not closed by n-well along' \
     sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage || { test ! -e build/layout/pump_stage.wells.spice && exit 1; echo 'a stale wells file is left'; }"
 cp layout/pump_stage.tcl "$tmp/layout/"
+
+# Run pump_stage.tcl without the shared procedures
+cp design/vpp_pump.params "$tmp/design/"
+rm "$tmp/layout/draw.tcl"
+check "pump_stage without draw.tcl fails" 1 'couldn.t read file ".*/draw\.tcl"' \
+    sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
+check "pump_stage alone without draw.tcl exits non-zero" 1 'couldn.t read file ".*/draw\.tcl"' \
+    sh -c "cd '$tmp' && magic -dnull -noconsole -rcfile '$rc' layout/pump_stage.tcl </dev/null"
+cp layout/draw.tcl "$tmp/layout/"
+
+# Run pump_out.tcl on its own sizes
+# The sizes are the test's own (tests/cases/layout/pump_out.params), so that the wells' hand
+# calculation below holds whatever make size writes.
+po=$tmp/pump_out
+mkdir -p "$po/layout" "$po/design" "$po/tool/kits"
+cp layout/run_magic.sh layout/draw.tcl layout/pump_out.tcl "$po/layout/"
+cp tool/kits/sky130.tcl "$po/tool/kits/"
+sizes=tests/cases/layout/pump_out.params
+size() {  # size KEY VALUE: the test's sizes with one value replaced
+    sed "s/^\( *$1 *\).*$/\1$2/" $sizes > "$po/design/vpp_pump.params"
+}
+draw_out() { sh -c "cd '$po' && layout/run_magic.sh layout/pump_out.tcl pump_out && grep '^pump_out: width_um' build/layout/pump_out.magic.log"; }
+
+cp $sizes "$po/design/vpp_pump.params"
+check "pump_out is 76.720 x 31.965 um" 0 'pump_out: width_um = 76\.720 height_um = 31\.965' draw_out
+grep -v 'boost_w' $sizes > "$po/design/vpp_pump.params"
+check "pump_out with boost_w missing fails" 1 'pump_out has no boost_w' draw_out
+sed 's/^\( *mx_w *\).*$/\1two/' $sizes > "$po/design/vpp_pump.params"
+check "pump_out with a garbled mx_w fails" 1 'pump_out mx_w is no number' draw_out
+size cap_units 3
+check "pump_out with three capacitor units fails" 1 'cap_units = 3: the output stage draws one or two capacitor units' draw_out
+size cap_units 1
+check "pump_out with one capacitor unit is 44.860 um wide" 0 'pump_out: width_um = 44\.860 height_um = 31\.965' draw_out
+
+# Split only MS and MO, at 10 um a finger
+size mn_w 10.000
+check "pump_out with MN at 10.000 um (one finger) passes" 0 '^pump_out: width_um' draw_out
+size mn_w 10.005
+check "pump_out with MN at 10.005 um fails" 1 'mn_w = 10\.005 is wider than the 10\.0 um finger, and only MS and MO are split' draw_out
+size ms_w 10.010
+check "pump_out with MS at 10.010 um (two fingers) passes" 0 '^pump_out: width_um' draw_out
+size mo_w 14.005
+check "pump_out with MO at 14.005 um fails, two fingers off the grid" 1 'mo_w / 2 = 7\.0025 is off the 5 nm grid' draw_out
+
+# Land the PREV jumper (y = 4.675) on CX's bottom plate
+# CX's met3 reaches 0.2 um past the MIM, whose bottom is at 1.765 um, so the via2's met3
+# (0.165 um above the jumper) fits in a CX 2.875 um tall and not in one 5 nm shorter.
+size boost_l 2.875
+check "pump_out with CX 2.875 um tall passes" 0 '^pump_out: width_um' draw_out
+size boost_l 2.870
+check "pump_out with CX 2.870 um tall fails" 1 'the PREV jumper \(y = 4\.675\) misses CX.s bottom plate' draw_out
+
+# Move the PREV/VPP track 5 nm closer to NODE than met2.2 allows
+cp $sizes "$po/design/vpp_pump.params"
+sed 's/set y_low \[grid \[expr {$y_node + $track}\]\]/set y_low [grid [expr {$y_node + $track - 0.005}]]/' \
+    layout/pump_out.tcl > "$po/layout/pump_out.tcl"
+check "pump_out with PREV 5 nm too close to NODE fails" 1 'the met2 tracks NODE \(y = 1\.975\) and PREV \(y = 2\.470\) run too close' draw_out
+cp layout/pump_out.tcl "$po/layout/"
+
+# Check the wells file against a hand calculation
+# The deep n-well runs from X0 = 1.275 to X1 = 23.295 and from Y0 = 1.275 to Y1 = 12.125, as in
+# pump_stage, and the holes from Y0 + 1.03 = 2.305 to Y1 - 1.03 = 11.095 (8.790 um). PW runs from
+# 2.305 through MD, MS, MWA, the tap, MWB, MN and MDO (0.34 + 1.08 + 0.30 + 1.08 + 0.30 + 1.08 +
+# 0.37 + 0.41 + 0.37 + 1.08 + 0.30 + 1.08 + 0.30 + 1.08 + 0.34 = 9.51) to 11.815, so 83.5929 um2
+# and 36.60 um. The band holds MP and MO of two 7 um fingers (0.33 + 1.08 + 0.30 + 1.87 + 0.33),
+# so PWX starts at 15.725 and holds MXA, its tap and MXB (0.34 + 1.08 + 0.37 + 0.41 + 0.37 +
+# 1.08 + 0.34 = 3.99): 35.0721 um2 and 25.56 um. The ring reaches 0.40 outside the deep n-well,
+# 22.82 x 11.65 um, so 265.853 um2 and 68.94 um.
+wells=build/layout/pump_out.wells.spice
+check "pump_out writes its wells as the hand calculation gives them" 0 \
+    '^\.param pw_area=8\.359290e-11 pw_perim=3\.660000e-05 pwx_area=3\.507210e-11 pwx_perim=2\.556000e-05 dnw_area=2\.658530e-10 dnw_perim=6\.894000e-05$' \
+    sh -c "cd '$po' && layout/run_magic.sh layout/pump_out.tcl pump_out >/dev/null && head -n 1 $wells | grep -q '^\* generated by layout/pump_out.tcl' && cat $wells"
+
+# Leave out the n-well band between the two p-well holes
+sed '/rect nwell \$hole_x2 \$hy1 \$holex_x1 \$hy2/d' layout/pump_out.tcl > "$po/layout/pump_out.tcl"
+check "pump_out without the band between PW and PWX fails its wells check" 1 'is not closed by n-well along' \
+    sh -c "cd '$po' && layout/run_magic.sh layout/pump_out.tcl pump_out || { test ! -e $wells && exit 1; echo 'a stale wells file is left'; }"
+cp layout/pump_out.tcl "$po/layout/"
 
 # Fail a run in which nothing passed
 echo "$pass passed, $failed failed"

@@ -1,0 +1,257 @@
+pump_out
+========
+
+``pump_out`` is the output stage of vpp_pump. It is the sixth pumping node, with the same
+Wu-Chang transfer switch as ``pump_stage`` from PREV to NODE, and it hands NODE's charge to VPP
+through the PMOS MO. The gate GA of MS and MO is pulled to PREV by MN while NODE is high, which
+turns MO on, and to X by MP while NODE is low, which turns MO off and MS on. The cross-coupled
+pair MXA and MXB charges X and Y from VPP, and the boost capacitors CX (from PREV) and CY (from
+NODE) lift them above it. The diodes MD (PREV to NODE) and MDO (NODE to VPP) set the nodes at
+start-up.
+
+The wells are selected as in ``pump_stage``. MS, MN, MD, MDO, MWA and MWB sit in the p-well PW,
+which MWA and MWB hold at the lower of PREV and NODE. MXA and MXB sit in a second p-well, PWX,
+whose tap is VPP. Both p-wells are holes in one deep n-well, whose ring and n-well band are the
+net NW, held at the higher of X and Y by MWC and MWD. MP, MO, MWC and MWD sit in that band.
+
+Ports and internal nets
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - description
+   * - PREV
+     - fifth pumping node, MS's drain
+   * - NODE
+     - this stage's pumping node, the top plate of C1 and C2
+   * - CLK
+     - clock phase on the bottom plates of C1 and C2
+   * - VPP
+     - output, MO's source
+   * - VSS
+     - substrate and the edge tap ring
+
+Testbenches reach the internal nets by name (``x6.pw``), so they are labelled in the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - description
+   * - GA
+     - gate of MS and MO, driven by MN and MP
+   * - X, Y
+     - the boost pair's nodes, top plates of CX and CY
+   * - PW
+     - p-well of MS, MN, MD, MDO, MWA and MWB, and its tap
+   * - NW
+     - deep n-well, n-well ring and band, the body of MP, MO, MWC and MWD
+
+Devices
+-------
+
+Every size comes from the ``pump_out`` entry of ``design/vpp_pump.params``. The terminals are
+given in the order drain, gate, source, body.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - kind
+     - terminals
+     - size (parameters)
+   * - MS
+     - ``nfet_g5v0d10v5``
+     - PREV GA NODE PW
+     - ``ms_w``, ``ms_l``
+   * - MN
+     - ``nfet_g5v0d10v5``
+     - GA NODE PREV PW
+     - ``mn_w``, ``mn_l``
+   * - MP
+     - ``pfet_g5v0d10v5``
+     - GA NODE X NW
+     - ``mp_w``, ``mp_l``
+   * - MD, MDO
+     - ``nfet_g5v0d10v5``
+     - PREV PREV NODE PW, NODE NODE VPP PW
+     - ``md_w``, ``md_l``
+   * - MWA, MWB
+     - ``nfet_g5v0d10v5``
+     - PREV NODE PW PW, NODE PREV PW PW
+     - ``sel_w``, ``sel_l``
+   * - MO
+     - ``pfet_g5v0d10v5``
+     - NODE GA VPP NW
+     - ``mo_w``, ``mo_l``
+   * - MXA, MXB
+     - ``nfet_g5v0d10v5``
+     - VPP Y X VPP, VPP X Y VPP
+     - ``mx_w``, ``mx_l``
+   * - MWC, MWD
+     - ``pfet_g5v0d10v5``
+     - X Y NW NW, Y X NW NW
+     - ``sel_w``, ``sel_l``
+   * - C1, C2
+     - ``cap_mim_m3_1``
+     - NODE CLK
+     - ``cap_w`` x ``cap_l``, ``cap_units`` of them
+   * - CX, CY
+     - ``cap_mim_m3_1``
+     - X PREV, Y NODE
+     - ``boost_w`` x ``boost_l``
+
+A device wider than 10 um is split into fingers of equal width, which must stay on the 5 nm grid.
+Only MS and MO may be split, and the generator stops on any other device that is wider. The
+columns of a split device alternate from the left between source and drain (NODE and PREV for
+MS, VPP and NODE for MO), which gives the drain the int((nf + 1)/2) regions that the schematic
+writer counts. With MO at 14 um that is two fingers of 7 um with NODE in the middle, so the
+schematic must give MO ``nf=2`` for its junctions to agree with the layout. As in ``pump_stage``,
+the generator stops if the kit's generator draws a source or drain region of another width than
+``sd_extent_um`` in ``tool/kits/sky130.tcl``.
+
+Layout
+------
+
+``layout/pump_out.tcl`` draws the stage in Magic from the parameter file, with the procedures
+that it shares with ``layout/pump_stage.tcl`` in ``layout/draw.tcl``. You build it with
+``make layout``, which writes ``build/layout/pump_out.gds`` and
+``build/layout/pump_out.wells.spice``.
+
+The devices sit in one row under C1, inside the deep n-well: MD, MS, MWA, the PW tap, MWB, MN
+and MDO in PW, then MP and MO in the n-well band, MXA, the PWX tap and MXB in PWX, and MWC and MWD
+in the band on the right. C2 is placed to the right of C1 with the bottom plates' met3 abutting,
+and CX and CY are stacked to the right of C2. The devices are wired in li, met1 and met2 only, so
+the MIM capacitors can cover them.
+
+The nets run as horizontal met2 tracks, reached by the devices' met1 columns and gate pads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - track
+     - y (um)
+     - runs
+   * - NODE
+     - 1.975
+     - the whole width, to the right edge
+   * - PREV, VPP
+     - 2.475
+     - PREV from the left edge to MS, VPP from MDO to the right edge
+   * - X
+     - 2.975
+     - from MP, under MXA, MXB, MWC and MWD, to CX
+   * - PREV
+     - 4.675
+     - from MS over MWA, MWB and MN to CX's bottom plate
+   * - Y
+     - 5.570
+     - from MXA over MXB, MWC and MWD to CY
+   * - GA
+     - 9.965
+     - from MS to MO
+
+Beside the device row the runs turn in met1 under CX, so that they cross the tracks. X drops to a
+met3 island below CX and Y climbs to one above CY, each with a via3 into the top plate. PREV and
+NODE land through a via2 on the met3 of CX's and CY's bottom plates beside the MIM. NODE reaches
+the top plates of C1 and C2 through islands below them, as in ``pump_stage``. The generator stops
+if two met2 tracks come closer than met2.2 allows, or if a run cannot land on its capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place (um)
+   * - PREV
+     - met2
+     - left edge, y = 2.475
+   * - NODE
+     - met2
+     - right edge, y = 1.975
+   * - CLK
+     - met3
+     - C1's bottom plate, right of its MIM (30.5, 16.765)
+   * - VPP
+     - met2
+     - right edge, y = 2.475
+   * - VSS
+     - met1
+     - edge ring, left side (0.42, 15.985)
+
+The figures below come from ``make layout`` with the sizes of the table in the next section and
+from ``signoff run`` with ``--only drc,lvs,pex`` on a copy of ``signoff/vpp_pump.toml`` whose
+pump_out entry takes a hand netlist of the circuit above as its schematic. LVS against the
+committed ``xschem/pump_out.sch``, which is still the earlier stage of two native diodes, fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - width
+     - 76.720 um
+   * - height
+     - 31.965 um
+   * - area
+     - 2452.4 um2
+   * - DRC (KLayout deck and Magic full rules)
+     - pass
+   * - LVS (16 devices, 5 ports)
+     - pass
+   * - extracted wiring
+     - 375.7 fF, 233 resistors
+
+Sizes
+-----
+
+The figures above are for these sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - ``cap_w`` x ``cap_l``, ``cap_units``
+     - 30 x 30 um, 2
+   * - ``ms_w``, ``mn_w``, ``mp_w``
+     - 4.055, 8.110, 8.110 um
+   * - ``mo_w``, ``md_w``, ``mx_w``, ``sel_w``
+     - 14.0, 8.0, 2.0, 1.0 um
+   * - every ``_l`` of a MOS
+     - 0.5 um
+   * - ``boost_w`` x ``boost_l``
+     - 10 x 10 um
+
+Wells
+-----
+
+``build/layout/pump_out.wells.spice`` holds one ``.param`` line with the wells' areas (m2) and
+perimeters (m) for the benches' junction diodes: ``pw_area`` and ``pw_perim`` for PW,
+``pwx_area`` and ``pwx_perim`` for PWX, and ``dnw_area`` and ``dnw_perim`` for the deep n-well
+with its n-well ring against the substrate. The generator measures the rectangles in Magic after
+drawing and stops if the n-well does not close round each p-well hole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - well
+     - drawn
+     - area
+     - perimeter
+   * - PW
+     - 9.510 x 8.790 um
+     - 83.59 um2
+     - 36.60 um
+   * - PWX
+     - 3.990 x 8.790 um
+     - 35.07 um2
+     - 25.56 um
+   * - DNW
+     - 22.820 x 11.650 um
+     - 265.85 um2
+     - 68.94 um
+
+Note that PWX is tied to VPP, so its junction to the deep n-well lies between VPP and NW.
