@@ -7,6 +7,8 @@ SHELL := /bin/bash
 # List the cells of each view
 NETLIST_CELLS := pump_stage pump_out
 LAYOUT_CELLS  := pump_stage
+# Draw pump_core once the output stage that it places has a generator
+LAYOUT_CELLS  += $(if $(wildcard layout/pump_out.tcl),pump_core)
 NETLISTS := $(NETLIST_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
 # Make HOME/.xschem and keep undo in memory, because xschem runs side by side can exit 1
@@ -67,8 +69,9 @@ repeat:
 	tclsh tool/write_schematics.tcl $(REPEAT)/vpp_pump.params $(REPEAT)/xschem
 
 layout: $(LAYOUTS)
-build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl
 	layout/run_magic.sh $< $*
+build/layout/pump_core.gds: build/layout/pump_stage.gds build/layout/pump_out.gds
 
 # Write the device ratings and pump_core's output capacitor for the benches
 bench-params:

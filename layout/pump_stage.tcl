@@ -1,6 +1,10 @@
 # Pump stage layout generator
 
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
 namespace eval pump_stage {
+    namespace import ::layout::*
+
     variable cell pump_stage
     variable extent
     variable keys {cap_w cap_l cap_units ms_w ms_l ms_nf mn_w mn_l mp_w mp_l md_w md_l sel_w sel_l}
@@ -30,31 +34,9 @@ namespace eval pump_stage {
     # wide (CNTM). The edge ring is set in far enough to keep both inside the outline.
     dict set rule hvi_grow        0.185
     dict set rule hvi_width       0.84
-
-    # Cuts are drawn at the smallest size that the kit's sky130::viaN_draw procs accept. The half
-    # extents below are those of the metal that these procs and the transistor generator paint.
-    variable cut [dict create licon 0.17 via1 0.26 via2 0.28 via3 0.32]
-    variable half [dict create]
-    dict set half strip   0.115 ;# source/drain column met1, licon/2 + met1.4
-    dict set half v1_m1_y 0.13  ;# via1_draw, met1 as tall as the cut
-    dict set half v1_m2_y 0.18  ;# via1_draw, met2 0.05 above and below
-    dict set half v2_m2_y 0.19  ;# via2_draw, met2 0.05 above and below
-    dict set half v2_m3_x 0.19  ;# via2_draw, met3 0.05 left and right
-    dict set half v2_m3_y 0.165 ;# and 0.025 above and below
-    dict set half v3_m3_x 0.21  ;# via3_draw, met3 0.05 left and right
-    dict set half v3_m4   0.165 ;# via3_draw, met4 0.005 all round
 }
 
 # Inputs
-
-proc pump_stage::params_file {} {
-    # Look beside the script, then in the working directory
-    set here [file dirname [file normalize [info script]]]
-    foreach path [list [file join $here .. design vpp_pump.params] [file join design vpp_pump.params]] {
-        if {[file readable $path]} { return [file normalize $path] }
-    }
-    error "no readable design/vpp_pump.params beside [info script] or under [pwd]"
-}
 
 proc pump_stage::read_extent {} {
     # Read the source and drain extent that the schematic writer also uses
@@ -81,52 +63,10 @@ proc pump_stage::read_extent {} {
 proc pump_stage::read_sizes {} {
     variable cell
     variable keys
-    set path [params_file]
-    set f [open $path]
-    set text [read $f]
-    close $f
-
-    # Drop comment lines, which a dict cannot hold
-    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
-    if {[catch {dict get $body $cell} sizes]} { error "$path has no entry $cell" }
-    foreach key $keys {
-        if {![dict exists $sizes $key]} { error "$path: $cell has no $key" }
-        if {![string is double -strict [dict get $sizes $key]]} { error "$path: $cell $key is no number" }
-    }
-    return $sizes
+    return [read_entry $cell $keys]
 }
 
 # Drawing helpers
-
-proc pump_stage::grid {v} {
-    # Snap to the 5 nm grid
-    return [expr {round($v / 0.005) * 0.005}]
-}
-
-proc pump_stage::grid_up {v} {
-    return [expr {ceil($v / 0.005 - 1e-6) * 0.005}]
-}
-
-proc pump_stage::um {v} {
-    return "[format %.3f [grid $v]]um"
-}
-
-proc pump_stage::setbox {x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-}
-
-proc pump_stage::rect {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc pump_stage::via {kind x y} {
-    # Draw one cut with the kit's enclosures
-    variable cut
-    set h [expr {[dict get $cut $kind] / 2.0}]
-    setbox [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    sky130::${kind}_draw
-}
 
 proc pump_stage::tap_bar {contact diff x1 y1 x2 y2} {
     # Draw a row of tap contacts, one contact wide
@@ -149,7 +89,7 @@ proc pump_stage::tap_bar {contact diff x1 y1 x2 y2} {
 
 proc pump_stage::tap_ring {contact diff x1 y1 x2 y2} {
     # Close a ring of tap bars
-    variable cut
+    namespace upvar ::layout cut cut
     set h [expr {[dict get $cut licon] / 2.0}]
     tap_bar $contact $diff [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
     tap_bar $contact $diff [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
@@ -159,52 +99,9 @@ proc pump_stage::tap_ring {contact diff x1 y1 x2 y2} {
 
 # Kit devices
 
-proc pump_stage::edit {cellname} {
-    # Select the cell to move the box tool into it
-    load $cellname
-    select top cell
-    select clear
-}
-
-proc pump_stage::select_window {cellname layers x1 y1 x2 y2} {
-    # Select layers in a window of a cell
-    load $cellname
-    select top cell
-    setbox $x1 $y1 $x2 $y2
-    select clear
-    select area $layers
-}
-
-proc pump_stage::select_bbox {cellname layers x1 y1 x2 y2} {
-    # Measure layers in a window of a cell
-    select_window $cellname $layers $x1 $y1 $x2 $y2
-    set b [select bbox]
-    select clear
-    set out {}
-    foreach v $b { lappend out [magic::i2u $v] }
-    return $out
-}
-
-proc pump_stage::painted {cellname layers x1 y1 x2 y2} {
-    # Test for paint in a window, because an empty selection still has a bounding box
-    select_window $cellname $layers $x1 $y1 $x2 $y2
-    set found [llength [lindex [what -list] 0]]
-    select clear
-    return [expr {$found > 0}]
-}
-
-proc pump_stage::cell_bbox {cellname} {
-    load $cellname
-    select top cell
-    set out {}
-    foreach v [box values] { lappend out [magic::i2u $v] }
-    select clear
-    return $out
-}
-
 proc pump_stage::mos {top gencell gate_layer diff_layer contact_layer args} {
     # Generate and measure a transistor
-    variable cut
+    namespace upvar ::layout cut cut
     set c [magic::gencell_makecell sky130::$gencell {*}$args]
     set nf [dict get $args nf]
     set l [dict get $args l]
@@ -302,7 +199,7 @@ proc pump_stage::width {dev} {
 
 proc pump_stage::strip_to {dev i y} {
     # Extend a column to y
-    variable half
+    namespace upvar ::layout half half
     set x [lindex [dict get $dev strips] $i]
     lassign [dict get $dev strip_y] s1 s2
     set hw [dict get $half strip]
@@ -322,7 +219,7 @@ proc pump_stage::pad_to {dev y} {
 
 proc pump_stage::bus {y x1 x2} {
     # Draw a via1-high met2 bus
-    variable half
+    namespace upvar ::layout half half
     set h [dict get $half v1_m2_y]
     rect m2 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
@@ -332,8 +229,8 @@ proc pump_stage::bus {y x1 x2} {
 proc pump_stage::draw {sizes} {
     variable cell
     variable rule
-    variable cut
-    variable half
+    namespace upvar ::layout cut cut
+    namespace upvar ::layout half half
     foreach key [dict keys $sizes] { set $key [dict get $sizes $key] }
     foreach key [dict keys $rule] { set $key [dict get $rule $key] }
     foreach key [dict keys $half] { set $key [dict get $half $key] }

@@ -32,7 +32,7 @@ check "missing generator fails"             1 '^run_magic: no generator' layout/
 
 # Run pump_stage.tcl without its parameter file
 mkdir -p "$tmp/layout" "$tmp/design" "$tmp/tool/kits"
-cp layout/run_magic.sh layout/pump_stage.tcl "$tmp/layout/"
+cp layout/run_magic.sh layout/lib.tcl layout/pump_stage.tcl "$tmp/layout/"
 cp tool/kits/sky130.tcl "$tmp/tool/kits/"
 check "pump_stage without params fails" 1 'no readable design/vpp_pump.params' sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage"
 # Run the generator without the wrapper
@@ -111,6 +111,34 @@ sed '/rect nwell \$hole_x2 \$hy1/d' layout/pump_stage.tcl > "$tmp/layout/pump_st
 check "pump_stage without the n-well band fails its wells check" 1 'is not closed by n-well along' \
     sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_stage.tcl pump_stage || { test ! -e build/layout/pump_stage.wells.spice && exit 1; echo 'a stale wells file is left'; }"
 cp layout/pump_stage.tcl "$tmp/layout/"
+
+# Run pump_core.tcl on bad parameter files
+# The sizes are read before any subcell, so these cases need no GDS.
+core() { sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_core.tcl pump_core"; }
+cp layout/pump_core.tcl "$tmp/layout/"
+grep -v 'cout_units' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_core with cout_units missing fails" 1 'pump_core has no cout_units' core
+sed 's/^\( *cout_units *\).*$/\10/' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_core with no output capacitor unit fails" 1 'cout_units = 0 is no unit count' core
+sed 's/^\( *cout_units *\).*$/\12.5/' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_core with half a unit fails" 1 'cout_units = 2\.5 is no unit count' core
+sed 's/^\( *cout_w *\).*$/\130.005/' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_core with cout_w 5 nm past the kit's 30 um fails" 1 "cout_w = 30\.005 is outside the kit's" core
+sed 's/^\( *cout_l *\).*$/\11.995/' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_core with cout_l 5 nm under the kit's 2 um fails" 1 "cout_l = 1\.995 is outside the kit's" core
+sed '/^ *cout_units/a\    cout_plate vss' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_core with the plate on vss fails" 1 'cout_plate = vss: only a bottom plate on vdd is drawn' core
+
+# Run pump_core.tcl without its subcells, and with a GDS that holds another cell
+cp design/vpp_pump.params "$tmp/design/"
+rm -f "$tmp/build/layout/pump_stage.gds" "$tmp/build/layout/pump_out.gds"
+check "pump_core without pump_stage.gds fails" 1 'no readable build/layout/pump_stage\.gds' core
+mkdir -p "$tmp/build/layout"
+cp build/layout/pump_stage.gds "$tmp/build/layout/"
+check "pump_core without pump_out.gds fails" 1 'no readable build/layout/pump_out\.gds' core
+cp build/layout/pump_stage.gds "$tmp/build/layout/pump_out.gds"
+check "pump_core with a pump_out.gds of another cell fails" 1 'build/layout/pump_out\.gds holds no cell pump_out' core
+rm -f "$tmp/build/layout/pump_out.gds"
 
 # Fail a run in which nothing passed
 echo "$pass passed, $failed failed"
