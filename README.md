@@ -18,7 +18,7 @@ Built so far:
 |---|---|
 | `pump_stage` | one charge-transfer stage with selected wells and two MIM units, from schematic to layout to sign-off after extraction (`doc/pump_stage.rst`, chosen by the study in `doc/stage_study.rst`) |
 | `pump_out` | the output stage (MS and the PMOS output switch MO on a boosted gate, MO in `mo_nf` fingers), from schematic to layout with selected wells (`doc/pump_out.rst`) |
-| `pump_core` | five stages, the output stage and the output capacitor C_out, schematic only; C_out is drawn unit by unit from the parameter file |
+| `pump_core` | five stages, the output stage and the output capacitor C_out, from schematic to layout round one clock channel; C_out is drawn unit by unit from the parameter file in both views, and the block's floorplan is `doc/floorplan.rst` |
 | `benches/stage.spice` | the stage in steady state, run by signoff |
 | `benches/open.predictions` | the tool's predicted open-loop output and ripple at each CI corner's own supply and at 1.0 V, which `benches/open_post.tcl` compares with each run of the open bench |
 | `benches/chain.spice` | five stages and the output stage from enable, loop open, with the well junctions as diodes (`benches/junctions.spice`): the worst forward bias of each kind of junction and the margin of each device kind to its ratings, run by signoff and by `pumpsize simulate` |
@@ -138,5 +138,5 @@ log or figure fails.
 | `benches/` | ngspice decks, the well junction models, and `study/` (the candidate stages of `doc/stage_study.rst` and the scripts that run them) |
 | `signoff/` | `vpp_pump.toml` (the configuration), the locked limits files, `pending` (what is not met, a row each) |
 | `tests/` | the project's own tests (`all.tcl` runs the tcltest files and honours the `miss:test:` rows of `signoff/pending`); `cases/` holds the inputs written for them and `faults/` the deliberate test bug patches; files from elsewhere will go in `fixtures/`, and there are none yet |
-| `doc/` | `design_review.rst` (the design review table), `pump_stage.rst` (the stage's sizes and measured figures), `pump_out.rst` (the output stage's layout and its figures), `stage_study.rst` (the candidate stages on the five-stage chain, and the choice), `sizing.rst` (what `make size` chose, and the predictions beside simulation) |
+| `doc/` | `design_review.rst` (the design review table), `pump_stage.rst` (the stage's sizes and measured figures), `pump_out.rst` (the output stage's layout and its figures), `stage_study.rst` (the candidate stages on the five-stage chain, and the choice), `sizing.rst` (what `make size` chose, and the predictions beside simulation), `floorplan.rst` (the block's boxes, the guard ring and pump_core's placement) |
 | `build/` | everything made; ignored by git |
