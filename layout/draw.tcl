@@ -366,14 +366,14 @@ proc draw::measure_wells {cell wells} {
     return $measured
 }
 
-proc draw::well_params {cell wells} {
+proc draw::well_params {cell wells prefix} {
     # Convert the measured rectangles to SPICE units (m2 and m)
     set out {}
     dict for {name box} [measure_wells $cell $wells] {
         lassign $box x1 y1 x2 y2
         set w [expr {$x2 - $x1}]
         set h [expr {$y2 - $y1}]
-        lappend out ${name}_area [expr {$w * $h * 1e-12}] ${name}_perim [expr {2 * ($w + $h) * 1e-6}]
+        lappend out ${prefix}${name}_area [expr {$w * $h * 1e-12}] ${prefix}${name}_perim [expr {2 * ($w + $h) * 1e-6}]
     }
     return $out
 }
@@ -388,8 +388,10 @@ proc draw::write_wells {path cell note params} {
 
 # Run
 
-proc draw::build {cell keys generator note} {
+proc draw::build {cell keys generator note {prefix ""}} {
     # Draw a cell and write its GDS and wells
+    # prefix goes before each well parameter's name, so that the benches can include the wells
+    # files of several cells.
     variable extent
     set sizes [read_sizes $cell $keys]
     set extent [read_extent]
@@ -409,7 +411,7 @@ proc draw::build {cell keys generator note} {
     puts [format "%s: width_um = %.3f height_um = %.3f area_um2 = %.1f" $cell $W $H [expr {$W * $H}]]
 
     # Write the wells for the benches' junction diodes
-    set params [well_params $cell $wells]
+    set params [well_params $cell $wells $prefix]
     write_wells [file join $out $cell.wells.spice] $cell $note $params
     puts "$cell: wells [join [lmap {k v} $params { format "%s = %.4e" $k $v }] {, }]"
 }

@@ -9,8 +9,8 @@ if {[catch {source [file join [file dirname [info script]] draw.tcl]} err]} {
 
 namespace eval pump_out {
     variable cell pump_out
-    variable keys {cap_w cap_l cap_units ms_w ms_l mn_w mn_l mp_w mp_l mo_w mo_l md_w md_l mx_w mx_l sel_w sel_l
-                   boost_w boost_l}
+    variable keys {cap_w cap_l cap_units ms_w ms_l mn_w mn_l mp_w mp_l mo_w mo_l mo_nf md_w md_l mx_w mx_l
+                   sel_w sel_l boost_w boost_l}
     # Widest finger drawn, so that MS and MO stay within the height of the other devices
     variable finger_max 10.0
     namespace path ::draw
@@ -18,13 +18,14 @@ namespace eval pump_out {
 
 # Devices and wiring
 
-proc pump_out::fingers {name w} {
-    # Split a width into fingers of at most finger_max
+proc pump_out::finger_width {w nf} {
+    # Split MO's width into the parameter file's fingers
     variable finger_max
-    set nf [expr {max(1, int(ceil($w / $finger_max - 1e-9)))}]
+    if {![string is integer -strict $nf] || $nf < 1} { error "mo_nf = $nf is no finger count" }
     set fw [grid [expr {double($w) / $nf}]]
-    if {abs($fw * $nf - $w) > 1e-6} { error "${name}_w / $nf = [expr {double($w) / $nf}] is off the 5 nm grid" }
-    return [list $nf $fw]
+    if {abs($fw * $nf - $w) > 1e-6} { error "mo_w / mo_nf = [expr {double($w) / $nf}] is off the 5 nm grid" }
+    if {$fw > $finger_max + 1e-9} { error "mo_w / mo_nf = $fw is wider than the $finger_max um finger" }
+    return $fw
 }
 
 proc pump_out::diode_tie {dev} {
@@ -89,17 +90,17 @@ proc pump_out::draw {sizes} {
     foreach key [dict keys $half] { set $key [dict get $half $key] }
 
     # Check the sizes
-    lassign [fingers ms $ms_w] ms_nf ms_fw
-    lassign [fingers mo $mo_w] mo_nf mo_fw
-    foreach {name w} [list mn $mn_w mp $mp_w md $md_w mx $mx_w sel $sel_w] {
+    # The schematic draws MS in one finger and MO in mo_nf, so only MO is split.
+    set mo_fw [finger_width $mo_w $mo_nf]
+    foreach {name w} [list ms $ms_w mn $mn_w mp $mp_w md $md_w mx $mx_w sel $sel_w] {
         if {$w > $finger_max + 1e-9} {
-            error "${name}_w = $w is wider than the $finger_max um finger, and only MS and MO are split"
+            error "${name}_w = $w is wider than the $finger_max um finger, and only MO is split"
         }
     }
     set n sky130_fd_pr__nfet_g5v0d10v5
     set p sky130_fd_pr__pfet_g5v0d10v5
     set c sky130_fd_pr__cap_mim_m3_1
-    foreach {device w l} [list $n $ms_fw $ms_l $n $mn_w $mn_l $p $mp_w $mp_l $p $mo_fw $mo_l $n $md_w $md_l \
+    foreach {device w l} [list $n $ms_w $ms_l $n $mn_w $mn_l $p $mp_w $mp_l $p $mo_fw $mo_l $n $md_w $md_l \
                               $n $mx_w $mx_l $n $sel_w $sel_l $p $sel_w $sel_l $c $cap_w $cap_l $c $boost_w $boost_l] {
         within_kit $device $w $l
     }
@@ -112,7 +113,7 @@ proc pump_out::draw {sizes} {
     set nmos [list $n mvnfet mvndiff mvndc]
     set pmos [list $p mvpfet mvpdiff mvpdc]
     set md  [mos $cell {*}$nmos w $md_w l $md_l nf 1 m 1 guard 0 topc 1 botc 0]
-    set ms  [mos $cell {*}$nmos w $ms_fw l $ms_l nf $ms_nf m 1 guard 0 topc 1 botc 0]
+    set ms  [mos $cell {*}$nmos w $ms_w l $ms_l nf 1 m 1 guard 0 topc 1 botc 0]
     set mwa [mos $cell {*}$nmos w $sel_w l $sel_l nf 1 m 1 guard 0 topc 0 botc 1]
     set mwb [mos $cell {*}$nmos w $sel_w l $sel_l nf 1 m 1 guard 0 topc 1 botc 0]
     set mn  [mos $cell {*}$nmos w $mn_w l $mn_l nf 1 m 1 guard 0 topc 0 botc 1]
@@ -197,7 +198,7 @@ proc pump_out::draw {sizes} {
     lassign [dict get $ms strip_y] s1 s2
     lassign [dict get $mn strip_y] n1 n2
     set y_jump [grid [expr {max((max($s1, $n1) + min($s2, $n2)) / 2.0, $y_x + $track)}]]
-    if {$y_jump + $v1_m1_y > $s2} { error "MS (w = $ms_fw a finger) is too narrow for the PREV jumper to land on it" }
+    if {$y_jump + $v1_m1_y > $s2} { error "MS (w = $ms_w) is too narrow for the PREV jumper to land on it" }
     if {$y_jump < [lindex [dict get $mwb pad] 1] + $v1_m1_y} { error "the selectors (w = $sel_w) reach above the PREV jumper" }
     set y_y [grid_up [expr {max([pad_y $mxa], [pad_y $mwc], $y_jump + $track)}]]
 
@@ -244,18 +245,9 @@ proc pump_out::draw {sizes} {
     lappend node_x [strip_to $md 1 $y_node]
 
     # Wire MS
-    # Its columns alternate between NODE (source) and PREV (drain) from the left, which gives the
-    # drain the int((nf + 1)/2) regions that the schematic writer counts.
-    set nf [llength [dict get $ms gates]]
-    for {set i 0} {$i <= $nf} {incr i} {
-        if {$i % 2 == 0} {
-            lappend node_x [strip_to $ms $i $y_node]
-        } else {
-            lappend prev_x [strip_to $ms $i $y_low]
-            set ms_prev $i
-        }
-    }
-    lappend jump_x [strip_to $ms $ms_prev [expr {$y_jump + $v1_m1_y}]]
+    lappend node_x [strip_to $ms 0 $y_node]
+    lappend prev_x [strip_to $ms 1 $y_low]
+    lappend jump_x [strip_to $ms 1 [expr {$y_jump + $v1_m1_y}]]
     lappend ga_x [pad_to $ms $y_ga]
 
     # Wire the p-well selectors as in pump_stage
@@ -285,7 +277,8 @@ proc pump_out::draw {sizes} {
     lappend x_cols [strip_to $mp 1 [expr {$y_x + $v1_m1_y}]]
 
     # Wire MO
-    # Its columns alternate between VPP (source) and NODE (drain) from the left, as MS's do.
+    # Its columns alternate between VPP (source) and NODE (drain) from the left, which gives the
+    # drain the int((nf + 1)/2) regions that the schematic writer counts.
     set nf [llength [dict get $mo gates]]
     for {set i 0} {$i <= $nf} {incr i} {
         if {$i % 2 == 0} {
@@ -491,7 +484,7 @@ proc pump_out::main {} {
     draw::build $cell $keys pump_out::draw [list \
         "PW is the p-well of MS, MN, MD, MDO, MWA and MWB, PWX that of MXA and MXB (tied to VPP)," \
         "both inside the deep n-well, and DNW the deep n-well with its n-well ring against the" \
-        "substrate. Areas in m2, perimeters in m."]
+        "substrate. Areas in m2, perimeters in m."] out_
 }
 
 # Draw the output stage
