@@ -61,7 +61,7 @@ proc pump_core::read_sizes {} {
     }
 
     # Draw the output capacitor's bottom plate on VDD, the only plate drawn so far
-    if {![dict exists $sizes cout_plate]} { dict set sizes cout_plate vdd }
+    if {![dict exists $sizes cout_plate]} { error "[params_file]: pump_core has no cout_plate" }
     if {[dict get $sizes cout_plate] ne "vdd"} {
         error "cout_plate = [dict get $sizes cout_plate]: only a bottom plate on vdd is drawn"
     }

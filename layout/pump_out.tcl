@@ -13,6 +13,8 @@ namespace eval pump_out {
                    sel_w sel_l boost_w boost_l}
     # Widest finger drawn, so that MS and MO stay within the height of the other devices
     variable finger_max 10.0
+    # Height of VPP's met4 tab, which pump_core's strap to the output capacitor takes
+    variable tab_h 1.0
     namespace path ::draw
 }
 
@@ -24,7 +26,7 @@ proc pump_out::finger_width {w nf} {
     if {![string is integer -strict $nf] || $nf < 1} { error "mo_nf = $nf is no finger count" }
     set fw [grid [expr {double($w) / $nf}]]
     if {abs($fw * $nf - $w) > 1e-6} { error "mo_w / mo_nf = [expr {double($w) / $nf}] is off the 5 nm grid" }
-    if {$fw > $finger_max + 1e-9} { error "mo_w / mo_nf = $fw is wider than the $finger_max um finger" }
+    if {$fw > $finger_max + 1e-9} { error "mo_w / mo_nf = [format %.3f $fw] um is wider than the $finger_max um finger" }
     return $fw
 }
 
@@ -82,6 +84,7 @@ proc pump_out::check_tracks {tracks} {
 proc pump_out::draw {sizes} {
     variable cell
     variable finger_max
+    variable tab_h
     variable ::draw::rule
     variable ::draw::cut
     variable ::draw::half
@@ -415,6 +418,23 @@ proc pump_out::draw {sizes} {
     rect m2 [expr {$xv2_y - $v1}] $y_yb [expr {$xv2_y + $v1}] [expr {$yi_y + $v2_m2_y}]
     lift $xv2_y $yi_y [expr {$cy_oy + $bt4}]
 
+    # Take VPP up the right edge to a met4 tab level with Y's island
+    # The boost capacitors' bottom-plate contacts fill the rest of this edge in met4, and pump_core
+    # joins the tab to the output capacitor's top plates. The via3 sits left of the via2 to keep
+    # the island inside the outline.
+    set xr [grid [expr {$W - $v2_m2_y - 0.01}]]
+    if {$xr - $v2_m2_y < $x_bottom + $v2_m2_y + $m2_space} {
+        error "the VPP riser (x = [format %.3f $xr]) runs too close to the via2 on the bottom plates"
+    }
+    set xv3_vpp [expr {$xr - $step}]
+    set vpp_tab [list [expr {$xv3_vpp - $v3_m4}] [expr {$yi_y - $v3_m4}] $W [expr {$yi_y - $v3_m4 + $tab_h}]]
+    if {[lindex $vpp_tab 3] > $H} { error "the VPP tab (to y = [format %.3f [lindex $vpp_tab 3]]) leaves the outline" }
+    rect m2 [expr {$xr - $v1}] $y_low [expr {$xr + $v1}] $yi_y
+    via via2 $xr $yi_y
+    via via3 $xv3_vpp $yi_y
+    rect m3 [expr {$xv3_vpp - $v3_m3_x}] [expr {$yi_y - $v2_m3_y}] [expr {$xr + $v2_m3_x}] [expr {$yi_y + $v2_m3_y}]
+    rect m4 {*}$vpp_tab
+
     # Land PREV on CX's and NODE on CY's bottom plate
     via via1 $xn $y_node
     rect m1 [expr {$xn - $v1_m1_x}] $y_node [expr {$xn + $v1_m1_x}] $y_ny
@@ -441,9 +461,9 @@ proc pump_out::draw {sizes} {
     set tag 0.2
     set ports [list \
         PREV metal2 [list 0 [expr {$y_low - $v1_m2_y}] $tag [expr {$y_low + $v1_m2_y}]] \
-        NODE metal2 [list [expr {$W - $tag}] [expr {$y_node - $v1_m2_y}] $W [expr {$y_node + $v1_m2_y}]] \
+        NODE metal2 [list 0 [expr {$y_node - $v1_m2_y}] $tag [expr {$y_node + $v1_m2_y}]] \
         CLK  metal3 [list [expr {$cap_ox + $cm3 + $tag}] [expr {$cap_oy - $tag}] [expr {$cap_ox + $cm3 + 2 * $tag}] [expr {$cap_oy + $tag}]] \
-        VPP  metal2 [list [expr {$W - $tag}] [expr {$y_low - $v1_m2_y}] $W [expr {$y_low + $v1_m2_y}]] \
+        VPP  metal4 [list [expr {$W - $tag}] [lindex $vpp_tab 1] $W [lindex $vpp_tab 3]] \
         VSS  metal1 [list [expr {$e - $strip}] [expr {$H / 2.0 - $tag}] [expr {$e + $strip}] [expr {$H / 2.0 + $tag}]] \
     ]
     set index 0
