@@ -36,6 +36,7 @@ namespace eval pump_core {
     dict set plan edge      2.0   ;# guard ring band at the block's edge
     dict set plan logic_x   32.5  ;# clkgen and comparator column with its ring band
     dict set plan logic_y   45.0  ;# bottom of that column's ring band
+    dict set plan strip_top 10.9  ;# top of the divider's strip under the output capacitor
     dict set plan vdd_track 0.6   ;# VDD's met2 left of x1
     dict set plan rail_min  2.0   ;# narrowest clock rail
     dict set plan stub_w    1.6   ;# clock stub in met3, with a row of via3 on its rail
@@ -312,6 +313,12 @@ proc pump_core::draw {sizes stage out} {
     set top [expr {$block_h - $edge}]
     set x_left [expr {$logic_x + $vdd_track}]
     set x_right [expr {$x_left + 4 * $W + 3 * $g}]
+    set x_end [expr {$block_w - $edge}]
+    set b [dict get $rule cap_bottom]
+    set capm_m3 [dict get $rule capm_m3]
+    set pitch_x [expr {$cw + [dict get $rule capm_space]}]
+    set row_gap [grid_up [expr {[dict get $rule plate_space] + 2 * [dict get $rule plate_grow] + 0.01}]]
+    set pitch_y [expr {$cl + $row_gap}]
 
     # Size the channel
     # A stub that crosses the channel to the far rail ends at the foot of its via row, which must
@@ -324,16 +331,44 @@ proc pump_core::draw {sizes stage out} {
     set rail [grid_up [expr {max($rail_min, [dict get $rule capm_m3] - $capm_in + 2 * $v3 + $via_in - $m4_gap)}]]
     set channel [grid_up [expr {2 * $m4_gap + 2 * $rail + [dict get $rule m4_space]}]]
 
+    # Stack the rows of the output capacitor from the divider's strip
+    # The lowest row keeps capm.11 from the strip. The lower stage row stands beside the highest row
+    # that still lets x5 and x6 clear the row under it, with the rows' tops inside its band, and
+    # the channel and the upper row go on top of it.
+    set y0 [grid_up [expr {$strip_top + $capm_m3 + $b}]]
+    set clear 0
+    foreach info [list $stage $out] {
+        set clear [expr {max($clear, $capm_m3 - [inset $info m3 bottom], $capm_m3 + $b - [inset $info mimcap bottom])}]
+    }
+    set low_h [expr {max($s4 - $s2, $o4 - $o2)}]
+    set beside -1
+    for {set k 0} {1} {incr k} {
+        set y [expr {$y0 + $k * $pitch_y}]
+        set low [expr {$y + $cl + $b}]
+        if {$k > 0} { set low [expr {max($low, $y - $row_gap + $clear + $low_h)}] }
+        set low [grid_up $low]
+        if {$low + $channel + ($s4 - $s2) > $top + 1e-6} break
+        set beside $k
+        set edge_low $low
+    }
+    if {$beside < 0} { error "the stage rows do not fit above a row of the output capacitor in the block" }
+    set edge_top [expr {$edge_low + $channel}]
+
     # Place the stages and the output stage
-    set oy_top [expr {$top + $s2}]
-    set edge_top [expr {$oy_top - $s4}]
-    set edge_low [expr {$edge_top - $channel}]
+    # x5 and x6 stand at the block's right end, past x4, with room for the links of n4 and n5, which
+    # leaves the lower row's left part to the output capacitor.
+    set pad_x [dict get $half v1_m1_x]
+    set pad_y [dict get $half v1_m2_y]
+    set m1_in [expr {min([inset $stage m1 right], [inset $stage m1 left])}]
+    set link_w [expr {2 * [dict get $rule m1_space] + 4 * $pad_x - $m1_in}]
+    set x_low [grid [expr {max($x_right, $x_end - $link_w - 0.005)}]]
+    set oy_top [expr {$edge_top + $s4}]
     set cells {}
     for {set k 1} {$k <= 4} {incr k} {
         lappend cells [place x$k $stage v [expr {$x_left + ($k - 1) * ($W + $g) - $s1}] $oy_top]
     }
-    lappend cells [place x5 $stage h [expr {$x_right + $s1}] [expr {$edge_low - $s4}]]
-    set x6_right [expr {$x_right - $W - $g6}]
+    lappend cells [place x5 $stage h [expr {$x_low + $s1}] [expr {$edge_low - $s4}]]
+    set x6_right [expr {$x_low - $W - $g6}]
     lappend cells [place x6 $out h [expr {$x6_right + $o1}] [expr {$edge_low - $o4}]]
     lassign $cells c1 c2 c3 c4 c5 c6
     edit $cell
@@ -352,27 +387,26 @@ proc pump_core::draw {sizes stage out} {
     }
 
     # Join x5 to x6 in x5's vertical frame, since the two cells' outlines differ in height
-    set frame [list [expr {$x_right - $W}] [lindex [dict get $c5 frame] 1] -1 1]
+    set frame [list [expr {$x_low - $W}] [lindex [dict get $c5 frame] 1] -1 1]
     set shift [expr {[lindex [dict get $c6 frame] 1] - [lindex [dict get $c5 frame] 1]}]
     cross_gap $frame $g6 [apply $y_of $c5 NODE] [expr {[apply $y_of $c6 PREV] + $shift}] \
         [expr {[apply $y_of $c6 NODE] + $shift}] [apply $y_of $c5 NEXT] [list "" n6]
 
     # Link x4 to x5 round the rows' right end
     # n4 runs from x4's NODE to x5's PREV and n5 from x5's NODE to x4's NEXT, each on a met1 track
-    # with met2 from the cells' edges.
-    set pad_x [dict get $half v1_m1_x]
-    set pad_y [dict get $half v1_m2_y]
-    set track_a [expr {$x_right - min([inset $stage m1 right], [inset $stage m1 left]) + [dict get $rule m1_space] + $pad_x}]
+    # right of x5 with met2 from the cells' edges.
+    set track_a [expr {$x_low - $m1_in + [dict get $rule m1_space] + $pad_x}]
     set track_b [expr {$track_a + 2 * $pad_x + [dict get $rule m1_space]}]
-    foreach net {n4 n5} x [list $track_a $track_b] from [list [port_at $c4 NODE] [port_at $c5 NODE]] \
-        to [list [port_at $c5 PREV] [port_at $c4 NEXT]] {
-        foreach point [list $from $to] {
-            lassign $point px py
+    foreach net {n4 n5} x [list $track_a $track_b] \
+        from [list [list $c4 NODE] [list $c5 NODE]] to [list [list $c5 PREV] [list $c4 NEXT]] {
+        set ys {}
+        foreach {placed port} [concat $from $to] {
+            lassign [port_at $placed $port] px py
             via via1 $x $py
-            rect m2 $x_right [expr {$py - $pad_y}] $x [expr {$py + $pad_y}]
+            rect m2 [lindex [dict get $placed box] 2] [expr {$py - $pad_y}] $x [expr {$py + $pad_y}]
+            lappend ys $py
         }
-        set y1 [lindex $from 1]
-        set y2 [lindex $to 1]
+        lassign $ys y1 y2
         rect m1 [expr {$x - $pad_x}] [expr {min($y1, $y2)}] [expr {$x + $pad_x}] [expr {max($y1, $y2)}]
         set ym [expr {($edge_top + $edge_low) / 2.0}]
         label_net $net metal1 [expr {$x - 0.1}] [expr {$ym - 0.1}] [expr {$x + 0.1}] [expr {$ym + 0.1}]
@@ -427,52 +461,32 @@ proc pump_core::draw {sizes stage out} {
     }
     rect m1 $logic_x [expr {$y_strap - $half_strap}] $strap_end [expr {$y_strap + $half_strap}]
 
-    # Plan the output capacitor's slots
-    # Its met3 keeps capm.11 from the lower row's MIMs, and its MIMs keep it from their met3.
-    set b [dict get $rule cap_bottom]
-    set capm_m3 [dict get $rule capm_m3]
-    set capm_top Inf
-    foreach placed [list $c5 $c6] {
-        set p2 [lindex [dict get $placed box] 1]
-        set capm_top [expr {min($capm_top, $p2 + [inset $placed m3 bottom] - $capm_m3,
-            $p2 + [inset $placed mimcap bottom] - $capm_m3 - $b)}]
-    }
-    set pitch_x [expr {$cw + [dict get $rule capm_space]}]
-    set row_gap [grid_up [expr {[dict get $rule plate_space] + 2 * [dict get $rule plate_grow] + 0.01}]]
-    set pitch_y [expr {$cl + $row_gap}]
+    # List the slots, the lower row's first
+    # A row is a list of its MIMs' bottom edge and each MIM's left edge. The row beside x6 comes
+    # first, then the rows under it down to the divider's strip, and further rows below the block
+    # while units are left over. The units of a row share one plate with capm.2a between them. Rows
+    # keep capm.2b apart, although their met3 is joined, because KLayout's capm.2b measures the
+    # corners where one row ends short of the next across any gap in met3.
     set x0 [expr {$edge + $b}]
-    set x_end [expr {$block_w - $edge}]
     set x6_left [lindex [dict get $c6 box] 0]
     set x6_clear [expr {max([dict get $rule m3_space], $capm_m3 - [inset $out mimcap right],
         $capm_m3 - $b - [inset $out m3 right],
         [dict get $rule plate_space] + 2 * [dict get $rule plate_grow] - $b - [inset $out mimcap right])}]
-
-    # List the slots, the lower row's first
-    # A row is a list of its MIMs' bottom edge and each MIM's left edge. The rows under it are
-    # listed down to the block's edge band, and further while units are left over. The units of a
-    # row share one plate with capm.2a between them. Rows keep capm.2b apart, although their met3
-    # is joined, because KLayout's capm.2b measures the corners where one row ends short of the
-    # next across any gap in met3.
-    set y [expr {$capm_top + $row_gap}]
-    set row [list $y]
-    for {set x $x0} {$x + $cw + $b <= $x6_left - $x6_clear} {set x [expr {$x + $pitch_x}]} {
-        if {$x - $b >= $logic_x && $y + $cl + $b <= $edge_low} { lappend row $x }
-    }
-    set rows [list $row]
-    set slots [expr {[llength $row] - 1}]
-    set inside $slots
-    set y [expr {$capm_top - $cl}]
-    while {$y - $b >= $edge || $slots < $units} {
+    set rows {}
+    set slots 0
+    set inside 0
+    for {set k $beside} {$k >= 0 || $slots < $units} {incr k -1} {
+        set y [expr {$y0 + $k * $pitch_y}]
+        set x_stop [expr {$k == $beside ? $x6_left - $x6_clear : $x_end}]
         set row [list $y]
-        for {set x $x0} {$x + $cw + $b <= $x_end} {set x [expr {$x + $pitch_x}]} {
+        for {set x $x0} {$x + $cw + $b <= $x_stop} {set x [expr {$x + $pitch_x}]} {
             if {$x - $b < $logic_x && $y + $cl + $b > $logic_y} continue
             lappend row $x
         }
-        if {[llength $row] < 2} { error "the output capacitor has no room for a unit of $cw x $cl um" }
+        if {[llength $row] < 2} { error "the output capacitor has no room for a unit of $cw x $cl um at y = [format %.3f $y]" }
         lappend rows $row
         incr slots [expr {[llength $row] - 1}]
-        if {$y - $b >= $edge} { set inside $slots }
-        set y [expr {$y - $pitch_y}]
+        if {$k >= 0} { set inside $slots }
     }
 
     # Fill the slots row by row
