@@ -12,12 +12,12 @@ rest of the lower row and two rows under it, and the divider lies under C_out.
 Boxes
 -----
 
-Boxes are given in um in the block's frame, with the origin at its lower left corner. The
-stages' and x6's boxes are what ``layout/pump_core.tcl`` places. A stage's box is the drawn
-extent that the generator reads from ``build/layout/pump_stage.gds``, which is 0.07 um shorter
-than the 63.720 x 31.965 um that ``layout/pump_stage.tcl`` prints, because the bottom strip of
-that outline is empty. x6 is pump_out's reserve of 100 x 34 um, and the C_out rows below it
-assume that pump_out's met3 and MIMs may reach its edges.
+Boxes are given in um in the block's frame, with the origin at its lower left corner. They are
+what ``layout/pump_core.tcl`` prints when you run ``make layout`` with the committed
+``design/vpp_pump.params`` (stage units of 26.395 um, 23 units of C_out). A stage's box is the
+drawn extent that the generator reads from ``build/layout/pump_stage.gds``, which is 0.07 um
+shorter than the 56.520 x 28.365 um that ``layout/pump_stage.tcl`` prints, because the bottom
+strip of that outline is empty. The same holds for x6 (70.060 x 28.365 um printed).
 
 .. list-table::
    :header-rows: 1
@@ -27,66 +27,71 @@ assume that pump_out's met3 and MIMs may reach its edges.
      - y0
      - x1
      - y1
-   * - pump_core with 20 units of C_out
+   * - pump_core with all 23 units of C_out
      - 2.000
-     - 12.295
-     - 292.125
-     - 146.000
+     - -19.250
+     - 292.995
+     - 138.695
    * - x1, pump_stage upside down
      - 33.100
-     - 114.105
-     - 96.820
-     - 146.000
+     - 110.400
+     - 89.620
+     - 138.695
    * - x2, pump_stage upside down
-     - 97.960
-     - 114.105
-     - 161.680
-     - 146.000
+     - 90.760
+     - 110.400
+     - 147.280
+     - 138.695
    * - x3, pump_stage upside down
-     - 162.820
-     - 114.105
-     - 226.540
-     - 146.000
+     - 148.420
+     - 110.400
+     - 204.940
+     - 138.695
    * - x4, pump_stage upside down
-     - 227.680
-     - 114.105
-     - 291.400
-     - 146.000
+     - 206.080
+     - 110.400
+     - 262.600
+     - 138.695
    * - clock channel, PHI1 and PHI2 in met4
      - 32.500
-     - 109.325
-     - 261.700
-     - 114.105
+     - 105.620
+     - 266.170
+     - 110.400
    * - x5, pump_stage sideways
-     - 227.680
-     - 77.430
-     - 291.400
-     - 109.325
-   * - x6, pump_out sideways (reserve)
-     - 126.540
-     - 75.325
-     - 226.540
-     - 109.325
+     - 235.750
+     - 77.325
+     - 292.270
+     - 105.620
+   * - x6, pump_out sideways
+     - 164.550
+     - 77.325
+     - 234.610
+     - 105.620
    * - links of n4 and n5
-     - 291.400
-     - 79.155
-     - 292.125
-     - 144.275
-   * - C_out beside x6, 3 units
+     - 292.270
+     - 79.050
+     - 292.995
+     - 136.970
+   * - C_out beside x6, 4 units
      - 32.840
-     - 75.275
-     - 124.920
-     - 105.675
+     - 75.220
+     - 155.760
+     - 105.620
    * - C_out middle row, 8 units
      - 32.840
-     - 43.785
+     - 43.730
      - 279.120
-     - 74.185
+     - 74.130
    * - C_out bottom row, 9 units
      - 2.000
-     - 12.295
+     - 12.240
      - 279.120
-     - 42.695
+     - 42.640
+   * - C_out below the block, 2 units
+     - 2.000
+     - -19.250
+     - 63.240
+     - 11.150
    * - divider, under the bottom row
      - 2.000
      - 2.000
@@ -97,14 +102,15 @@ assume that pump_out's met3 and MIMs may reach its edges.
      - 47.500
      - 30.000
      - 72.500
-   * - clkgen, drivers on its right edge at y 109 to 114
+   * - clkgen, drivers on its right edge at y 105.6 to 110.4
      - 0.000
      - 74.500
      - 30.000
      - 144.500
 
 pump_core's box takes in the corner of the logic column (x below 32.5 um, y above 45.0 um), where
-it draws nothing. The divider holds 20 MOhm of xhigh_po at 0.35 um (about 3,500 um of poly at
+it draws nothing. The stage rows stand on the row of C_out beside x6, so 7.3 um above x1 to x4
+are left empty. The divider holds 20 MOhm of xhigh_po at 0.35 um (about 3,500 um of poly at
 2 kOhm/sq) under the bottom row of C_out, whose met3 plate on VDD lies between the resistors and
 VPP. Its wiring stays below met3. Its speed-up MIMs and the contact that takes VPP down from
 C_out's top plates sit in the strip between that row and the ring (y 2.0 to 10.9 um), which keeps
@@ -113,21 +119,22 @@ capm.11 (1.34 um) from the row's plates.
 Placement
 ---------
 
-The six pumping nodes get their clocks from two rails, 2.0 um of met4 each, about 230 um long.
+The six pumping nodes get their clocks from two rails, 2.0 um of met4 each, 201 um (PHI2) and 234 um (PHI1) long.
 Every stage's clock plate (met3) reaches the channel edge, and one met3 stub 1.6 um wide joins
 it to its rail through a row of via3, so a stub to the far rail crosses the near one and is at
-most 3.0 um long. PHI1 runs next to the upper row and feeds x1, x3 and x5; PHI2 runs next to
+most 3.0 um long. PHI1 runs next to the upper row and feeds x1, x3 and x5. PHI2 runs next to
 the lower row and feeds x2, x4 and x6. clkgen sits at the channel's left end, so its drivers
 face the rails' ends across the ring.
 
-The chain turns at the right end, where n4 and n5 run in met1 from x4 down to x5. The nodes
-that swing highest (n4 to n6 and x6) therefore lie in the right half, away from the logic. Next
-to the logic column are x1, the lowest node of the chain, and C_out, whose plates carry DC (VDD
-in met3 below, VPP in met4 above).
+x5 and x6 stand at the block's right end, past the end of x4, and the chain turns there: n4 and
+n5 run in met1 down the right of x5, with met2 from x4's and x5's edges. The nodes that swing
+highest (n4 to n6 and x6) therefore lie in the right half, away from the logic. Next to the logic
+column are x1, the lowest node of the chain, and C_out, whose plates carry DC (VDD in met3 below,
+VPP in met4 above).
 
-x6 sits beside C_out, and a met4 strap about 2 um long joins its VPP to C_out's top plates. The
-divider takes VPP from the same plates and gives FB to the comparator, which sits just across
-the ring from the divider's left end.
+x6 sits beside C_out, and a met4 strap about 9 um long joins its VPP tab to the top plates of the row
+beside it. The divider takes VPP from the same plates and gives FB to the comparator, which sits
+just across the ring from the divider's left end.
 
 Guard ring
 ----------
@@ -167,22 +174,41 @@ MIM with its own contact, never one device with a multiplier. The units of a row
 apart (capm.2a) on one met3 plate. Rows stand 1.49 um apart, because KLayout's capm.2b asks
 1.2 um between bottom plates taken 0.14 um round the MIMs and measures the corners where one row
 ends short of the next. The rows' met3 and met4 are joined where they overlap. The bottom plates
-are on VDD (``cout_plate`` in ``design/vpp_pump.params``, vdd when it is absent and the only
-value drawn) and reach x1's PREV through met2 left of x1. The top plates are VPP.
+are on VDD (``cout_plate`` in ``design/vpp_pump.params``, the only value drawn) and reach x1's PREV
+through met2 left of x1. The top plates are VPP.
 
-The block has room for 20 units: 3 beside x6, 8 in the middle row, whose first slot the
+The generator stacks the rows from the divider's strip: the bottom row's MIMs start at
+y = 12.44 um, capm.11 above the strip, and the rows follow at a pitch of 31.49 um. The lower stage
+row stands beside the highest row under which x5 and x6 still clear the row below, with that
+row's plate inside the band of x5 and x6.
+
+The block has room for 21 units: 4 beside x6, 8 in the middle row, whose first slot the
 comparator takes, and 9 in the bottom row. The parameter file asks for 23 (``cout_units``). The
 generator draws every unit that the file asks for, so that pump_core matches its schematic, and
-puts the units that do not fit in a row below the block (y -19.195 to 11.205 um for 23). It
-prints the count, for example ``pump_core: C_out 23 units, room for 20 in the block, 3 below
-it``. Another row needs 31.49 um more height.
+puts the units that do not fit in a row below the block (y -19.05 to 10.95 um for the MIMs, over
+the divider's strip). It
+prints the count, ``pump_core: C_out 23 units, room for 21 in the block, 2 below it``.
+
+The last two units do not fit for these reasons.
+
+* Between the logic column's ring band (x = 32.5 um) and the edge band (x = 293.0 um) there are
+  260.5 um, which hold 8 units at the pitch of 30.84 um. Under y = 45 um the column adds one unit.
+* Three rows fit under the channel: their MIMs span y 12.44 to 105.42 um. A fourth would lift
+  the stage rows by 31.49 um, and 7.3 um are left above them.
+* x5 and x6 take 127.72 um of the lower row with their gap, their links 0.725 um and the
+  clearance to x6 1.14 um. The row beside them keeps x = 32.5 to 163.41 um, where 4 units take
+  122.92 um of plate and 5 would take 153.76 um.
+* x1 to x4 take 229.50 um of the upper row from x = 33.10 um. Right of x4 a unit needs 1.14 um
+  (capm.11 from x4's met3) and 30.4 um of plate, which ends at x = 294.14 um, 1.14 um inside the
+  edge band. A plate allowed that far over the guard ring (metal only) would hold a 22nd unit
+  above the channel's end.
 
 pump_out's layout
 -----------------
 
 The generator reads pump_out's box and ports from ``build/layout/pump_out.gds`` and places it
 sideways with its top edge on the channel, beside x5 at the gap that their MIMs' insets ask
-(1.14 um for edges like pump_stage's). In pump_out's own frame, its layout must give:
+(1.14 um). In pump_out's own frame, its layout must give:
 
 .. list-table::
    :header-rows: 1
@@ -192,24 +218,25 @@ sideways with its top edge on the channel, beside x5 at the gap that their MIMs'
      - where
    * - PREV, NODE
      - met2
-     - at the left edge, as pump_stage's PREV and NODE, at least 0.5 um apart in height, and PREV
-       0.5 um or more from the height of x5's NEXT
+     - tracks that reach the left edge, as pump_stage's PREV and NODE, at least 0.5 um apart in
+       height, and PREV 0.5 um or more from the height of x5's NEXT
    * - CLK
      - met3
      - on the clock plate, whose met3 reaches the top edge within 0.8 um either side of the
        label's x
    * - VPP
      - met4
-     - at the right edge, within the height of C_out's top plates beside it
+     - at the right edge, within the height of the top plates of C_out beside it
    * - VSS
      - met1
      - on an edge ring in met1 whose top bar runs through the middle of the top edge
 
-The generator stops with a message if a label is missing or on another metal, or if the plate
-or the ring does not reach the top edge. Its MIMs may come up to the top edge, because the
-channel is sized from the MIM and met4 insets that the generator measures. x5's deep n-well is
-48 um from x6's box and the upper row's are 24 um above it, so pump_out's deep n-well may lie
-anywhere in its box (dnwell.3, 6.3 um).
+``layout/pump_out.tcl`` gives NODE at y = 1.975 um and PREV at 2.475 um, x5's NEXT is at 6.700 um,
+and VPP's tab lies 1.64 to 2.64 um under the top edge, y 102.98 to 103.98 um in the block. The
+generator stops with a message if a label is missing or on another metal, if the plate or the
+ring does not reach the top edge, or if VPP does not face the top plates. Its MIMs may come up
+to the top edge, because the channel is sized from the MIM and met4 insets that the generator
+measures.
 
 Ports
 -----
@@ -240,17 +267,33 @@ pump_core's ports are labelled on metal in its top cell, in this order.
 
 The internal nodes n1 to n6 are labelled too (n1 to n3 in the gaps of the upper row, n4 and n5 on
 the links, n6 in the gap between x5 and x6), so testbenches probe them as ``xcore.n5``. The
-stages' own nets keep their names under the instance (``x1.PW``).
+stages' own nets keep their names under the instance (``x1.PW``). In the flat netlist that
+``signoff extract`` writes they are ``x1_pw`` and so on, and signoff maps a bench's
+``xcore.x1.pw`` to ``xcore.x1_pw``.
 
 Layout
 ------
 
 ``make layout`` draws pump_core with ``layout/pump_core.tcl`` through ``layout/run_magic.sh``
-once ``layout/pump_out.tcl`` exists, after pump_stage and pump_out. The generator prints its
-size, its box and each instance's box, the channel and each row of C_out.
+after pump_stage and pump_out. The generator prints its size, its box and each instance's box,
+the channel and each row of C_out.
 
-It was checked in a scratch copy with a stand-in for pump_out of the reserved size (two MIM
-units, no transistors) and a hand netlist, by ``signoff run`` with ``--only drc,lvs,pex`` and
-``signoff extract``. DRC was clean in KLayout's deck and Magic's full rules, LVS matched
-75 devices and 5 ports, and extraction gave 3856 fF of wiring. These checks are to be run again
-on pump_out's layout and pump_core's schematic.
+On the committed sizes ``signoff run signoff/vpp_pump.toml --only drc,lvs,pex`` passes for
+pump_core against ``build/netlist/pump_core.spice``, the netlist of ``xschem/pump_core.sch``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - DRC (KLayout deck and Magic full rules)
+     - pass
+   * - LVS (89 devices, 5 ports)
+     - pass
+   * - extracted wiring
+     - 3752 fF, 1191 resistors
+   * - area (with the 2 units below the block)
+     - 45973 um2
+
+The planted fault ``open_clock_line`` (``tests/faults/open_clock_line.patch``) leaves out x3's
+clock stub, and LVS fails on it.

@@ -85,7 +85,7 @@ given in the order drain, gate, source, body.
    * - MO
      - ``pfet_g5v0d10v5``
      - NODE GA VPP NW
-     - ``mo_w``, ``mo_l``
+     - ``mo_w``, ``mo_l``, ``mo_nf``
    * - MXA, MXB
      - ``nfet_g5v0d10v5``
      - VPP Y X VPP, VPP X Y VPP
@@ -103,14 +103,13 @@ given in the order drain, gate, source, body.
      - X PREV, Y NODE
      - ``boost_w`` x ``boost_l``
 
-A device wider than 10 um is split into fingers of equal width, which must stay on the 5 nm grid.
-Only MS and MO may be split, and the generator stops on any other device that is wider. The
-columns of a split device alternate from the left between source and drain (NODE and PREV for
-MS, VPP and NODE for MO), which gives the drain the int((nf + 1)/2) regions that the schematic
-writer counts. With MO at 14 um that is two fingers of 7 um with NODE in the middle, so the
-schematic must give MO ``nf=2`` for its junctions to agree with the layout. As in ``pump_stage``,
-the generator stops if the kit's generator draws a source or drain region of another width than
-``sd_extent_um`` in ``tool/kits/sky130.tcl``.
+MO is drawn in the ``mo_nf`` fingers of the parameter file, each ``mo_w`` / ``mo_nf`` wide, which
+must stay on the 5 nm grid and within 10 um. Every other device is one finger, as the schematic
+draws it, and the generator stops on one wider than 10 um. MO's columns alternate from the left
+between VPP (source) and NODE (drain), which gives the drain the int((nf + 1)/2) regions that the
+schematic writer counts. With ``mo_nf`` = 2 that is two fingers of 6.36 um with NODE in the
+middle. As in ``pump_stage``, the generator stops if the kit's generator draws a source or drain
+region of another width than ``sd_extent_um`` in ``tool/kits/sky130.tcl``.
 
 Layout
 ------
@@ -136,7 +135,7 @@ The nets run as horizontal met2 tracks, reached by the devices' met1 columns and
      - runs
    * - NODE
      - 1.975
-     - the whole width, to the right edge
+     - the whole width
    * - PREV, VPP
      - 2.475
      - PREV from the left edge to MS, VPP from MDO to the right edge
@@ -150,14 +149,21 @@ The nets run as horizontal met2 tracks, reached by the devices' met1 columns and
      - 5.570
      - from MXA over MXB, MWC and MWD to CY
    * - GA
-     - 9.965
+     - 9.325
      - from MS to MO
 
 Beside the device row the runs turn in met1 under CX, so that they cross the tracks. X drops to a
 met3 island below CX and Y climbs to one above CY, each with a via3 into the top plate. PREV and
 NODE land through a via2 on the met3 of CX's and CY's bottom plates beside the MIM. NODE reaches
-the top plates of C1 and C2 through islands below them, as in ``pump_stage``. The generator stops
-if two met2 tracks come closer than met2.2 allows, or if a run cannot land on its capacitor.
+the top plates of C1 and C2 through islands below them, as in ``pump_stage``. VPP rises in met2
+along the right edge to a met3 island level with Y's and ends in a met4 tab at the edge, because
+the kit draws the bottom-plate contacts of CX and CY in met4 along the rest of that edge. The
+generator stops if two met2 tracks come closer than met2.2 allows, or if a run cannot land on its
+capacitor.
+
+The ports are placed where ``layout/pump_core.tcl`` joins them (``doc/floorplan.rst``). pump_core
+places the stage sideways, so the left edge faces x5 and the right edge faces the output
+capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -170,21 +176,20 @@ if two met2 tracks come closer than met2.2 allows, or if a run cannot land on it
      - left edge, y = 2.475
    * - NODE
      - met2
-     - right edge, y = 1.975
+     - left edge, y = 1.975 (the track runs the whole width)
    * - CLK
      - met3
-     - C1's bottom plate, right of its MIM (30.5, 16.765)
+     - between the MIMs of C1 and C2 (26.9, 14.965), on a plate that reaches the top edge
    * - VPP
-     - met2
-     - right edge, y = 2.475
+     - met4
+     - tab at the right edge, y = 25.725 to 26.725
    * - VSS
      - met1
-     - edge ring, left side (0.42, 15.985)
+     - edge ring, left side (0.42, 14.185)
 
-The figures below come from ``make layout`` with the sizes of the table in the next section and
-from ``signoff run`` with ``--only drc,lvs,pex`` on a copy of ``signoff/vpp_pump.toml`` whose
-pump_out entry takes a hand netlist of the circuit above as its schematic. LVS against the
-committed ``xschem/pump_out.sch``, which is still the earlier stage of two native diodes, fails.
+The figures below come from ``make layout`` with the committed ``design/vpp_pump.params`` and from
+``signoff run signoff/vpp_pump.toml --only drc,lvs,pex``, with LVS against the netlist of
+``xschem/pump_out.sch`` (``build/netlist/pump_out.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -192,22 +197,24 @@ committed ``xschem/pump_out.sch``, which is still the earlier stage of two nativ
    * - figure
      - value
    * - width
-     - 76.720 um
+     - 70.060 um
    * - height
-     - 31.965 um
+     - 28.365 um
    * - area
-     - 2452.4 um2
+     - 1987.3 um2
    * - DRC (KLayout deck and Magic full rules)
      - pass
    * - LVS (16 devices, 5 ports)
      - pass
    * - extracted wiring
-     - 375.7 fF, 233 resistors
+     - 334.5 fF, 233 resistors
 
 Sizes
 -----
 
-The figures above are for these sizes.
+The figures above are for these sizes. ``tests/run_magic.test.sh`` draws the stage with sizes of
+its own (``tests/cases/layout/pump_out.params``, 30 um units, 76.720 x 31.965 um), so that its hand
+figures hold whatever ``make size`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -215,23 +222,26 @@ The figures above are for these sizes.
    * - parameter
      - value
    * - ``cap_w`` x ``cap_l``, ``cap_units``
-     - 30 x 30 um, 2
+     - 26.395 x 26.395 um, 2
    * - ``ms_w``, ``mn_w``, ``mp_w``
      - 4.055, 8.110, 8.110 um
-   * - ``mo_w``, ``md_w``, ``mx_w``, ``sel_w``
-     - 14.0, 8.0, 2.0, 1.0 um
+   * - ``mo_w``, ``mo_nf``
+     - 12.720 um, 2
+   * - ``md_w``, ``mx_w``, ``sel_w``
+     - 8.110, 2.0, 1.0 um
    * - every ``_l`` of a MOS
      - 0.5 um
    * - ``boost_w`` x ``boost_l``
-     - 10 x 10 um
+     - 10.540 x 10.540 um
 
 Wells
 -----
 
 ``build/layout/pump_out.wells.spice`` holds one ``.param`` line with the wells' areas (m2) and
-perimeters (m) for the benches' junction diodes: ``pw_area`` and ``pw_perim`` for PW,
-``pwx_area`` and ``pwx_perim`` for PWX, and ``dnw_area`` and ``dnw_perim`` for the deep n-well
-with its n-well ring against the substrate. The generator measures the rectangles in Magic after
+perimeters (m) for the benches' junction diodes: ``out_pw_area`` and ``out_pw_perim`` for PW,
+``out_pwx_area`` and ``out_pwx_perim`` for PWX, and ``out_dnw_area`` and ``out_dnw_perim`` for the
+deep n-well with its n-well ring against the substrate. The names differ from those of
+``pump_stage.wells.spice``, so that a bench can include both files. The generator measures the rectangles in Magic after
 drawing and stops if the n-well does not close round each p-well hole.
 
 .. list-table::
