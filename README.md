@@ -18,7 +18,7 @@ Built so far:
 |---|---|
 | `pump_stage` | one charge-transfer stage with selected wells and two MIM units, from schematic to layout to sign-off after extraction (`doc/pump_stage.rst`, chosen by the study in `doc/stage_study.rst`) |
 | `pump_out` | the output stage (MS and the PMOS output switch MO on a boosted gate, MO in `mo_nf` fingers), from schematic to layout with selected wells (`doc/pump_out.rst`) |
-| `pump_core` | five stages, the output stage and the output capacitor C_out, from schematic to layout round one clock channel; C_out is drawn unit by unit from the parameter file in both views, and the block's floorplan is `doc/floorplan.rst` |
+| `pump_core` | five stages, the output stage and the output capacitor C_out, from schematic to layout round one clock channel; C_out is drawn unit by unit from the parameter file in both views, 21 of its 23 units inside the block and 2 below it (`doc/floorplan.rst`) |
 | `benches/stage.spice` | the stage in steady state, run by signoff |
 | `benches/open.predictions` | the tool's predicted open-loop output and ripple at each CI corner's own supply and at 1.0 V, which `benches/open_post.tcl` compares with each run of the open bench |
 | `benches/chain.spice` | five stages and the output stage from enable, loop open, with the well junctions as diodes (`benches/junctions.spice`): the worst forward bias of each kind of junction and the margin of each device kind to its ratings, run by signoff and by `pumpsize simulate` |
@@ -108,10 +108,10 @@ two channel terminals and that of a PMOS the higher, whichever way the device co
 and VBS are taken against it (`tool/kits/sky130.tcl`, with the kit pages it follows).
 
 The benches include files by `$ROOT/...`, which signoff and `pumpsize simulate` replace with the
-project's root: the well junction models (`benches/junctions.spice`), the stage's well areas that
-the layout generator writes (`build/layout/pump_stage.wells.spice`), the device ratings
-(`pumpsize ratings`, from `tool/kits/sky130.tcl`) and pump_core's output capacitor
-(`pumpsize core`). `make bench-params` writes the last two into `build/bench/`.
+project's root: the well junction models (`benches/junctions.spice`), the stages' well areas
+that the layout generators write (`build/layout/pump_stage.wells.spice` and
+`build/layout/pump_out.wells.spice`), the device ratings (`pumpsize ratings`, from
+`tool/kits/sky130.tcl`) and pump_core's output capacitor (`pumpsize core`). `make bench-params` writes the last two into `build/bench/`.
 
 `make report-schematic` runs the stage and chain benches on the schematic netlists at the CI
 corners and prints each prediction beside its simulated figure and the error
