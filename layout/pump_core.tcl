@@ -141,7 +141,7 @@ proc pump_core::fvia {frame kind x y} {
     via $kind {*}[map $frame $x $y]
 }
 
-proc pump_core::place {inst info orient ox oy} {
+proc pump_core::place_cell {inst info orient ox oy} {
     # Place a subcell by its own origin and name the instance
     lassign [dict get $info bbox] b1 b2 b3 b4
     set frame [frame_of $ox $oy $orient]
@@ -365,11 +365,11 @@ proc pump_core::draw {sizes stage out} {
     set oy_top [expr {$edge_top + $s4}]
     set cells {}
     for {set k 1} {$k <= 4} {incr k} {
-        lappend cells [place x$k $stage v [expr {$x_left + ($k - 1) * ($W + $g) - $s1}] $oy_top]
+        lappend cells [place_cell x$k $stage v [expr {$x_left + ($k - 1) * ($W + $g) - $s1}] $oy_top]
     }
-    lappend cells [place x5 $stage h [expr {$x_low + $s1}] [expr {$edge_low - $s4}]]
+    lappend cells [place_cell x5 $stage h [expr {$x_low + $s1}] [expr {$edge_low - $s4}]]
     set x6_right [expr {$x_low - $W - $g6}]
-    lappend cells [place x6 $out h [expr {$x6_right + $o1}] [expr {$edge_low - $o4}]]
+    lappend cells [place_cell x6 $out h [expr {$x6_right + $o1}] [expr {$edge_low - $o4}]]
     lassign $cells c1 c2 c3 c4 c5 c6
     edit $cell
 
