@@ -207,6 +207,7 @@ cp layout/pump_out.tcl "$po/layout/"
 # Run pump_core.tcl on bad parameter files
 # The sizes are read before any subcell, so these cases need no GDS.
 core() { sh -c "cd '$tmp' && layout/run_magic.sh layout/pump_core.tcl pump_core"; }
+core_log() { core && grep '^pump_core: C_out' "$tmp/build/layout/pump_core.magic.log"; }
 cp layout/pump_core.tcl "$tmp/layout/"
 grep -v 'cout_units' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
 check "pump_core with cout_units missing fails" 1 'pump_core has no cout_units' core
@@ -233,6 +234,23 @@ check "pump_core without pump_out.gds fails" 1 'no readable build/layout/pump_ou
 cp build/layout/pump_stage.gds "$tmp/build/layout/pump_out.gds"
 check "pump_core with a pump_out.gds of another cell fails" 1 'build/layout/pump_out\.gds holds no cell pump_out' core
 rm -f "$tmp/build/layout/pump_out.gds"
+
+# Count the units inside the block either side of its room
+cp build/layout/pump_stage.gds build/layout/pump_out.gds "$tmp/build/layout/"
+sed 's/^\( *cout_units *\).*$/\121/' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_core with 21 units puts none below the block" 0 'C_out 21 units, room for 21 in the block, 0 below it' core_log
+sed 's/^\( *cout_units *\).*$/\122/' design/vpp_pump.params > "$tmp/design/vpp_pump.params"
+check "pump_core with 22 units puts one below the block" 0 'C_out 22 units, room for 21 in the block, 1 below it' core_log
+
+# Place a pump_out whose VPP is still the met2 track
+cp design/vpp_pump.params "$tmp/design/"
+sed 's/^\( *VPP  \)metal4 \[list .*$/\1metal2 [list [expr {$W - $tag}] [expr {$y_low - $v1_m2_y}] $W [expr {$y_low + $v1_m2_y}]] \\/' \
+    layout/pump_out.tcl > "$po/layout/pump_out.tcl"
+cp design/vpp_pump.params "$po/design/"
+sh -c "cd '$po' && layout/run_magic.sh layout/pump_out.tcl pump_out" > /dev/null 2>&1 &&
+    cp "$po/build/layout/pump_out.gds" "$tmp/build/layout/"
+check "pump_core with pump_out's VPP on met2 fails" 1 'pump_out labels VPP on metal2, not on metal4' core
+cp layout/pump_out.tcl "$po/layout/"
 
 # Fail a run in which nothing passed
 echo "$pass passed, $failed failed"
