@@ -7,6 +7,7 @@ SHELL := /bin/bash
 # List the cells of each view
 NETLIST_CELLS := pump_stage pump_out pump_core
 LAYOUT_CELLS  := pump_stage
+LAYOUT_CELLS  += pump_out pump_core
 NETLISTS := $(NETLIST_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.gds)
 # Make HOME/.xschem and keep undo in memory, because xschem runs side by side can exit 1
@@ -86,8 +87,9 @@ repeat:
 	$(OPEN_PREDICTIONS) --out $(REPEAT)/open.predictions
 
 layout: $(LAYOUTS)
-build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl
 	layout/run_magic.sh $< $*
+build/layout/pump_core.gds: build/layout/pump_stage.gds build/layout/pump_out.gds
 
 # Write the device ratings and pump_core's output capacitor for the benches
 bench-params:
