@@ -9,8 +9,9 @@ from the second review of the plan (issue 7, case 1), and S-01 to S-05 from the 
 chosen stage (selected wells and a ramped clock swing, ``doc/stage_study.rst``), held on the
 requirements and the change alone before its layout was drawn (issue 11). R-01 to R-09 come
 from the review of issues 9 to 11 and are repaired in issue 19. O-01 to O-04 are the cases
-that drew the switched output stage of pump_core (issue 12), and RV-01 onwards the findings of
-the review of that change, held on the requirements and the change alone.
+that drew the switched output stage of pump_core (issue 12), RV-01 to RV-09 the findings of the
+review of that change (held on the requirements and the change alone, with ngspice probes of its
+own in a regulation loop with an ideal comparator), and F-01 the floorplan's.
 
 Where a row quotes the chain bench after extraction, only its five stages are extracted: the
 output stage there is the first pump_out's schematic netlist (two native diodes). Since issue
@@ -461,3 +462,90 @@ except where a row says otherwise.
        The ``soa`` row of the reg bench judges regulation and sleep.
      - partly covered: the open bench's band window (``tests/open_bench.test.sh``); the reg
        bench is not built yet.
+   * - RV-01
+     - One gate, GA, drives both MS6 and MO, so MO conducts from VPP back into node 6 whenever GA
+       sits at node 5 with node 6 low: in the gap after PHI2 falls and through every skipped PHI1
+       slot of regulation. The droop re-triggers the comparator, so PHI2 never skips.
+     - high
+     - Not mended in issue 12. MO gets a gate of its own, pulled to node 5 only while Y is boosted
+       and held at the higher of VPP and X otherwise (a local inverter on Y); GA then drives MS6
+       alone. The open bench clocks without skips, so its figures stand.
+     - not built yet: the reg bench, which must print the charge that flows back through VPP and
+       the pulses of each phase. Reviewer's probe rg_tt2 (tt, ideal comparator at 5.28 V): 152.8 pC
+       back against 183.7 pC forward from 10 to 13 us.
+   * - RV-02
+     - At 45 uA the pump falls into the low state of O-02, from enable and after a 10 to 45 uA
+       step, and in regulation X rises only 0.56 to 0.7 V above VPP, because its charge is shared
+       with GA and NW, so MS6 sees 1.2 to 1.4 V of drive rather than about 2 VDD.
+     - high
+     - Not mended in issue 12. After RV-01, CX and CY are sized for a full swing against the load
+       of GA and NW, and the 45 uA case is simulated before the stage capacitance is trusted.
+     - not built yet: the heavy bench and the load45 rows. Reviewer's probes h45_tt (3.35 V at 15
+       us) and st45_tt.
+   * - RV-03
+     - The settle row (6 us) fails at every corner in the reviewer's regulation probes: 7.80 / 7.90
+       / 6.93 us at tt / ss 120 C / ff -40 C with a 2 us soft start, with 81 pC of 419 pC flowing
+       back in the first 10 us at tt.
+     - high
+     - Not mended in issue 12; follows RV-01 and the soft start of clkgen (issue 20).
+     - not built yet: the reg bench (row settle).
+   * - RV-04
+     - Junctions are forward-biased past 300 mV in regulation, at start-up and in sleep: X falls
+       0.43 to 0.49 V below VPP (n+ in the p-well tied to VPP) at each PHI1 fall; Y rises 0.48 to
+       0.53 V above NW at each PHI2 rise, because the 1 um selectors lag; X and MO's drain rise
+       0.45 to 0.48 V above NW at start-up; PW rises 0.34 V above VPP (MDO's n+) in sleep.
+     - high
+     - Not mended in issue 12. Candidates: the boost pair's p-well selected to the lower of X and
+       Y, a reservoir on NW with wider selectors, and MDO's well selected against VPP.
+     - partly covered: the open and start benches print the x6 terms of each junction kind (rows
+       chain_body_fwd and start_body_fwd, in signoff/pending); regulation and sleep wait for the
+       reg bench.
+   * - RV-05
+     - Ratings are exceeded in regulation with VPP at most 5.6 V: stage 5's native reaches VBS
+       -5.77 to -6.14 V, and node 6's capacitor 5.01 to 5.23 V, at start-up and after load steps.
+     - high
+     - Not mended in issue 12; stage 5's native becomes an isolated device like pump_out's MD, and
+       node 6's capacitor a series pair (unbuilt:cell:pump_stage_top).
+     - partly covered: chain_native_rating and chain_mim_rating on the open bench's start-up
+       window; the soa row of the reg bench is not built yet.
+   * - RV-06
+     - Judging the open-loop ratings only while VPP is at most 5.6 V (O-04) screens start-up but
+       sees nothing of regulation, steps, sleep or re-enable, where RV-04 and RV-05 arise.
+     - medium
+     - The band window is a start-up screen only and is never taken as evidence for the soa row;
+       the whole run's margins are printed as a loss-of-regulation case.
+     - partly covered: the open bench's *_open_v figures; the soa row waits for the reg bench.
+   * - RV-07
+     - n_burst = 1 as written asks the decision taken after a transfer to gate the very next phase
+       within the 0.2 ns gap, which cannot be built at ss 120 C without runts. Built with one
+       enable flop a phase, clocked by the other phase, the decision comes one phase later and the
+       comparator must decide at 200 MHz.
+     - medium
+     - clkgen (issue 20) specifies the sampling edge (the rising edge of the preceding phase), one
+       enable flop a phase, and the comparator's power at 200 MHz; the ripple model takes t_delay
+       of T/2 to 1.5 T.
+     - not built yet: the clk bench's shortest-pulse case over decision changes, and a regulation
+       run at ss with the comparator's delay.
+   * - RV-08
+     - The ripple model (n_burst bursts of C (V_oc - V_reg)/N) misses the reviewer's regulation
+       probes by -4 to -74 %, because back-flow (RV-01) and decision timing (RV-07) set the ripple.
+     - medium
+     - The ripple model is derived again from the simulated charge a burst once RV-01 and RV-07 are
+       settled, and C_out is checked against simulation.
+     - not built yet: row predict_ripple on the reg bench.
+   * - RV-09
+     - A 10 uA sink that draws from t = 0 holds VPP negative before enable, so every junction on
+       VPP conducts at t = 0 for a reason that is not in the circuit.
+     - low
+     - The open and start benches start their sink at 1 us (1.01 us at full current), after the
+       clocks; the reg bench must do the same or clamp it at 0 V.
+     - covered for the open and start benches (their sink's pwl); the reg bench is not built yet.
+   * - F-01
+     - The floorplan holds 21 of the 23 C_out units inside 295 x 148 um; pump_core's generator
+       draws the other 2 in a row below the block, so that pump_core matches its schematic.
+     - high
+     - Not mended in issue 12. Candidates (doc/floorplan.rst): fewer units once the ripple model is
+       redone (RV-08), the plates 1.14 um over the guard ring on the right edge (22 units), or
+       stacked MIM.
+     - partly covered: pump_core's generator prints the count inside the block
+       (tests/run_magic.test.sh); the block rows width and height wait for vpp_pump's layout.
