@@ -17,11 +17,12 @@ Built so far:
 | part | state |
 |---|---|
 | `pump_stage` | one charge-transfer stage with selected wells and two MIM units, from schematic to layout to sign-off after extraction (`doc/pump_stage.rst`, chosen by the study in `doc/stage_study.rst`) |
-| `pump_out` | the output stage (MS and the PMOS output switch MO on a boosted gate, MO in `mo_nf` fingers), from schematic to layout with selected wells (`doc/pump_out.rst`) |
+| `pump_out` | the output stage: MS6 onto node 6 and the PMOS MO onto VPP, both gated by GA, which a pass pair ties to node 5 or to the boost node X; X and Y are held one boost above VPP by a cross-coupled pair (MO in `mo_nf` fingers); from schematic to layout with selected wells (`doc/pump_out.rst`). MO conducts back from VPP in the gaps and in skipped cycles (review finding RV-01, `doc/design_review.rst`), so regulation waits for its own gate |
 | `pump_core` | five stages, the output stage and the output capacitor C_out, from schematic to layout round one clock channel; C_out is drawn unit by unit from the parameter file in both views, 21 of its 23 units inside the block and 2 below it (`doc/floorplan.rst`) |
 | `benches/stage.spice` | the stage in steady state, run by signoff |
 | `benches/open.predictions` | the tool's predicted open-loop output and ripple at each CI corner's own supply and at 1.0 V, which `benches/open_post.tcl` compares with each run of the open bench |
-| `benches/chain.spice` | five stages and the output stage from enable, loop open, with the well junctions as diodes (`benches/junctions.spice`): the worst forward bias of each kind of junction and the margin of each device kind to its ratings, run by signoff and by `pumpsize simulate` |
+| `benches/open.spice` | pump_core from enable, loop open, with the well junctions as diodes (`benches/junctions.spice`): the open-loop output and ripple, the worst forward bias of each kind of junction in steady state, and the margin of each device kind to its ratings while VPP is at most vout_max (and over the whole run), run by signoff at the CI corners and at 1.0 V, and by `pumpsize simulate` |
+| `benches/start.spice` | pump_core from enable through the ramp of the clock swing and 50 periods more: the worst forward bias of each kind of junction and the output reached, run by signoff |
 | device tables | gm/ID of nfet_01v8_lvt and pfet_01v8_lvt, the native diode's drop, the switches' on-resistance, the MIM's density, mismatch of the comparator pair and the divider's resistors |
 | `pumpsize` | specification reader, worst corner, pump equations with the charge each stage returns, predictions, design check, sizing of the pump (`doc/sizing.rst`), the kit's device ratings and the parts they force stage by stage, prediction beside simulation |
 
@@ -110,10 +111,10 @@ and VBS are taken against it (`tool/kits/sky130.tcl`, with the kit pages it foll
 The benches include files by `$ROOT/...`, which signoff and `pumpsize simulate` replace with the
 project's root: the well junction models (`benches/junctions.spice`), the stages' well areas
 that the layout generators write (`build/layout/pump_stage.wells.spice` and
-`build/layout/pump_out.wells.spice`), the device ratings (`pumpsize ratings`, from
-`tool/kits/sky130.tcl`) and pump_core's output capacitor (`pumpsize core`). `make bench-params` writes the last two into `build/bench/`.
+`build/layout/pump_out.wells.spice`), the device ratings and VPP's highest regulated level (`pumpsize ratings`, from
+`tool/kits/sky130.tcl` and the row vout_max), which `make bench-params` writes into `build/bench/`.
 
-`make report-schematic` runs the stage and chain benches on the schematic netlists at the CI
+`make report-schematic` runs the stage and open benches on the schematic netlists at the CI
 corners and prints each prediction beside its simulated figure and the error
 (`build/report/schematic.md`). `report` reads a CSV whose header is `name,corner,view,value`.
 Each error is judged against a row of the specification: `predict_ripple` (20 %) for the ripple,
