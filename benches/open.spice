@@ -104,8 +104,12 @@ let split5 = v(xcore.x5.nw) - v(xcore.x5.pw)
 meas tran m_split5 max split5 from=0 to=$&tstop
 let split6 = v(xcore.x6.nw) - v(xcore.x6.pw)
 meas tran m_split6 max split6 from=0 to=$&tstop
+* The output stage's NW, misnamed, would float up to VPP through the diode of its second p-well,
+* so it must also rise above VPP. In a working stage X and Y lift it by about VDD.
+let split7 = v(xcore.x6.nw) - v(vpp)
+meas tran m_split7 max split7 from=0 to=$&tstop
 let well_ok = 0
-let split_least = min(min(min(m_split1, m_split2), min(m_split3, m_split4)), min(m_split5, m_split6))
+let split_least = min(min(min(m_split1, m_split2), min(m_split3, m_split4)), min(min(m_split5, m_split6), m_split7))
 if split_least >= vdd/2
   let well_ok = 1
 else
@@ -236,6 +240,9 @@ let v_hvn_vgs = max(v_hvn_vgs, v(xcore.x6.ga) - min(v(xcore.n5), v(xcore.n6)))
 let v_hvn_vgs = max(v_hvn_vgs, v(xcore.n6) - min(v(xcore.x6.ga), v(xcore.n5)))
 let v_hvn_vgs = max(v_hvn_vgs, v(xcore.x6.y) - min(v(vpp), v(xcore.x6.x)))
 let v_hvn_vgs = max(v_hvn_vgs, v(xcore.x6.x) - min(v(vpp), v(xcore.x6.y)))
+* MD and MDO have their gates on their drains, so they reach the VGS rating at half the VDS one.
+let v_hvn_vgs = max(v_hvn_vgs, v(xcore.n5) - min(v(xcore.n5), v(xcore.n6)))
+let v_hvn_vgs = max(v_hvn_vgs, v(xcore.n6) - min(v(xcore.n6), v(vpp)))
 * The stages' MP, and the output stage's MP6 and MO
 let v_hvp_vds = abs(v(xcore.x1.gate) - v(xcore.n2))
 let v_hvp_vds = max(v_hvp_vds, abs(v(xcore.x2.gate) - v(xcore.n3)))

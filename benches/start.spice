@@ -88,8 +88,12 @@ let split5 = v(xcore.x5.nw) - v(xcore.x5.pw)
 meas tran m_split5 max split5 from=0 to=$&tstop
 let split6 = v(xcore.x6.nw) - v(xcore.x6.pw)
 meas tran m_split6 max split6 from=0 to=$&tstop
+* The output stage's NW, misnamed, would float up to VPP through the diode of its second p-well,
+* so it must also rise above VPP. In a working stage X and Y lift it by about VDD.
+let split7 = v(xcore.x6.nw) - v(vpp)
+meas tran m_split7 max split7 from=0 to=$&tstop
 let well_ok = 0
-let split_least = min(min(min(m_split1, m_split2), min(m_split3, m_split4)), min(m_split5, m_split6))
+let split_least = min(min(min(m_split1, m_split2), min(m_split3, m_split4)), min(min(m_split5, m_split6), m_split7))
 if split_least >= vdd/2
   let well_ok = 1
 else
@@ -167,7 +171,10 @@ let f_native = max(f_native, -v(xcore.n5))
 foreach kind pw nw dnw sub native
   meas tran m_start_$kind max f_$kind from=0 to=$&tstop
 end
-meas tran m_vout find v(vpp) at=$&tstop
+
+* Read VPP at the run's last point
+* A find at tstop can fall just past the last point, which rounding leaves a hair short of it.
+let m_vout = v(vpp)[length(v(vpp)) - 1]
 
 * Scale and print the figures
 * Nothing is printed when a well net is not the cell's own, so the run gives no figures.
