@@ -89,11 +89,10 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/run_magic.sh design/vpp_pump.params tool/kits/sky130.tcl
 	layout/run_magic.sh $< $*
 
-# Write the device ratings and pump_core's output capacitor for the benches
+# Write the device ratings for the benches
 bench-params:
 	@mkdir -p build/bench
 	tclsh tool/pumpsize.tcl ratings --spec signoff/vpp_pump.toml --out build/bench/ratings.spice
-	tclsh tool/pumpsize.tcl core --params design/vpp_pump.params --out build/bench/core.spice
 
 # Run the stage bench on the schematic at tt
 bench-stage: netlists layout bench-params
@@ -108,10 +107,11 @@ signoff: repeat netlists layout bench-params
 JOBS ?= $(shell nproc)
 export JOBS
 OWN_TESTS := tests/all.tcl
-OWN_TESTS += tests/chain_bench.test.sh
+OWN_TESTS += tests/core_bench.test.sh
+OWN_TESTS += tests/core_rating.test.sh
 OWN_TESTS += tests/stage_bench.test.sh
 OWN_TESTS += tests/planted.test.sh
-OWN_TESTS += tests/chain_phase.test.sh
+OWN_TESTS += tests/core_phase.test.sh
 OWN_TESTS += tests/stage_cap.test.sh
 OWN_TESTS += tests/junctions.test.sh
 OWN_TESTS += tests/run_magic.test.sh

@@ -40,23 +40,27 @@ slots_in "$tmp/slots"
 echo "set num_threads=1" > "$tmp/.spiceinit"
 
 # Make the root that the benches' $ROOT includes read
-# It holds the junction models from benches/ and the tests' own well sizes, ratings and output
-# capacitor.
+# It holds the junction models from benches/ and the tests' own well sizes and ratings.
 root=$tmp/root
-for f in "$cases/wells.spice" "$cases/ratings.spice" "$cases/core.spice" benches/junctions.spice; do
+for f in "$cases/wells.spice" "$cases/out_wells.spice" "$cases/ratings.spice" benches/junctions.spice; do
     [ -f "$f" ] || stop "no $f"
 done
-mkdir -p "$root/benches" "$root/build/layout" "$root/build/bench" "$root/build/netlist"
+mkdir -p "$root/benches" "$root/build/layout" "$root/build/bench"
 cp benches/junctions.spice "$root/benches/junctions.spice"
 cp "$cases/wells.spice" "$root/build/layout/pump_stage.wells.spice"
+cp "$cases/out_wells.spice" "$root/build/layout/pump_out.wells.spice"
 cp "$cases/ratings.spice" "$root/build/bench/ratings.spice"
-cp "$cases/core.spice" "$root/build/bench/core.spice"
 
-# Set the output stage that the chain bench includes
-# use_output FILE copies FILE in as pump_out's netlist, and no FILE leaves none.
-use_output() {
-    rm -f "$root/build/netlist/pump_out.spice"
-    [ -z "${1:-}" ] || cp "$1" "$root/build/netlist/pump_out.spice"
+# Take pump_core's wiring from its netlist
+# xschem's netlist also holds pump_stage and pump_out, which the stand-ins replace, so use_core
+# copies the pump_core subcircuit alone to $core.
+use_core() {
+    local net=$PWD/build/netlist/pump_core.spice
+    [ -s "$net" ] || stop "no $net (make netlists)"
+    core=$tmp/pump_core.spice
+    awk '/^\.subckt pump_core /, /^\.ends/' "$net" > "$core"
+    grep -q '^x6 n5 n6 PHI2 VPP VSS pump_out$' "$core" || stop "no x6 pump_out in pump_core of $net"
+    [ "$(grep -c ' pump_stage$' "$core")" -eq 5 ] || stop "pump_core of $net does not hold five pump_stage"
 }
 
 # Start a bench at tt behind the given lines

@@ -141,7 +141,7 @@ test override_to_an_unknown_plate_fails {} -body {
     size::apply_overrides [dict get $result sizes] {pump_core.cout_plate {vss "why"}} 0.005
 } -returnCodes error -match glob -result {*pump_core.cout_plate: 'vss' is none of vdd, pair*}
 
-# ---- pump_core's output capacitance and bench file
+# ---- pump_core's output capacitance
 
 # A unit of 30 x 30 um at 2 fF/um2 and 0.1 fF/um is 1800 + 12 = 1812 fF, so 8 units on VDD give
 # 14.496 pF and 8 units in pairs a quarter, 3.624 pF.
@@ -157,41 +157,6 @@ test c_out_of_an_unknown_plate_fails {} -body {
 test c_out_without_a_plate_fails {} -body {
     predict::c_out_f {cout_units 8 cout_w 30 cout_l 30} {ca_f_per_um2 2e-15 cp_f_per_um 0}
 } -returnCodes error -match glob -result {*pump_core has no cout_plate*}
-
-# Write a parameter file and run pumpsize core on it
-proc core {name core_sizes} {
-    set params [file join $::work $name.params]
-    set f [open $params w]
-    puts $f "# test parameters: $name"
-    puts $f "pump_core [list $core_sizes]"
-    close $f
-    set out [file join $::work $name.spice]
-    exec [info nameofexecutable] [file join $::root tool pumpsize.tcl] core --params $params --out $out
-    set f [open $out]
-    set text [read $f]
-    close $f
-    return [lsearch -all -inline -regexp [split $text \n] {^x}]
-}
-test core_on_vdd_writes_units_to_vdd {} -body {
-    core vdd {cout_units 3 cout_w 30.000 cout_l 30.000 cout_plate vdd}
-} -result [list "xcout1 vpp vdd sky130_fd_pr__cap_mim_m3_1 W=30.000 L=30.000" \
-    "xcout2 vpp vdd sky130_fd_pr__cap_mim_m3_1 W=30.000 L=30.000" \
-    "xcout3 vpp vdd sky130_fd_pr__cap_mim_m3_1 W=30.000 L=30.000"]
-test core_in_pairs_writes_pairs_through_the_middle {} -body {
-    core pair {cout_units 4 cout_w 30.000 cout_l 30.000 cout_plate pair}
-} -result [list "xcout1a vpp cout_mid sky130_fd_pr__cap_mim_m3_1 W=30.000 L=30.000" \
-    "xcout1b cout_mid vss sky130_fd_pr__cap_mim_m3_1 W=30.000 L=30.000" \
-    "xcout2a vpp cout_mid sky130_fd_pr__cap_mim_m3_1 W=30.000 L=30.000" \
-    "xcout2b cout_mid vss sky130_fd_pr__cap_mim_m3_1 W=30.000 L=30.000"]
-test core_in_pairs_with_an_odd_count_fails {} -body {
-    core odd {cout_units 3 cout_w 30.000 cout_l 30.000 cout_plate pair}
-} -returnCodes error -match glob -result {*gives 3 units in series pairs, an odd count*}
-test core_without_a_plate_fails {} -body {
-    core no_plate {cout_units 3 cout_w 30.000 cout_l 30.000}
-} -returnCodes error -match glob -result {*no_plate.params has no pump_core cout_plate*}
-test core_with_an_unknown_plate_fails {} -body {
-    core bad_plate {cout_units 3 cout_w 30.000 cout_l 30.000 cout_plate vss}
-} -returnCodes error -match glob -result {*cout_plate 'vss', neither vdd nor pair*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

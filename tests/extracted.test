@@ -35,8 +35,8 @@ proc report {tree pending} {
 test figures_of_the_three_corners {} -body {
     collected good
 } -result {{v_out_load tt_27 extracted 5.7} {ripple_open tt_27 extracted 1.1} {v_out_load ss_120 extracted 5.7} {ripple_open ss_120 extracted 3.0} {v_out_load ff_m40 extracted 5.7} {ripple_open ff_m40 extracted 1.1}}
-test names_are_those_of_the_chain_bench {the schematic report's names} -body {
-    list [dict get $simulate::extracted open] [dict get $simulate::benches chain figures]
+test names_are_those_of_the_open_bench {the schematic report's names} -body {
+    list [dict get $simulate::extracted open] [dict get $simulate::benches open figures]
 } -result {{vout_open v_out_load ripple_open_mv ripple_open} {vout_open v_out_load ripple_open_mv ripple_open}}
 
 # ---- a tree that cannot be read fails

@@ -12,10 +12,10 @@ slots_in "$tmp/slots"
 # A row gives the patch in tests/faults/, the failure line that the case must print on the
 # patched copy, and the case's command.
 plants=(
-    "chain_twide_one_edge|FAIL mim_stage4: phi1_gap1 = |tests/chain_phase.test.sh mim_stage4"
-    "chain_mim_node4_phase|FAIL mim_stage4: mim_margin_v = |tests/chain_phase.test.sh mim_stage4"
-    "chain_mim_node5_node4|FAIL mim_stage5: mim_margin_v = |tests/chain_phase.test.sh mim_stage5"
-    "chain_nvt_vds_min|FAIL mim_stage4: nvt_margin_v = |tests/chain_phase.test.sh mim_stage4"
+    "open_twide_one_edge|FAIL mim_stage4: phi1_gap1 = |tests/core_phase.test.sh mim_stage4"
+    "open_mim_node4_phase|FAIL mim_stage4: mim_margin_v = |tests/core_phase.test.sh mim_stage4"
+    "open_mim_node5_node4|FAIL mim_stage5: mim_margin_v = |tests/core_phase.test.sh mim_stage5"
+    "open_nvt_vds_min|FAIL mim_stage4: nvt_margin_v = |tests/core_phase.test.sh mim_stage4"
     "junction_ps2dn_cta_ctp|FAIL models_120: c_ps2dn = |tests/junctions.test.sh"
     "junction_pd2nw_cta_sign|FAIL models_120: c_pd2nw = |tests/junctions.test.sh"
     "bench_lib_pass_down|FAIL two passes count two|tests/bench_lib.test.sh"
@@ -23,11 +23,17 @@ plants=(
 )
 
 # Copy what the cases read
-# Every patch touches benches/ or tests/, and the copies hold nothing else, so the working tree
-# is never patched.
+# Every patch touches benches/ or tests/, and the copies hold nothing else but pump_core's
+# netlist, so the working tree is never patched.
 clean=$tmp/clean
-mkdir -p "$clean"
+net=build/netlist/pump_core.spice
+if [ ! -s "$net" ]; then
+    echo "FAIL no $net (make netlists)"
+    exit 1
+fi
+mkdir -p "$clean/build/netlist"
 cp -r benches tests "$clean/"
+cp "$net" "$clean/build/netlist/"
 
 # Start a case in a copy
 # start_case DIR LOG COMMAND... runs COMMAND from DIR in the background. The case's own runs take

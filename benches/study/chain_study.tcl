@@ -19,7 +19,7 @@ foreach {label value} [list RAMP_CYCLES $ramp PERIODS $periods EDGE_DIV $edge_di
 }
 
 # Set the enable window in periods
-# The window ends 50 periods after the ramp, and never before benches/chain.spice's own window
+# The window ends 50 periods after the ramp, and never before the start bench's run
 # (2 + 200 + 50 periods), so that a run without a ramp is judged over as long a start as the bench.
 set start 2
 set enable_end [expr {max($start + $ramp + 50, 252)}]

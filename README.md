@@ -21,7 +21,8 @@ Built so far:
 | `pump_core` | five stages, the output stage and the output capacitor C_out, schematic only; C_out is drawn unit by unit from the parameter file |
 | `benches/stage.spice` | the stage in steady state, run by signoff |
 | `benches/open.predictions` | the tool's predicted open-loop output and ripple at each CI corner's own supply and at 1.0 V, which `benches/open_post.tcl` compares with each run of the open bench |
-| `benches/chain.spice` | five stages and the output stage from enable, loop open, with the well junctions as diodes (`benches/junctions.spice`): the worst forward bias of each kind of junction and the margin of each device kind to its ratings, run by signoff and by `pumpsize simulate` |
+| `benches/open.spice` | pump_core from enable, loop open, with the well junctions as diodes (`benches/junctions.spice`): the output and its ripple, the worst forward bias of each kind of junction in steady state, and the margin of each device kind to its ratings while VPP is at most the top of the regulated band (and over the whole run beside it), run by signoff and by `pumpsize simulate` |
+| `benches/start.spice` | pump_core from enable through the ramp of the clock swing and 50 periods more: the worst forward bias of each kind of junction, run by signoff |
 | device tables | gm/ID of nfet_01v8_lvt and pfet_01v8_lvt, the native diode's drop, the switches' on-resistance, the MIM's density, mismatch of the comparator pair and the divider's resistors |
 | `pumpsize` | specification reader, worst corner, pump equations with the charge each stage returns, predictions, design check, sizing of the pump (`doc/sizing.rst`), the kit's device ratings and the parts they force stage by stage, prediction beside simulation |
 
@@ -72,7 +73,6 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
     tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out FILE.csv
     tclsh tool/pumpsize.tcl report   --spec signoff/vpp_pump.limits.toml --simulated FILE.csv [--pending signoff/pending]
     tclsh tool/pumpsize.tcl ratings  --spec signoff/vpp_pump.toml --out FILE.spice
-    tclsh tool/pumpsize.tcl core     --params design/vpp_pump.params --out FILE.spice
     tclsh tool/pumpsize.tcl open-predictions --spec signoff/vpp_pump.toml --out FILE
     tclsh tool/pumpsize.tcl extracted --spec signoff/vpp_pump.toml --runs build/signoff/vpp_pump/spec --out FILE.csv
 
@@ -108,12 +108,13 @@ two channel terminals and that of a PMOS the higher, whichever way the device co
 and VBS are taken against it (`tool/kits/sky130.tcl`, with the kit pages it follows).
 
 The benches include files by `$ROOT/...`, which signoff and `pumpsize simulate` replace with the
-project's root: the well junction models (`benches/junctions.spice`), the stage's well areas that
-the layout generator writes (`build/layout/pump_stage.wells.spice`), the device ratings
-(`pumpsize ratings`, from `tool/kits/sky130.tcl`) and pump_core's output capacitor
-(`pumpsize core`). `make bench-params` writes the last two into `build/bench/`.
+project's root: the well junction models (`benches/junctions.spice`), the well areas that the
+layout generators write (`build/layout/pump_stage.wells.spice` and
+`build/layout/pump_out.wells.spice`), and the device ratings with the top of VPP's regulated band
+(`pumpsize ratings`, from `tool/kits/sky130.tcl` and the row `vout_max`), which
+`make bench-params` writes into `build/bench/`.
 
-`make report-schematic` runs the stage and chain benches on the schematic netlists at the CI
+`make report-schematic` runs the stage and open benches on the schematic netlists at the CI
 corners and prints each prediction beside its simulated figure and the error
 (`build/report/schematic.md`). `report` reads a CSV whose header is `name,corner,view,value`.
 Each error is judged against a row of the specification: `predict_ripple` (20 %) for the ripple,
