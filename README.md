@@ -73,7 +73,6 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
     tclsh tool/pumpsize.tcl simulate --spec signoff/vpp_pump.toml --out FILE.csv
     tclsh tool/pumpsize.tcl report   --spec signoff/vpp_pump.limits.toml --simulated FILE.csv [--pending signoff/pending]
     tclsh tool/pumpsize.tcl ratings  --spec signoff/vpp_pump.toml --out FILE.spice
-    tclsh tool/pumpsize.tcl core     --params design/vpp_pump.params --out FILE.spice
     tclsh tool/pumpsize.tcl open-predictions --spec signoff/vpp_pump.toml --out FILE
     tclsh tool/pumpsize.tcl extracted --spec signoff/vpp_pump.toml --runs build/signoff/vpp_pump/spec --out FILE.csv
 
@@ -109,10 +108,11 @@ two channel terminals and that of a PMOS the higher, whichever way the device co
 and VBS are taken against it (`tool/kits/sky130.tcl`, with the kit pages it follows).
 
 The benches include files by `$ROOT/...`, which signoff and `pumpsize simulate` replace with the
-project's root: the well junction models (`benches/junctions.spice`), the stages' well areas
-that the layout generators write (`build/layout/pump_stage.wells.spice` and
-`build/layout/pump_out.wells.spice`), the device ratings and VPP's highest regulated level (`pumpsize ratings`, from
-`tool/kits/sky130.tcl` and the row vout_max), which `make bench-params` writes into `build/bench/`.
+project's root: the well junction models (`benches/junctions.spice`), the well areas that the
+layout generators write (`build/layout/pump_stage.wells.spice` and
+`build/layout/pump_out.wells.spice`), and the device ratings with the top of VPP's regulated band
+(`pumpsize ratings`, from `tool/kits/sky130.tcl` and the row `vout_max`), which
+`make bench-params` writes into `build/bench/`.
 
 `make report-schematic` runs the stage and open benches on the schematic netlists at the CI
 corners and prints each prediction beside its simulated figure and the error
