@@ -209,9 +209,10 @@ except where a row says otherwise.
      - medium
      - Selected wells are labelled alike in both views, and the bench fails when the net carries
        only the added diode.
-     - covered: ``benches/chain.spice`` and ``benches/stage.spice`` print no figure unless
-       every stage's NW rises at least VDD/2 above its PW, which a net holding only the bench's
-       diodes never does. ``tests/chain_bench.test.sh`` runs stand-ins with PW or NW misnamed
+     - covered: ``benches/open.spice``, ``benches/start.spice`` and ``benches/stage.spice``
+       print no figure unless every cell's NW rises at least VDD/2 above its PW (and pump_out's NW
+       above VPP), which a net holding only the bench's diodes never does.
+       ``tests/core_bench.test.sh`` (until issue 12 ``tests/chain_bench.test.sh``) runs stand-ins with PW or NW misnamed
        and the study stage with its p-well renamed, and ``tests/stage_bench.test.sh`` a stand-in
        whose wells never part; each must print the warning and no figure. PW and NW are labelled
        in the layout and named in the schematic, and LVS compares them.
@@ -222,8 +223,8 @@ except where a row says otherwise.
      - Hand decks repeat the instance.
      - covered: ``tests/stage_cap.test.sh`` measures the charge that a 1 V step on CLK moves
        into NODE of the schematic netlist against ``cap_units`` units by hand (3.636 pF at tt),
-       and a copy with one instance of ``MF=2`` must give half. The output capacitor of the
-       chain bench is written as repeated instances (``pumpsize core``).
+       and a copy with one instance of ``MF=2`` must give half. The output capacitor of
+       pump_core is drawn as repeated instances in its schematic (the writer's CO1 to CO23).
    * - J-01
      - Body and well junctions conduct at enable and in the non-overlap gaps: a falling edge
        pulls node 2 to about -0.2 V at enable, so stage 1's p-well sits about 1.4 V above its
@@ -234,11 +235,11 @@ except where a row says otherwise.
        NODE, the deep n-well and MP's n-well from NODE and NEXT, and the clock swing ramps over
        200 periods at enable. That cuts the enable figure from 1.5 V to 0.54 to 0.69 V and the
        steady one to 0.36 to 0.38 V (five extracted stages), but does not meet 300 mV (S-01, S-02).
-     - partly covered, measured and not met: signoff's ``chain`` bench (every junction kind of
-       five stages and the output stage, well junctions as diodes from the layout's well areas)
+     - partly covered, measured and not met: signoff's ``open`` and ``start`` benches on
+       pump_core (until issue 12 the ``chain`` bench; every junction kind of five stages and the output stage, well junctions as diodes from the layout's well areas)
        and ``stage`` bench on the extracted stage at the three CI corners (rows
        ``start_body_fwd``, ``chain_body_fwd``, ``stage_body_fwd``, stretch, with their
-       ``unmet:`` rows). ``tests/chain_bench.test.sh`` and ``tests/stage_bench.test.sh`` check
+       ``unmet:`` rows). ``tests/core_bench.test.sh`` and ``tests/stage_bench.test.sh`` check
        each junction figure and window against stand-ins with known peaks, including the deep
        n-well's maximum against its minimum. The ``reg`` bench and the rating check carry the
        limit in their pending rows.
@@ -316,7 +317,7 @@ except where a row says otherwise.
      - covered: ``tests/ratings.test`` (``native_source_lower_just_past``,
        ``native_source_lower_swapped``, ``native_source_lower_just_inside``,
        ``native_far_terminal_bounded_through_vds``, the missing or garbled rule cases) and
-       ``tests/native_rating.test.sh`` (the chain bench on stand-ins, a source just past in both
+       ``tests/native_rating.test.sh`` (the open bench on stand-ins since issue 12, a source just past in both
        orders with equal ``nvt_margin_v``, just inside, stage 2's native leading). Still failing,
        listed: ``miss:test:ratings:sized_stages_within_ratings``.
    * - R-02
@@ -372,7 +373,7 @@ except where a row says otherwise.
        the junction capacitances at 120 C against hand values (ngspice 45 scales ``cjo`` and
        ``cjsw`` from 27 C, not from ``tnom``); a suite in which nothing passed fails. The eight
        bugs are kept as patches in ``tests/faults/``.
-     - covered: ``tests/chain_phase.test.sh``, ``tests/junctions.test.sh`` (the 120 C run),
+     - covered: ``tests/core_phase.test.sh`` (``chain_phase`` until issue 12), ``tests/junctions.test.sh`` (the 120 C run),
        ``tests/bench_lib.test.sh``, and ``tests/planted.test.sh``, which applies each patch to a
        copy and checks that its case fails there and passes on the clean copy.
    * - R-06
@@ -460,7 +461,7 @@ except where a row says otherwise.
      - The open bench judges the rating rows from enable while VPP is at most vout_max (5.6 V)
        and prints the whole run's margins beside them (``mim_margin_open_v`` and the others).
        The ``soa`` row of the reg bench judges regulation and sleep.
-     - partly covered: the open bench's band window (``tests/open_bench.test.sh``); the reg
+     - partly covered: the open bench's band window (``tests/core_rating.test.sh``, the band cases); the reg
        bench is not built yet.
    * - RV-01
      - One gate, GA, drives both MS6 and MO, so MO conducts from VPP back into node 6 whenever GA
