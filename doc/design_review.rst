@@ -437,10 +437,15 @@ except where a row says otherwise.
        too (4.49 / 4.85 / 4.53 V at tt / ss 120 C / ff -40 C), and with 1 um start-up diodes
        4.20 V (schematic chain runs of the candidate output stage, not committed). Started at
        1.2 V and stepped to 1.0 V after 8 us it stays high (5.52 to 5.58 V, tt and ss 120 C).
+       The extracted pump_core settles there from enable at 1.2 V at all three CI corners:
+       4.899 / 5.364 / 4.926 V at tt / ss 120 C / ff -40 C against 7.022 / 7.024 / 6.900 V on
+       the schematic (``.ci/run`` on a clean clone at commit 23c9d2a).
      - high
      - Two capacitor units a stage (``cap_units_min``) and start-up diodes twice MS's width
        (``out_start_ratio``) reach the high state from enable at 1.2 V at the three CI corners.
-       Enable at 1.0 V is not mended; the own row ``reach_low_supply`` holds it open.
+       Enable at 1.0 V and the extracted pump_core are not mended; the rows ``reach_low_supply``,
+       ``chain_reach`` and ``predict_vout`` hold them open. RV-01 and RV-02 name the next
+       changes (MO's own gate, boost capacitors sized for the load of GA and NW).
      - partly covered: ``reach_low_supply`` (open bench at 1.0 V) runs in CI and stands in
        ``signoff/pending``; the line bench, which starts in regulation, is not built yet.
    * - O-03
