@@ -187,9 +187,10 @@ capacitor.
      - met1
      - edge ring, left side (0.42, 14.185)
 
-The figures below come from ``make layout`` with the committed ``design/vpp_pump.params`` and from
-``signoff run signoff/vpp_pump.toml --only drc,lvs,pex``, with LVS against the netlist of
-``xschem/pump_out.sch`` (``build/netlist/pump_out.spice``).
+The figures below come from ``.ci/run`` on a clean clone at commit 23c9d2a, the size from
+``make layout`` with the committed ``design/vpp_pump.params`` and the checks from ``signoff run
+signoff/vpp_pump.toml``, with LVS against the netlist of ``xschem/pump_out.sch``
+(``build/netlist/pump_out.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +266,104 @@ drawing and stops if the n-well does not close round each p-well hole.
      - 68.94 um
 
 Note that PWX is tied to VPP, so its junction to the deep n-well lies between VPP and NW.
+
+Open-loop figures
+-----------------
+
+The open bench (``benches/open.spice``) runs the extracted pump_core with the loop open: ideal
+clocks from enable with the swing ramped over 200 periods, 10 uA drawn from 1 us, and the well
+junctions as diodes of the areas in both wells files. It averages VPP over the last 100 of 1500
+periods and takes the ripple over the last 10. The device ratings are judged while VPP is at
+most 5.6 V (row ``vout_max``, O-04). ``benches/open_post.tcl`` compares the output with
+``benches/open.predictions`` for the row ``predict_vout``. The figures are from ``signoff run``
+in ``.ci/run`` on a clean clone at commit 23c9d2a (``build/signoff/vpp_pump/spec/open/*/run.log``
+and ``post.log``), and the schematic's output from ``make report-schematic`` in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row bound
+     - tt_27
+     - ss_120
+     - ff_m40
+   * - ``vout_open``, output at 10 uA (V)
+     - at least 5.53 (``chain_reach``, stretch)
+     - 4.899
+     - 5.364
+     - 4.926
+   * - VPP over the last 10 periods (V)
+     -
+     - 4.916 to 4.923
+     - 5.473 to 5.503
+     - 4.935 to 4.940
+   * - ``ripple_open_mv``, over the last 10 periods (mV)
+     -
+     - 6.615
+     - 30.28
+     - 4.867
+   * - predicted output (V)
+     -
+     - 7.482
+     - 7.563
+     - 7.350
+   * - ``vout_err_pct``, error of the prediction (%)
+     - at most 20 (``predict_vout``)
+     - 52.7
+     - 41.0
+     - 49.2
+   * - schematic's output at 10 uA (V)
+     -
+     - 7.022
+     - 7.024
+     - 6.900
+   * - ``vout_open`` at VDD 1.0 V (V)
+     - at least 5.28 (``reach_low_supply``, stretch)
+     - 2.439
+     - 2.475
+     - 2.367
+   * - ``body_fwd_mv``, worst forward bias of a junction, steady (mV)
+     - at most 300 (``chain_body_fwd``, stretch)
+     - 365.3
+     - 420.9
+     - 385.4
+   * - ``mim_margin_v``, MIM capacitors to 5.0 V (V)
+     - at least 0 (``chain_mim_rating``, stretch)
+     - 0.389
+     - 0.196
+     - 0.340
+   * - ``nvt_margin_v``, native diodes to their VDS and VBS ranges (V)
+     - at least 0 (``chain_native_rating``)
+     - 0.968
+     - 1.052
+     - 0.909
+   * - ``hvn_margin_v``, ``nfet_g5v0d10v5`` devices to their VDS and VGS ranges (V)
+     - at least 0 (``chain_switch_rating``)
+     - 3.273
+     - 3.322
+     - 3.318
+   * - ``hvp_margin_v``, ``pfet_g5v0d10v5`` devices to their VDS and VGS ranges (V)
+     - at least 0 (``chain_pmos_rating``)
+     - 3.366
+     - 3.377
+     - 3.389
+
+The extracted pump_core settles in the low operating state of the switched output stage, in
+which the top stages and the output stage lack each other's drive (O-02 in
+``doc/design_review.rst``), while its schematic reaches the high state at every CI corner. In the
+review's regulation probes X rises only 0.56 to 0.7 V above VPP, because its charge is shared with
+GA and NW, so MS sees 1.2 to 1.4 V of drive rather than about 2 VDD (RV-02). MO on a gate of its
+own (RV-01) and boost capacitors sized for the load of GA and NW are the next steps, and neither
+is built. The rows ``chain_reach``, ``reach_low_supply`` and ``predict_vout`` stand in
+``signoff/pending`` with these figures, and ``doc/sizing.rst`` gives the misses of the output and
+ripple predictions.
+
+Note that the output still rises at the end of the run at every corner, with its highest value at
+the last point. Over the last 10 periods VPP lies 10 to 24 mV above the 100-period average at
+tt_27 and ff_m40, and 109 to 139 mV above it at ss_120, so the output and ripple at ss_120 are not
+steady-state figures.
+
+VPP never passes 5.6 V in these runs, so the margins of the whole run (``*_open_v``) equal those
+above. The worst junction in steady state is n+ against its p-well at ss_120 and p+ against its
+n-well at tt_27 and ff_m40 (``unmet:chain_body_fwd`` and RV-04). Every p-well stays at least
+0.65 V below its deep n-well, and every deep n-well at least 2.57 V above the substrate.

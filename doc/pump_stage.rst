@@ -108,7 +108,7 @@ source, body.
    * - C1, C2
      - ``cap_mim_m3_1``
      - NODE CLK
-     - 30 x 30 um each (1.82 pF at tt)
+     - 26.395 x 26.395 um each (1.41 pF at tt)
 
 Each MOS also carries its source and drain junctions (``ad``, ``as``, ``pd``, ``ps``), which the
 schematic writer computes from W, the finger count and the kit's source and drain extent
@@ -139,9 +139,9 @@ their bottom plates' met3 abutting, and NODE reaches each top plate through its 
 from the NODE bus. The PREV jumper from MS to MN runs in met2 over the selectors and the PW tap.
 The PW label sits on the tap column and the NW label on the ring's right bar, both in met1.
 
-The figures below come from ``sh layout/run_magic.sh layout/pump_stage.tcl pump_stage`` and
-``signoff run signoff/vpp_pump.toml --only drc,lvs`` in a working copy. Extraction (pex) and the
-benches were not run on this layout.
+The figures below come from ``.ci/run`` on a clean clone at commit 23c9d2a, the size from
+``make layout`` with the committed ``design/vpp_pump.params`` (units of 26.395 um) and the checks
+from ``signoff run signoff/vpp_pump.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -149,13 +149,17 @@ benches were not run on this layout.
    * - figure
      - value
    * - width
-     - 63.720 um
+     - 56.520 um
    * - height
-     - 31.965 um
+     - 28.365 um
    * - area
-     - 2036.8 um2
-   * - DRC (KLayout deck and Magic full rules), LVS (10 devices, 5 ports)
+     - 1603.2 um2
+   * - DRC (KLayout deck and Magic full rules)
      - pass
+   * - LVS (10 devices, 5 ports)
+     - pass
+   * - extracted wiring
+     - 231.2 fF, 167 resistors
 
 Beside the GDS the generator writes ``build/layout/pump_stage.wells.spice``, one ``.param`` line
 with the wells' areas (m2) and perimeters (m) for the benches' junction diodes. PW is the
@@ -193,8 +197,8 @@ Stage bench
 ``benches/stage.spice`` runs the stage as the fifth of five, with ideal PREV and NEXT sources,
 the clock at ``{fclk}`` and ``{vdd}`` swing, edges and non-overlap gaps of a fiftieth of the
 period, the well junctions as diodes of the layout's well areas, and 45 uA drawn from NODE. The
-figures below are the extracted stage's, from ``signoff run signoff/vpp_pump.toml`` at commit
-e5d8d70 (``build/signoff/vpp_pump/spec/stage/*/run.log``).
+figures below are the extracted stage's with units of 26.395 um, from ``signoff run`` in
+``.ci/run`` on a clean clone at commit 23c9d2a (``build/signoff/vpp_pump/spec/stage/*/run.log``).
 
 .. list-table::
    :header-rows: 1
@@ -206,34 +210,34 @@ e5d8d70 (``build/signoff/vpp_pump/spec/stage/*/run.log``).
      - ff_m40
    * - ``vms_drop_mv``, MS's forward drop at the end of the transfer (mV)
      - at most 189
-     - 86.9
-     - 129.6
-     - 59.7
+     - 78.0
+     - 119.9
+     - 52.4
    * - ``vgs_on_v``, MS's gate drive at the end of the transfer (V)
      -
-     - 2.49
-     - 2.53
-     - 2.46
+     - 2.48
+     - 2.52
+     - 2.45
    * - ``q_rev_fc``, charge back into PREV while MS should be off (fC)
      - at most 75 (stretch)
-     - 150.3
-     - 159.4
-     - 131.2
+     - 152.6
+     - 159.0
+     - 137.6
    * - ``q_gap_fc``, the part of it in the non-overlap gaps (fC)
      -
-     - 116.5
-     - 108.8
-     - 113.0
+     - 117.0
+     - 108.5
+     - 116.3
    * - ``q_gate_fc``, charge per cycle from NEXT into MS's gate (fC)
      -
-     - 66.7
-     - 71.6
-     - 65.7
+     - 66.2
+     - 71.2
+     - 64.9
    * - ``body_fwd_mv``, worst forward bias of a body or well junction (mV)
      - at most 300 (stretch)
-     - 361.7
-     - 365.8
-     - 382.2
+     - 364.9
+     - 369.0
+     - 387.1
 
 The drop is met at every corner. It is higher than the first stage's (94.4 mV at ss_120),
 because MS's p-well now sits at the lower of PREV and NODE instead of PREV, so MS no longer has
@@ -242,18 +246,18 @@ MS, whose gate still holds the next node's level, conducts back into PREV until 
 gate down. The junction figure is set by the selected wells, which float while their two
 terminals sit within a threshold of each other (``doc/stage_study.rst``).
 
-Five stages from enable
------------------------
+In pump_core
+------------
 
-``benches/chain.spice`` starts five extracted stages and the output stage (its schematic) from
-enable, with the clock swing ramped over 200 periods, runs 1500 periods at 10 uA, and prints the
-worst forward bias of each kind of junction from enable to 50 periods after the ramp and in the
-last 100 periods, the output, and each device kind's margin to its ratings. The figures are from
-``signoff run signoff/vpp_pump.toml`` in ``.ci/run`` on a clean clone at commit 4be3d3c
-(``build/signoff/vpp_pump/spec/chain/*/run.log``). The output stage is pump_out's schematic
-netlist in this run, because pump_out is not drawn yet, so the chain is extracted only in its
-five stages; the schematic carries the drawn junction areas. The
-stage figures above are the same in that run.
+pump_core chains five stages (x1 to x5) and the output stage x6 (``doc/floorplan.rst``). The open
+and start benches (``benches/open.spice`` and ``benches/start.spice``) run the extracted
+pump_core, loop open, with ideal clocks from enable, the clock swing ramped over 200 periods, the
+10 uA load from 1 us, and the well junctions as diodes of the areas in both wells files. The open
+bench runs 1500 periods and judges the output, the junctions in steady state and the device
+ratings. Its figures are given in ``doc/pump_out.rst``, because the output stage sets them. The
+start bench runs to 50 periods after the ramp and prints the worst forward bias of each kind of
+junction over all six cells from enable. The figures below are from ``signoff run`` in
+``.ci/run`` on a clean clone at commit 23c9d2a (``build/signoff/vpp_pump/spec/start/*/run.log``).
 
 .. list-table::
    :header-rows: 1
@@ -263,52 +267,41 @@ stage figures above are the same in that run.
      - tt_27
      - ss_120
      - ff_m40
-   * - ``start_fwd_mv``, from enable (mV)
-     - at most 300 (stretch)
-     - 645.3
-     - 538.1
-     - 692.4
-   * - ``body_fwd_mv``, in steady state (mV)
-     - at most 300 (stretch)
-     - 364.7
-     - 365.2
-     - 382.9
-   * - ``fwd_pw_mv``, n+ against the p-well, steady (mV)
+   * - ``start_fwd_pw_mv``, n+ against its p-well (mV)
      -
-     - 284.7
-     - 274.9
-     - 294.5
-   * - ``fwd_nw_mv``, p+ against the n-well, steady (mV)
+     - 561.9
+     - 333.0
+     - 668.3
+   * - ``start_fwd_nw_mv``, p+ against its n-well (mV)
      -
-     - 364.7
-     - 365.2
-     - 382.9
-   * - ``vout_open``, open-loop output at 10 uA (V)
-     - at least 5.53 (stretch)
-     - 5.373
-     - 5.408
-     - 5.339
-   * - ``mim_margin_v``, pumping capacitors to 5.0 V (V)
-     - at least 0 (stretch)
-     - -0.211
-     - -0.219
-     - -0.194
-   * - ``nvt_margin_v``, native diodes to their VDS and VBS ranges (V)
-     - at least 0
-     - 0.124
-     - 0.086
-     - 0.160
-   * - ``hvn_margin_v``, MS and MN to their VDS and VGS ranges (V)
-     - at least 0
-     - 3.20
-     - 3.18
-     - 3.24
-   * - ``hvp_margin_v``, MP to its VDS and VGS ranges (V)
-     - at least 0
-     - 3.31
-     - 3.31
-     - 3.33
+     - 731.7
+     - 601.9
+     - 805.8
+   * - ``start_fwd_dnw_mv``, a p-well against its deep n-well (mV)
+     -
+     - 206.4
+     - 178.8
+     - 255.5
+   * - ``start_fwd_sub_mv``, the substrate against a deep n-well (mV)
+     -
+     - -960.9
+     - -523.7
+     - -576.1
+   * - ``start_fwd_native_mv``, the substrate against a native's n+ (mV)
+     -
+     - -637.7
+     - -535.0
+     - -435.9
+   * - ``start_fwd_mv``, the worst of them (mV)
+     - at most 300 (``start_body_fwd``, stretch)
+     - 731.7
+     - 601.9
+     - 805.8
+   * - ``vout_start``, VPP at the last point (V)
+     -
+     - 1.755
+     - 1.400
+     - 1.593
 
-The deep n-well against its p-well, and the wells against the substrate, stay reverse-biased by
-more than 1.6 V in steady state. The open rows and their reasons are listed in
-``signoff/pending``, and the cases are J-01 and S-01 to S-05 in ``doc/design_review.rst``.
+The n-well junctions are the worst at every corner. The row stands as ``unmet:start_body_fwd`` in
+``signoff/pending``, and the cases are J-01, S-01 to S-05 and RV-04 in ``doc/design_review.rst``.
