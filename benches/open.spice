@@ -18,8 +18,9 @@ open: pump_core with ideal two-phase clocks from enable, loop open, at the corne
 .param tramp = {200*per}
 
 * Run 1500 periods (15 us)
-* The output settles from enable with a time constant of about 2 us, so the last 100 periods sit
-* within a few mV of the end. The output is averaged over the last 100 periods and its ripple
+* The schematic settles within about 20 mV of the end in the last 100 periods, but the extracted
+* pump_core is still rising there at ss_120 (the last 10 periods 0.11 to 0.14 V above the
+* average). The output is averaged over the last 100 periods and its ripple
 * taken over the last 10.
 .param tstop = {1500*per}
 .param tmeas = {1400*per}

@@ -88,7 +88,7 @@ proc stages::choose_native {ctx} {
         }]
         lappend rows [list [format %.1f $vsb] {*}[cells $values %.3f [corners::worst max $values]]]
     }
-    set lines [list "  diodes (MD, MD6, MO): $device, L $l um: drop (V) at [format %g $j] A/um;\
+    set lines [list "  stage diodes (MD): $device, L $l um: drop (V) at [format %g $j] A/um;\
         worst: the greatest" {*}[columns $rows]]
     return [dict create device $device lines $lines]
 }
