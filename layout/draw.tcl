@@ -119,6 +119,23 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc draw::label_net {name layer x1 y1 x2 y2 {index 0}} {
+    # Label a net on its metal, as a port when given an index
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {$index > 0} { port make $index }
+}
+
+proc draw::label_ports {ports} {
+    # Paint a patch for each port and label it, numbered in the given order
+    set index 0
+    foreach {name layer xy} $ports {
+        incr index
+        rect $layer {*}$xy
+        label_net $name $layer {*}$xy $index
+    }
+}
+
 proc draw::via {kind x y} {
     # Draw one cut with the kit's enclosures
     variable cut

@@ -175,13 +175,6 @@ proc pump_core::reaches {placed layer x half bbox what {into 0.01}} {
     if {!$found} { error "[dict get $placed inst] ($name) has no $what at its channel edge, x = [format %.3f $x]" }
 }
 
-proc pump_core::label_net {name layer x1 y1 x2 y2 {index 0}} {
-    # Label a net on its metal, as a port when given an index
-    setbox $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$index > 0} { port make $index }
-}
-
 proc pump_core::gap_width {left right} {
     # Find the gap that keeps two cells' MIMs and plates apart
     variable rule

@@ -466,28 +466,18 @@ proc pump_out::draw {sizes} {
         VPP  metal4 [list [expr {$W - $tag}] [lindex $vpp_tab 1] $W [lindex $vpp_tab 3]] \
         VSS  metal1 [list [expr {$e - $strip}] [expr {$H / 2.0 - $tag}] [expr {$e + $strip}] [expr {$H / 2.0 + $tag}]] \
     ]
-    set index 0
-    foreach {name layer xy} $ports {
-        incr index
-        rect $layer {*}$xy
-        setbox {*}$xy
-        label $name c $layer
-        port make $index
-    }
+    label_ports $ports
     set gx [expr {([tcl::mathfunc::min {*}$ga_x] + [tcl::mathfunc::max {*}$ga_x]) / 2.0}]
     set xx [expr {([lindex $x_cols 0] + [lindex $x_cols 1]) / 2.0}]
     set yx [expr {([lindex $y_gates 0] + [lindex $y_cols 0]) / 2.0}]
     foreach {name x y} [list GA $gx $y_ga X $xx $y_x Y $yx $y_y] {
-        setbox [expr {$x - $tag}] [expr {$y - $v1_m2_y}] [expr {$x + $tag}] [expr {$y + $v1_m2_y}]
-        label $name c metal2
+        label_net $name metal2 [expr {$x - $tag}] [expr {$y - $v1_m2_y}] [expr {$x + $tag}] [expr {$y + $v1_m2_y}]
     }
     set ty [expr {($a2 + $a4) / 2.0}]
-    setbox [expr {$tap_x - $strip}] [expr {$ty - $tag}] [expr {$tap_x + $strip}] [expr {$ty + $tag}]
-    label PW c metal1
+    label_net PW metal1 [expr {$tap_x - $strip}] [expr {$ty - $tag}] [expr {$tap_x + $strip}] [expr {$ty + $tag}]
     set ring_x [expr {$X1 - $ring_mid}]
     set ny [expr {($Y0 + $Y1) / 2.0}]
-    setbox [expr {$ring_x - $strip}] [expr {$ny - $tag}] [expr {$ring_x + $strip}] [expr {$ny + $tag}]
-    label NW c metal1
+    label_net NW metal1 [expr {$ring_x - $strip}] [expr {$ny - $tag}] [expr {$ring_x + $strip}] [expr {$ny + $tag}]
 
     # Return the outline and the wells
     set wells [dict create \

@@ -269,23 +269,13 @@ proc pump_stage::draw {sizes} {
         CLK  metal3 [list [expr {$cap_ox + $cm3 + $tag}] [expr {$cap_oy - $tag}] [expr {$cap_ox + $cm3 + 2 * $tag}] [expr {$cap_oy + $tag}]] \
         VSS  metal1 [list [expr {$e - $strip}] [expr {$H / 2.0 - $tag}] [expr {$e + $strip}] [expr {$H / 2.0 + $tag}]] \
     ]
-    set index 0
-    foreach {name layer xy} $ports {
-        incr index
-        rect $layer {*}$xy
-        setbox {*}$xy
-        label $name c $layer
-        port make $index
-    }
+    label_ports $ports
     set gx [expr {([lindex $gate_x 0] + [lindex $gate_x end]) / 2.0}]
-    setbox [expr {$gx - $tag}] [expr {$y_gate - $v1_m2_y}] [expr {$gx + $tag}] [expr {$y_gate + $v1_m2_y}]
-    label GATE c metal2
+    label_net GATE metal2 [expr {$gx - $tag}] [expr {$y_gate - $v1_m2_y}] [expr {$gx + $tag}] [expr {$y_gate + $v1_m2_y}]
     set ty [expr {($a2 + $a4) / 2.0}]
-    setbox [expr {$tap_x - $strip}] [expr {$ty - $tag}] [expr {$tap_x + $strip}] [expr {$ty + $tag}]
-    label PW c metal1
+    label_net PW metal1 [expr {$tap_x - $strip}] [expr {$ty - $tag}] [expr {$tap_x + $strip}] [expr {$ty + $tag}]
     set ny [expr {($Y0 + $Y1) / 2.0}]
-    setbox [expr {$ring_x - $strip}] [expr {$ny - $tag}] [expr {$ring_x + $strip}] [expr {$ny + $tag}]
-    label NW c metal1
+    label_net NW metal1 [expr {$ring_x - $strip}] [expr {$ny - $tag}] [expr {$ring_x + $strip}] [expr {$ny + $tag}]
 
     # Return the outline and the wells
     # PW is the p-well hole in the deep n-well, and DNW the deep n-well with its n-well ring, as
