@@ -435,11 +435,14 @@ except where a row says otherwise.
        pump stays there (2.918 V open loop at tt, ``signoff sim signoff/vpp_pump.toml open
        --schematic --corner tt_27``); with one capacitor unit a stage it stays there at 1.2 V
        too (4.49 / 4.85 / 4.53 V at tt / ss 120 C / ff -40 C), and with 1 um start-up diodes
-       4.20 V (schematic chain runs of the candidate output stage, not committed). Started at
-       1.2 V and stepped to 1.0 V after 8 us it stays high (5.52 to 5.58 V, tt and ss 120 C).
-       The extracted pump_core settles there from enable at 1.2 V at all three CI corners:
-       4.899 / 5.364 / 4.926 V at tt / ss 120 C / ff -40 C against 7.022 / 7.024 / 6.900 V on
-       the schematic (``.ci/run`` on a clean clone at commit 23c9d2a).
+       4.20 V (schematic chain runs of the candidate output stage, not committed). On the
+       schematic, started at 1.2 V and stepped to 1.0 V after 8 us, it stays high (5.52 to
+       5.58 V, tt and ss 120 C), but the extracted pump_core, stepped the same way, falls back to
+       the low state, under the trip (failing; loop-open probe reported in issue 26). From
+       enable at 1.2 V the extracted pump_core is still in the low state, and rising, at the end
+       of the 1500-period open run at all three CI corners: 4.899 / 5.364 / 4.926 V at tt /
+       ss 120 C / ff -40 C against 7.022 / 7.024 / 6.900 V on the schematic (``.ci/run`` on a
+       clean clone at commit 23c9d2a).
      - high
      - Two capacitor units a stage (``cap_units_min``) and start-up diodes twice MS's width
        (``out_start_ratio``) reach the high state from enable at 1.2 V at the three CI corners.
