@@ -349,8 +349,8 @@ and ``post.log``), and the schematic's output from ``make report-schematic`` in 
      - 3.389
 
 At the end of the 1500-period run the extracted pump_core is still in the low operating state of
-the switched output stage, and rising. In that state the top stages and the output stage lack
-each other's drive (O-02 in ``doc/design_review.rst``). Its schematic reaches the high state at
+the switched output stage. In that state the top stages and the output stage lack each other's
+drive (O-02 in ``doc/design_review.rst``). Its schematic reaches the high state at
 every CI corner. In the review's regulation probes X rises only 0.56 to 0.7 V above VPP, because
 its charge is shared with GA and NW, so MS sees 1.2 to 1.4 V of drive rather than about 2 VDD
 (RV-02). MO on a gate of its own (RV-01) and boost capacitors sized for the load of GA and NW are

@@ -158,9 +158,9 @@ boosts of alpha VDD less the drops of MS6 and MO. With these sizes the tool pred
 With the switched output stage the line step no longer takes the predicted output under the trip.
 Note that the prediction holds only for a pump running in its high state. From enable at 1.0 V
 the extracted pump_core reaches 2.37 to 2.48 V (row ``reach_low_supply``, O-02). On the
-schematic a pump already running in its high state stays above the trip after the step (O-02).
-The extracted pump_core does not: stepped from its high state at 1.2 V to 1.0 V, it falls back to
-its low operating state, under the trip.
+schematic a pump already in its high state stays above the trip after the step (O-02). The
+extracted pump_core does not: stepped from its high state at 1.2 V to 1.0 V, it falls back to its
+low operating state, under the trip.
 
 A step of the supply reaches VPP through C_out by C_out / (C_out + C_L + 9.4 fF), at most 0.824
 (ss_120), so the 0.2 V line step moves VPP by 165 mV before the loop responds. The 9.4 fF is the
@@ -289,9 +289,8 @@ The extracted output is 2.2 to 2.6 V under the prediction, because the extracted
 still in the low operating state of the switched output stage, and rising, at the end of the
 1500-period run (O-02 and RV-02). The model does not hold that state. These misses are the rows
 ``miss:report:v_out_load_CORNER_extracted``, and the spec row ``predict_vout`` stands open for the
-same figures. The rows ``miss:check:reach_tt_27`` and
-``miss:check:reach_ff_m40`` record that ``make check-design`` passes the reach on the prediction
-while the extracted output lies under it.
+same figures. The rows ``miss:check:reach_tt_27`` and ``miss:check:reach_ff_m40`` record that
+``make check-design`` passes the reach on the prediction while the extracted output lies under it.
 
 The extracted ripple misses for the same reasons, back-flow through MO and the low state, and is
 listed as ``miss:report:ripple_open_CORNER_extracted``. Note that at ss_120 VPP still rises over
